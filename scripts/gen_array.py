@@ -1,0 +1,55 @@
+#!/usr/bin/env python3
+"""Type out spice/sram_array.spice: 16 rows by 16 columns of sram_cell."""
+
+import argparse
+from pathlib import Path
+
+ROWS = 16
+COLUMNS = 16
+
+# estimated wire loads until the array is drawn, per line
+ROW_WIRE_FF = 7.0
+COLUMN_WIRE_FF = 6.0
+
+
+def netlist() -> str:
+    ports = (
+        [f"wl{r}" for r in range(ROWS)]
+        + [f"wz{r}" for r in range(ROWS)]
+        + [f"wo{r}" for r in range(ROWS)]
+        + [f"bl{c}" for c in range(COLUMNS)]
+        + [f"rbl{c}" for c in range(COLUMNS)]
+        + ["vdd", "vss"]
+    )
+    lines = [
+        "* sram_array: 16 by 16 sram_cell, written by scripts/gen_array.py, do not edit",
+        "",
+        ".subckt sram_array " + " ".join(ports),
+    ]
+    for r in range(ROWS):
+        lines.append("")
+        lines.append(f"* row {r}")
+        for c in range(COLUMNS):
+            lines.append(f"xr{r}c{c} wl{r} wz{r} wo{r} bl{c} rbl{c} vdd vss sram_cell")
+    lines.append("")
+    lines.append("* estimated wire loads")
+    for r in range(ROWS):
+        for line in ("wl", "wz", "wo"):
+            lines.append(f"cw{line}{r} {line}{r} vss {ROW_WIRE_FF}f")
+    for c in range(COLUMNS):
+        for line in ("bl", "rbl"):
+            lines.append(f"cw{line}{c} {line}{c} vss {COLUMN_WIRE_FF}f")
+    lines.append("")
+    lines.append(".ends sram_array")
+    return "\n".join(lines) + "\n"
+
+
+def main() -> None:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("-o", "--output", default="spice/sram_array.spice")
+    args = parser.parse_args()
+    Path(args.output).write_text(netlist())
+
+
+if __name__ == "__main__":
+    main()

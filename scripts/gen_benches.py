@@ -1,0 +1,429 @@
+#!/usr/bin/env python3
+"""Type out the whole-macro benches: macro.sp, energy.sp and standby.sp."""
+
+import argparse
+from pathlib import Path
+
+WORDS = 16
+BITS = 16
+PERIOD_NS = 10.0
+FIRST_EDGE_NS = 2.0
+MASK = (1 << BITS) - 1
+
+
+def start_pattern(word: int) -> int:
+    return ((word * 0x9E37) ^ 0xA5C3) & MASK
+
+
+def cycles():
+    """The access list: (kind, word, data) with kind idle, write or read."""
+    stored = {w: start_pattern(w) for w in range(WORDS)}
+    seq = [("idle", 0, 0), ("idle", 0, 0)]
+
+    # every bit flips, each word read straight after its write
+    for w in range(WORDS):
+        stored[w] ^= MASK
+        seq.append(("write", w, stored[w]))
+        seq.append(("read", w, stored[w]))
+
+    # half the bits of a word and then a whole word rewritten with their own value
+    stored[3] ^= 0x0F0F
+    seq.append(("write", 3, stored[3]))
+    seq.append(("read", 3, stored[3]))
+    seq.append(("write", 7, stored[7]))
+    seq.append(("read", 7, stored[7]))
+
+    # every word again after all the writes
+    for w in range(WORDS):
+        seq.append(("read", w, stored[w]))
+    return seq
+
+
+def edge_ns(k: int) -> float:
+    return FIRST_EDGE_NS + k * PERIOD_NS
+
+
+def pwl(values, settle_ns=0.05) -> str:
+    """A PWL of 0/1 per cycle, switching half a period before each clock edge."""
+    points = [f"0 {{{values[0]}*vdd}}"]
+    for k in range(1, len(values)):
+        if values[k] != values[k - 1]:
+            t = edge_ns(k) - PERIOD_NS / 2
+            points.append(f"{t:.3f}n {{{values[k - 1]}*vdd}}")
+            points.append(f"{t + settle_ns:.3f}n {{{values[k]}*vdd}}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def storage_ic(word: int, data: int, instance: str = "xdut") -> list[str]:
+    lines = []
+    for bit in range(BITS):
+        value = (data >> bit) & 1
+        cell = f"{instance}.xarr.xr{word}c{bit}"
+        lines.append(
+            f".ic v({cell}.q)={{{value}*vdd}} v({cell}.qb)={{{1 - value}*vdd}} v({cell}.a)=0"
+        )
+    return lines
+
+
+def drivers(seq, clock=None) -> list[str]:
+    """Clock and inputs through kit buffers; clock is a PWL text or a 100 MHz pulse."""
+    ce = [0 if kind == "idle" else 1 for kind, _, _ in seq]
+    we = [1 if kind == "write" else 0 for kind, _, _ in seq]
+    addr = [[(word >> b) & 1 for _, word, _ in seq] for b in range(4)]
+    din = [[((data >> b) & 1) if kind == "write" else 0 for kind, _, data in seq] for b in range(BITS)]
+    if clock is None:
+        clock = f"pulse(0 {{vdd}} {FIRST_EDGE_NS - 0.05}n 0.1n 0.1n {PERIOD_NS / 2 - 0.1}n {PERIOD_NS}n)"
+    out = ["* clock and inputs through kit buffers"]
+    out.append(f"vclk clk_src 0 {clock}")
+    out.append("xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4")
+    sources = [("ce", ce), ("we", we)] + [(f"addr{b}", addr[b]) for b in range(4)] + [
+        (f"din{b}", din[b]) for b in range(BITS)
+    ]
+    for name, values in sources:
+        out.append(f"v{name} {name}_src 0 {pwl(values)}")
+        out.append(f"xb{name} {name}_src 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
+    return out
+
+
+def macro(instance: str, supply: str, suffix: str = "") -> list[str]:
+    """One macro with its dout loads; the loads sit on the bench supply."""
+    out = [
+        f"{instance} clk ce we addr0 addr1 addr2 addr3 "
+        + " ".join(f"din{b}" for b in range(BITS))
+        + " "
+        + " ".join(f"dout{b}{suffix}" for b in range(BITS))
+        + f" {supply} 0 sram16x16"
+    ]
+    for b in range(BITS):
+        out.append(f"xload{b}{suffix} dout{b}{suffix} 0 0 vdd vdd load{b}{suffix} sky130_fd_sc_hd__buf_2")
+        out.append(f"cload{b}{suffix} dout{b}{suffix} 0 5f")
+    return out
+
+
+def deck(seq) -> str:
+    n = len(seq)
+    stop_ns = edge_ns(n)
+
+    out = []
+    out.append("macro: whole sram16x16 writes and reads a pattern at 100 MHz")
+    out.append("* written by scripts/gen_benches.py, do not edit")
+    out.append("")
+    out.append(".include $ROOT/spice/sram16x16.spice")
+    out.append("")
+    out.append("vsup vdd 0 {vdd}")
+    out.append("")
+    out.extend(drivers(seq))
+    out.append("")
+    out.append("* macro and the next stage on dout")
+    out.extend(macro("xdut", "vdd"))
+    out.append("")
+    out.append("* stored words at power-up")
+    for w in range(WORDS):
+        out.extend(storage_ic(w, start_pattern(w)))
+    out.append("")
+    out.append(".csparam vdd_v={vdd}")
+    out.append("")
+    out.append(".control")
+    out.append("option num_threads=1")
+    saves = ["v(clk)"] + [f"v(dout{b})" for b in range(BITS)]
+    for kind, word, _ in seq:
+        if kind == "write":
+            saves.append(f"v(xdut.wl{word})")
+            for b in range(BITS):
+                saves.append(f"v(xdut.xarr.xr{word}c{b}.q)")
+                saves.append(f"v(xdut.xarr.xr{word}c{b}.qb)")
+    out.append("save " + " ".join(dict.fromkeys(saves)))
+    out.append(f"tran 10p {stop_ns:.1f}n uic")
+    out.append("")
+    out.append("let half = vdd_v/2")
+    out.append("let low_band = 0.1*vdd_v")
+    out.append("let high_band = 0.9*vdd_v")
+    out.append("let bit_errors = 0")
+    out.append("let access = 0")
+    out.append("let reads_timed = 0")
+    out.append("let write = 0")
+    out.append("let writes_timed = 0")
+
+    held = None
+    for k, (kind, word, data) in enumerate(seq):
+        t0 = edge_ns(k) - 1.0
+        t1 = edge_ns(k + 1) - 1.0
+        out.append("")
+        out.append(f"* cycle {k}: {kind} word {word} data {data:04x}")
+        out.append(f"let win = (time gt {t0:.3f}e-9) * (time lt {t1:.3f}e-9)")
+        out.append("let clk_up = (v(clk) gt $half) * win")
+        out.append("let t_clk = vecmin(time * clk_up + (1 - clk_up))")
+        if kind == "read":
+            out.append(f"let tail = (time gt {t1 - 0.4:.3f}e-9) * (time lt {t1:.3f}e-9)")
+            out.append("let t_last = 0")
+            for b in range(BITS):
+                node = f"v(dout{b})"
+                if (data >> b) & 1:
+                    out.append(f"let bit_errors = bit_errors + (vecmin({node} + 10*(1 - tail)) lt $half)")
+                    out.append(f"let t_bit = vecmax(time * ({node} lt $half) * win)")
+                else:
+                    out.append(f"let bit_errors = bit_errors + (vecmax({node} * tail) gt $half)")
+                    out.append(f"let t_bit = vecmax(time * ({node} gt $half) * win)")
+                out.append("let t_last = t_last + (t_bit - t_last) * (t_bit gt t_last)")
+            out.append("let timed = t_last gt t_clk")
+            out.append("let reads_timed = reads_timed + timed")
+            out.append("let access = access + (t_last - t_clk - access) * timed * ((t_last - t_clk) gt access)")
+            held = data
+        elif kind == "write":
+            if held is not None:
+                for b in range(BITS):
+                    node = f"v(dout{b})"
+                    if (held >> b) & 1:
+                        out.append(f"let bit_errors = bit_errors + (vecmin({node} + 10*(1 - win)) lt $half)")
+                    else:
+                        out.append(f"let bit_errors = bit_errors + (vecmax({node} * win) gt $half)")
+            out.append(f"let wl_up = (v(xdut.wl{word}) gt $half) * win")
+            out.append("let t_wl = vecmin(time * wl_up + (1 - wl_up))")
+            out.append("let t_last = t_wl")
+            for b in range(BITS):
+                value = (data >> b) & 1
+                cell = f"xdut.xarr.xr{word}c{b}"
+                for node, target in ((f"v({cell}.q)", value), (f"v({cell}.qb)", 1 - value)):
+                    if target:
+                        out.append(f"let t_bit = vecmax(time * ({node} lt high_band) * win)")
+                    else:
+                        out.append(f"let t_bit = vecmax(time * ({node} gt low_band) * win)")
+                    out.append("let t_last = t_last + (t_bit - t_last) * (t_bit gt t_last)")
+            out.append("let writes_timed = writes_timed + 1")
+            out.append("let write = write + (t_last - t_wl - write) * ((t_last - t_wl) gt write)")
+
+    out.append("")
+    out.append("* a bench that timed nothing must not pass")
+    out.append("let access_ns = access*1e9 + 1e3*(reads_timed eq 0)")
+    out.append("let write_ns = write*1e9 + 1e3*(writes_timed eq 0)")
+    out.append("print bit_errors access_ns write_ns reads_timed writes_timed")
+    out.append(".endc")
+    out.append("")
+    out.append(".end")
+    return "\n".join(out) + "\n"
+
+
+ENERGY_WORD = 5
+
+
+def energy_deck() -> str:
+    """Steady reads of an all-zero word, with the rest of the array at 1 and at 0."""
+    seq = [("idle", 0, 0)] * 2 + [("read", ENERGY_WORD, 0)] * 6
+    first, last = 5, 7
+    out = []
+    out.append("energy: energy per read of an all-zero word, every read bitline discharging")
+    out.append("* written by scripts/gen_benches.py, do not edit")
+    out.append("")
+    out.append(".include $ROOT/spice/sram16x16.spice")
+    out.append("")
+    out.append("vsup vdd 0 {vdd}")
+    out.append("vsup_ones vdd_ones 0 {vdd}")
+    out.append("vsup_zeros vdd_zeros 0 {vdd}")
+    out.append("")
+    out.extend(drivers(seq))
+    out.append("")
+    out.append("* the rest of the array at 1, and at 0")
+    out.extend(macro("xones", "vdd_ones", "_ones"))
+    out.extend(macro("xzeros", "vdd_zeros", "_zeros"))
+    out.append("")
+    out.append("* stored words")
+    for w in range(WORDS):
+        out.extend(storage_ic(w, 0 if w == ENERGY_WORD else MASK, "xones"))
+        out.extend(storage_ic(w, 0, "xzeros"))
+    out.append("")
+    out.append(".csparam vdd_v={vdd}")
+    out.append("")
+    out.append(".control")
+    out.append("option num_threads=1")
+    out.append("save i(vsup_ones) i(vsup_zeros) v(dout0_ones) v(dout0_zeros)")
+    out.append(f"tran 10p {edge_ns(len(seq)):.1f}n uic")
+    t0 = edge_ns(first) - 1.0
+    t1 = edge_ns(last) - 1.0
+    reads = last - first
+    out.append(f"meas tran charge_ones integ i(vsup_ones) from={t0:.3f}n to={t1:.3f}n")
+    out.append(f"meas tran charge_zeros integ i(vsup_zeros) from={t0:.3f}n to={t1:.3f}n")
+    out.append(f"meas tran dout_ones find v(dout0_ones) at={t1:.3f}n")
+    out.append(f"meas tran dout_zeros find v(dout0_zeros) at={t1:.3f}n")
+    out.append("* a read that did not return 0 is not a read of an all-zero word")
+    out.append("let wrong = (dout_ones gt vdd_v/2) + (dout_zeros gt vdd_v/2)")
+    out.append(f"let read_pj = -charge_ones*vdd_v/{reads}*1e12 + 1e3*wrong")
+    out.append("print read_pj")
+    out.append(f"let read_pj = -charge_zeros*vdd_v/{reads}*1e12 + 1e3*wrong")
+    out.append("print read_pj")
+    out.append(".endc")
+    out.append("")
+    out.append(".end")
+    return "\n".join(out) + "\n"
+
+
+def standby_deck() -> str:
+    """Idle current after a pattern is written, clock stopped low and then high."""
+    seq = [("idle", 0, 0)] * 2 + [("write", w, start_pattern(w) ^ MASK) for w in range(4)]
+    seq += [("idle", 0, 0)] * 2
+    written_end = edge_ns(len(seq))
+    low_end = written_end + 200.0
+    high_edge = low_end
+    high_end = high_edge + 200.0
+    points = []
+    for k in range(len(seq)):
+        rise = edge_ns(k) - 0.05
+        points += [f"{rise:.3f}n 0", f"{rise + 0.1:.3f}n {{vdd}}", f"{rise + 5.0:.3f}n {{vdd}}", f"{rise + 5.1:.3f}n 0"]
+    points += [f"{high_edge - 0.05:.3f}n 0", f"{high_edge + 0.05:.3f}n {{vdd}}"]
+    clock = "pwl(0 0 " + " ".join(points) + ")"
+    out = []
+    out.append("standby: supply current with the clock stopped low and then high")
+    out.append("* written by scripts/gen_benches.py, do not edit")
+    out.append("")
+    out.append(".include $ROOT/spice/sram16x16.spice")
+    out.append("")
+    out.append("vsup vdd 0 {vdd}")
+    out.append("vsup_macro vdd_macro 0 {vdd}")
+    out.append("")
+    out.extend(drivers(seq, clock))
+    out.append("")
+    out.extend(macro("xdut", "vdd_macro"))
+    out.append("")
+    out.append("* stored words")
+    for w in range(WORDS):
+        out.extend(storage_ic(w, start_pattern(w)))
+    out.append("")
+    out.append(".control")
+    out.append("option num_threads=1")
+    out.append("save i(vsup_macro)")
+    out.append(f"tran 50p {high_end:.1f}n uic")
+    out.append("* the last 100 ns of each stop, after the circuit has settled")
+    out.append(f"meas tran idd_low avg i(vsup_macro) from={low_end - 100:.1f}n to={low_end - 1:.1f}n")
+    out.append(f"meas tran idd_high avg i(vsup_macro) from={high_end - 100:.1f}n to={high_end:.1f}n")
+    out.append("let idd_ua = -idd_low*1e6")
+    out.append("print idd_ua")
+    out.append("let idd_ua = -idd_high*1e6")
+    out.append("print idd_ua")
+    out.append(".endc")
+    out.append("")
+    out.append(".end")
+    return "\n".join(out) + "\n"
+
+
+MARGIN_WORD = 5
+
+# columns with cells in the margin bench: (stored bit of the read word, the other 15)
+MARGIN_COLUMNS = ((0, 1), (1, 0), (0, 0), (1, 1))
+
+# per-cell gate and wire loads standing for the columns left out, in fF
+CELL_LOAD_FF = {"wl": 6.4, "wz": 4.8, "wo": 2.0}
+COLUMN_IO_LOAD_FF = {"wr_step": 10.0, "wr_en": 4.1, "sen": 3.8, "pc_b": 2.7, "park": 1.8}
+DIN_LOAD_FF = 7.7
+
+
+def margin_deck() -> str:
+    """Read margins through the macro's own registers, control and decoder."""
+    seq = [("idle", 0, 0), ("read", MARGIN_WORD, 0)]
+    ncols = len(MARGIN_COLUMNS)
+    out = []
+    out.append("margin: read margin of both stored values at sense time, macro periphery")
+    out.append("* written by scripts/gen_benches.py, do not edit")
+    out.append("")
+    out.append("vsup vdd 0 {vdd}")
+    out.append("")
+    out.extend(drivers(seq))
+    out.append("")
+    out.append("* periphery as in the macro")
+    out.append("xregs clk ce we addr0 addr1 addr2 addr3 " + " ".join(f"din{b}" for b in range(BITS))
+               + " ce_q we_q a0_q a1_q a2_q a3_q " + " ".join(f"d{b}_q" for b in range(BITS)) + " vdd 0 input_regs")
+    out.append("xctl clk ce_q we_q pc_b park wl_en wz_en wo_en wr_step wr_en sen vdd 0 control")
+    rows = range(WORDS)
+    out.append("xdec a0_q a1_q a2_q a3_q wl_en wz_en wo_en " + " ".join(f"wl{r}" for r in rows) + " "
+               + " ".join(f"wz{r}" for r in rows) + " " + " ".join(f"wo{r}" for r in rows) + " vdd 0 row_decoder")
+    for c in range(ncols):
+        out.append(f"xcol{c} bl{c} rbl{c} pc_b park wr_step wr_en d{c}_q sen dout{c} vdd 0 column_io")
+        out.append(f"xload{c} dout{c} 0 0 vdd vdd load{c} sky130_fd_sc_hd__buf_2")
+        out.append(f"cload{c} dout{c} 0 5f")
+    out.append("")
+    out.append("* columns with cells")
+    for c in range(ncols):
+        for r in rows:
+            out.append(f"xr{r}c{c} wl{r} wz{r} wo{r} bl{c} rbl{c} vdd 0 sram_cell")
+    out.append("")
+    out.append("* the other columns as loads, and the wires of the array and macro")
+    left_out = BITS - ncols
+    for r in rows:
+        for line, load in CELL_LOAD_FF.items():
+            out.append(f"c{line}{r} {line}{r} 0 {left_out * load + 7.0:.1f}f")
+    for c in range(ncols):
+        out.append(f"cbl{c} bl{c} 0 6f")
+        out.append(f"crbl{c} rbl{c} 0 6f")
+    for line, load in COLUMN_IO_LOAD_FF.items():
+        out.append(f"c{line} {line} 0 {left_out * load + 10.0:.1f}f")
+    for line in ("wl_en", "wz_en", "wo_en"):
+        out.append(f"c{line} {line} 0 8f")
+    for b in range(ncols, BITS):
+        out.append(f"cd{b}_q d{b}_q 0 {DIN_LOAD_FF}f")
+    out.append("")
+    out.append("* trip ramp on each read bitline, connected through 1 mohm only after the read")
+    ramp0 = edge_ns(1) + 6.0
+    ramp = 5.0
+    out.append(f"vforce force 0 pwl(0 0 {ramp0:.1f}n 0 {ramp0 + ramp:.1f}n {{vdd}} {ramp0 + 2 * ramp:.1f}n 0)")
+    for c in range(ncols):
+        out.append(f"rforce{c} force rbl{c} 1e12")
+    out.append("")
+    out.append("* stored words, held at their written levels through the operating point")
+    for c, (bit, rest) in enumerate(MARGIN_COLUMNS):
+        for r in rows:
+            value = bit if r == MARGIN_WORD else rest
+            cell = f"xr{r}c{c}"
+            out.append(f".ic v({cell}.q)={{{value}*vdd}} v({cell}.qb)={{{1 - value}*vdd}} v({cell}.a)=0")
+    out.append(".nodeset v(xctl.read_run)=0 v(xctl.write_run)=0 v(xctl.wo_risen)=0 v(xctl.wz_risen)=0 v(xctl.read_end)=0 v(xctl.write_end)=0")
+    out.append("")
+    out.append(".csparam vdd_v={vdd}")
+    out.append("")
+    out.append(".control")
+    out.append("option num_threads=1 gmin=1e-15 klu")
+    out.append("save v(force) v(sen) " + " ".join(f"v(rbl{c}) v(xcol{c}.sense) v(dout{c})" for c in range(ncols)))
+    out.append("let half = vdd_v/2")
+    out.append('set half = "$&half"')
+    out.append("")
+    out.append("* the read, then the trip ramp up and down with the bitlines forced")
+    out.append(f"stop when time > {ramp0:.1f}n")
+    out.append(f"tran 200p {ramp0 + 2 * ramp:.1f}n")
+    for c in range(ncols):
+        out.append(f"alter rforce{c} resistance = 1e-3")
+    out.append("delete all")
+    out.append("resume")
+    out.append("")
+    out.append(f"meas tran t_sense when v(sen)=$half fall=1 from={edge_ns(1) - 1:.1f}n to={ramp0:.1f}n")
+    for c, (bit, _) in enumerate(MARGIN_COLUMNS):
+        out.append(f"meas tran rbl{c}_at find v(rbl{c}) at=t_sense")
+        out.append(f"meas tran dout{c}_end find v(dout{c}) at={ramp0 - 0.5:.1f}n")
+        out.append(f"meas tran t{c}_up when v(xcol{c}.sense)=$half fall=1 from={ramp0 + 0.2:.1f}n to={ramp0 + ramp:.1f}n")
+        out.append(f"meas tran t{c}_down when v(xcol{c}.sense)=$half rise=1 from={ramp0 + ramp:.1f}n to={ramp0 + 2 * ramp:.1f}n")
+        out.append(f"meas tran trip{c}_up find v(force) at=t{c}_up")
+        out.append(f"meas tran trip{c}_down find v(force) at=t{c}_down")
+        out.append("* the two ramp directions cancel the inverter delay")
+        out.append(f"let trip{c} = (trip{c}_up + trip{c}_down)/2")
+    for c, (bit, rest) in enumerate(MARGIN_COLUMNS):
+        out.append(f"* column {c}: stored {bit}, the other cells at {rest}, a wrong dout voids the margin")
+        if bit:
+            out.append(f"let margin1_mv = (rbl{c}_at - trip{c})*1000 - 1e4*(dout{c}_end lt $half)")
+            out.append("print margin1_mv")
+        else:
+            out.append(f"let margin0_mv = (trip{c} - rbl{c}_at)*1000 - 1e4*(dout{c}_end gt $half)")
+            out.append("print margin0_mv")
+    out.append(".endc")
+    out.append("")
+    out.append(".end")
+    return "\n".join(out) + "\n"
+
+
+def main() -> None:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default="benches")
+    args = parser.parse_args()
+    folder = Path(args.folder)
+    (folder / "macro.sp").write_text(deck(cycles()))
+    (folder / "energy.sp").write_text(energy_deck())
+    (folder / "standby.sp").write_text(standby_deck())
+    (folder / "margin.sp").write_text(margin_deck())
+
+
+if __name__ == "__main__":
+    main()

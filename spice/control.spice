@@ -1,0 +1,218 @@
+* control: self-timed read and write sequencer, started by the rising clock edge
+
+.subckt ctl_inv a y vdd vss
+* small, drives one or two gates
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends ctl_inv
+
+.subckt ctl_drive a y vdd vss
+* about 0.1 ns into 70 fF of wire at tt
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends ctl_drive
+
+.subckt ctl_nand2 a b y vdd vss
+* stacked pull-down widened to match the single pull-up, drives a ctl_drive
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna y a mid vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+.ends ctl_nand2
+
+* or of two active-low terms, drives the wire itself to save two stages
+.subckt ctl_nand2_drive a b y vdd vss
+* each pull-up alone matches ctl_drive
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* stack of two at twice the ctl_drive width
+xna y a mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends ctl_nand2_drive
+
+.subckt ctl_nor2 a b y vdd vss
+* stacked pull-up wide, the latches and flags set through it
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends ctl_nor2
+
+.subckt ctl_nor3 a b c y vdd vss
+* three-high pull-up, wide so the set pulse reaches the latch in one gate delay
+xpa mida a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpb midb b mida vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpc y c midb vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends ctl_nor3
+
+* delay units, slow on a rising input and fast on a falling one
+* every chain therefore clears within a few gate delays when its latch resets
+.subckt ctl_delay a y vdd vss
+* strong side for the fast reset
+xp1 mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* long pull-down then long pull-up set about 0.3 ns at tt
+xn1 mid a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp2 y mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* strong side for the fast reset
+xn2 y mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends ctl_delay
+
+.subckt ctl_delay_short a y vdd vss
+* strong side for the fast reset
+xp1 mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* shorter channels, about 0.2 ns at tt
+xn1 mid a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp2 y mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* strong side for the fast reset
+xn2 y mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends ctl_delay_short
+
+* low-level detector, output high below about 0.35 vdd
+* the trip cannot go much under the lvt threshold, so the slow rise of the output covers the line's tail to 0.1 vdd
+.subckt ctl_detect_low a y vdd vss
+* long pull-up, weak against the pull-down and slow on the rising output
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* low threshold for the lowest trip, l=0.5 keeps the gate load on the line small
+xn y a vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends ctl_detect_low
+
+* high-level detector, output low above about 0.66 vdd
+* the trip cannot go much over vdd less the lvt threshold, so the slow fall of the output covers the tail to 0.9 vdd
+.subckt ctl_detect_high a y vdd vss
+* low threshold for the highest trip, narrow to keep the gate load on the bitline small
+xp y a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* long pull-down, weak against the pull-up and slow on the falling output
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends ctl_detect_high
+
+* replica row line, output high while the line is low
+.subckt ctl_row_replica en low vdd vss
+
+* decoder gate, one input held on
+* sized as a plausible two-input decoder nand
+xpa sel_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb sel_b vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xna sel_b en mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnb mid vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* row driver final stage
+* same sizes as the real row driver
+xpd line sel_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnd line sel_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+cline line vss 70f
+
+xdet line low vdd vss ctl_detect_low
+.ends ctl_row_replica
+
+* replica bitline, write driver output with its enables held on
+.subckt ctl_bit_replica in line vdd vss
+* same sizes as the real write driver
+xpd pmid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpe line vss pmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xne line vdd nmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnd nmid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cline line vss 20f
+.ends ctl_bit_replica
+
+.subckt control clk ce_q we_q pc_b park wl_en wz_en wo_en wr_step wr_en sen vdd vss
+
+* clock edge pulse
+* the pulse starts about 0.45 ns after clk at tt, once ce_q and we_q have settled
+xclk1 clk clk_late vdd vss ctl_delay
+xclk2 clk_late clk_later vdd vss ctl_delay
+xclk3 clk_later clk_later_b vdd vss ctl_inv
+xpulse clk_late clk_later_b pulse_b vdd vss ctl_nand2
+
+* cycle kind
+xceb ce_q ce_b vdd vss ctl_inv
+xweb we_q we_b vdd vss ctl_inv
+xsetr pulse_b ce_b we_q set_read vdd vss ctl_nor3
+xsetw pulse_b ce_b we_b set_write vdd vss ctl_nor3
+
+* read sequence
+xrlat1 set_read read_run read_run_b vdd vss ctl_nor2
+xrlat2 read_end read_run_b read_run vdd vss ctl_nor2
+
+* two stages only, the decoder in front of the row lines adds to the precharge lead
+xrd1 read_run read_run_1 vdd vss ctl_inv
+xrd2 read_run_1 read_wl_on vdd vss ctl_inv
+xrd3 read_wl_on read_sen_mid vdd vss ctl_delay
+xrd4 read_sen_mid read_sen_on vdd vss ctl_delay_short
+xrd5 read_sen_on read_sen_off vdd vss ctl_delay
+xrd6 read_sen_off read_wl_off vdd vss ctl_delay_short
+xrd7 read_wl_off read_end vdd vss ctl_delay_short
+xrd8 read_sen_off read_sen_off_b vdd vss ctl_inv
+xrd9 read_wl_off read_wl_off_b vdd vss ctl_inv
+xrd10 read_end read_end_b vdd vss ctl_inv
+
+* write step 1
+xwlat1 set_write write_run write_run_b vdd vss ctl_nor2
+xwlat2 write_end write_run_b write_run vdd vss ctl_nor2
+
+* wo waits for the bitlines to reach the complement, timed, not tracked
+xwd1 write_run write_wl_on vdd vss ctl_delay_short
+xwd2 write_wl_on write_wl_on_b vdd vss ctl_inv
+
+* wo ends once its replica has risen
+* the flag is latched so that it holds while the line falls again, and it is cleared only after write_wl_on
+xwor wo_en wo_low vdd vss ctl_row_replica
+xwol wo_low wo_low_b vdd vss ctl_inv
+xwol1 wo_low_b wo_risen wo_risen_b vdd vss ctl_nor2
+xwol2 write_wl_on_b wo_risen_b wo_risen vdd vss ctl_nor2
+
+* swap after the wo replica is low
+xswap1 wo_risen_b wo_low_b swap vdd vss ctl_nor2
+xswap2 swap wr_step vdd vss ctl_drive
+
+* step 2 after both replica bitlines have swung
+xblu wr_step bit_up vdd vss ctl_bit_replica
+xblin wr_step wr_step_b vdd vss ctl_inv
+xbld wr_step_b bit_down vdd vss ctl_bit_replica
+xblu1 bit_up up_seen_b vdd vss ctl_detect_high
+xbld1 bit_down down_seen vdd vss ctl_detect_low
+xbld2 down_seen down_seen_b vdd vss ctl_inv
+xswapped up_seen_b down_seen_b swapped vdd vss ctl_nor2
+xswapped1 swapped swapped_b vdd vss ctl_inv
+
+* wz ends once its replica has risen, cleared only after swapped
+xwzr wz_en wz_low vdd vss ctl_row_replica
+xwzl wz_low wz_low_b vdd vss ctl_inv
+xwzl1 wz_low_b wz_risen wz_risen_b vdd vss ctl_nor2
+xwzl2 swapped_b wz_risen_b wz_risen vdd vss ctl_nor2
+
+* release after the wz replica is low
+xrel1 wz_risen wz_low release_b vdd vss ctl_nand2
+xrel2 release_b release vdd vss ctl_inv
+xwd8 release write_wl_off vdd vss ctl_delay
+xwd9 write_wl_off write_end vdd vss ctl_delay_short
+xwd10 write_wl_off write_wl_off_b vdd vss ctl_inv
+xwd11 write_end write_end_b vdd vss ctl_inv
+
+* precharge off
+xpcr read_run read_end_b pc_read_b vdd vss ctl_nand2
+xpcw write_run write_end_b pc_write_b vdd vss ctl_nand2
+xpc pc_read_b pc_write_b pc_b vdd vss ctl_nand2_drive
+
+* row enables
+xwlr read_wl_on read_wl_off_b wl_read_b vdd vss ctl_nand2
+xwlw write_wl_on write_wl_off_b wl_write_b vdd vss ctl_nand2
+xwl wl_read_b wl_write_b wl_en vdd vss ctl_nand2_drive
+xwo1 write_wl_on wo_risen_b wo_on_b vdd vss ctl_nand2
+xwo2 wo_on_b wo_en vdd vss ctl_drive
+xwz1 swapped wz_risen_b wz_on_b vdd vss ctl_nand2
+xwz2 wz_on_b wz_en vdd vss ctl_drive
+
+* sense enable
+xsen1 read_sen_on read_sen_off_b sen_b vdd vss ctl_nand2
+xsen2 sen_b sen vdd vss ctl_drive
+
+* write drivers and park
+xwr1 write_run release_b drive_b vdd vss ctl_nand2
+xwr2 drive_b wr_en vdd vss ctl_drive
+xpk1 drive_b drive vdd vss ctl_inv
+xpk2 drive park vdd vss ctl_drive
+
+.ends control

@@ -1,0 +1,76 @@
+* input_regs: address, data and control registers on the rising clock edge
+
+.subckt regs_dff d ck ckb q vdd vss
+
+* master, open while ck is low
+* near minimum, since setup has margin and a slow master keeps new data out of the
+* slave while ck and ckb are both high after the falling clock edge
+xmpi pi d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpic mb ck pi vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmnic mb ckb ni vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmni ni d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* drives the keeper and the slave input
+xmpm m mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmnm m mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* keeper, minimum since it never fights the input stage
+xmpk pk m vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpkc mb ckb pk vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnkc mb ck nk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnk nk m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* slave, open while ck is high
+* wide, it sets the clock to q delay
+xmps ps m vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmpsc s ckb ps vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmnsc s ck ns vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmns ns m vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* keeper, minimum
+xmpf sk s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnf sk s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpt pt sk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmptc s ck pt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmntc s ckb nt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnt nt sk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* output, sized for 10 fF and its route
+xmpo q s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmno q s vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends regs_dff
+
+.subckt input_regs clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ce_q we_q a0_q a1_q a2_q a3_q d0_q d1_q d2_q d3_q d4_q d5_q d6_q d7_q d8_q d9_q d10_q d11_q d12_q d13_q d14_q d15_q vdd vss
+
+* clock buffer
+* ckb is taken from the first stage to open the slave pull-up one stage earlier.
+* it carries 61 um of flop gates and the second stage
+xmpb0 ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmnb0 ckb clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 59 um of flop gates, strong to keep the ck lag behind ckb short
+xmpb1 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnb1 ck ckb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* flops
+xce ce ck ckb ce_q vdd vss regs_dff
+xwe we ck ckb we_q vdd vss regs_dff
+xa0 a0 ck ckb a0_q vdd vss regs_dff
+xa1 a1 ck ckb a1_q vdd vss regs_dff
+xa2 a2 ck ckb a2_q vdd vss regs_dff
+xa3 a3 ck ckb a3_q vdd vss regs_dff
+xd0 d0 ck ckb d0_q vdd vss regs_dff
+xd1 d1 ck ckb d1_q vdd vss regs_dff
+xd2 d2 ck ckb d2_q vdd vss regs_dff
+xd3 d3 ck ckb d3_q vdd vss regs_dff
+xd4 d4 ck ckb d4_q vdd vss regs_dff
+xd5 d5 ck ckb d5_q vdd vss regs_dff
+xd6 d6 ck ckb d6_q vdd vss regs_dff
+xd7 d7 ck ckb d7_q vdd vss regs_dff
+xd8 d8 ck ckb d8_q vdd vss regs_dff
+xd9 d9 ck ckb d9_q vdd vss regs_dff
+xd10 d10 ck ckb d10_q vdd vss regs_dff
+xd11 d11 ck ckb d11_q vdd vss regs_dff
+xd12 d12 ck ckb d12_q vdd vss regs_dff
+xd13 d13 ck ckb d13_q vdd vss regs_dff
+xd14 d14 ck ckb d14_q vdd vss regs_dff
+xd15 d15 ck ckb d15_q vdd vss regs_dff
+
+.ends input_regs

@@ -1,0 +1,35 @@
+* sram_cell: loadless storage pair with a PMOS foot and a separate read port
+
+.subckt sram_cell wl wz wo bl rbl vdd vss
+
+* storage pair, no pull-down
+* minimum width because their drain leakage (GIDL) lifts the floating low node
+* and scales with width; l = 0.5 cuts their subthreshold leakage a hundredfold
+xmp0 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+xmp1 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+
+* write access, row selected
+* ma0 is wide because its leakage into a is what holds a stored 0 against GIDL of mp0
+xma0 q wz a vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.27 as=0.14 pd=2.54 ps=1.28
+* long to keep its leakage into a, which the foot must sink, low
+xma1 qb wo a vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1134 as=0.0588 pd=1.38 ps=0.7
+
+* row access to the write bitline
+* sized to overpower mp0 and mp1 through ma0 and ma1
+xmr bl wl a vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.145 as=0.14 pd=1.29 ps=1.28
+
+* foot, source and body on a in its own n-well
+xmf vss q a a sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0588 as=0.0588 pd=0.7 ps=0.7
+xdwell vss a sky130_fd_pr__model__parasitic__diode_pd2nw area=1.2 perim=4.5
+
+* read port
+* the stack discharges rbl only in the addressed row, so unselected cells never fight it
+xmrd x qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.1176 as=0.1218 pd=1.12 ps=1.13
+xmra rbl wl x vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.1218 as=0.1176 pd=1.13 ps=1.12
+
+* wire inside the cell
+cq q vss 0.3f
+cqb qb vss 0.3f
+ca a vss 0.2f
+
+.ends sram_cell
