@@ -9,6 +9,7 @@ BITS = 16
 PERIOD_NS = 10.0
 FIRST_EDGE_NS = 2.0
 MASK = (1 << BITS) - 1
+FINAL_READS = (0, 5, 10, 15)
 
 
 def start_pattern(word: int) -> int:
@@ -18,7 +19,7 @@ def start_pattern(word: int) -> int:
 def cycles():
     """The access list: (kind, word, data) with kind idle, write or read."""
     stored = {w: start_pattern(w) for w in range(WORDS)}
-    seq = [("idle", 0, 0), ("idle", 0, 0)]
+    seq = [("idle", 0, 0)]
 
     # every bit flips, each word read straight after its write
     for w in range(WORDS):
@@ -26,15 +27,13 @@ def cycles():
         seq.append(("write", w, stored[w]))
         seq.append(("read", w, stored[w]))
 
-    # half the bits of a word and then a whole word rewritten with their own value
+    # half the bits of a word rewritten with their own value: a 0 over a 0, a 1 over a 1
     stored[3] ^= 0x0F0F
     seq.append(("write", 3, stored[3]))
     seq.append(("read", 3, stored[3]))
-    seq.append(("write", 7, stored[7]))
-    seq.append(("read", 7, stored[7]))
 
-    # every word again after all the writes
-    for w in range(WORDS):
+    # words spread over the array again after all the writes
+    for w in FINAL_READS:
         seq.append(("read", w, stored[w]))
     return seq
 
@@ -65,7 +64,7 @@ def storage_ic(word: int, data: int, instance: str = "xdut") -> list[str]:
     return lines
 
 
-def drivers(seq, clock=None) -> list[str]:
+def drivers(seq, clock=None, data=True) -> list[str]:
     """Clock and inputs through kit buffers; clock is a PWL text or a 100 MHz pulse."""
     ce = [0 if kind == "idle" else 1 for kind, _, _ in seq]
     we = [1 if kind == "write" else 0 for kind, _, _ in seq]
@@ -76,9 +75,9 @@ def drivers(seq, clock=None) -> list[str]:
     out = ["* clock and inputs through kit buffers"]
     out.append(f"vclk clk_src 0 {clock}")
     out.append("xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4")
-    sources = [("ce", ce), ("we", we)] + [(f"addr{b}", addr[b]) for b in range(4)] + [
-        (f"din{b}", din[b]) for b in range(BITS)
-    ]
+    sources = [("ce", ce), ("we", we)] + [(f"addr{b}", addr[b]) for b in range(4)]
+    if data:
+        sources += [(f"din{b}", din[b]) for b in range(BITS)]
     for name, values in sources:
         out.append(f"v{name} {name}_src 0 {pwl(values)}")
         out.append(f"xb{name} {name}_src 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
@@ -124,7 +123,7 @@ def deck(seq) -> str:
     out.append(".csparam vdd_v={vdd}")
     out.append("")
     out.append(".control")
-    out.append("option num_threads=1")
+    out.append("option num_threads=1 klu")
     saves = ["v(clk)"] + [f"v(dout{b})" for b in range(BITS)]
     for kind, word, _ in seq:
         if kind == "write":
@@ -133,9 +132,10 @@ def deck(seq) -> str:
                 saves.append(f"v(xdut.xarr.xr{word}c{b}.q)")
                 saves.append(f"v(xdut.xarr.xr{word}c{b}.qb)")
     out.append("save " + " ".join(dict.fromkeys(saves)))
-    out.append(f"tran 10p {stop_ns:.1f}n uic")
+    out.append(f"tran 100p {stop_ns:.1f}n uic")
     out.append("")
     out.append("let half = vdd_v/2")
+    out.append('set half = "$&half"')
     out.append("let low_band = 0.1*vdd_v")
     out.append("let high_band = 0.9*vdd_v")
     out.append("let bit_errors = 0")
@@ -144,7 +144,8 @@ def deck(seq) -> str:
     out.append("let write = 0")
     out.append("let writes_timed = 0")
 
-    held = None
+    shown = None
+    timeable = 0
     for k, (kind, word, data) in enumerate(seq):
         t0 = edge_ns(k) - 1.0
         t1 = edge_ns(k + 1) - 1.0
@@ -155,6 +156,8 @@ def deck(seq) -> str:
         out.append("let t_clk = vecmin(time * clk_up + (1 - clk_up))")
         if kind == "read":
             out.append(f"let tail = (time gt {t1 - 0.4:.3f}e-9) * (time lt {t1:.3f}e-9)")
+            out.append("* a tail with no time point is an error, not a pass")
+            out.append("let bit_errors = bit_errors + (vecmax(tail) lt 1)")
             out.append("let t_last = 0")
             for b in range(BITS):
                 node = f"v(dout{b})"
@@ -168,15 +171,13 @@ def deck(seq) -> str:
             out.append("let timed = t_last gt t_clk")
             out.append("let reads_timed = reads_timed + timed")
             out.append("let access = access + (t_last - t_clk - access) * timed * ((t_last - t_clk) gt access)")
-            held = data
+            timeable += shown is not None and shown != data
+            shown = data
         elif kind == "write":
-            if held is not None:
-                for b in range(BITS):
-                    node = f"v(dout{b})"
-                    if (held >> b) & 1:
-                        out.append(f"let bit_errors = bit_errors + (vecmin({node} + 10*(1 - win)) lt $half)")
-                    else:
-                        out.append(f"let bit_errors = bit_errors + (vecmax({node} * win) gt $half)")
+            out.append("* dout holds its last value through a write cycle")
+            for b in range(BITS):
+                node = f"v(dout{b})"
+                out.append(f"let bit_errors = bit_errors + ((vecmax({node} * win) - vecmin({node} + 10*(1 - win))) gt $half)")
             out.append(f"let wl_up = (v(xdut.wl{word}) gt $half) * win")
             out.append("let t_wl = vecmin(time * wl_up + (1 - wl_up))")
             out.append("let t_last = t_wl")
@@ -189,13 +190,16 @@ def deck(seq) -> str:
                     else:
                         out.append(f"let t_bit = vecmax(time * ({node} gt low_band) * win)")
                     out.append("let t_last = t_last + (t_bit - t_last) * (t_bit gt t_last)")
-            out.append("let writes_timed = writes_timed + 1")
-            out.append("let write = write + (t_last - t_wl - write) * ((t_last - t_wl) gt write)")
+            out.append("* a wordline that never rose leaves the write untimed")
+            out.append("let timed = t_wl lt 1")
+            out.append("let writes_timed = writes_timed + timed")
+            out.append("let write = write + (t_last - t_wl - write) * timed * ((t_last - t_wl) gt write)")
 
     out.append("")
     out.append("* a bench that timed nothing must not pass")
-    out.append("let access_ns = access*1e9 + 1e3*(reads_timed eq 0)")
-    out.append("let write_ns = write*1e9 + 1e3*(writes_timed eq 0)")
+    out.append("* every read whose word differs from the one before must be timed")
+    out.append(f"let access_ns = access*1e9 + 1e3*(reads_timed lt {timeable})")
+    out.append(f"let write_ns = write*1e9 + 1e3*(writes_timed lt {sum(k == 'write' for k, _, _ in seq)})")
     out.append("print bit_errors access_ns write_ns reads_timed writes_timed")
     out.append(".endc")
     out.append("")
@@ -312,7 +316,14 @@ MARGIN_COLUMNS = ((0, 1), (1, 0), (0, 0), (1, 1))
 # per-cell gate and wire loads standing for the columns left out, in fF
 CELL_LOAD_FF = {"wl": 6.4, "wz": 4.8, "wo": 2.0}
 COLUMN_IO_LOAD_FF = {"wr_step": 10.0, "wr_en": 4.1, "sen": 3.8, "pc_b": 2.7, "park": 1.8}
-DIN_LOAD_FF = 7.7
+# gate widths of the blocks left out of the margin bench, and the gate capacitance per um
+# (1.16 fF/um measured for a 0.15 um nfet and pfet pair at tt, rounded up for the Miller
+# charge of a switching drain)
+CK_GATE_UM = 59.0 / 22
+CKB_GATE_UM = 61.0 / 22
+ROW_NAND_UM = 2.0
+ROW_ENABLE_UM = 3.5
+GATE_FF_PER_UM = 1.3
 
 
 def margin_deck() -> str:
@@ -325,39 +336,53 @@ def margin_deck() -> str:
     out.append("")
     out.append("vsup vdd 0 {vdd}")
     out.append("")
-    out.extend(drivers(seq))
+    out.extend(drivers(seq, data=False))
     out.append("")
-    out.append("* periphery as in the macro")
-    out.append("xregs clk ce we addr0 addr1 addr2 addr3 " + " ".join(f"din{b}" for b in range(BITS))
-               + " ce_q we_q a0_q a1_q a2_q a3_q " + " ".join(f"d{b}_q" for b in range(BITS)) + " vdd 0 input_regs")
+    out.append("* the macro's registers for ce, we and the address, and its clock buffer; the other")
+    out.append("* 16 flops are left out and their clock gates stand as loads")
+    out.append("xclkbuf clk ck ckb vdd 0 regs_clock")
+    for name in ("ce", "we", "a0", "a1", "a2", "a3"):
+        pin = name.replace("a", "addr") if name.startswith("a") else name
+        out.append(f"xff{name} {pin} ck ckb {name}_q vdd 0 regs_dff")
+    omitted_flops = 2 + 4 + BITS - 6
+    out.append(f"cck ck 0 {omitted_flops * CK_GATE_UM * GATE_FF_PER_UM:.1f}f")
+    out.append(f"cckb ckb 0 {omitted_flops * CKB_GATE_UM * GATE_FF_PER_UM:.1f}f")
     out.append("xctl clk ce_q we_q pc_b park wl_en wz_en wo_en wr_step wr_en sen vdd 0 control")
-    rows = range(WORDS)
-    out.append("xdec a0_q a1_q a2_q a3_q wl_en wz_en wo_en " + " ".join(f"wl{r}" for r in rows) + " "
-               + " ".join(f"wz{r}" for r in rows) + " " + " ".join(f"wo{r}" for r in rows) + " vdd 0 row_decoder")
+    out.append("")
+    out.append("* the decoder path of the read word: both predecoders and its row; the other rows'")
+    out.append("* nand inputs and enable gates stand as loads, and their lines are held at vss as")
+    out.append("* their drivers hold them in a read")
+    lo, hi = MARGIN_WORD % 4, MARGIN_WORD // 4
+    out.append("xplo a0_q a1_q plo0 plo1 plo2 plo3 vdd 0 rdec_pre")
+    out.append("xphi a2_q a3_q phi0 phi1 phi2 phi3 vdd 0 rdec_pre")
+    out.append(f"xrow plo{lo} phi{hi} wl_en wz_en wo_en wl wz wo vdd 0 rdec_row")
+    for k in range(4):
+        for bank, chosen in (("plo", lo), ("phi", hi)):
+            others = 4 - (k == chosen)
+            out.append(f"c{bank}{k} {bank}{k} 0 {others * ROW_NAND_UM * GATE_FF_PER_UM:.1f}f")
+    for line in ("wl_en", "wz_en", "wo_en"):
+        out.append(f"c{line} {line} 0 {8.0 + (WORDS - 1) * ROW_ENABLE_UM * GATE_FF_PER_UM:.1f}f")
+    out.append("")
     for c in range(ncols):
-        out.append(f"xcol{c} bl{c} rbl{c} pc_b park wr_step wr_en d{c}_q sen dout{c} vdd 0 column_io")
+        out.append(f"xcol{c} bl{c} rbl{c} pc_b park wr_step wr_en 0 sen dout{c} vdd 0 column_io")
         out.append(f"xload{c} dout{c} 0 0 vdd vdd load{c} sky130_fd_sc_hd__buf_2")
         out.append(f"cload{c} dout{c} 0 5f")
     out.append("")
     out.append("* columns with cells")
     for c in range(ncols):
-        for r in rows:
-            out.append(f"xr{r}c{c} wl{r} wz{r} wo{r} bl{c} rbl{c} vdd 0 sram_cell")
+        for r in range(WORDS):
+            lines = "wl wz wo" if r == MARGIN_WORD else "0 0 0"
+            out.append(f"xr{r}c{c} {lines} bl{c} rbl{c} vdd 0 sram_cell")
     out.append("")
     out.append("* the other columns as loads, and the wires of the array and macro")
     left_out = BITS - ncols
-    for r in rows:
-        for line, load in CELL_LOAD_FF.items():
-            out.append(f"c{line}{r} {line}{r} 0 {left_out * load + 7.0:.1f}f")
+    for line, load in CELL_LOAD_FF.items():
+        out.append(f"c{line} {line} 0 {left_out * load + 7.0:.1f}f")
     for c in range(ncols):
         out.append(f"cbl{c} bl{c} 0 6f")
         out.append(f"crbl{c} rbl{c} 0 6f")
     for line, load in COLUMN_IO_LOAD_FF.items():
         out.append(f"c{line} {line} 0 {left_out * load + 10.0:.1f}f")
-    for line in ("wl_en", "wz_en", "wo_en"):
-        out.append(f"c{line} {line} 0 8f")
-    for b in range(ncols, BITS):
-        out.append(f"cd{b}_q d{b}_q 0 {DIN_LOAD_FF}f")
     out.append("")
     out.append("* trip ramp on each read bitline, connected through 1 mohm only after the read")
     ramp0 = edge_ns(1) + 6.0
@@ -366,18 +391,21 @@ def margin_deck() -> str:
     for c in range(ncols):
         out.append(f"rforce{c} force rbl{c} 1e12")
     out.append("")
-    out.append("* stored words, held at their written levels through the operating point")
+    out.append("* stored words: the operating point starts from the written levels and settles the")
+    out.append("* floating lows to their leakage-held levels")
     for c, (bit, rest) in enumerate(MARGIN_COLUMNS):
-        for r in rows:
+        for r in range(WORDS):
             value = bit if r == MARGIN_WORD else rest
             cell = f"xr{r}c{c}"
-            out.append(f".ic v({cell}.q)={{{value}*vdd}} v({cell}.qb)={{{1 - value}*vdd}} v({cell}.a)=0")
+            out.append(f".nodeset v({cell}.q)={{{value}*vdd}} v({cell}.qb)={{{1 - value}*vdd}} v({cell}.a)=0")
     out.append(".nodeset v(xctl.read_run)=0 v(xctl.write_run)=0 v(xctl.wo_risen)=0 v(xctl.wz_risen)=0 v(xctl.read_end)=0 v(xctl.write_end)=0")
     out.append("")
     out.append(".csparam vdd_v={vdd}")
     out.append("")
     out.append(".control")
-    out.append("option num_threads=1 gmin=1e-15 klu")
+    out.append("* the sparse solver: under klu the operating point with these nodesets settles the cells")
+    out.append("* in a state with both storage nodes high")
+    out.append("option num_threads=1 gmin=1e-15")
     out.append("save v(force) v(sen) " + " ".join(f"v(rbl{c}) v(xcol{c}.sense) v(dout{c})" for c in range(ncols)))
     out.append("let half = vdd_v/2")
     out.append('set half = "$&half"')

@@ -38,9 +38,9 @@ xmno q s vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 
 .ends regs_dff
 
-.subckt input_regs clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ce_q we_q a0_q a1_q a2_q a3_q d0_q d1_q d2_q d3_q d4_q d5_q d6_q d7_q d8_q d9_q d10_q d11_q d12_q d13_q d14_q d15_q vdd vss
+.subckt regs_clock clk ck ckb vdd vss
 
-* clock buffer
+* clock buffer of the 22 flops
 * ckb is taken from the first stage to open the slave pull-up one stage earlier.
 * it carries 61 um of flop gates and the second stage
 xmpb0 ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -48,6 +48,13 @@ xmnb0 ckb clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58
 * 59 um of flop gates, strong to keep the ck lag behind ckb short
 xmpb1 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmnb1 ck ckb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.ends regs_clock
+
+.subckt input_regs clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ce_q we_q a0_q a1_q a2_q a3_q d0_q d1_q d2_q d3_q d4_q d5_q d6_q d7_q d8_q d9_q d10_q d11_q d12_q d13_q d14_q d15_q vdd vss
+
+* clock buffer
+xclk clk ck ckb vdd vss regs_clock
 
 * flops
 xce ce ck ckb ce_q vdd vss regs_dff
