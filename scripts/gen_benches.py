@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Type out the whole-macro benches: macro.sp, energy.sp and standby.sp."""
+"""Type out the benches that follow the macro's pattern and netlist: macro, energy, standby,
+margin and retention."""
 
 import argparse
 from pathlib import Path
@@ -441,6 +442,78 @@ def margin_deck() -> str:
     out.append(".end")
     return "\n".join(out) + "\n"
 
+RETENTION_READS = 100
+
+
+def retention_deck() -> str:
+    """A stored 0 in row 0 through 1 us of reads of rows 1 to 15, then read itself."""
+    slot_ns = PERIOD_NS
+    out = []
+    out.append("retention: a stored 0 through 1 us of reads of the other 15 cells of its column")
+    out.append("* written by scripts/gen_benches.py, do not edit")
+    out.append("")
+    out.append("vsup vdd 0 {vdd}")
+    out.append("")
+    out.append("* read sequencing at 100 MHz through kit inverters, each source the complement")
+    out.append("vpcn pcn 0 pulse({vdd} 0 0.5n 0.05n 0.05n 2.3n 10n)")
+    out.append("xipc pcn 0 0 vdd vdd pc_b sky130_fd_sc_hd__inv_2")
+    out.append("vsenn senn 0 pulse({vdd} 0 1.7n 0.05n 0.05n 0.6n 10n)")
+    out.append("xisen senn 0 0 vdd vdd sen sky130_fd_sc_hd__inv_2")
+    out.append("vhigh high 0 {vdd}")
+    out.append("* bl stays parked low, as in every read")
+    out.append("xipark 0 0 0 vdd vdd park sky130_fd_sc_hd__inv_2")
+    out.append("xiidle high 0 0 vdd vdd idle_low sky130_fd_sc_hd__inv_4")
+    out.append("")
+    out.append(f"* rows 1 to 15 read in turn, {RETENTION_READS} reads in 1 us, then row 0 alone")
+    slots = {r: [] for r in range(WORDS)}
+    for m in range(RETENTION_READS):
+        slots[m % (WORDS - 1) + 1].append(m)
+    slots[0].append(RETENTION_READS)
+    for r in range(WORDS):
+        points = ["0 {vdd}"]
+        for m in slots[r]:
+            t = 1.0 + slot_ns * m
+            points += [f"{t:.2f}n {{vdd}}", f"{t + 0.05:.2f}n 0", f"{t + 1.55:.2f}n 0", f"{t + 1.6:.2f}n {{vdd}}"]
+        out.append(f"vwl{r}n wl{r}n 0 pwl({' '.join(points)})")
+        out.append(f"xiwl{r} wl{r}n 0 0 vdd vdd wl{r} sky130_fd_sc_hd__inv_4")
+    out.append("")
+    out.append("* the column, write lines held low")
+    for r in range(WORDS):
+        out.append(f"xc{r} wl{r} idle_low idle_low bl rbl vdd 0 sram_cell")
+    out.append("xcol bl rbl pc_b park idle_low idle_low idle_low sen dout vdd 0 column_io")
+    out.append("xload dout 0 0 vdd vdd load sky130_fd_sc_hd__buf_2")
+    out.append("")
+    out.append("* loads of the other 15 cells on each row line and the column wires")
+    for r in range(WORDS):
+        out.append(f"cwl{r} wl{r} 0 {(BITS - 1) * CELL_LOAD_FF['wl'] + 7.0:.1f}f")
+    out.append("cbl bl 0 6f")
+    out.append("crbl rbl 0 6f")
+    out.append("")
+    out.append("* hold state, settled by the operating point")
+    for r in range(WORDS):
+        value = 0 if r == 0 else 1
+        out.append(f".nodeset v(xc{r}.q)={{{value}*vdd}} v(xc{r}.qb)={{{1 - value}*vdd}} v(xc{r}.a)=0")
+    out.append("")
+    end = 1.0 + slot_ns * RETENTION_READS
+    out.append(".csparam vdd_v={vdd}")
+    out.append("")
+    out.append(".control")
+    out.append("option num_threads=1 gmin=1e-15")
+    out.append("save v(xc0.q) v(xc0.qb) v(dout)")
+    out.append(f"tran 200p {end + 4:.0f}n")
+    out.append(f"meas tran q_peak max v(xc0.q) from=0 to={end - 1:.0f}n")
+    out.append(f"meas tran q_end find v(xc0.q) at={end - 1:.0f}n")
+    out.append(f"meas tran qb_end find v(xc0.qb) at={end - 1:.0f}n")
+    out.append(f"meas tran dout_end find v(dout) at={end + 3:.0f}n")
+    out.append("let q_peak_mv = q_peak*1000")
+    out.append("* held: q still within 10% of vss and qb of vdd after 1 us, and row 0 reads 0")
+    out.append("let held = (q_end lt 0.1*vdd_v) * (qb_end gt 0.9*vdd_v) * (dout_end lt 0.5*vdd_v)")
+    out.append("print held q_peak_mv")
+    out.append(".endc")
+    out.append("")
+    out.append(".end")
+    return "\n".join(out) + "\n"
+
 
 def main() -> None:
     parser = argparse.ArgumentParser(description=__doc__)
@@ -451,6 +524,7 @@ def main() -> None:
     (folder / "energy.sp").write_text(energy_deck())
     (folder / "standby.sp").write_text(standby_deck())
     (folder / "margin.sp").write_text(margin_deck())
+    (folder / "retention.sp").write_text(retention_deck())
 
 
 if __name__ == "__main__":
