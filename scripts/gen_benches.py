@@ -100,41 +100,22 @@ def macro(instance: str, supply: str, suffix: str = "") -> list[str]:
     return out
 
 
-def deck(seq) -> str:
-    n = len(seq)
-    stop_ns = edge_ns(n)
+class MacroNodes:
+    """Names of the nets that the macro checks read, inside the macro instance xdut."""
 
+    def wl(self, word: int) -> str:
+        return f"xdut.wl{word}"
+
+    def q(self, word: int, bit: int) -> str:
+        return f"xdut.xarr.xr{word}c{bit}.q"
+
+    def qb(self, word: int, bit: int) -> str:
+        return f"xdut.xarr.xr{word}c{bit}.qb"
+
+
+def macro_checks(seq, nodes=MacroNodes()) -> list[str]:
+    """Control lines that turn the saved waveforms into bit_errors, access_ns and write_ns."""
     out = []
-    out.append("macro: whole sram16x16 writes and reads a pattern at 100 MHz")
-    out.append("* written by scripts/gen_benches.py, do not edit")
-    out.append("")
-    out.append(".include $ROOT/spice/sram16x16.spice")
-    out.append("")
-    out.append("vsup vdd 0 {vdd}")
-    out.append("")
-    out.extend(drivers(seq))
-    out.append("")
-    out.append("* macro and the next stage on dout")
-    out.extend(macro("xdut", "vdd"))
-    out.append("")
-    out.append("* stored words at power-up")
-    for w in range(WORDS):
-        out.extend(storage_ic(w, start_pattern(w)))
-    out.append("")
-    out.append(".csparam vdd_v={vdd}")
-    out.append("")
-    out.append(".control")
-    out.append("option num_threads=1 klu")
-    saves = ["v(clk)"] + [f"v(dout{b})" for b in range(BITS)]
-    for kind, word, _ in seq:
-        if kind == "write":
-            saves.append(f"v(xdut.wl{word})")
-            for b in range(BITS):
-                saves.append(f"v(xdut.xarr.xr{word}c{b}.q)")
-                saves.append(f"v(xdut.xarr.xr{word}c{b}.qb)")
-    out.append("save " + " ".join(dict.fromkeys(saves)))
-    out.append(f"tran 100p {stop_ns:.1f}n uic")
-    out.append("")
     out.append("let half = vdd_v/2")
     out.append('set half = "$&half"')
     out.append("let low_band = 0.1*vdd_v")
@@ -179,13 +160,12 @@ def deck(seq) -> str:
             for b in range(BITS):
                 node = f"v(dout{b})"
                 out.append(f"let bit_errors = bit_errors + ((vecmax({node} * win) - vecmin({node} + 10*(1 - win))) gt $half)")
-            out.append(f"let wl_up = (v(xdut.wl{word}) gt $half) * win")
+            out.append(f"let wl_up = (v({nodes.wl(word)}) gt $half) * win")
             out.append("let t_wl = vecmin(time * wl_up + (1 - wl_up))")
             out.append("let t_last = t_wl")
             for b in range(BITS):
                 value = (data >> b) & 1
-                cell = f"xdut.xarr.xr{word}c{b}"
-                for node, target in ((f"v({cell}.q)", value), (f"v({cell}.qb)", 1 - value)):
+                for node, target in ((f"v({nodes.q(word, b)})", value), (f"v({nodes.qb(word, b)})", 1 - value)):
                     if target:
                         out.append(f"let t_bit = vecmax(time * ({node} lt high_band) * win)")
                     else:
@@ -202,6 +182,45 @@ def deck(seq) -> str:
     out.append(f"let access_ns = access*1e9 + 1e3*(reads_timed lt {timeable})")
     out.append(f"let write_ns = write*1e9 + 1e3*(writes_timed lt {sum(k == 'write' for k, _, _ in seq)})")
     out.append("print bit_errors access_ns write_ns reads_timed writes_timed")
+    return out
+
+
+def deck(seq) -> str:
+    n = len(seq)
+    stop_ns = edge_ns(n)
+
+    out = []
+    out.append("macro: whole sram16x16 writes and reads a pattern at 100 MHz")
+    out.append("* written by scripts/gen_benches.py, do not edit")
+    out.append("")
+    out.append(".include $ROOT/spice/sram16x16.spice")
+    out.append("")
+    out.append("vsup vdd 0 {vdd}")
+    out.append("")
+    out.extend(drivers(seq))
+    out.append("")
+    out.append("* macro and the next stage on dout")
+    out.extend(macro("xdut", "vdd"))
+    out.append("")
+    out.append("* stored words at power-up")
+    for w in range(WORDS):
+        out.extend(storage_ic(w, start_pattern(w)))
+    out.append("")
+    out.append(".csparam vdd_v={vdd}")
+    out.append("")
+    out.append(".control")
+    out.append("option num_threads=1 klu")
+    saves = ["v(clk)"] + [f"v(dout{b})" for b in range(BITS)]
+    for kind, word, _ in seq:
+        if kind == "write":
+            saves.append(f"v({MacroNodes().wl(word)})")
+            for b in range(BITS):
+                saves.append(f"v({MacroNodes().q(word, b)})")
+                saves.append(f"v({MacroNodes().qb(word, b)})")
+    out.append("save " + " ".join(dict.fromkeys(saves)))
+    out.append(f"tran 100p {stop_ns:.1f}n uic")
+    out.append("")
+    out.extend(macro_checks(seq))
     out.append(".endc")
     out.append("")
     out.append(".end")

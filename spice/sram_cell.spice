@@ -4,7 +4,7 @@
 
 * storage pair, no pull-down
 * minimum width because their drain leakage (GIDL) lifts the floating low node
-* and scales with width; l = 0.5 cuts their subthreshold leakage a hundredfold
+* and scales with width; l = 0.5 cuts their off current about ten times at sf and 70 c
 xmp0 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 xmp1 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 

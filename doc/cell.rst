@@ -1,0 +1,152 @@
+Bit cell
+========
+
+The macro's cell is the single-ended loadless 6T cell of the paper "A Single-ended 28 nm CMOS
+6T SRAM Design with Read-assist Path and PDP Reduction Circuitry" (section 2.1), with its read
+moved to a separate two-device read port. The storage pair has no pull-down, so a stored 0 is
+held only by the balance of subthreshold currents, and the PMOS foot keeps that balance. The
+6T cell failed the first gate in three sizing attempts, and the read-port cell passes it with
+a wide margin. The netlist is ``spice/sram_cell.spice``.
+
+Devices
+-------
+
+==========  ==================  =============  ======  ===================  ==========================================
+Device      Type                W/L (um)       Gate    Drain, source        Role
+==========  ==================  =============  ======  ===================  ==========================================
+mp0         pfet_01v8           0.42 / 0.5     qb      q, vdd               storage pull-up
+mp1         pfet_01v8           0.42 / 0.5     q       qb, vdd              storage pull-up
+ma0         nfet_01v8_lvt       1.0 / 0.5      wz      q, a                 write access, pulls q low
+ma1         nfet_01v8_lvt       0.42 / 0.5     wo      qb, a                write access, pulls qb low
+mr          nfet_01v8_lvt       1.0 / 0.5      wl      bl, a                row access to the write bitline
+mf          pfet_01v8_lvt       0.42 / 0.35    q       vss, a (body a)      foot, in its own n-well tied to a
+mrd         nfet_01v8_lvt       0.84 / 0.15    qb      x, vss               read driver
+mra         nfet_01v8_lvt       0.84 / 0.15    wl      rbl, x               read select of the addressed row
+==========  ==================  =============  ======  ===================  ==========================================
+
+The foot's n-well is modelled by the kit's n-well to p-well junction
+(``sky130_fd_pr__model__parasitic__diode_pd2nw``, 1.2 um\ :sup:`2`, 4.5 um perimeter) from vss to
+a. The cell wiring is estimated at 0.3 fF on q and qb and 0.2 fF on a.
+
+Ports are ``wl wz wo bl rbl vdd vss``. wl selects the row for both reads and writes, wz and wo
+are the two write steps, bl is the write bitline and rbl the precharged read bitline.
+
+Operation
+---------
+
+Read. rbl is precharged to vdd, bl stays parked low and wl rises with wz and wo low. If q is 0,
+qb is high and the mrd and mra stack discharges rbl. If q is 1 the stack is off and rbl stays
+high. The read current never passes through a storage node, and the cells of the other rows
+hold their mra off, so a column of 0s cannot hold rbl up.
+
+Write. Both steps take place while wl is high. In step 1 wo rises with every bitline driven to
+the complement of its data bit, so the columns that write 0 pull qb low through mr and ma1. When
+the wo replica has fallen below 0.1 vdd the write drivers swap to the true data, and when both
+bit replicas have passed 90% wz rises, so the columns that write 1 pull q low through mr and ma0.
+Because the last step writes the true data through q, every 0 is written last and no later
+step disturbs it. park comes on while wl is still high, which clears a, and then wl falls.
+
+Hold. Every row line is low and every bitline is parked low. With q at 0 the foot conducts and
+sinks the leakage of ma1 from the high qb into a. With q at 1 the foot is off and the leakage
+of mr into the parked bitline holds a, and so qb, low.
+
+Foot ratio
+----------
+
+Equation 1 of the paper's section 2.1 balances the currents at the access node of a cell
+storing 0: the foot sinks what the off access devices and mr bring in. Gate and junction
+leakage are small against subthreshold current, so the balance reduces to the foot against
+the access device on the high node (equation 2). Both currents follow the subthreshold law of
+equation 3, so the largest access width that a foot of given width balances at an access-node
+voltage V\ :sub:`wal` is the ratio of their currents per um at that voltage (equation 4).
+
+The ratio is taken from the kit's models rather than from equation 4's parameters, with the
+foot at zero body bias (body on a), for pfet_01v8_lvt at L = 0.35 um against nfet_01v8_lvt at
+the sf process, 1.98 V and 70 C, where the nfet is fast and the pfet slow. The run is
+``benches/unit/foot_ratio.sp`` (plain ngspice, a DC sweep of a with the access device's drain
+at vdd and gate at vss, and the foot's gate on a stored 0 at vss).
+
+=====================================  ============  ============
+Current per um, sf, 1.98 V, 70 C        a = 20 mV     a = 40 mV
+=====================================  ============  ============
+foot, pfet_01v8_lvt, L = 0.35            50.0 pA       137 pA
+access, nfet_01v8_lvt, L = 0.15          121 pA        70.0 pA
+access, nfet_01v8_lvt, L = 0.5           11.6 pA       6.2 pA
+largest access width per um of foot,     0.41          1.96
+L = 0.15
+largest access width per um of foot,     4.3           22
+L = 0.5
+=====================================  ============  ============
+
+The paper found its access node at 38 mV. At 40 mV a minimum-length access device may be at
+most 1.96 times as wide as the foot, and at 20 mV only 0.41 times. The cell's ma1 is as wide
+as the foot but 0.5 um long, a ratio of 1.0 against an allowance of 4.3 at 20 mV, so a
+settles below 20 mV from the access leakage alone. The long access devices leave the foot's
+capacity for the drain leakage (GIDL) of mp0, which is what lifts a stored 0 in this kit.
+
+First gate
+----------
+
+The first gate reads a stored 0 from the leakage-settled hold state in one column of 16 cells
+at 1.62 V, at ss_cold and sf_cold, with the real column periphery and the other 15 cells
+holding 1. It passes if the bitline falls 150 mV below the sense trip within 1.5 ns of wl
+rising. The bench is ``benches/first_gate.sp`` and the row ``first_gate_read`` holds it in CI.
+
+Three sizing attempts of the 6T cell failed it. Their netlists and bench are kept in
+``tests/cases/cell_6t/``. Each attempt had the foot in its own well tied to a.
+
+=========  ==========================================================  ==========  ==========  ==========
+Attempt    Sizes (W/L, um)                                             tt          ss_cold     sf_cold
+=========  ==========================================================  ==========  ==========  ==========
+1          mp0 .42/.5, mp1 .42/1.4, ma0 and ma1 .42/.15, mr .84/1,     q holds at  bl stops    bl stops
+           foot .42/.35                                                155 mV      at 1.42 V   at 1.34 V
+2          as 1 with ma0 4/.5 and ma1 .42/.5                           1.50 ns     bl stops    bl stops
+                                                                                   at 1.22 V   at 0.97 V
+3          as 2 with mr 2/1, foot 1/.35, mp1 .42/3, and the trip       0.77 ns     2.12 ns     1.67 ns
+           taken at 0.72 vdd less 0.15 V
+=========  ==========================================================  ==========  ==========  ==========
+
+The cause is the same in all three. The drain leakage (GIDL) of the storage pfet, about
+5e-14 A at ss_cold and 2e-13 A at tt for 0.42 um, is larger than what the low-threshold access
+devices and the foot can sink at cold, so the settled stored 0 floats at 0.2 to 0.44 V. The
+foot then starts the read with little overdrive, and the two source followers in series (mr and
+the foot) leave no headroom at 1.62 V. Attempt 3 brings the floating 0 down to 68 mV at ss_cold
+(peak 138 mV during the read) and 21 mV at sf_cold (peak 98 mV) and still misses 1.5 ns.
+
+The read-port cell passes with the same storage pair and foot. First gate runs
+(``signoff sim signoff/sram16x16.toml first_gate --corner C``, schematic):
+
+=========  ============  ============  ==================  ==========  ============
+Corner     read time     sense trip    rbl at that time    q at hold   q peak
+=========  ============  ============  ==================  ==========  ============
+ss_cold    0.218 ns      0.810 V       0.660 V             283 mV      292 mV
+sf_cold    0.150 ns      0.697 V       0.547 V             59 mV       70 mV
+=========  ============  ============  ==================  ==========  ============
+
+Note that at ss_cold the settled stored 0 still floats near 0.28 V. It reads correctly because
+the read port's gate is on qb, which stays at vdd, but it is outside the 10% band of a rail, and
+retention is specified only at 70 C.
+
+Changes from the original cell
+------------------------------
+
+- Read port. The read moves from mr and the foot in series to a separate stack, mrd gated by qb
+  and mra gated by wl, on its own bitline rbl. The 6T read path failed the first gate (see
+  above). The plan's 7T port with a row read-ground line was not used, because with a column of
+  0s every unselected cell's mrd pulls rbl up from its high read-ground line and the bitline
+  stalls near 0.8 to 0.9 V at 1.62 V. With mrd's source on vss and the row select in series,
+  unselected cells are off.
+- Write order. wo writes the complement first and wz the true data last. With wz first, the
+  bitline swing of step 2 lifts a, and through the foot's coupling the 0 just written, while
+  wo ties qb to a and mp0 can charge q.
+- Row lines. wz and wo are row lines, not column lines, so a half-selected cell never shares
+  the charge of a with its stored 0.
+- Parked bitline. bl is parked low between accesses, because a cell storing 1 has no other
+  path that holds a low.
+- Foot well. The foot has its own n-well tied to a, so its threshold does not rise with body
+  bias in hold.
+- Storage pair length. mp0 and mp1 are 0.5 um long, which cuts their off current at sf,
+  1.98 V and 70 C from 12.5 pA to 1.28 pA against 0.15 um (``benches/unit/foot_ratio.sp``), and
+  minimum width, because their GIDL scales with width.
+- No wordline boost. The paper's boost and its voltage detector are left out, as the
+  specification requires.
