@@ -120,7 +120,9 @@ def macro_checks(seq, nodes=MacroNodes()) -> list[str]:
     out.append('set half = "$&half"')
     out.append("let low_band = 0.1*vdd_v")
     out.append("let high_band = 0.9*vdd_v")
-    out.append("let bit_errors = 0")
+    # every check line takes one off the start value, so a line that ngspice could not
+    # evaluate (a missing or garbled vector) is left standing as an error
+    out.append("let bit_errors = CHECK_LINES")
     out.append("let access = 0")
     out.append("let reads_timed = 0")
     out.append("let write = 0")
@@ -138,16 +140,17 @@ def macro_checks(seq, nodes=MacroNodes()) -> list[str]:
         out.append("let t_clk = vecmin(time * clk_up + (1 - clk_up))")
         if kind == "read":
             out.append(f"let tail = (time gt {t1 - 0.4:.3f}e-9) * (time lt {t1:.3f}e-9)")
-            out.append("* a tail with no time point is an error, not a pass")
+            out.append("* dout within 10% of its rail at the end of the cycle; a tail with no time point")
+            out.append("* is an error, not a pass")
             out.append("let bit_errors = bit_errors + (vecmax(tail) lt 1)")
             out.append("let t_last = 0")
             for b in range(BITS):
                 node = f"v(dout{b})"
                 if (data >> b) & 1:
-                    out.append(f"let bit_errors = bit_errors + (vecmin({node} + 10*(1 - tail)) lt $half)")
+                    out.append(f"let bit_errors = bit_errors + (vecmin({node} + 10*(1 - tail)) lt high_band)")
                     out.append(f"let t_bit = vecmax(time * ({node} lt $half) * win)")
                 else:
-                    out.append(f"let bit_errors = bit_errors + (vecmax({node} * tail) gt $half)")
+                    out.append(f"let bit_errors = bit_errors + (vecmax({node} * tail) gt low_band)")
                     out.append(f"let t_bit = vecmax(time * ({node} gt $half) * win)")
                 out.append("let t_last = t_last + (t_bit - t_last) * (t_bit gt t_last)")
             out.append("let timed = t_last gt t_clk")
@@ -182,6 +185,12 @@ def macro_checks(seq, nodes=MacroNodes()) -> list[str]:
     out.append(f"let access_ns = access*1e9 + 1e3*(reads_timed lt {timeable})")
     out.append(f"let write_ns = write*1e9 + 1e3*(writes_timed lt {sum(k == 'write' for k, _, _ in seq)})")
     out.append("print bit_errors access_ns write_ns reads_timed writes_timed")
+    checks = 0
+    for i, line in enumerate(out):
+        if line.startswith("let bit_errors = bit_errors + "):
+            out[i] = line.replace("bit_errors + ", "bit_errors - 1 + ", 1)
+            checks += 1
+    out[out.index("let bit_errors = CHECK_LINES")] = f"let bit_errors = {checks}"
     return out
 
 

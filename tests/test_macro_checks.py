@@ -46,7 +46,8 @@ class Waveform:
 
 
 def synthetic_deck(seq, access_ns=2.0, write_ns=1.2, wrong_read=None, write_glitch=None,
-                   dead_wordline=None, stuck_cell=None, late_read=None, late_by_ns=8.5):
+                   dead_wordline=None, stuck_cell=None, late_read=None, late_by_ns=8.5,
+                   slow_cycle=None, slow_by_ns=0.0, drop_node=None):
     """A deck of sources that behave as the macro should, with one fault planted if asked."""
     nodes = FlatNodes()
     dout = [Waveform(0.0) for _ in range(gb.BITS)]
@@ -60,6 +61,7 @@ def synthetic_deck(seq, access_ns=2.0, write_ns=1.2, wrong_read=None, write_glit
             if wrong_read == k:
                 shown ^= 1 << 5
             delay = access_ns + (late_by_ns if late_read == k else 0.0)
+            delay += slow_by_ns if slow_cycle == k else 0.0
             for b in range(gb.BITS):
                 dout[b].move(edge + delay - EDGE_NS / 2, EDGE_NS, VDD * ((shown >> b) & 1))
         elif kind == "write":
@@ -69,7 +71,7 @@ def synthetic_deck(seq, access_ns=2.0, write_ns=1.2, wrong_read=None, write_glit
                 line.move(edge + WL_DELAY_NS + 2.0, EDGE_NS, 0.0)
             rise = edge + WL_DELAY_NS
             # the ramp crosses the 10% band edge exactly write_ns after wl
-            ramp = write_ns / 0.9
+            ramp = (write_ns + (slow_by_ns if slow_cycle == k else 0.0)) / 0.9
             for b in range(gb.BITS):
                 old = (stored[word] >> b) & 1
                 new = (data >> b) & 1
@@ -89,7 +91,8 @@ def synthetic_deck(seq, access_ns=2.0, write_ns=1.2, wrong_read=None, write_glit
     out.append(f"vclk clk 0 pulse(0 {VDD} {gb.FIRST_EDGE_NS - EDGE_NS / 2}n {EDGE_NS}n {EDGE_NS}n "
                f"{gb.PERIOD_NS / 2 - EDGE_NS}n {gb.PERIOD_NS}n)")
     for b, wave in enumerate(dout):
-        out.append(f"vdout{b} dout{b} 0 {wave.pwl()}")
+        if drop_node != f"dout{b}":
+            out.append(f"vdout{b} dout{b} 0 {wave.pwl()}")
     for word, wave in wordlines.items():
         out.append(f"vwl{word} wl{word} 0 {wave.pwl()}")
     for name, wave in cells.items():
@@ -102,13 +105,17 @@ def synthetic_deck(seq, access_ns=2.0, write_ns=1.2, wrong_read=None, write_glit
     return "\n".join(out) + "\n"
 
 
-def figures(deck_text, tmp_path):
+def simulate(deck_text, tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     deck = tmp_path / "synthetic.sp"
     deck.write_text(deck_text)
-    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
-                         cwd=tmp_path, timeout=600)
+    return subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                          cwd=tmp_path, timeout=600)
+
+
+def figures(deck_text, tmp_path):
+    run = simulate(deck_text, tmp_path)
     printed = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", run.stdout, re.M))
     for name in ("bit_errors", "access_ns", "write_ns"):
         assert name in printed, f"{name} not printed:\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}"
@@ -165,6 +172,32 @@ def test_wordline_that_never_rises_leaves_the_write_untimed(tmp_path):
 def test_cell_that_never_flips_sets_the_write_time(tmp_path):
     result = figures(synthetic_deck(SEQ, stuck_cell=(index_of("write", 5), 7)), tmp_path)
     assert result["write_ns"] > 5.0
+
+
+@pytest.mark.parametrize("nth", [1, -2])
+def test_slowest_read_sets_the_access_time_in_either_order(tmp_path, nth):
+    result = figures(synthetic_deck(SEQ, slow_cycle=index_of("read", nth), slow_by_ns=1.5), tmp_path)
+    assert result["bit_errors"] == 0
+    assert result["access_ns"] == pytest.approx(3.5, abs=0.03)
+
+
+@pytest.mark.parametrize("nth", [1, -2])
+def test_slowest_write_sets_the_write_time_in_either_order(tmp_path, nth):
+    result = figures(synthetic_deck(SEQ, slow_cycle=index_of("write", nth), slow_by_ns=0.6), tmp_path)
+    assert result["bit_errors"] == 0
+    assert result["write_ns"] == pytest.approx(1.8, abs=0.03)
+
+
+def test_missing_output_is_not_a_pass(tmp_path):
+    run = simulate(synthetic_deck(SEQ, drop_node="dout9"), tmp_path)
+    printed = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", run.stdout, re.M))
+    assert float(printed.get("bit_errors", 1)) > 0
+
+
+def test_output_stuck_at_mid_rail_is_an_error(tmp_path):
+    deck = synthetic_deck(SEQ).replace("vdout4 dout4 0 pwl(", f"vdout4 dout4 0 {VDD / 2} ; pwl(")
+    result = figures(deck, tmp_path)
+    assert result["bit_errors"] > 0
 
 
 def test_pattern_covers_the_plan():

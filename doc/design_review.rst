@@ -1,0 +1,80 @@
+Design review
+=============
+
+The plan was reviewed twice before the first circuit. The first review found eleven faults,
+and the plan carries a fix for each. A second review raised three more cases, and each was
+taken into the circuits. Every finding below names the run that covers it and that run's state
+at the time of writing. Figures are from the schematic with estimated wire loads. The array is
+not drawn yet.
+
+A run named ``macro`` is ``benches/macro.sp`` through
+``signoff sim signoff/sram16x16.toml macro --corner C``, and likewise for the other benches.
+
+First review
+------------
+
+=====  ==========  =======================================  =========================================  ==================================================
+No.    Severity    Failing case                             Fix                                        Covering run and state
+=====  ==========  =======================================  =========================================  ==================================================
+1      fatal       Read of a stored 0 at 1.62 V, ss_cold    Foot in its own n-well tied to a. The 6T   ``first_gate`` at ss_cold and sf_cold, row
+                   and sf_cold, through mr and the foot     cell still failed in three attempts, so    ``first_gate_read``: met, 0.218 and 0.150 ns
+                   in series, has no headroom.              the read moved to a separate read port     against 1.5 ns. ``macro`` at all five corners:
+                                                            (see the cell record).                     no bit errors.
+2      fatal       The rise of a couples onto a floating    Removed with the read port: a read no      ``first_gate`` prints the peak of q: 292 mV at
+                   q through the foot and starves the       longer passes through a or the foot, so    ss_cold, 9 mV above its settled hold level, and
+                   read current.                            q only sees the coupling of wl.            70 mV at sf_cold. ``margin`` (read_margin_0).
+3      fatal       Stored-0 margin at sf_cold: the          The read port discharges rbl to near       ``margin``, rows read_margin_0 and read_margin_1
+                   bitline stops at the foot's threshold    vss, so there is no floor. The trip is     at every corner, 1.62 and 1.98 V, 0 and 70 C,
+                   against a 0.65 vdd trip.                 a plain inverter near mid-rail, taken      20 samples, with the periphery's own sense time.
+                                                            by the bench with the same mismatch        Nominal runs at the four extremes give 698 to
+                                                            sample.                                    1124 mV. State: run by CI.
+4      serious     Hold of a stored 0 at sf, 1.98 V,        Foot well tied to a. Foot ratio            ``retention``, row retention_0 at ff_hot and
+                   70 C, with the foot's threshold          re-derived at zero body bias at sf,        sf_cold moved to 1.98 V and 70 C, 20 samples.
+                   raised by body bias.                     1.98 V, 70 C (``benches/unit/              Nominal: held, q peak 3.0 mV at ff and 16.5 mV
+                                                            foot_ratio.sp``).                          at sf. The fault storage_pfet_min_length must
+                                                                                                       fail it.
+5      serious     Read energy bought with mr width.        The read current comes from the read       ``energy``, row read_energy, with the other
+                                                            port at minimum length, and mr serves      words at 1 and at 0.
+                                                            writes only.
+6      serious     Mixed-word write: wz, the swap and wo    Ordered swap from a replica of the row     ``macro``: mixed words and a read straight after
+                   cannot share a 0.1 ns slot.              line's fall and two bitline replicas,      every write, no bit errors at all five corners.
+                                                            with the order reversed (case 1 below).
+7      serious     Write of a 0 at ff_hot: q held out of    Bitlines parked while wl is high, after    ``macro``, write_ns at the last entry into the
+                   its band until park.                     the last write step. write_ns is taken     band: 1.91 ns at ff_hot. Row write_time is
+                                                            at the last entry into the band.           missed (see below).
+8      serious     Read of a stored 1: park and the         park follows the close of sen, and wl      ``macro`` reads stored 1s at every corner with no
+                   output latch closing raced at clock      falls after park.                          bit errors. ``margin`` (read_margin_1).
+                   fall.
+9      moderate    Write budgeted at the easy corner.       Write timed at ss_cold and fs_hot, with    ``macro`` at every corner: write_ns 3.61 ns at
+                                                            the sized foot and mp1 on q.               ss_cold and 2.23 ns at fs_hot. Row write_time is
+                                                                                                       missed and listed as pending.
+10     moderate    Clock stopped high leaves the bitline    Every access is self-timed from the        ``standby``, clock stopped low and then high;
+                   floating and the stored 0s drifting.     rising edge, and a long high phase is      ``macro``.
+                                                            idle.
+11     moderate    sen open in write cycles, so dout        sen opens only in read cycles.             ``macro`` counts any dout change in a write cycle
+                   follows the driven bitline.                                                         as a bit error: none at all five corners.
+=====  ==========  =======================================  =========================================  ==================================================
+
+Second review
+-------------
+
+=====  ==========================================  ==================================================  ==========================================
+Case   Failing case                                Resolution                                          Covering run and state
+=====  ==========================================  ==================================================  ==========================================
+1      Write step 2 disturbs the 0 that step 1     Fixed. The steps are reversed: wo first with the    ``macro`` at all five corners: no bit
+       has just written, through the rise of a     complement on the bitlines, then wz with the true   errors, write_ns taken at the last entry
+       and the foot's coupling.                    data, so the last step writes every 0. The write    into the band of every written cell.
+                                                   is checked by the macro bench rather than by a
+                                                   write in the first gate.
+2      The 7T fallback's unselected cells hold     Fixed. mrd's source is on vss with a row-selected   ``margin`` has both stored values with the
+       rbl up when the column stores 0, and the    nfet in series, so unselected cells are off. The    rest of the column at 0 and at 1;
+       margin and energy benches avoided that      margin bench reads a stored 0 and a stored 1 with   ``energy`` reads with the other words at 1
+       case.                                       the other cells at 0 and at 1, and the energy       and at 0. Both values are judged by the
+                                                   bench reads with the other words at 1 and at 0.     locked rows.
+3      The margin bench set its own sense time.    Fixed. The margin bench holds the macro's input     ``margin``, rows read_margin_0 and
+                                                   registers for ce, we and the address, its clock     read_margin_1, with mismatch on every
+                                                   buffer, the control, both predecoders and the       transistor of that path.
+                                                   read word's row, driven only through the macro's
+                                                   inputs. The left-out flops, rows and columns stand
+                                                   as gate and wire loads.
+=====  ==========================================  ==================================================  ==========================================

@@ -1,0 +1,78 @@
+Design failures
+===============
+
+Each failure met while the macro was built, with its cause and the fix.
+
+6T read path at 1.62 V and 0 C
+------------------------------
+
+The 6T cell missed the first gate in all three sizing attempts (see the cell record). The
+storage pfet's drain leakage (GIDL) is larger than the low-threshold access devices and the
+foot sink at cold, so the settled stored 0 floats at 0.2 to 0.44 V and the foot starts the
+read with little overdrive, while mr and the foot in series are two source followers. The read
+moved to a separate read port, mrd gated by qb with mra selected by wl, and the first gate now
+passes in 0.22 ns at ss_cold.
+
+Floating lows lifted by gmin
+----------------------------
+
+With ngspice's default gmin of 1e-12 S on every junction, the operating point of a cell at
+0 C put a stored 0 tens of millivolts higher than it settles, because at cold the cell's own
+leakage is of the same order as gmin times the node voltage. Benches that start from the
+leakage-settled hold state set gmin to 1e-18 S (one column) or 1e-15 S (the margin slice).
+
+Nodesets under KLU
+------------------
+
+With ``option klu`` the operating point with nodesets on the storage nodes settled cells with
+both q and qb high. The sparse solver finds the written state. The margin, retention and first
+gate benches therefore use the sparse solver with nodesets, and the whole-macro benches, whose
+operating point does not converge in reasonable time, use KLU with ``.ic`` and ``uic``.
+
+Comparisons in control blocks
+-----------------------------
+
+In ngspice's control language ``>`` and ``<`` inside ``let`` are taken as redirections, so
+comparisons written with them do not compare. The checks use ``gt``, ``lt`` and ``eq``.
+A later cut used ``$half`` before the variable was set, so no read was timed and access_ns
+read 1000. Every figure now carries a count of what it timed, and a bench that timed fewer
+reads or writes than it ran reports 1000 ns.
+
+Two rows read at once in the retention bench
+--------------------------------------------
+
+The first retention bench drove rows 1 to 15 with periodic pulses, and the final read of row
+0 at 1001 ns coincided with a read of row 11. The transient then stopped with a time step too
+small two nanoseconds later. The bench script now types out each row's reads, so row 0 is read
+alone.
+
+Whole-macro run time
+--------------------
+
+The first whole-macro bench took 7 minutes for 42 ns with the sparse solver and a 10 ps step,
+which put a 54-cycle pattern far past the 10 minutes a corner allows. Matrix load dominates,
+about 12 ms an iteration for some 22 000 equations. KLU with a 100 ps maximum step and a
+39-cycle pattern run in 8 minutes at tt.
+
+Margin bench run time
+---------------------
+
+The margin bench with the whole decoder and all 22 input flops took about 30 s a run, and
+its two rows need 400 runs. It now holds only the decoder path of the read word and the flops
+of ce, we and the address, with the rest as gate loads, and takes about 15 s.
+
+Write time
+----------
+
+The write misses 1.5 ns at every corner (3.61 ns at ss_cold). The cell itself flips within
+about 0.1 ns of its access device turning on, and the time goes into the sequence: the wo
+pulse, the delay from the wo replica to the swap, the write driver's bitline swing, and the
+delay from the bit replicas to wz. The row write_time is listed as pending with its figure.
+
+Row driver edge at ss_cold
+--------------------------
+
+The row line rises from 10% to 90% in 565 ps at ss_cold (``benches/unit/row_decoder.sp`` at
+the ss process, 1.62 V, 0 C), against a block target of 150 ps, with the last driver stage at
+p3/n1.5 um. The read access still meets the 3 ns stretch target
+at ss_cold (2.77 ns).
