@@ -276,15 +276,23 @@ meas tran trip3_down find v(force) at=t3_down
 * the two ramp directions cancel the inverter delay
 let trip3 = (trip3_up + trip3_down)/2
 * column 0: stored 0, the other cells at 1, a wrong dout voids the margin
+* the figure starts failed, so a measure that ngspice could not make leaves it so
+let margin0_mv = -1e4
 let margin0_mv = (trip0 - rbl0_at)*1000 - 1e4*(dout0_end gt $half)
 print margin0_mv
 * column 1: stored 1, the other cells at 0, a wrong dout voids the margin
+* the figure starts failed, so a measure that ngspice could not make leaves it so
+let margin1_mv = -1e4
 let margin1_mv = (rbl1_at - trip1)*1000 - 1e4*(dout1_end lt $half)
 print margin1_mv
 * column 2: stored 0, the other cells at 0, a wrong dout voids the margin
+* the figure starts failed, so a measure that ngspice could not make leaves it so
+let margin0_mv = -1e4
 let margin0_mv = (trip2 - rbl2_at)*1000 - 1e4*(dout2_end gt $half)
 print margin0_mv
 * column 3: stored 1, the other cells at 1, a wrong dout voids the margin
+* the figure starts failed, so a measure that ngspice could not make leaves it so
+let margin1_mv = -1e4
 let margin1_mv = (rbl3_at - trip3)*1000 - 1e4*(dout3_end lt $half)
 print margin1_mv
 .endc

@@ -347,14 +347,17 @@ cload15 dout15 0 5f
 .ic v(xdut.xarr.xr15c15.q)={1*vdd} v(xdut.xarr.xr15c15.qb)={0*vdd} v(xdut.xarr.xr15c15.a)=0
 
 .control
-option num_threads=1
+option num_threads=1 klu
 save i(vsup_macro)
-tran 50p 482.0n uic
+tran 200p 482.0n uic
 * the last 100 ns of each stop, after the circuit has settled
 meas tran idd_low avg i(vsup_macro) from=182.0n to=281.0n
 meas tran idd_high avg i(vsup_macro) from=382.0n to=482.0n
+* each figure starts failed, so a measure that ngspice could not make leaves it so
+let idd_ua = 1e3
 let idd_ua = -idd_low*1e6
 print idd_ua
+let idd_ua = 1e3
 let idd_ua = -idd_high*1e6
 print idd_ua
 .endc

@@ -267,9 +267,9 @@ def energy_deck() -> str:
     out.append(".csparam vdd_v={vdd}")
     out.append("")
     out.append(".control")
-    out.append("option num_threads=1")
+    out.append("option num_threads=1 klu")
     out.append("save i(vsup_ones) i(vsup_zeros) v(dout0_ones) v(dout0_zeros)")
-    out.append(f"tran 10p {edge_ns(len(seq)):.1f}n uic")
+    out.append(f"tran 100p {edge_ns(len(seq)):.1f}n uic")
     t0 = edge_ns(first) - 1.0
     t1 = edge_ns(last) - 1.0
     reads = last - first
@@ -279,10 +279,11 @@ def energy_deck() -> str:
     out.append(f"meas tran dout_zeros find v(dout0_zeros) at={t1:.3f}n")
     out.append("* a read that did not return 0 is not a read of an all-zero word")
     out.append("let wrong = (dout_ones gt vdd_v/2) + (dout_zeros gt vdd_v/2)")
-    out.append(f"let read_pj = -charge_ones*vdd_v/{reads}*1e12 + 1e3*wrong")
-    out.append("print read_pj")
-    out.append(f"let read_pj = -charge_zeros*vdd_v/{reads}*1e12 + 1e3*wrong")
-    out.append("print read_pj")
+    out.append("* each figure starts failed, so a measure that ngspice could not make leaves it so")
+    for rest in ("ones", "zeros"):
+        out.append("let read_pj = 1e3")
+        out.append(f"let read_pj = -charge_{rest}*vdd_v/{reads}*1e12 + 1e3*wrong")
+        out.append("print read_pj")
     out.append(".endc")
     out.append("")
     out.append(".end")
@@ -321,16 +322,17 @@ def standby_deck() -> str:
         out.extend(storage_ic(w, start_pattern(w)))
     out.append("")
     out.append(".control")
-    out.append("option num_threads=1")
+    out.append("option num_threads=1 klu")
     out.append("save i(vsup_macro)")
-    out.append(f"tran 50p {high_end:.1f}n uic")
+    out.append(f"tran 200p {high_end:.1f}n uic")
     out.append("* the last 100 ns of each stop, after the circuit has settled")
     out.append(f"meas tran idd_low avg i(vsup_macro) from={low_end - 100:.1f}n to={low_end - 1:.1f}n")
     out.append(f"meas tran idd_high avg i(vsup_macro) from={high_end - 100:.1f}n to={high_end:.1f}n")
-    out.append("let idd_ua = -idd_low*1e6")
-    out.append("print idd_ua")
-    out.append("let idd_ua = -idd_high*1e6")
-    out.append("print idd_ua")
+    out.append("* each figure starts failed, so a measure that ngspice could not make leaves it so")
+    for stop in ("low", "high"):
+        out.append("let idd_ua = 1e3")
+        out.append(f"let idd_ua = -idd_{stop}*1e6")
+        out.append("print idd_ua")
     out.append(".endc")
     out.append("")
     out.append(".end")
@@ -353,6 +355,32 @@ CKB_GATE_UM = 61.0 / 22
 ROW_NAND_UM = 2.0
 ROW_ENABLE_UM = 3.5
 GATE_FF_PER_UM = 1.3
+
+
+def margin_checks(ramp0: float, ramp: float, sense=lambda c: f"xcol{c}.sense") -> list[str]:
+    """Control lines that take each column's trip from the forced ramp and its margin at sen."""
+    out = []
+    out.append(f"meas tran t_sense when v(sen)=$half fall=1 from={edge_ns(1) - 1:.1f}n to={ramp0:.1f}n")
+    for c, (bit, _) in enumerate(MARGIN_COLUMNS):
+        out.append(f"meas tran rbl{c}_at find v(rbl{c}) at=t_sense")
+        out.append(f"meas tran dout{c}_end find v(dout{c}) at={ramp0 - 0.5:.1f}n")
+        out.append(f"meas tran t{c}_up when v({sense(c)})=$half fall=1 from={ramp0 + 0.2:.1f}n to={ramp0 + ramp:.1f}n")
+        out.append(f"meas tran t{c}_down when v({sense(c)})=$half rise=1 from={ramp0 + ramp:.1f}n to={ramp0 + 2 * ramp:.1f}n")
+        out.append(f"meas tran trip{c}_up find v(force) at=t{c}_up")
+        out.append(f"meas tran trip{c}_down find v(force) at=t{c}_down")
+        out.append("* the two ramp directions cancel the inverter delay")
+        out.append(f"let trip{c} = (trip{c}_up + trip{c}_down)/2")
+    for c, (bit, rest) in enumerate(MARGIN_COLUMNS):
+        out.append(f"* column {c}: stored {bit}, the other cells at {rest}, a wrong dout voids the margin")
+        out.append("* the figure starts failed, so a measure that ngspice could not make leaves it so")
+        out.append(f"let margin{bit}_mv = -1e4")
+        if bit:
+            out.append(f"let margin1_mv = (rbl{c}_at - trip{c})*1000 - 1e4*(dout{c}_end lt $half)")
+            out.append("print margin1_mv")
+        else:
+            out.append(f"let margin0_mv = (trip{c} - rbl{c}_at)*1000 - 1e4*(dout{c}_end gt $half)")
+            out.append("print margin0_mv")
+    return out
 
 
 def margin_deck() -> str:
@@ -447,24 +475,7 @@ def margin_deck() -> str:
     out.append("delete all")
     out.append("resume")
     out.append("")
-    out.append(f"meas tran t_sense when v(sen)=$half fall=1 from={edge_ns(1) - 1:.1f}n to={ramp0:.1f}n")
-    for c, (bit, _) in enumerate(MARGIN_COLUMNS):
-        out.append(f"meas tran rbl{c}_at find v(rbl{c}) at=t_sense")
-        out.append(f"meas tran dout{c}_end find v(dout{c}) at={ramp0 - 0.5:.1f}n")
-        out.append(f"meas tran t{c}_up when v(xcol{c}.sense)=$half fall=1 from={ramp0 + 0.2:.1f}n to={ramp0 + ramp:.1f}n")
-        out.append(f"meas tran t{c}_down when v(xcol{c}.sense)=$half rise=1 from={ramp0 + ramp:.1f}n to={ramp0 + 2 * ramp:.1f}n")
-        out.append(f"meas tran trip{c}_up find v(force) at=t{c}_up")
-        out.append(f"meas tran trip{c}_down find v(force) at=t{c}_down")
-        out.append("* the two ramp directions cancel the inverter delay")
-        out.append(f"let trip{c} = (trip{c}_up + trip{c}_down)/2")
-    for c, (bit, rest) in enumerate(MARGIN_COLUMNS):
-        out.append(f"* column {c}: stored {bit}, the other cells at {rest}, a wrong dout voids the margin")
-        if bit:
-            out.append(f"let margin1_mv = (rbl{c}_at - trip{c})*1000 - 1e4*(dout{c}_end lt $half)")
-            out.append("print margin1_mv")
-        else:
-            out.append(f"let margin0_mv = (trip{c} - rbl{c}_at)*1000 - 1e4*(dout{c}_end gt $half)")
-            out.append("print margin0_mv")
+    out.extend(margin_checks(ramp0, ramp))
     out.append(".endc")
     out.append("")
     out.append(".end")

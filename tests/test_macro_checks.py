@@ -1,8 +1,5 @@
 """Known-answer runs of the macro bench's checks on waveforms with planted timing and faults."""
 
-import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import gen_benches as gb  # noqa: E402
+from synthetic import printed, simulate  # noqa: E402
 
 VDD = 1.8
 EDGE_NS = 0.1
@@ -105,21 +103,12 @@ def synthetic_deck(seq, access_ns=2.0, write_ns=1.2, wrong_read=None, write_glit
     return "\n".join(out) + "\n"
 
 
-def simulate(deck_text, tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    deck = tmp_path / "synthetic.sp"
-    deck.write_text(deck_text)
-    return subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
-                          cwd=tmp_path, timeout=600)
-
-
 def figures(deck_text, tmp_path):
     run = simulate(deck_text, tmp_path)
-    printed = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", run.stdout, re.M))
+    found = dict(printed(run))
     for name in ("bit_errors", "access_ns", "write_ns"):
-        assert name in printed, f"{name} not printed:\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}"
-    return {name: float(value) for name, value in printed.items()}
+        assert name in found, f"{name} not printed:\n{run.stdout[-2000:]}\n{run.stderr[-2000:]}"
+    return found
 
 
 SEQ = gb.cycles()
@@ -190,8 +179,7 @@ def test_slowest_write_sets_the_write_time_in_either_order(tmp_path, nth):
 
 def test_missing_output_is_not_a_pass(tmp_path):
     run = simulate(synthetic_deck(SEQ, drop_node="dout9"), tmp_path)
-    printed = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", run.stdout, re.M))
-    assert float(printed.get("bit_errors", 1)) > 0
+    assert dict(printed(run)).get("bit_errors", 1) > 0
 
 
 def test_output_stuck_at_mid_rail_is_an_error(tmp_path):

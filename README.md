@@ -1,0 +1,84 @@
+# sram16x16
+
+sram16x16 is a 16-word by 16-bit synchronous SRAM macro on SKY130 for the scratchpad of a small
+accelerator. It runs from one supply of 1.62 to 1.98 V with a 100 MHz clock over 0 to 70 C. Every
+access is a whole word, started by the rising clock edge and self-timed from it. The bit cell is
+the single-ended loadless cell with a PMOS foot, with its read moved to a separate two-device read
+port (see [the cell record](doc/cell.rst)). All circuits are hand-written SPICE subcircuits at
+transistor level, one block a file under `spice/`.
+
+```
+               addr[3:0]     +-------------+  wl[15:0]   +---------------------+
+ clk ---+---->[input regs]-->| row_decoder |--wz[15:0]-->|     sram_array      |
+        |   ce we din[15:0]  |  3 drivers  |--wo[15:0]-->|  16 x 16 sram_cell  |
+        |          |         |   per row   |             |                     |
+        |          v         +-------------+             +----------+----------+
+        +---->[ control ]--- wl_en wz_en wo_en --^                  | bl[15:0] rbl[15:0]
+                   |  self-timed from the rising edge    +----------+----------+
+                   +--- pc_b park wr_step wr_en sen ---->| column_io x 16       |
+                                                         | precharge, park,     |
+                                din[15:0] -------------->| write driver, sense  |--> dout[15:0]
+                                                         | inverter, out latch  |
+                                                         +----------------------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+Figures are from the schematic with estimated wire loads, and every run named is
+`signoff sim signoff/sram16x16.toml BENCH --corner CORNER` or the whole `signoff run`. The array is
+not drawn yet, so no figure is from an extracted layout. Open rows and parts not built yet are
+listed in `signoff/pending`.
+
+## Ports
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| clk | input | 1 | Clock. Inputs are captured on the rising edge, and the access is timed from it, so the clock may stop high or low. |
+| ce | input | 1 | Chip enable, active high. With ce low the cycle is idle. |
+| we | input | 1 | Write enable, active high. |
+| addr | input | 4 | Word address. |
+| din | input | 16 | Write data. |
+| dout | output | 16 | Read data. It changes only in a read cycle and holds until the next read. |
+| vdd, vss | supply | | 1.62 to 1.98 V. |
+
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| sram_cell | `spice/sram_cell.spice` | Loadless storage pair, two write access devices, row access, PMOS foot in its own n-well, read port. |
+| sram_array | `spice/sram_array.spice` | 16 by 16 cells with estimated wire loads, written by `scripts/gen_array.py`. |
+| row_decoder | `spice/row_decoder.spice` | Two 2-to-4 predecoders, a NAND per row and the wl, wz and wo drivers. |
+| column_io | `spice/column_io.spice` | Read bitline precharge, write bitline park, write driver, sense inverter, output latch and driver. |
+| control | `spice/control.spice` | Self-timed read and write sequencer with row and bitline replicas. |
+| input_regs | `spice/input_regs.spice` | Clock buffer and 22 rising-edge flip-flops. |
+| sram16x16 | `spice/sram16x16.spice` | The macro, included by the benches. |
+
+A read precharges rbl, raises the addressed wl, opens the output latch with sen, and then parks
+and ends. A write raises wl with wo while the bitlines carry the complement data, swaps them to the
+true data once the wo replica has fallen, pulses wz once both bitline replicas have swung, parks the
+bitlines while wl is still high and then lowers wl. The cell record gives the reason for the order.
+
+## Use
+
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice and the
+SKY130 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list.
+
+    make          # the whole macro writes and reads its pattern at the typical corner
+    make check    # the tests that CI runs
+
+`make signoff` runs the whole sign-off. `make generate` rewrites the array netlist and the benches
+that follow the macro's pattern (`benches/macro.sp`, `margin.sp`, `retention.sp`, `energy.sp` and
+`standby.sp`) from `scripts/gen_array.py` and `scripts/gen_benches.py`. These files are generated
+and committed beside their scripts. `benches/first_gate.sp` and the block benches in
+`benches/unit/` are hand-written. CI runs `.ci/run`.
+
+## Documents
+
+- [Bit cell](doc/cell.rst): devices, operation, foot ratio, first gate and the changes from the
+  original cell.
+- [Design review](doc/design_review.rst): the faults found in the plan and the runs that cover
+  them.
+- [Design failures](doc/failures.rst): each failure met, with its cause and fix.
