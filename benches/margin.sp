@@ -147,7 +147,7 @@ csen sen 0 55.6f
 cpc_b pc_b 0 42.4f
 cpark park 0 31.6f
 
-* trip ramp on each read bitline, connected through 1 mohm only after the read
+* trip ramp on each read bitline, connected through 1e-3 ohm only after the read
 vforce force 0 pwl(0 0 18.0n 0 23.0n {vdd} 28.0n 0)
 rforce0 force rbl0 1e12
 rforce1 force rbl1 1e12

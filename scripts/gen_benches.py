@@ -441,7 +441,7 @@ def margin_deck() -> str:
     for line, load in COLUMN_IO_LOAD_FF.items():
         out.append(f"c{line} {line} 0 {left_out * load + 10.0:.1f}f")
     out.append("")
-    out.append("* trip ramp on each read bitline, connected through 1 mohm only after the read")
+    out.append("* trip ramp on each read bitline, connected through 1e-3 ohm only after the read")
     ramp0 = edge_ns(1) + 6.0
     ramp = 5.0
     out.append(f"vforce force 0 pwl(0 0 {ramp0:.1f}n 0 {ramp0 + ramp:.1f}n {{vdd}} {ramp0 + 2 * ramp:.1f}n 0)")
