@@ -76,3 +76,15 @@ The row line rises from 10% to 90% in 565 ps at ss_cold (``benches/unit/row_deco
 the ss process, 1.62 V, 0 C), against a block target of 150 ps, with the last driver stage at
 p3/n1.5 um. The read access still meets the 3 ns stretch target
 at ss_cold (2.77 ns).
+
+Read energy
+-----------
+
+A read of an all-zero word takes 3.09 pJ at tt (``energy``), against 2 pJ. The energy bench
+was also run with each block on its own supply (a scratch variant of ``benches/energy.sp``,
+not committed): control 1.11 pJ, column periphery 1.17 pJ, input registers 0.46 pJ, decoder
+0.30 pJ and the array below 0.01 pJ. The column's share is mostly the 16 read bitlines, which
+discharge fully because wl stays high for about 1.2 ns after the read port has crossed the
+trip, and are then recharged from vss. The control's share is mostly the four lines across
+the columns (pc_b, sen, park and wl_en, about 200 fF together) and its delay chains. Not fixed
+yet. The row read_energy is listed as pending with its figure.
