@@ -228,7 +228,7 @@ rforce3 force rbl3 1e12
 * the sparse solver: under klu the operating point with these nodesets settles the cells
 * in a state with both storage nodes high
 option num_threads=1 gmin=1e-15
-save v(force) v(sen) v(rbl0) v(xcol0.sense) v(dout0) v(rbl1) v(xcol1.sense) v(dout1) v(rbl2) v(xcol2.sense) v(dout2) v(rbl3) v(xcol3.sense) v(dout3)
+save v(force) v(sen) v(rbl0) v(xcol0.sense) v(dout0) v(xr5c0.q) v(xr5c0.qb) v(rbl1) v(xcol1.sense) v(dout1) v(xr5c1.q) v(xr5c1.qb) v(rbl2) v(xcol2.sense) v(dout2) v(xr5c2.q) v(xr5c2.qb) v(rbl3) v(xcol3.sense) v(dout3) v(xr5c3.q) v(xr5c3.qb)
 let half = vdd_v/2
 set half = "$&half"
 
@@ -242,6 +242,16 @@ alter rforce3 resistance = 1e-3
 delete all
 resume
 
+* the read cell's hold state before the first clock edge; a cell that the operating
+* point left without its stored value voids the margin
+meas tran q0_hold find v(xr5c0.q) at=1.0n
+meas tran qb0_hold find v(xr5c0.qb) at=1.0n
+meas tran q1_hold find v(xr5c1.q) at=1.0n
+meas tran qb1_hold find v(xr5c1.qb) at=1.0n
+meas tran q2_hold find v(xr5c2.q) at=1.0n
+meas tran qb2_hold find v(xr5c2.qb) at=1.0n
+meas tran q3_hold find v(xr5c3.q) at=1.0n
+meas tran qb3_hold find v(xr5c3.qb) at=1.0n
 meas tran t_sense when v(sen)=$half fall=1 from=11.0n to=18.0n
 meas tran rbl0_at find v(rbl0) at=t_sense
 meas tran dout0_end find v(dout0) at=17.5n
@@ -278,22 +288,30 @@ let trip3 = (trip3_up + trip3_down)/2
 * column 0: stored 0, the other cells at 1, a wrong dout voids the margin
 * the figure starts failed, so a measure that ngspice could not make leaves it so
 let margin0_mv = -1e4
-let margin0_mv = (trip0 - rbl0_at)*1000 - 1e4*(dout0_end gt $half)
+let lost = 1
+let lost = (qb0_hold - q0_hold) lt $half
+let margin0_mv = (trip0 - rbl0_at)*1000 - 1e4*(dout0_end gt $half) - 1e4*lost
 print margin0_mv
 * column 1: stored 1, the other cells at 0, a wrong dout voids the margin
 * the figure starts failed, so a measure that ngspice could not make leaves it so
 let margin1_mv = -1e4
-let margin1_mv = (rbl1_at - trip1)*1000 - 1e4*(dout1_end lt $half)
+let lost = 1
+let lost = (q1_hold - qb1_hold) lt $half
+let margin1_mv = (rbl1_at - trip1)*1000 - 1e4*(dout1_end lt $half) - 1e4*lost
 print margin1_mv
 * column 2: stored 0, the other cells at 0, a wrong dout voids the margin
 * the figure starts failed, so a measure that ngspice could not make leaves it so
 let margin0_mv = -1e4
-let margin0_mv = (trip2 - rbl2_at)*1000 - 1e4*(dout2_end gt $half)
+let lost = 1
+let lost = (qb2_hold - q2_hold) lt $half
+let margin0_mv = (trip2 - rbl2_at)*1000 - 1e4*(dout2_end gt $half) - 1e4*lost
 print margin0_mv
 * column 3: stored 1, the other cells at 1, a wrong dout voids the margin
 * the figure starts failed, so a measure that ngspice could not make leaves it so
 let margin1_mv = -1e4
-let margin1_mv = (rbl3_at - trip3)*1000 - 1e4*(dout3_end lt $half)
+let lost = 1
+let lost = (q3_hold - qb3_hold) lt $half
+let margin1_mv = (rbl3_at - trip3)*1000 - 1e4*(dout3_end lt $half) - 1e4*lost
 print margin1_mv
 .endc
 

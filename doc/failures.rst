@@ -88,3 +88,25 @@ discharge fully because wl stays high for about 1.2 ns after the read port has c
 trip, and are then recharged from vss. The control's share is mostly the four lines across
 the columns (pc_b, sen, park and wl_en, about 200 fF together) and its delay chains. Not fixed
 yet. The row read_energy is listed as pending with its figure.
+
+Floating lows at 0 C and 1.98 V
+-------------------------------
+
+The whole sign-off run put the stored-1 margin below zero at ss and fs, 0 C and 1.98 V. The
+drain leakage (GIDL) of the storage pfet rises steeply with its drain-to-gate voltage and
+hardly falls with temperature, while the subthreshold leakage of the low-threshold access
+devices that sinks it collapses at 0 C. A two-cell hold run (operating point, gmin 1e-18 S,
+row lines and bl at vss) puts the floating low at 0.73 V at ss and 0.76 V at fs, 0 C,
+1.98 V. qb of a stored 1 then turns the read driver partly on, and rbl droops to about 1.1 V
+at sense time. Shortening ma0, ma1 or mr to 0.15 um raised a instead and left qb at 0.7 to
+0.85 V. Not fixed yet. The row read_margin_1 is listed as pending.
+
+Symmetric operating point in the margin bench
+---------------------------------------------
+
+At ff, 0 C and 1.62 V the margin bench's operating point needs gmin stepping and ends with
+every cell's q and qb near 1.3 V, although a two-cell hold run at the same corner finds the
+written states. The bench now checks each read cell's hold state before the first clock edge
+and voids the margin of a cell that has lost it, so both margin rows fail there instead of
+reading a lost cell as a pass. Whether the symmetric state is stable in the cell itself has
+not been run yet.

@@ -357,9 +357,15 @@ ROW_ENABLE_UM = 3.5
 GATE_FF_PER_UM = 1.3
 
 
-def margin_checks(ramp0: float, ramp: float, sense=lambda c: f"xcol{c}.sense") -> list[str]:
+def margin_checks(ramp0: float, ramp: float, sense=lambda c: f"xcol{c}.sense",
+                  storage=lambda c, node: f"xr{MARGIN_WORD}c{c}.{node}") -> list[str]:
     """Control lines that take each column's trip from the forced ramp and its margin at sen."""
     out = []
+    out.append("* the read cell's hold state before the first clock edge; a cell that the operating")
+    out.append("* point left without its stored value voids the margin")
+    for c in range(len(MARGIN_COLUMNS)):
+        for node in ("q", "qb"):
+            out.append(f"meas tran {node}{c}_hold find v({storage(c, node)}) at={FIRST_EDGE_NS / 2:.1f}n")
     out.append(f"meas tran t_sense when v(sen)=$half fall=1 from={edge_ns(1) - 1:.1f}n to={ramp0:.1f}n")
     for c, (bit, _) in enumerate(MARGIN_COLUMNS):
         out.append(f"meas tran rbl{c}_at find v(rbl{c}) at=t_sense")
@@ -375,10 +381,14 @@ def margin_checks(ramp0: float, ramp: float, sense=lambda c: f"xcol{c}.sense") -
         out.append("* the figure starts failed, so a measure that ngspice could not make leaves it so")
         out.append(f"let margin{bit}_mv = -1e4")
         if bit:
-            out.append(f"let margin1_mv = (rbl{c}_at - trip{c})*1000 - 1e4*(dout{c}_end lt $half)")
+            out.append("let lost = 1")
+            out.append(f"let lost = (q{c}_hold - qb{c}_hold) lt $half")
+            out.append(f"let margin1_mv = (rbl{c}_at - trip{c})*1000 - 1e4*(dout{c}_end lt $half) - 1e4*lost")
             out.append("print margin1_mv")
         else:
-            out.append(f"let margin0_mv = (trip{c} - rbl{c}_at)*1000 - 1e4*(dout{c}_end gt $half)")
+            out.append("let lost = 1")
+            out.append(f"let lost = (qb{c}_hold - q{c}_hold) lt $half")
+            out.append(f"let margin0_mv = (trip{c} - rbl{c}_at)*1000 - 1e4*(dout{c}_end gt $half) - 1e4*lost")
             out.append("print margin0_mv")
     return out
 
@@ -463,7 +473,8 @@ def margin_deck() -> str:
     out.append("* the sparse solver: under klu the operating point with these nodesets settles the cells")
     out.append("* in a state with both storage nodes high")
     out.append("option num_threads=1 gmin=1e-15")
-    out.append("save v(force) v(sen) " + " ".join(f"v(rbl{c}) v(xcol{c}.sense) v(dout{c})" for c in range(ncols)))
+    out.append("save v(force) v(sen) " + " ".join(
+        f"v(rbl{c}) v(xcol{c}.sense) v(dout{c}) v(xr{MARGIN_WORD}c{c}.q) v(xr{MARGIN_WORD}c{c}.qb)" for c in range(ncols)))
     out.append("let half = vdd_v/2")
     out.append('set half = "$&half"')
     out.append("")

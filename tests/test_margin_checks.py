@@ -25,8 +25,9 @@ def crossing(level, rising):
     return RAMP0 + RAMP + RAMP * (1 - level / VDD)
 
 
-def synthetic_deck(trips, bitlines, delay_ns=0.2, douts=None, drop=None):
+def synthetic_deck(trips, bitlines, delay_ns=0.2, douts=None, drop=None, held=None):
     douts = douts or [bit for bit, _ in gb.MARGIN_COLUMNS]
+    held = held or [bit for bit, _ in gb.MARGIN_COLUMNS]
     out = ["synthetic margin waveforms", f".param vdd={VDD}", ".csparam vdd_v={vdd}"]
     out.append(f"vforce force 0 pwl(0 0 {RAMP0}n 0 {RAMP0 + RAMP}n {VDD} {RAMP0 + 2 * RAMP}n 0)")
     out.append(f"vsen sen 0 pwl(0 0 {SENSE_FALL_NS - 1}n 0 {SENSE_FALL_NS - 0.95}n {VDD} "
@@ -41,11 +42,14 @@ def synthetic_deck(trips, bitlines, delay_ns=0.2, douts=None, drop=None):
             out.append(f"vsense{c} sense{c} 0 pwl(0 {VDD} {up - 0.02}n {VDD} {up + 0.02}n 0 "
                        f"{down - 0.02}n 0 {down + 0.02}n {VDD})")
         out.append(f"vdout{c} dout{c} 0 {VDD * douts[c]}")
+        out.append(f"vq{c} q{c} 0 {VDD * held[c]}")
+        out.append(f"vqb{c} qb{c} 0 {VDD * (1 - held[c])}")
     out.append(".control")
     out.append(f"tran 5p {RAMP0 + 2 * RAMP}n")
     out.append("let half = vdd_v/2")
     out.append('set half = "$&half"')
-    out.extend(gb.margin_checks(RAMP0, RAMP, sense=lambda c: f"sense{c}"))
+    out.extend(gb.margin_checks(RAMP0, RAMP, sense=lambda c: f"sense{c}",
+                                storage=lambda c, node: f"{node}{c}"))
     out.append(".endc")
     out.append(".end")
     return "\n".join(out) + "\n"
@@ -83,6 +87,13 @@ def test_inverter_delay_cancels_over_both_ramps(tmp_path):
 def test_wrong_dout_voids_the_margin(tmp_path):
     wrong = [1 - bit for bit, _ in gb.MARGIN_COLUMNS]
     found, _ = margins(synthetic_deck(TRIPS, BITLINES, douts=wrong), tmp_path)
+    assert len(found) == len(gb.MARGIN_COLUMNS)
+    assert all(value < 0 for _, value in found)
+
+
+def test_hold_state_lost_before_the_read_voids_the_margin(tmp_path):
+    flipped = [1 - bit for bit, _ in gb.MARGIN_COLUMNS]
+    found, _ = margins(synthetic_deck(TRIPS, BITLINES, held=flipped), tmp_path)
     assert len(found) == len(gb.MARGIN_COLUMNS)
     assert all(value < 0 for _, value in found)
 
