@@ -99,7 +99,9 @@ devices that sinks it collapses at 0 C. A two-cell hold run (operating point, gm
 row lines and bl at vss) puts the floating low at 0.73 V at ss and 0.76 V at fs, 0 C,
 1.98 V. qb of a stored 1 then turns the read driver partly on, and rbl droops to about 1.1 V
 at sense time. Shortening ma0, ma1 or mr to 0.15 um raised a instead and left qb at 0.7 to
-0.85 V. Not fixed yet. The row read_margin_1 is listed as pending.
+0.85 V. At fs, 70 C and 1.98 V the same node reached 1.06 V in one mismatch sample (sample 17
+of the whole run), where the stronger pfet leakage meets the weaker nfet sink, and the stored 1
+read as 0. Not fixed yet. The row read_margin_1 is listed as pending.
 
 Symmetric operating point in the margin bench
 ---------------------------------------------
