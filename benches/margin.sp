@@ -46,9 +46,9 @@ cplo2 plo2 0 10.4f
 cphi2 phi2 0 10.4f
 cplo3 plo3 0 10.4f
 cphi3 phi3 0 10.4f
-cwl_en wl_en 0 76.2f
-cwz_en wz_en 0 76.2f
-cwo_en wo_en 0 76.2f
+cwl_en wl_en 0 95.8f
+cwz_en wz_en 0 95.8f
+cwo_en wo_en 0 95.8f
 
 xcol0 bl0 rbl0 pc_b park wr_step wr_en 0 sen dout0 vdd 0 column_io
 xload0 dout0 0 0 vdd vdd load0 sky130_fd_sc_hd__buf_2
@@ -154,72 +154,137 @@ rforce1 force rbl1 1e12
 rforce2 force rbl2 1e12
 rforce3 force rbl3 1e12
 
-* stored words: the operating point starts from the written levels and settles the
-* floating lows to their leakage-held levels
-.nodeset v(xr0c0.q)={1*vdd} v(xr0c0.qb)={0*vdd} v(xr0c0.a)=0
-.nodeset v(xr1c0.q)={1*vdd} v(xr1c0.qb)={0*vdd} v(xr1c0.a)=0
-.nodeset v(xr2c0.q)={1*vdd} v(xr2c0.qb)={0*vdd} v(xr2c0.a)=0
-.nodeset v(xr3c0.q)={1*vdd} v(xr3c0.qb)={0*vdd} v(xr3c0.a)=0
-.nodeset v(xr4c0.q)={1*vdd} v(xr4c0.qb)={0*vdd} v(xr4c0.a)=0
-.nodeset v(xr5c0.q)={0*vdd} v(xr5c0.qb)={1*vdd} v(xr5c0.a)=0
-.nodeset v(xr6c0.q)={1*vdd} v(xr6c0.qb)={0*vdd} v(xr6c0.a)=0
-.nodeset v(xr7c0.q)={1*vdd} v(xr7c0.qb)={0*vdd} v(xr7c0.a)=0
-.nodeset v(xr8c0.q)={1*vdd} v(xr8c0.qb)={0*vdd} v(xr8c0.a)=0
-.nodeset v(xr9c0.q)={1*vdd} v(xr9c0.qb)={0*vdd} v(xr9c0.a)=0
-.nodeset v(xr10c0.q)={1*vdd} v(xr10c0.qb)={0*vdd} v(xr10c0.a)=0
-.nodeset v(xr11c0.q)={1*vdd} v(xr11c0.qb)={0*vdd} v(xr11c0.a)=0
-.nodeset v(xr12c0.q)={1*vdd} v(xr12c0.qb)={0*vdd} v(xr12c0.a)=0
-.nodeset v(xr13c0.q)={1*vdd} v(xr13c0.qb)={0*vdd} v(xr13c0.a)=0
-.nodeset v(xr14c0.q)={1*vdd} v(xr14c0.qb)={0*vdd} v(xr14c0.a)=0
-.nodeset v(xr15c0.q)={1*vdd} v(xr15c0.qb)={0*vdd} v(xr15c0.a)=0
-.nodeset v(xr0c1.q)={0*vdd} v(xr0c1.qb)={1*vdd} v(xr0c1.a)=0
-.nodeset v(xr1c1.q)={0*vdd} v(xr1c1.qb)={1*vdd} v(xr1c1.a)=0
-.nodeset v(xr2c1.q)={0*vdd} v(xr2c1.qb)={1*vdd} v(xr2c1.a)=0
-.nodeset v(xr3c1.q)={0*vdd} v(xr3c1.qb)={1*vdd} v(xr3c1.a)=0
-.nodeset v(xr4c1.q)={0*vdd} v(xr4c1.qb)={1*vdd} v(xr4c1.a)=0
-.nodeset v(xr5c1.q)={1*vdd} v(xr5c1.qb)={0*vdd} v(xr5c1.a)=0
-.nodeset v(xr6c1.q)={0*vdd} v(xr6c1.qb)={1*vdd} v(xr6c1.a)=0
-.nodeset v(xr7c1.q)={0*vdd} v(xr7c1.qb)={1*vdd} v(xr7c1.a)=0
-.nodeset v(xr8c1.q)={0*vdd} v(xr8c1.qb)={1*vdd} v(xr8c1.a)=0
-.nodeset v(xr9c1.q)={0*vdd} v(xr9c1.qb)={1*vdd} v(xr9c1.a)=0
-.nodeset v(xr10c1.q)={0*vdd} v(xr10c1.qb)={1*vdd} v(xr10c1.a)=0
-.nodeset v(xr11c1.q)={0*vdd} v(xr11c1.qb)={1*vdd} v(xr11c1.a)=0
-.nodeset v(xr12c1.q)={0*vdd} v(xr12c1.qb)={1*vdd} v(xr12c1.a)=0
-.nodeset v(xr13c1.q)={0*vdd} v(xr13c1.qb)={1*vdd} v(xr13c1.a)=0
-.nodeset v(xr14c1.q)={0*vdd} v(xr14c1.qb)={1*vdd} v(xr14c1.a)=0
-.nodeset v(xr15c1.q)={0*vdd} v(xr15c1.qb)={1*vdd} v(xr15c1.a)=0
-.nodeset v(xr0c2.q)={0*vdd} v(xr0c2.qb)={1*vdd} v(xr0c2.a)=0
-.nodeset v(xr1c2.q)={0*vdd} v(xr1c2.qb)={1*vdd} v(xr1c2.a)=0
-.nodeset v(xr2c2.q)={0*vdd} v(xr2c2.qb)={1*vdd} v(xr2c2.a)=0
-.nodeset v(xr3c2.q)={0*vdd} v(xr3c2.qb)={1*vdd} v(xr3c2.a)=0
-.nodeset v(xr4c2.q)={0*vdd} v(xr4c2.qb)={1*vdd} v(xr4c2.a)=0
-.nodeset v(xr5c2.q)={0*vdd} v(xr5c2.qb)={1*vdd} v(xr5c2.a)=0
-.nodeset v(xr6c2.q)={0*vdd} v(xr6c2.qb)={1*vdd} v(xr6c2.a)=0
-.nodeset v(xr7c2.q)={0*vdd} v(xr7c2.qb)={1*vdd} v(xr7c2.a)=0
-.nodeset v(xr8c2.q)={0*vdd} v(xr8c2.qb)={1*vdd} v(xr8c2.a)=0
-.nodeset v(xr9c2.q)={0*vdd} v(xr9c2.qb)={1*vdd} v(xr9c2.a)=0
-.nodeset v(xr10c2.q)={0*vdd} v(xr10c2.qb)={1*vdd} v(xr10c2.a)=0
-.nodeset v(xr11c2.q)={0*vdd} v(xr11c2.qb)={1*vdd} v(xr11c2.a)=0
-.nodeset v(xr12c2.q)={0*vdd} v(xr12c2.qb)={1*vdd} v(xr12c2.a)=0
-.nodeset v(xr13c2.q)={0*vdd} v(xr13c2.qb)={1*vdd} v(xr13c2.a)=0
-.nodeset v(xr14c2.q)={0*vdd} v(xr14c2.qb)={1*vdd} v(xr14c2.a)=0
-.nodeset v(xr15c2.q)={0*vdd} v(xr15c2.qb)={1*vdd} v(xr15c2.a)=0
-.nodeset v(xr0c3.q)={1*vdd} v(xr0c3.qb)={0*vdd} v(xr0c3.a)=0
-.nodeset v(xr1c3.q)={1*vdd} v(xr1c3.qb)={0*vdd} v(xr1c3.a)=0
-.nodeset v(xr2c3.q)={1*vdd} v(xr2c3.qb)={0*vdd} v(xr2c3.a)=0
-.nodeset v(xr3c3.q)={1*vdd} v(xr3c3.qb)={0*vdd} v(xr3c3.a)=0
-.nodeset v(xr4c3.q)={1*vdd} v(xr4c3.qb)={0*vdd} v(xr4c3.a)=0
-.nodeset v(xr5c3.q)={1*vdd} v(xr5c3.qb)={0*vdd} v(xr5c3.a)=0
-.nodeset v(xr6c3.q)={1*vdd} v(xr6c3.qb)={0*vdd} v(xr6c3.a)=0
-.nodeset v(xr7c3.q)={1*vdd} v(xr7c3.qb)={0*vdd} v(xr7c3.a)=0
-.nodeset v(xr8c3.q)={1*vdd} v(xr8c3.qb)={0*vdd} v(xr8c3.a)=0
-.nodeset v(xr9c3.q)={1*vdd} v(xr9c3.qb)={0*vdd} v(xr9c3.a)=0
-.nodeset v(xr10c3.q)={1*vdd} v(xr10c3.qb)={0*vdd} v(xr10c3.a)=0
-.nodeset v(xr11c3.q)={1*vdd} v(xr11c3.qb)={0*vdd} v(xr11c3.a)=0
-.nodeset v(xr12c3.q)={1*vdd} v(xr12c3.qb)={0*vdd} v(xr12c3.a)=0
-.nodeset v(xr13c3.q)={1*vdd} v(xr13c3.qb)={0*vdd} v(xr13c3.a)=0
-.nodeset v(xr14c3.q)={1*vdd} v(xr14c3.qb)={0*vdd} v(xr14c3.a)=0
-.nodeset v(xr15c3.q)={1*vdd} v(xr15c3.qb)={0*vdd} v(xr15c3.a)=0
+* stored words: the operating point holds each high node at vdd, where its on pfet
+* keeps it, and settles the floating low and the access node to their leakage-held
+* levels; nodesets alone let the solver fall into a state with both nodes high
+.ic v(xr0c0.q)={vdd}
+.nodeset v(xr0c0.qb)=0 v(xr0c0.a)=0
+.ic v(xr1c0.q)={vdd}
+.nodeset v(xr1c0.qb)=0 v(xr1c0.a)=0
+.ic v(xr2c0.q)={vdd}
+.nodeset v(xr2c0.qb)=0 v(xr2c0.a)=0
+.ic v(xr3c0.q)={vdd}
+.nodeset v(xr3c0.qb)=0 v(xr3c0.a)=0
+.ic v(xr4c0.q)={vdd}
+.nodeset v(xr4c0.qb)=0 v(xr4c0.a)=0
+.ic v(xr5c0.qb)={vdd}
+.nodeset v(xr5c0.q)=0 v(xr5c0.a)=0
+.ic v(xr6c0.q)={vdd}
+.nodeset v(xr6c0.qb)=0 v(xr6c0.a)=0
+.ic v(xr7c0.q)={vdd}
+.nodeset v(xr7c0.qb)=0 v(xr7c0.a)=0
+.ic v(xr8c0.q)={vdd}
+.nodeset v(xr8c0.qb)=0 v(xr8c0.a)=0
+.ic v(xr9c0.q)={vdd}
+.nodeset v(xr9c0.qb)=0 v(xr9c0.a)=0
+.ic v(xr10c0.q)={vdd}
+.nodeset v(xr10c0.qb)=0 v(xr10c0.a)=0
+.ic v(xr11c0.q)={vdd}
+.nodeset v(xr11c0.qb)=0 v(xr11c0.a)=0
+.ic v(xr12c0.q)={vdd}
+.nodeset v(xr12c0.qb)=0 v(xr12c0.a)=0
+.ic v(xr13c0.q)={vdd}
+.nodeset v(xr13c0.qb)=0 v(xr13c0.a)=0
+.ic v(xr14c0.q)={vdd}
+.nodeset v(xr14c0.qb)=0 v(xr14c0.a)=0
+.ic v(xr15c0.q)={vdd}
+.nodeset v(xr15c0.qb)=0 v(xr15c0.a)=0
+.ic v(xr0c1.qb)={vdd}
+.nodeset v(xr0c1.q)=0 v(xr0c1.a)=0
+.ic v(xr1c1.qb)={vdd}
+.nodeset v(xr1c1.q)=0 v(xr1c1.a)=0
+.ic v(xr2c1.qb)={vdd}
+.nodeset v(xr2c1.q)=0 v(xr2c1.a)=0
+.ic v(xr3c1.qb)={vdd}
+.nodeset v(xr3c1.q)=0 v(xr3c1.a)=0
+.ic v(xr4c1.qb)={vdd}
+.nodeset v(xr4c1.q)=0 v(xr4c1.a)=0
+.ic v(xr5c1.q)={vdd}
+.nodeset v(xr5c1.qb)=0 v(xr5c1.a)=0
+.ic v(xr6c1.qb)={vdd}
+.nodeset v(xr6c1.q)=0 v(xr6c1.a)=0
+.ic v(xr7c1.qb)={vdd}
+.nodeset v(xr7c1.q)=0 v(xr7c1.a)=0
+.ic v(xr8c1.qb)={vdd}
+.nodeset v(xr8c1.q)=0 v(xr8c1.a)=0
+.ic v(xr9c1.qb)={vdd}
+.nodeset v(xr9c1.q)=0 v(xr9c1.a)=0
+.ic v(xr10c1.qb)={vdd}
+.nodeset v(xr10c1.q)=0 v(xr10c1.a)=0
+.ic v(xr11c1.qb)={vdd}
+.nodeset v(xr11c1.q)=0 v(xr11c1.a)=0
+.ic v(xr12c1.qb)={vdd}
+.nodeset v(xr12c1.q)=0 v(xr12c1.a)=0
+.ic v(xr13c1.qb)={vdd}
+.nodeset v(xr13c1.q)=0 v(xr13c1.a)=0
+.ic v(xr14c1.qb)={vdd}
+.nodeset v(xr14c1.q)=0 v(xr14c1.a)=0
+.ic v(xr15c1.qb)={vdd}
+.nodeset v(xr15c1.q)=0 v(xr15c1.a)=0
+.ic v(xr0c2.qb)={vdd}
+.nodeset v(xr0c2.q)=0 v(xr0c2.a)=0
+.ic v(xr1c2.qb)={vdd}
+.nodeset v(xr1c2.q)=0 v(xr1c2.a)=0
+.ic v(xr2c2.qb)={vdd}
+.nodeset v(xr2c2.q)=0 v(xr2c2.a)=0
+.ic v(xr3c2.qb)={vdd}
+.nodeset v(xr3c2.q)=0 v(xr3c2.a)=0
+.ic v(xr4c2.qb)={vdd}
+.nodeset v(xr4c2.q)=0 v(xr4c2.a)=0
+.ic v(xr5c2.qb)={vdd}
+.nodeset v(xr5c2.q)=0 v(xr5c2.a)=0
+.ic v(xr6c2.qb)={vdd}
+.nodeset v(xr6c2.q)=0 v(xr6c2.a)=0
+.ic v(xr7c2.qb)={vdd}
+.nodeset v(xr7c2.q)=0 v(xr7c2.a)=0
+.ic v(xr8c2.qb)={vdd}
+.nodeset v(xr8c2.q)=0 v(xr8c2.a)=0
+.ic v(xr9c2.qb)={vdd}
+.nodeset v(xr9c2.q)=0 v(xr9c2.a)=0
+.ic v(xr10c2.qb)={vdd}
+.nodeset v(xr10c2.q)=0 v(xr10c2.a)=0
+.ic v(xr11c2.qb)={vdd}
+.nodeset v(xr11c2.q)=0 v(xr11c2.a)=0
+.ic v(xr12c2.qb)={vdd}
+.nodeset v(xr12c2.q)=0 v(xr12c2.a)=0
+.ic v(xr13c2.qb)={vdd}
+.nodeset v(xr13c2.q)=0 v(xr13c2.a)=0
+.ic v(xr14c2.qb)={vdd}
+.nodeset v(xr14c2.q)=0 v(xr14c2.a)=0
+.ic v(xr15c2.qb)={vdd}
+.nodeset v(xr15c2.q)=0 v(xr15c2.a)=0
+.ic v(xr0c3.q)={vdd}
+.nodeset v(xr0c3.qb)=0 v(xr0c3.a)=0
+.ic v(xr1c3.q)={vdd}
+.nodeset v(xr1c3.qb)=0 v(xr1c3.a)=0
+.ic v(xr2c3.q)={vdd}
+.nodeset v(xr2c3.qb)=0 v(xr2c3.a)=0
+.ic v(xr3c3.q)={vdd}
+.nodeset v(xr3c3.qb)=0 v(xr3c3.a)=0
+.ic v(xr4c3.q)={vdd}
+.nodeset v(xr4c3.qb)=0 v(xr4c3.a)=0
+.ic v(xr5c3.q)={vdd}
+.nodeset v(xr5c3.qb)=0 v(xr5c3.a)=0
+.ic v(xr6c3.q)={vdd}
+.nodeset v(xr6c3.qb)=0 v(xr6c3.a)=0
+.ic v(xr7c3.q)={vdd}
+.nodeset v(xr7c3.qb)=0 v(xr7c3.a)=0
+.ic v(xr8c3.q)={vdd}
+.nodeset v(xr8c3.qb)=0 v(xr8c3.a)=0
+.ic v(xr9c3.q)={vdd}
+.nodeset v(xr9c3.qb)=0 v(xr9c3.a)=0
+.ic v(xr10c3.q)={vdd}
+.nodeset v(xr10c3.qb)=0 v(xr10c3.a)=0
+.ic v(xr11c3.q)={vdd}
+.nodeset v(xr11c3.qb)=0 v(xr11c3.a)=0
+.ic v(xr12c3.q)={vdd}
+.nodeset v(xr12c3.qb)=0 v(xr12c3.a)=0
+.ic v(xr13c3.q)={vdd}
+.nodeset v(xr13c3.qb)=0 v(xr13c3.a)=0
+.ic v(xr14c3.q)={vdd}
+.nodeset v(xr14c3.qb)=0 v(xr14c3.a)=0
+.ic v(xr15c3.q)={vdd}
+.nodeset v(xr15c3.qb)=0 v(xr15c3.a)=0
 .nodeset v(xctl.read_run)=0 v(xctl.write_run)=0 v(xctl.wo_risen)=0 v(xctl.wz_risen)=0 v(xctl.read_end)=0 v(xctl.write_end)=0
 
 .csparam vdd_v={vdd}

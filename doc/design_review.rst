@@ -40,13 +40,13 @@ No.    Severity    Failing case                             Fix                 
                    cannot share a 0.1 ns slot.              line's fall and two bitline replicas,      every write, no bit errors at all five corners.
                                                             with the order reversed (case 1 below).
 7      serious     Write of a 0 at ff_hot: q held out of    Bitlines parked while wl is high, after    ``macro``, write_ns at the last entry into the
-                   its band until park.                     the last write step. write_ns is taken     band: 1.91 ns at ff_hot. Row write_time is
-                                                            at the last entry into the band.           missed (see below).
+                   its band until park.                     the last write step. write_ns is taken     band: 1.09 ns at ff_hot. Row write_time is
+                                                            at the last entry into the band.           met there, missed at ss_cold and sf_cold.
 8      serious     Read of a stored 1: park and the         park follows the close of sen, and wl      ``macro`` reads stored 1s at every corner with no
                    output latch closing raced at clock      falls after park.                          bit errors. ``margin`` (read_margin_1).
                    fall.
-9      moderate    Write budgeted at the easy corner.       Write timed at ss_cold and fs_hot, with    ``macro`` at every corner: write_ns 3.61 ns at
-                                                            the sized foot and mp1 on q.               ss_cold and 2.23 ns at fs_hot. Row write_time is
+9      moderate    Write budgeted at the easy corner.       Write timed at ss_cold and fs_hot, with    ``macro`` at every corner: write_ns 1.95 ns at
+                                                            the sized foot and mp1 on q.               ss_cold and 1.23 ns at fs_hot. Row write_time is
                                                                                                        missed and listed as pending.
 10     moderate    Clock stopped high leaves the bitline    Every access is self-timed from the        ``standby``, clock stopped low and then high;
                    floating and the stored 0s drifting.     rising edge, and a long high phase is      ``macro``.

@@ -64,18 +64,37 @@ of ce, we and the address, with the rest as gate loads, and takes about 15 s.
 Write time
 ----------
 
-The write misses 1.5 ns at every corner (3.61 ns at ss_cold). The cell itself flips within
-about 0.1 ns of its access device turning on, and the time goes into the sequence: the wo
-pulse, the delay from the wo replica to the swap, the write driver's bitline swing, and the
-delay from the bit replicas to wz. The row write_time is listed as pending with its figure.
+The first cut wrote in 3.61 ns at ss_cold against 1.5 ns. The cell flips within about 0.1 ns
+of its access device turning on, and the time went into the sequence: the wo pulse, the delay
+from the wo replica to the swap, the write driver's bitline swing and the delay from the bit
+replicas to wz. The second cut widens the write driver's output stage to p6/n3 and the row
+driver's pull-up to p8, gives wo and wz replicas of their own loads, makes each bit replica a
+full copy of the write driver, and drives the swap and wz through fewer gates. The write now
+takes 1.95 ns at ss_cold, 1.70 ns at sf_cold, 1.35 ns at tt, 1.23 ns at fs_hot and 1.09 ns at
+ff_hot (``macro``), so ss_cold and sf_cold still miss. Two terms remain. When wz falls it
+leaves a written 0 about 0.3 V below vss, so a later 1 over that 0 fights a fully-on mp1 and wo
+must stay high about 0.6 ns at ss_cold. The strictly ordered swap, from wo falling to wz rising,
+takes about 0.9 ns at ss_cold. The row write_time is listed as pending with its figure.
+
+Write sequence slips on the way
+-------------------------------
+
+- A 4 um pull-down in the row driver drove the access nodes of the row 0.25 V below vss when wl
+  fell, and ngspice stopped with a time step too small. The pull-down stays at 1.5 um.
+- Ending wo straight from its replica's detector left three cells writing 1 over 0 at q near
+  0.6 V. A delay in that path overcorrected. wo now ends through the replica and its latch.
+- Feeding the rising bit replica straight into the wz gate raised wz 7 ps before the bitlines
+  had swung at tt. A small detector with a high trip now sits in front of it.
+- With the wider wl_en gates, precharge fell only 149 ps after wl_en at ff_hot, against the
+  150 ps that the control bench asks. The pull-ups of the wide nand2 were widened, giving 163 ps.
 
 Row driver edge at ss_cold
 --------------------------
 
-The row line rises from 10% to 90% in 565 ps at ss_cold (``benches/unit/row_decoder.sp`` at
+The row line rose from 10% to 90% in 565 ps at ss_cold (``benches/unit/row_decoder.sp`` at
 the ss process, 1.62 V, 0 C), against a block target of 150 ps, with the last driver stage at
-p3/n1.5 um. The read access still meets the 3 ns stretch target
-at ss_cold (2.77 ns).
+p3/n1.5 um. With the pull-up at 8 um it rises in 211 ps, still above the target, and the read
+access meets the 3 ns stretch target at ss_cold (2.77 ns).
 
 Read energy
 -----------
@@ -106,9 +125,12 @@ read as 0. Not fixed yet. The row read_margin_1 is listed as pending.
 Symmetric operating point in the margin bench
 ---------------------------------------------
 
-At ff, 0 C and 1.62 V the margin bench's operating point needs gmin stepping and ends with
+At ff, 0 C and 1.62 V the margin bench's operating point needed gmin stepping and ended with
 every cell's q and qb near 1.3 V, although a two-cell hold run at the same corner finds the
-written states. The bench now checks each read cell's hold state before the first clock edge
-and voids the margin of a cell that has lost it, so both margin rows fail there instead of
-reading a lost cell as a pass. Whether the symmetric state is stable in the cell itself has
-not been run yet.
+written states. After the second write cut the same happened at tt. The bench now holds each
+cell's high node at vdd through the operating point (where its on pfet keeps it) and lets only
+the floating low and the access node settle, which gives the written states at every corner
+tried except ff, 0 C, 1.62 V, where the lows still land near 0.65 V. The bench also checks each
+read cell's hold state before the first clock edge and voids the margin of a cell that has lost
+it, so the rows fail there instead of reading a lost cell as a pass. Whether a state with both
+nodes high is stable in the cell itself has not been run yet.

@@ -353,7 +353,7 @@ COLUMN_IO_LOAD_FF = {"wr_step": 10.0, "wr_en": 4.1, "sen": 3.8, "pc_b": 2.7, "pa
 CK_GATE_UM = 59.0 / 22
 CKB_GATE_UM = 61.0 / 22
 ROW_NAND_UM = 2.0
-ROW_ENABLE_UM = 3.5
+ROW_ENABLE_UM = 4.5
 GATE_FF_PER_UM = 1.3
 
 
@@ -458,13 +458,16 @@ def margin_deck() -> str:
     for c in range(ncols):
         out.append(f"rforce{c} force rbl{c} 1e12")
     out.append("")
-    out.append("* stored words: the operating point starts from the written levels and settles the")
-    out.append("* floating lows to their leakage-held levels")
+    out.append("* stored words: the operating point holds each high node at vdd, where its on pfet")
+    out.append("* keeps it, and settles the floating low and the access node to their leakage-held")
+    out.append("* levels; nodesets alone let the solver fall into a state with both nodes high")
     for c, (bit, rest) in enumerate(MARGIN_COLUMNS):
         for r in range(WORDS):
             value = bit if r == MARGIN_WORD else rest
             cell = f"xr{r}c{c}"
-            out.append(f".nodeset v({cell}.q)={{{value}*vdd}} v({cell}.qb)={{{1 - value}*vdd}} v({cell}.a)=0")
+            high, low = ("q", "qb") if value else ("qb", "q")
+            out.append(f".ic v({cell}.{high})={{vdd}}")
+            out.append(f".nodeset v({cell}.{low})=0 v({cell}.a)=0")
     out.append(".nodeset v(xctl.read_run)=0 v(xctl.write_run)=0 v(xctl.wo_risen)=0 v(xctl.wz_risen)=0 v(xctl.read_end)=0 v(xctl.write_end)=0")
     out.append("")
     out.append(".csparam vdd_v={vdd}")

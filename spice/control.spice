@@ -6,6 +6,12 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends ctl_inv
 
+.subckt ctl_inv_wide a y vdd vss
+* drives one input of a wide gate
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends ctl_inv_wide
+
 .subckt ctl_drive a y vdd vss
 * about 0.1 ns into 70 fF of wire at tt
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -48,6 +54,47 @@ xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 xnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends ctl_nor3
 
+.subckt ctl_nand3 a b c y vdd vss
+* c nearest the output, for the input that arrives last
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xna low a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnb mid b low vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnc y c mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends ctl_nand3
+
+* row enable driver, 16 decoder nands of 4.5 um each and 8 fF of wire
+.subckt ctl_enable_drive a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+.ends ctl_enable_drive
+
+* wl_en driver, same load as ctl_enable_drive
+.subckt ctl_nand2_enable a b y vdd vss
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xna y a mid vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends ctl_nand2_enable
+
+.subckt ctl_nand2_wide a b y vdd vss
+* drives a ctl_nand2_enable
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xna y a mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends ctl_nand2_wide
+
+* wr_step driver, 16 write drivers and both bit replicas, about 120 um of gate
+* only the fall at the swap is timed, so the pull-up stays small
+.subckt ctl_step_drive a b y vdd vss
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xna y a mid vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.ends ctl_step_drive
+
 * delay units, slow on a rising input and fast on a falling one
 * every chain therefore clears within a few gate delays when its latch resets
 .subckt ctl_delay a y vdd vss
@@ -79,42 +126,71 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 
 xn y a vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ctl_detect_low
 
-* high-level detector, output low above about 0.66 vdd
-* the trip cannot go much over vdd less the lvt threshold, so the slow fall of the output covers the tail to 0.9 vdd
+* high-level detector for the rising replica bitline, output low above about 0.6 vdd
+* small, so that it adds little to the replica's load
 .subckt ctl_detect_high a y vdd vss
-* low threshold for the highest trip, narrow to keep the gate load on the bitline small
 xp y a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* long pull-down, weak against the pull-up and slow on the falling output
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ctl_detect_high
 
-* replica row line, output high while the line is low
-.subckt ctl_row_replica en low vdd vss
+* fast low-level detector, trip near 0.4 vdd, for a replica whose tail below the trip
+* is shorter than the two gates that follow
+.subckt ctl_detect_fast a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn y a vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends ctl_detect_fast
 
-* decoder gate, one input held on
-* sized as a plausible two-input decoder nand
-xpa sel_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* replica row driver, a copy of the decoder's rdec_drv with sel held on
+.subckt ctl_row_driver en line vdd vss
+xpa sel_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xpb sel_b vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xna sel_b en mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnb mid vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* row driver final stage
-* same sizes as the real row driver
-xpd line sel_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xna sel_b en mid vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnb mid vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpd line sel_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnd line sel_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-cline line vss 70f
+.ends ctl_row_driver
 
+* replica wo line, output high while the line is low
+* one device carries the gates of the row's 16 ma1 with source and drain grounded, so it loads the line
+* at least as much as the real row, whose access nodes sit high in the columns that write 0
+.subckt ctl_wo_replica en low vdd vss
+xdrv en line vdd vss ctl_row_driver
+xgates vss line vss vss sky130_fd_pr__nfet_01v8_lvt w=6.72 l=0.5 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+cline line vss 7f
+xdet line low vdd vss ctl_detect_fast
+.ends ctl_wo_replica
+
+* replica wz line, output high while the line is low
+* one device carries the gates of the row's 16 ma0
+.subckt ctl_wz_replica en low vdd vss
+xdrv en line vdd vss ctl_row_driver
+xgates vss line vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+cline line vss 7f
 xdet line low vdd vss ctl_detect_low
-.ends ctl_row_replica
+.ends ctl_wz_replica
 
-* replica bitline, write driver output with its enables held on
-.subckt ctl_bit_replica in line vdd vss
-* same sizes as the real write driver
-xpd pmid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpe line vss pmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xne line vdd nmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnd nmid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cline line vss 20f
+* replica bitline, a copy of the column write driver from the wr_step inverter on
+* with its enables held on and din tied
+.subckt ctl_bit_replica step din din_b line vdd vss
+xstepp step_b step vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstepn step_b step vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xselp1 select_mid din vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xselp2 select_mid step_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselp3 drive_gate din_b select_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xselp4 drive_gate step select_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xseln1 select_true din vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xseln2 drive_gate step_b select_true vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xseln3 select_flip din_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xseln4 drive_gate step select_flip vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdrvpd drive_up drive_gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdrvpe line vss drive_up vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdrvne line vdd drive_down vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdrvnd drive_down drive_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* column load, the 16 mr drains in one device, the park device, the wire and the open row's access node
+xcells line vss vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=2.32 as=2.32 pd=20.64 ps=20.64
+xpark line vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cline line vss 8f
 .ends ctl_bit_replica
 
 .subckt control clk ce_q we_q pc_b park wl_en wz_en wo_en wr_step wr_en sen vdd vss
@@ -138,7 +214,7 @@ xrlat2 read_end read_run_b read_run vdd vss ctl_nor2
 
 * two stages only, the decoder in front of the row lines adds to the precharge lead
 xrd1 read_run read_run_1 vdd vss ctl_inv
-xrd2 read_run_1 read_wl_on vdd vss ctl_inv
+xrd2 read_run_1 read_wl_on vdd vss ctl_inv_wide
 xrd3 read_wl_on read_sen_mid vdd vss ctl_delay
 xrd4 read_sen_mid read_sen_on vdd vss ctl_delay_short
 xrd5 read_sen_on read_sen_off vdd vss ctl_delay
@@ -158,27 +234,26 @@ xwd2 write_wl_on write_wl_on_b vdd vss ctl_inv
 
 * wo ends once its replica has risen
 * the flag is latched so that it holds while the line falls again, and it is cleared only after write_wl_on
-xwor wo_en wo_low vdd vss ctl_row_replica
+xwor wo_en wo_low vdd vss ctl_wo_replica
 xwol wo_low wo_low_b vdd vss ctl_inv
 xwol1 wo_low_b wo_risen wo_risen_b vdd vss ctl_nor2
 xwol2 write_wl_on_b wo_risen_b wo_risen vdd vss ctl_nor2
 
 * swap after the wo replica is low
-xswap1 wo_risen_b wo_low_b swap vdd vss ctl_nor2
-xswap2 swap wr_step vdd vss ctl_drive
+xswap wo_risen wo_low wr_step vdd vss ctl_step_drive
 
 * step 2 after both replica bitlines have swung
-xblu wr_step bit_up vdd vss ctl_bit_replica
-xblin wr_step wr_step_b vdd vss ctl_inv
-xbld wr_step_b bit_down vdd vss ctl_bit_replica
+xblu wr_step vdd vss bit_up vdd vss ctl_bit_replica
+xbld wr_step vss vdd bit_down vdd vss ctl_bit_replica
 xblu1 bit_up up_seen_b vdd vss ctl_detect_high
-xbld1 bit_down down_seen vdd vss ctl_detect_low
+xblu2 up_seen_b up_seen vdd vss ctl_inv_wide
+xbld1 bit_down down_seen vdd vss ctl_detect_fast
 xbld2 down_seen down_seen_b vdd vss ctl_inv
 xswapped up_seen_b down_seen_b swapped vdd vss ctl_nor2
 xswapped1 swapped swapped_b vdd vss ctl_inv
 
 * wz ends once its replica has risen, cleared only after swapped
-xwzr wz_en wz_low vdd vss ctl_row_replica
+xwzr wz_en wz_low vdd vss ctl_wz_replica
 xwzl wz_low wz_low_b vdd vss ctl_inv
 xwzl1 wz_low_b wz_risen wz_risen_b vdd vss ctl_nor2
 xwzl2 swapped_b wz_risen_b wz_risen vdd vss ctl_nor2
@@ -197,13 +272,13 @@ xpcw write_run write_end_b pc_write_b vdd vss ctl_nand2
 xpc pc_read_b pc_write_b pc_b vdd vss ctl_nand2_drive
 
 * row enables
-xwlr read_wl_on read_wl_off_b wl_read_b vdd vss ctl_nand2
-xwlw write_wl_on write_wl_off_b wl_write_b vdd vss ctl_nand2
-xwl wl_read_b wl_write_b wl_en vdd vss ctl_nand2_drive
-xwo1 write_wl_on wo_risen_b wo_on_b vdd vss ctl_nand2
-xwo2 wo_on_b wo_en vdd vss ctl_drive
-xwz1 swapped wz_risen_b wz_on_b vdd vss ctl_nand2
-xwz2 wz_on_b wz_en vdd vss ctl_drive
+xwlr read_wl_on read_wl_off_b wl_read_b vdd vss ctl_nand2_wide
+xwlw write_wl_on write_wl_off_b wl_write_b vdd vss ctl_nand2_wide
+xwl wl_read_b wl_write_b wl_en vdd vss ctl_nand2_enable
+xwo1 write_wl_on wo_risen_b wo_on_b vdd vss ctl_nand2_wide
+xwo2 wo_on_b wo_en vdd vss ctl_enable_drive
+xwz1 wz_risen_b down_seen up_seen wz_on_b vdd vss ctl_nand3
+xwz2 wz_on_b wz_en vdd vss ctl_enable_drive
 
 * sense enable
 xsen1 read_sen_on read_sen_off_b sen_b vdd vss ctl_nand2

@@ -34,11 +34,14 @@ xt3 x1 x0 p3 vdd vss rdec_and2
 xmpa lb en vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmpb lb sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * wide stack for a sharp lb fall, sel device widest as it does not load the enable
-xmna lb en s vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnb s sel vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmna lb en s vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmnb s sel vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * final stage, copied by the control block as its row line replica
-xmpo line lb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* wide pull-up for the timed rise of wl and wz
+* The pull-down stays narrow on purpose: a faster wl fall kicks the access nodes of the row
+* further below ground, and a faster wz fall leaves a written 0 further below ground.
+xmpo line lb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmno line lb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 .ends rdec_drv
@@ -51,7 +54,7 @@ xmpa selb plo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xmpb selb phi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmna selb plo s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnb s phi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* drives the sel inputs of three drivers, 12 um of gate
+* drives the sel inputs of three drivers, 18 um of gate
 xmps sel selb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmns sel selb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -70,7 +73,7 @@ xphi a2 a3 phi0 phi1 phi2 phi3 vdd vss rdec_pre
 
 * rows
 * the enables are not buffered here, to keep one stage off the enable to row line path.
-* each enable pin carries 16 driver nands, about 56 um of gate.
+* each enable pin carries 16 driver nands, about 72 um of gate.
 xrow0 plo0 phi0 wl_en wz_en wo_en wl0 wz0 wo0 vdd vss rdec_row
 xrow1 plo1 phi0 wl_en wz_en wo_en wl1 wz1 wo1 vdd vss rdec_row
 xrow2 plo2 phi0 wl_en wz_en wo_en wl2 wz2 wo2 vdd vss rdec_row
