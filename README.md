@@ -24,14 +24,15 @@ transistor level, one block a file under `spice/`.
 
 ## Results
 
-All figures are from the schematic, from one whole `signoff run` (the run of commit f7e0bb5,
-before the margin bench gained its hold-state check), unless the row says otherwise.
+All figures are from the schematic. The write and access figures come from `macro` runs of the
+second write cut (`signoff sim signoff/sram16x16.toml macro --corner C`), and the rest from one
+whole `signoff run` before it (commit f7e0bb5), with the margins as noted below.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
 | Pattern, whole macro, bit errors | 0 | 0 | all five corners | met |
-| Read access, clock to dout | 5 ns (stretch 3 ns) | 2.77 ns (1.27 ns at ff_hot, 1.77 ns at tt) | ss_cold | met, stretch met |
-| Write, wl rise to the last storage node in its band | 1.5 ns | 3.61 ns (1.91 ns at ff_hot, 2.47 ns at tt) | ss_cold | missed |
+| Read access, clock to dout | 5 ns (stretch 3 ns) | 2.77 ns (1.27 ns at ff_hot, 1.76 ns at tt) | ss_cold | met, stretch met |
+| Write, wl rise to the last storage node in its band | 1.5 ns | 1.95 ns (1.70 ns at sf_cold, 1.35 ns at tt, 1.09 ns at ff_hot) | ss_cold | missed |
 | Read margin, stored 0 | 150 mV | 621 mV in 380 of 400 runs | sf_cold, 0 C, 1.62 V | open, see below |
 | Read margin, stored 1 | 150 mV | below 150 mV in 79 of 800 values | ss and fs at 0 C and 1.98 V, one sample at fs_hot | missed |
 | Retention of a stored 0, 1 us, 20 samples | held | held in every sample, q peak 31.8 mV | sf and ff at 1.98 V, 70 C | met |
@@ -40,7 +41,9 @@ before the margin bench gained its hold-state check), unless the row says otherw
 | First gate, stored-0 read bitline 150 mV below trip | 1.5 ns | 0.218 ns and 0.150 ns | ss_cold, sf_cold | met |
 
 The 20 stored-0 margin runs at ff_hot moved to 0 C and 1.62 V start from an operating point in
-which every cell has lost its state, and the bench now voids them. The causes of the missed rows
+which the cells have lost their state, and the bench now voids them. The margin bench has since
+been changed to hold each high storage node at vdd through its operating point, and nominal runs
+of that version give -158 mV for a stored 1 at ss, 0 C and 1.98 V. The causes of the missed rows
 are in [the failure notes](doc/failures.rst).
 
 The schematic carries estimated wire loads. The array is not drawn yet, so no figure is from
