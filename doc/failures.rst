@@ -130,7 +130,10 @@ every cell's q and qb near 1.3 V, although a two-cell hold run at the same corne
 written states. After the second write cut the same happened at tt. The bench now holds each
 cell's high node at vdd through the operating point (where its on pfet keeps it) and lets only
 the floating low and the access node settle, which gives the written states at every corner
-tried except ff, 0 C, 1.62 V, where the lows still land near 0.65 V. The bench also checks each
+tried except ff, 0 C, 1.62 V. There gmin and source stepping fail, and ngspice's transient
+fallback for the operating point runs until the run's time-out (lows near 0.65 V where it ends).
+Turning that fallback off (``optran 0 0 0 100p 2n 0``) made the point fail at once there but
+put qb of a stored 1 at 0.76 V at tt, so it was not kept. The bench also checks each
 read cell's hold state before the first clock edge and voids the margin of a cell that has lost
 it, so the rows fail there instead of reading a lost cell as a pass. Whether a state with both
 nodes high is stable in the cell itself has not been run yet.
