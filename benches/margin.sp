@@ -30,7 +30,7 @@ xffa2 addr2 ck ckb a2_q vdd 0 regs_dff
 xffa3 addr3 ck ckb a3_q vdd 0 regs_dff
 cck ck 0 55.8f
 cckb ckb 0 57.7f
-xctl clk ce_q we_q pc_b park wl_en wz_en wo_en wr_step wr_en sen vdd 0 control
+xctl clk ce_q we_q rrbl pc_b park wl_en wz_en wo_en wr_step wr_en sen vdd 0 control
 
 * the decoder path of the read word: both predecoders and its row; the other rows'
 * nand inputs and enable gates stand as loads, and their lines are held at vss as
@@ -128,6 +128,41 @@ xr12c3 0 0 0 bl3 rbl3 vdd 0 sram_cell
 xr13c3 0 0 0 bl3 rbl3 vdd 0 sram_cell
 xr14c3 0 0 0 bl3 rbl3 vdd 0 sram_cell
 xr15c3 0 0 0 bl3 rbl3 vdd 0 sram_cell
+
+* replica read column
+xr0p0 0 rrbl vdd 0 sram_replica
+xr0p1 0 rrbl vdd 0 sram_replica
+xr1p0 0 rrbl vdd 0 sram_replica
+xr1p1 0 rrbl vdd 0 sram_replica
+xr2p0 0 rrbl vdd 0 sram_replica
+xr2p1 0 rrbl vdd 0 sram_replica
+xr3p0 0 rrbl vdd 0 sram_replica
+xr3p1 0 rrbl vdd 0 sram_replica
+xr4p0 0 rrbl vdd 0 sram_replica
+xr4p1 0 rrbl vdd 0 sram_replica
+xr5p0 wl rrbl vdd 0 sram_replica
+xr5p1 wl rrbl vdd 0 sram_replica
+xr6p0 0 rrbl vdd 0 sram_replica
+xr6p1 0 rrbl vdd 0 sram_replica
+xr7p0 0 rrbl vdd 0 sram_replica
+xr7p1 0 rrbl vdd 0 sram_replica
+xr8p0 0 rrbl vdd 0 sram_replica
+xr8p1 0 rrbl vdd 0 sram_replica
+xr9p0 0 rrbl vdd 0 sram_replica
+xr9p1 0 rrbl vdd 0 sram_replica
+xr10p0 0 rrbl vdd 0 sram_replica
+xr10p1 0 rrbl vdd 0 sram_replica
+xr11p0 0 rrbl vdd 0 sram_replica
+xr11p1 0 rrbl vdd 0 sram_replica
+xr12p0 0 rrbl vdd 0 sram_replica
+xr12p1 0 rrbl vdd 0 sram_replica
+xr13p0 0 rrbl vdd 0 sram_replica
+xr13p1 0 rrbl vdd 0 sram_replica
+xr14p0 0 rrbl vdd 0 sram_replica
+xr14p1 0 rrbl vdd 0 sram_replica
+xr15p0 0 rrbl vdd 0 sram_replica
+xr15p1 0 rrbl vdd 0 sram_replica
+crrbl rrbl 0 10f
 
 * the other columns as loads, and the wires of the array and macro
 cwl wl 0 83.8f

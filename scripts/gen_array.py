@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Type out spice/sram_array.spice: 16 rows by 16 columns of sram_cell."""
+"""Type out spice/sram_array.spice: 16 rows by 16 columns of sram_cell and the replica read
+column at the far end of the rows."""
 
 import argparse
 from pathlib import Path
 
 ROWS = 16
 COLUMNS = 16
+REPLICA_PORTS = 2
 
 # estimated wire loads until the array is drawn, per line
 ROW_WIRE_FF = 7.0
@@ -19,10 +21,11 @@ def netlist() -> str:
         + [f"wo{r}" for r in range(ROWS)]
         + [f"bl{c}" for c in range(COLUMNS)]
         + [f"rbl{c}" for c in range(COLUMNS)]
-        + ["vdd", "vss"]
+        + ["rrbl", "vdd", "vss"]
     )
     lines = [
-        "* sram_array: 16 by 16 sram_cell, written by scripts/gen_array.py, do not edit",
+        "* sram_array: 16 by 16 sram_cell and the replica read column, written by scripts/gen_array.py,",
+        "* do not edit",
         "",
         ".subckt sram_array " + " ".join(ports),
     ]
@@ -31,6 +34,8 @@ def netlist() -> str:
         lines.append(f"* row {r}")
         for c in range(COLUMNS):
             lines.append(f"xr{r}c{c} wl{r} wz{r} wo{r} bl{c} rbl{c} vdd vss sram_cell")
+        for p in range(REPLICA_PORTS):
+            lines.append(f"xr{r}p{p} wl{r} rrbl vdd vss sram_replica")
     lines.append("")
     lines.append("* estimated wire loads")
     for r in range(ROWS):
@@ -39,6 +44,7 @@ def netlist() -> str:
     for c in range(COLUMNS):
         for line in ("bl", "rbl"):
             lines.append(f"cw{line}{c} {line}{c} vss {COLUMN_WIRE_FF}f")
+    lines.append(f"cwrrbl rrbl vss {COLUMN_WIRE_FF}f")
     lines.append("")
     lines.append(".ends sram_array")
     return "\n".join(lines) + "\n"

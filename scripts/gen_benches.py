@@ -5,6 +5,8 @@ margin and retention."""
 import argparse
 from pathlib import Path
 
+from gen_array import REPLICA_PORTS
+
 WORDS = 16
 BITS = 16
 PERIOD_NS = 10.0
@@ -414,7 +416,7 @@ def margin_deck() -> str:
     omitted_flops = 2 + 4 + BITS - 6
     out.append(f"cck ck 0 {omitted_flops * CK_GATE_UM * GATE_FF_PER_UM:.1f}f")
     out.append(f"cckb ckb 0 {omitted_flops * CKB_GATE_UM * GATE_FF_PER_UM:.1f}f")
-    out.append("xctl clk ce_q we_q pc_b park wl_en wz_en wo_en wr_step wr_en sen vdd 0 control")
+    out.append("xctl clk ce_q we_q rrbl pc_b park wl_en wz_en wo_en wr_step wr_en sen vdd 0 control")
     out.append("")
     out.append("* the decoder path of the read word: both predecoders and its row; the other rows'")
     out.append("* nand inputs and enable gates stand as loads, and their lines are held at vss as")
@@ -440,6 +442,13 @@ def margin_deck() -> str:
         for r in range(WORDS):
             lines = "wl wz wo" if r == MARGIN_WORD else "0 0 0"
             out.append(f"xr{r}c{c} {lines} bl{c} rbl{c} vdd 0 sram_cell")
+    out.append("")
+    out.append("* replica read column")
+    for r in range(WORDS):
+        for p in range(REPLICA_PORTS):
+            line = "wl" if r == MARGIN_WORD else "0"
+            out.append(f"xr{r}p{p} {line} rrbl vdd 0 sram_replica")
+    out.append("crrbl rrbl 0 10f")
     out.append("")
     out.append("* the other columns as loads, and the wires of the array and macro")
     left_out = BITS - ncols

@@ -193,7 +193,7 @@ xpark line vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 cline line vss 8f
 .ends ctl_bit_replica
 
-.subckt control clk ce_q we_q pc_b park wl_en wz_en wo_en wr_step wr_en sen vdd vss
+.subckt control clk ce_q we_q rrbl pc_b park wl_en wz_en wo_en wr_step wr_en sen vdd vss
 
 * clock edge pulse
 * the pulse starts about 0.45 ns after clk at tt, once ce_q and we_q have settled
@@ -215,14 +215,22 @@ xrlat2 read_end read_run_b read_run vdd vss ctl_nor2
 * two stages only, the decoder in front of the row lines adds to the precharge lead
 xrd1 read_run read_run_1 vdd vss ctl_inv
 xrd2 read_run_1 read_wl_on vdd vss ctl_inv_wide
-xrd3 read_wl_on read_sen_mid vdd vss ctl_delay
-xrd4 read_sen_mid read_sen_on vdd vss ctl_delay_short
-xrd5 read_sen_on read_sen_off vdd vss ctl_delay
-xrd6 read_sen_off read_wl_off vdd vss ctl_delay_short
-xrd7 read_wl_off read_end vdd vss ctl_delay_short
-xrd8 read_sen_off read_sen_off_b vdd vss ctl_inv
-xrd9 read_wl_off read_wl_off_b vdd vss ctl_inv
-xrd10 read_end read_end_b vdd vss ctl_inv
+
+* replica read bitline, loaded like a real one by a precharge device and a sense inverter
+xrpre rrbl pc_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrsense rrbl replica_low vdd vss cio_sense
+
+* detector, enabled only in reads because the replica also discharges in every write
+xrdet1 replica_low read_run detect_b vdd vss ctl_nand2
+xrdet2 detect_b detect vdd vss ctl_inv
+
+* sen pulse from the detection, the latches are open only while it is high
+xrd3 detect detect_late vdd vss ctl_delay_short
+xrd4 detect_late detect_late_b vdd vss ctl_inv
+
+* precharge only after wl has fallen and the latches have closed
+xrd5 detect_late read_end vdd vss ctl_delay
+xrd6 read_end read_end_b vdd vss ctl_inv
 
 * write step 1
 xwlat1 set_write write_run write_run_b vdd vss ctl_nor2
@@ -272,7 +280,9 @@ xpcw write_run write_end_b pc_write_b vdd vss ctl_nand2
 xpc pc_read_b pc_write_b pc_b vdd vss ctl_nand2_drive
 
 * row enables
-xwlr read_wl_on read_wl_off_b wl_read_b vdd vss ctl_nand2_wide
+* the detection ends wl_en at once; read_end_b holds it low while read_wl_on falls after
+* read_run, which detect_b follows sooner
+xwlr read_wl_on detect_b read_end_b wl_read_b vdd vss ctl_nand3
 xwlw write_wl_on write_wl_off_b wl_write_b vdd vss ctl_nand2_wide
 xwl wl_read_b wl_write_b wl_en vdd vss ctl_nand2_enable
 xwo1 write_wl_on wo_risen_b wo_on_b vdd vss ctl_nand2_wide
@@ -281,7 +291,7 @@ xwz1 wz_risen_b down_seen up_seen wz_on_b vdd vss ctl_nand3
 xwz2 wz_on_b wz_en vdd vss ctl_enable_drive
 
 * sense enable
-xsen1 read_sen_on read_sen_off_b sen_b vdd vss ctl_nand2
+xsen1 detect detect_late_b sen_b vdd vss ctl_nand2
 xsen2 sen_b sen vdd vss ctl_drive
 
 * write drivers and park

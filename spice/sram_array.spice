@@ -1,6 +1,7 @@
-* sram_array: 16 by 16 sram_cell, written by scripts/gen_array.py, do not edit
+* sram_array: 16 by 16 sram_cell and the replica read column, written by scripts/gen_array.py,
+* do not edit
 
-.subckt sram_array wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wz0 wz1 wz2 wz3 wz4 wz5 wz6 wz7 wz8 wz9 wz10 wz11 wz12 wz13 wz14 wz15 wo0 wo1 wo2 wo3 wo4 wo5 wo6 wo7 wo8 wo9 wo10 wo11 wo12 wo13 wo14 wo15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 vdd vss
+.subckt sram_array wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wz0 wz1 wz2 wz3 wz4 wz5 wz6 wz7 wz8 wz9 wz10 wz11 wz12 wz13 wz14 wz15 wo0 wo1 wo2 wo3 wo4 wo5 wo6 wo7 wo8 wo9 wo10 wo11 wo12 wo13 wo14 wo15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rrbl vdd vss
 
 * row 0
 xr0c0 wl0 wz0 wo0 bl0 rbl0 vdd vss sram_cell
@@ -19,6 +20,8 @@ xr0c12 wl0 wz0 wo0 bl12 rbl12 vdd vss sram_cell
 xr0c13 wl0 wz0 wo0 bl13 rbl13 vdd vss sram_cell
 xr0c14 wl0 wz0 wo0 bl14 rbl14 vdd vss sram_cell
 xr0c15 wl0 wz0 wo0 bl15 rbl15 vdd vss sram_cell
+xr0p0 wl0 rrbl vdd vss sram_replica
+xr0p1 wl0 rrbl vdd vss sram_replica
 
 * row 1
 xr1c0 wl1 wz1 wo1 bl0 rbl0 vdd vss sram_cell
@@ -37,6 +40,8 @@ xr1c12 wl1 wz1 wo1 bl12 rbl12 vdd vss sram_cell
 xr1c13 wl1 wz1 wo1 bl13 rbl13 vdd vss sram_cell
 xr1c14 wl1 wz1 wo1 bl14 rbl14 vdd vss sram_cell
 xr1c15 wl1 wz1 wo1 bl15 rbl15 vdd vss sram_cell
+xr1p0 wl1 rrbl vdd vss sram_replica
+xr1p1 wl1 rrbl vdd vss sram_replica
 
 * row 2
 xr2c0 wl2 wz2 wo2 bl0 rbl0 vdd vss sram_cell
@@ -55,6 +60,8 @@ xr2c12 wl2 wz2 wo2 bl12 rbl12 vdd vss sram_cell
 xr2c13 wl2 wz2 wo2 bl13 rbl13 vdd vss sram_cell
 xr2c14 wl2 wz2 wo2 bl14 rbl14 vdd vss sram_cell
 xr2c15 wl2 wz2 wo2 bl15 rbl15 vdd vss sram_cell
+xr2p0 wl2 rrbl vdd vss sram_replica
+xr2p1 wl2 rrbl vdd vss sram_replica
 
 * row 3
 xr3c0 wl3 wz3 wo3 bl0 rbl0 vdd vss sram_cell
@@ -73,6 +80,8 @@ xr3c12 wl3 wz3 wo3 bl12 rbl12 vdd vss sram_cell
 xr3c13 wl3 wz3 wo3 bl13 rbl13 vdd vss sram_cell
 xr3c14 wl3 wz3 wo3 bl14 rbl14 vdd vss sram_cell
 xr3c15 wl3 wz3 wo3 bl15 rbl15 vdd vss sram_cell
+xr3p0 wl3 rrbl vdd vss sram_replica
+xr3p1 wl3 rrbl vdd vss sram_replica
 
 * row 4
 xr4c0 wl4 wz4 wo4 bl0 rbl0 vdd vss sram_cell
@@ -91,6 +100,8 @@ xr4c12 wl4 wz4 wo4 bl12 rbl12 vdd vss sram_cell
 xr4c13 wl4 wz4 wo4 bl13 rbl13 vdd vss sram_cell
 xr4c14 wl4 wz4 wo4 bl14 rbl14 vdd vss sram_cell
 xr4c15 wl4 wz4 wo4 bl15 rbl15 vdd vss sram_cell
+xr4p0 wl4 rrbl vdd vss sram_replica
+xr4p1 wl4 rrbl vdd vss sram_replica
 
 * row 5
 xr5c0 wl5 wz5 wo5 bl0 rbl0 vdd vss sram_cell
@@ -109,6 +120,8 @@ xr5c12 wl5 wz5 wo5 bl12 rbl12 vdd vss sram_cell
 xr5c13 wl5 wz5 wo5 bl13 rbl13 vdd vss sram_cell
 xr5c14 wl5 wz5 wo5 bl14 rbl14 vdd vss sram_cell
 xr5c15 wl5 wz5 wo5 bl15 rbl15 vdd vss sram_cell
+xr5p0 wl5 rrbl vdd vss sram_replica
+xr5p1 wl5 rrbl vdd vss sram_replica
 
 * row 6
 xr6c0 wl6 wz6 wo6 bl0 rbl0 vdd vss sram_cell
@@ -127,6 +140,8 @@ xr6c12 wl6 wz6 wo6 bl12 rbl12 vdd vss sram_cell
 xr6c13 wl6 wz6 wo6 bl13 rbl13 vdd vss sram_cell
 xr6c14 wl6 wz6 wo6 bl14 rbl14 vdd vss sram_cell
 xr6c15 wl6 wz6 wo6 bl15 rbl15 vdd vss sram_cell
+xr6p0 wl6 rrbl vdd vss sram_replica
+xr6p1 wl6 rrbl vdd vss sram_replica
 
 * row 7
 xr7c0 wl7 wz7 wo7 bl0 rbl0 vdd vss sram_cell
@@ -145,6 +160,8 @@ xr7c12 wl7 wz7 wo7 bl12 rbl12 vdd vss sram_cell
 xr7c13 wl7 wz7 wo7 bl13 rbl13 vdd vss sram_cell
 xr7c14 wl7 wz7 wo7 bl14 rbl14 vdd vss sram_cell
 xr7c15 wl7 wz7 wo7 bl15 rbl15 vdd vss sram_cell
+xr7p0 wl7 rrbl vdd vss sram_replica
+xr7p1 wl7 rrbl vdd vss sram_replica
 
 * row 8
 xr8c0 wl8 wz8 wo8 bl0 rbl0 vdd vss sram_cell
@@ -163,6 +180,8 @@ xr8c12 wl8 wz8 wo8 bl12 rbl12 vdd vss sram_cell
 xr8c13 wl8 wz8 wo8 bl13 rbl13 vdd vss sram_cell
 xr8c14 wl8 wz8 wo8 bl14 rbl14 vdd vss sram_cell
 xr8c15 wl8 wz8 wo8 bl15 rbl15 vdd vss sram_cell
+xr8p0 wl8 rrbl vdd vss sram_replica
+xr8p1 wl8 rrbl vdd vss sram_replica
 
 * row 9
 xr9c0 wl9 wz9 wo9 bl0 rbl0 vdd vss sram_cell
@@ -181,6 +200,8 @@ xr9c12 wl9 wz9 wo9 bl12 rbl12 vdd vss sram_cell
 xr9c13 wl9 wz9 wo9 bl13 rbl13 vdd vss sram_cell
 xr9c14 wl9 wz9 wo9 bl14 rbl14 vdd vss sram_cell
 xr9c15 wl9 wz9 wo9 bl15 rbl15 vdd vss sram_cell
+xr9p0 wl9 rrbl vdd vss sram_replica
+xr9p1 wl9 rrbl vdd vss sram_replica
 
 * row 10
 xr10c0 wl10 wz10 wo10 bl0 rbl0 vdd vss sram_cell
@@ -199,6 +220,8 @@ xr10c12 wl10 wz10 wo10 bl12 rbl12 vdd vss sram_cell
 xr10c13 wl10 wz10 wo10 bl13 rbl13 vdd vss sram_cell
 xr10c14 wl10 wz10 wo10 bl14 rbl14 vdd vss sram_cell
 xr10c15 wl10 wz10 wo10 bl15 rbl15 vdd vss sram_cell
+xr10p0 wl10 rrbl vdd vss sram_replica
+xr10p1 wl10 rrbl vdd vss sram_replica
 
 * row 11
 xr11c0 wl11 wz11 wo11 bl0 rbl0 vdd vss sram_cell
@@ -217,6 +240,8 @@ xr11c12 wl11 wz11 wo11 bl12 rbl12 vdd vss sram_cell
 xr11c13 wl11 wz11 wo11 bl13 rbl13 vdd vss sram_cell
 xr11c14 wl11 wz11 wo11 bl14 rbl14 vdd vss sram_cell
 xr11c15 wl11 wz11 wo11 bl15 rbl15 vdd vss sram_cell
+xr11p0 wl11 rrbl vdd vss sram_replica
+xr11p1 wl11 rrbl vdd vss sram_replica
 
 * row 12
 xr12c0 wl12 wz12 wo12 bl0 rbl0 vdd vss sram_cell
@@ -235,6 +260,8 @@ xr12c12 wl12 wz12 wo12 bl12 rbl12 vdd vss sram_cell
 xr12c13 wl12 wz12 wo12 bl13 rbl13 vdd vss sram_cell
 xr12c14 wl12 wz12 wo12 bl14 rbl14 vdd vss sram_cell
 xr12c15 wl12 wz12 wo12 bl15 rbl15 vdd vss sram_cell
+xr12p0 wl12 rrbl vdd vss sram_replica
+xr12p1 wl12 rrbl vdd vss sram_replica
 
 * row 13
 xr13c0 wl13 wz13 wo13 bl0 rbl0 vdd vss sram_cell
@@ -253,6 +280,8 @@ xr13c12 wl13 wz13 wo13 bl12 rbl12 vdd vss sram_cell
 xr13c13 wl13 wz13 wo13 bl13 rbl13 vdd vss sram_cell
 xr13c14 wl13 wz13 wo13 bl14 rbl14 vdd vss sram_cell
 xr13c15 wl13 wz13 wo13 bl15 rbl15 vdd vss sram_cell
+xr13p0 wl13 rrbl vdd vss sram_replica
+xr13p1 wl13 rrbl vdd vss sram_replica
 
 * row 14
 xr14c0 wl14 wz14 wo14 bl0 rbl0 vdd vss sram_cell
@@ -271,6 +300,8 @@ xr14c12 wl14 wz14 wo14 bl12 rbl12 vdd vss sram_cell
 xr14c13 wl14 wz14 wo14 bl13 rbl13 vdd vss sram_cell
 xr14c14 wl14 wz14 wo14 bl14 rbl14 vdd vss sram_cell
 xr14c15 wl14 wz14 wo14 bl15 rbl15 vdd vss sram_cell
+xr14p0 wl14 rrbl vdd vss sram_replica
+xr14p1 wl14 rrbl vdd vss sram_replica
 
 * row 15
 xr15c0 wl15 wz15 wo15 bl0 rbl0 vdd vss sram_cell
@@ -289,6 +320,8 @@ xr15c12 wl15 wz15 wo15 bl12 rbl12 vdd vss sram_cell
 xr15c13 wl15 wz15 wo15 bl13 rbl13 vdd vss sram_cell
 xr15c14 wl15 wz15 wo15 bl14 rbl14 vdd vss sram_cell
 xr15c15 wl15 wz15 wo15 bl15 rbl15 vdd vss sram_cell
+xr15p0 wl15 rrbl vdd vss sram_replica
+xr15p1 wl15 rrbl vdd vss sram_replica
 
 * estimated wire loads
 cwwl0 wl0 vss 7.0f
@@ -371,5 +404,6 @@ cwbl14 bl14 vss 6.0f
 cwrbl14 rbl14 vss 6.0f
 cwbl15 bl15 vss 6.0f
 cwrbl15 rbl15 vss 6.0f
+cwrrbl rrbl vss 6.0f
 
 .ends sram_array
