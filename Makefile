@@ -5,7 +5,7 @@ CONFIG := signoff/sram16x16.toml
 GENERATED := spice/sram_array.spice benches/macro.sp benches/energy.sp benches/standby.sp \
 	benches/margin.sp benches/retention.sp
 
-.PHONY: all generate macro signoff check clean
+.PHONY: all generate macro signoff check clean floating-lows
 
 all: macro
 
@@ -33,3 +33,13 @@ check: $(VENV)/bin/pytest
 
 clean:
 	rm -rf build $(VENV)
+
+# floating low levels of one held cell at every process, supply and temperature
+PROCESSES := tt ss ff sf fs
+floating-lows:
+	@for p in $(PROCESSES); do \
+		mkdir -p build/floating_low/$$p; \
+		echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $$p" > build/floating_low/$$p/process.spice; \
+		(cd build/floating_low/$$p && ngspice -b $(CURDIR)/benches/unit/floating_low.sp > run.log 2>&1) || { echo "floating-lows: ngspice failed at $$p"; exit 1; }; \
+		echo "process $$p"; grep -E '^(point|qb_of_one_v|q_of_zero_v|a_of_)' build/floating_low/$$p/run.log; \
+	done

@@ -6,15 +6,15 @@ vsup vdd 0 {vdd}
 * clock and inputs through kit buffers
 vclk clk_src 0 pulse(0 {vdd} 1.95n 0.1n 0.1n 4.9n 10.0n)
 xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
-vce ce_src 0 pwl(0 {0*vdd} 7.000n {0*vdd} 7.050n {1*vdd})
+vce ce_src 0 pwl(0 {1*vdd})
 xbce ce_src 0 0 vdd vdd ce sky130_fd_sc_hd__buf_2
 vwe we_src 0 pwl(0 {0*vdd})
 xbwe we_src 0 0 vdd vdd we sky130_fd_sc_hd__buf_2
-vaddr0 addr0_src 0 pwl(0 {0*vdd} 7.000n {0*vdd} 7.050n {1*vdd})
+vaddr0 addr0_src 0 pwl(0 {1*vdd})
 xbaddr0 addr0_src 0 0 vdd vdd addr0 sky130_fd_sc_hd__buf_2
 vaddr1 addr1_src 0 pwl(0 {0*vdd})
 xbaddr1 addr1_src 0 0 vdd vdd addr1 sky130_fd_sc_hd__buf_2
-vaddr2 addr2_src 0 pwl(0 {0*vdd} 7.000n {0*vdd} 7.050n {1*vdd})
+vaddr2 addr2_src 0 pwl(0 {1*vdd})
 xbaddr2 addr2_src 0 0 vdd vdd addr2 sky130_fd_sc_hd__buf_2
 vaddr3 addr3_src 0 pwl(0 {0*vdd})
 xbaddr3 addr3_src 0 0 vdd vdd addr3 sky130_fd_sc_hd__buf_2
@@ -162,7 +162,7 @@ xr14p0 0 rrbl vdd 0 sram_replica
 xr14p1 0 rrbl vdd 0 sram_replica
 xr15p0 0 rrbl vdd 0 sram_replica
 xr15p1 0 rrbl vdd 0 sram_replica
-crrbl rrbl 0 10f
+crrbl rrbl 0 6f
 
 * the other columns as loads, and the wires of the array and macro
 cwl wl 0 83.8f
@@ -183,7 +183,7 @@ cpc_b pc_b 0 42.4f
 cpark park 0 31.6f
 
 * trip ramp on each read bitline, connected through 1e-3 ohm only after the read
-vforce force 0 pwl(0 0 18.0n 0 23.0n {vdd} 28.0n 0)
+vforce force 0 pwl(0 0 7.0n 0 9.0n {vdd} 11.0n 0)
 rforce0 force rbl0 1e12
 rforce1 force rbl1 1e12
 rforce2 force rbl2 1e12
@@ -327,14 +327,16 @@ rforce3 force rbl3 1e12
 .control
 * the sparse solver: under klu the operating point with these nodesets settles the cells
 * in a state with both storage nodes high
-option num_threads=1 gmin=1e-15
-save v(force) v(sen) v(rbl0) v(xcol0.sense) v(dout0) v(xr5c0.q) v(xr5c0.qb) v(rbl1) v(xcol1.sense) v(dout1) v(xr5c1.q) v(xr5c1.qb) v(rbl2) v(xcol2.sense) v(dout2) v(xr5c2.q) v(xr5c2.qb) v(rbl3) v(xcol3.sense) v(dout3) v(xr5c3.q) v(xr5c3.qb)
+option num_threads=1 gmin=1e-15 itl1=200 gminsteps=20 srcsteps=20
+* no transient fallback for the operating point, so one that fails ends the run at once
+optran 1 1 1 0 10u 0
+save v(clk) v(force) v(sen) v(wl) v(rrbl) v(rbl0) v(xcol0.sense) v(dout0) v(xr5c0.q) v(xr5c0.qb) v(rbl1) v(xcol1.sense) v(dout1) v(xr5c1.q) v(xr5c1.qb) v(rbl2) v(xcol2.sense) v(dout2) v(xr5c2.q) v(xr5c2.qb) v(rbl3) v(xcol3.sense) v(dout3) v(xr5c3.q) v(xr5c3.qb)
 let half = vdd_v/2
 set half = "$&half"
 
 * the read, then the trip ramp up and down with the bitlines forced
-stop when time > 18.0n
-tran 200p 28.0n
+stop when time > 7.0n
+tran 200p 11.0n
 alter rforce0 resistance = 1e-3
 alter rforce1 resistance = 1e-3
 alter rforce2 resistance = 1e-3
@@ -352,35 +354,43 @@ meas tran q2_hold find v(xr5c2.q) at=1.0n
 meas tran qb2_hold find v(xr5c2.qb) at=1.0n
 meas tran q3_hold find v(xr5c3.q) at=1.0n
 meas tran qb3_hold find v(xr5c3.qb) at=1.0n
-meas tran t_sense when v(sen)=$half fall=1 from=11.0n to=18.0n
+meas tran t_sense when v(sen)=$half fall=1 from=1.0n to=7.0n
+* read timeline from the clock edge: wl and the replica bitline at half supply, sen falling
+meas tran t_edge when v(clk)=$half rise=1 from=1.0n
+meas tran t_wl when v(wl)=$half rise=1 from=1.0n
+meas tran t_replica when v(rrbl)=$half fall=1 from=1.0n
+let wl_ns = (t_wl - t_edge)*1e9
+let replica_ns = (t_replica - t_edge)*1e9
+let sense_ns = (t_sense - t_edge)*1e9
+print wl_ns replica_ns sense_ns
 meas tran rbl0_at find v(rbl0) at=t_sense
-meas tran dout0_end find v(dout0) at=17.5n
-meas tran t0_up when v(xcol0.sense)=$half fall=1 from=18.2n to=23.0n
-meas tran t0_down when v(xcol0.sense)=$half rise=1 from=23.0n to=28.0n
+meas tran dout0_end find v(dout0) at=6.5n
+meas tran t0_up when v(xcol0.sense)=$half fall=1 from=7.2n to=9.0n
+meas tran t0_down when v(xcol0.sense)=$half rise=1 from=9.0n to=11.0n
 meas tran trip0_up find v(force) at=t0_up
 meas tran trip0_down find v(force) at=t0_down
 * the two ramp directions cancel the inverter delay
 let trip0 = (trip0_up + trip0_down)/2
 meas tran rbl1_at find v(rbl1) at=t_sense
-meas tran dout1_end find v(dout1) at=17.5n
-meas tran t1_up when v(xcol1.sense)=$half fall=1 from=18.2n to=23.0n
-meas tran t1_down when v(xcol1.sense)=$half rise=1 from=23.0n to=28.0n
+meas tran dout1_end find v(dout1) at=6.5n
+meas tran t1_up when v(xcol1.sense)=$half fall=1 from=7.2n to=9.0n
+meas tran t1_down when v(xcol1.sense)=$half rise=1 from=9.0n to=11.0n
 meas tran trip1_up find v(force) at=t1_up
 meas tran trip1_down find v(force) at=t1_down
 * the two ramp directions cancel the inverter delay
 let trip1 = (trip1_up + trip1_down)/2
 meas tran rbl2_at find v(rbl2) at=t_sense
-meas tran dout2_end find v(dout2) at=17.5n
-meas tran t2_up when v(xcol2.sense)=$half fall=1 from=18.2n to=23.0n
-meas tran t2_down when v(xcol2.sense)=$half rise=1 from=23.0n to=28.0n
+meas tran dout2_end find v(dout2) at=6.5n
+meas tran t2_up when v(xcol2.sense)=$half fall=1 from=7.2n to=9.0n
+meas tran t2_down when v(xcol2.sense)=$half rise=1 from=9.0n to=11.0n
 meas tran trip2_up find v(force) at=t2_up
 meas tran trip2_down find v(force) at=t2_down
 * the two ramp directions cancel the inverter delay
 let trip2 = (trip2_up + trip2_down)/2
 meas tran rbl3_at find v(rbl3) at=t_sense
-meas tran dout3_end find v(dout3) at=17.5n
-meas tran t3_up when v(xcol3.sense)=$half fall=1 from=18.2n to=23.0n
-meas tran t3_down when v(xcol3.sense)=$half rise=1 from=23.0n to=28.0n
+meas tran dout3_end find v(dout3) at=6.5n
+meas tran t3_up when v(xcol3.sense)=$half fall=1 from=7.2n to=9.0n
+meas tran t3_down when v(xcol3.sense)=$half rise=1 from=9.0n to=11.0n
 meas tran trip3_up find v(force) at=t3_up
 meas tran trip3_down find v(force) at=t3_down
 * the two ramp directions cancel the inverter delay

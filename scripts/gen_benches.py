@@ -13,6 +13,7 @@ PERIOD_NS = 10.0
 FIRST_EDGE_NS = 2.0
 MASK = (1 << BITS) - 1
 FINAL_READS = (0, 5, 10, 15)
+SETTLED_READS = (12, 7)
 
 
 def start_pattern(word: int) -> int:
@@ -23,6 +24,10 @@ def cycles():
     """The access list: (kind, word, data) with kind idle, write or read."""
     stored = {w: start_pattern(w) for w in range(WORDS)}
     seq = [("idle", 0, 0)]
+
+    # words read from their leakage-settled hold state, before any write
+    for w in SETTLED_READS:
+        seq.append(("read", w, stored[w]))
 
     # every bit flips, each word read straight after its write
     for w in range(WORDS):
@@ -65,6 +70,23 @@ def storage_ic(word: int, data: int, instance: str = "xdut") -> list[str]:
             f".ic v({cell}.q)={{{value}*vdd}} v({cell}.qb)={{{1 - value}*vdd}} v({cell}.a)=0"
         )
     return lines
+
+
+def storage_hold(word: int, data: int, instance: str = "xdut") -> list[str]:
+    """The high node held at vdd through the operating point, where its on pfet keeps it, and
+    the floating low and the access node left to settle from a nodeset."""
+    lines = []
+    for bit in range(BITS):
+        value = (data >> bit) & 1
+        cell = f"{instance}.xarr.xr{word}c{bit}"
+        high, low = ("q", "qb") if value else ("qb", "q")
+        lines.append(f".ic v({cell}.{high})={{vdd}}")
+        lines.append(f".nodeset v({cell}.{low})=0 v({cell}.a)=0")
+    return lines
+
+
+SEQUENCER_NODESET = (".nodeset v(xctl.read_run)=0 v(xctl.write_run)=0 v(xctl.wo_risen)=0 "
+                     "v(xctl.wz_risen)=0 v(xctl.read_end)=0 v(xctl.write_end)=0")
 
 
 def drivers(seq, clock=None, data=True) -> list[str]:
@@ -213,14 +235,18 @@ def deck(seq) -> str:
     out.append("* macro and the next stage on dout")
     out.extend(macro("xdut", "vdd"))
     out.append("")
-    out.append("* stored words at power-up")
+    out.append("* stored words in their hold state")
     for w in range(WORDS):
-        out.extend(storage_ic(w, start_pattern(w)))
+        out.extend(storage_hold(w, start_pattern(w)))
+    out.append(SEQUENCER_NODESET.replace("xctl", "xdut.xctl"))
     out.append("")
     out.append(".csparam vdd_v={vdd}")
     out.append("")
     out.append(".control")
-    out.append("option num_threads=1 klu")
+    out.append("* the floating lows settle in the operating point, so gmin stays low and a point that")
+    out.append("* fails ends the run rather than falling back to a transient")
+    out.append("option num_threads=1 klu gmin=1e-15 itl1=200 gminsteps=20 srcsteps=20")
+    out.append("optran 1 1 1 0 10u 0")
     saves = ["v(clk)"] + [f"v(dout{b})" for b in range(BITS)]
     for kind, word, _ in seq:
         if kind == "write":
@@ -229,7 +255,7 @@ def deck(seq) -> str:
                 saves.append(f"v({MacroNodes().q(word, b)})")
                 saves.append(f"v({MacroNodes().qb(word, b)})")
     out.append("save " + " ".join(dict.fromkeys(saves)))
-    out.append(f"tran 100p {stop_ns:.1f}n uic")
+    out.append(f"tran 100p {stop_ns:.1f}n")
     out.append("")
     out.extend(macro_checks(seq))
     out.append(".endc")
@@ -368,7 +394,15 @@ def margin_checks(ramp0: float, ramp: float, sense=lambda c: f"xcol{c}.sense",
     for c in range(len(MARGIN_COLUMNS)):
         for node in ("q", "qb"):
             out.append(f"meas tran {node}{c}_hold find v({storage(c, node)}) at={FIRST_EDGE_NS / 2:.1f}n")
-    out.append(f"meas tran t_sense when v(sen)=$half fall=1 from={edge_ns(1) - 1:.1f}n to={ramp0:.1f}n")
+    out.append(f"meas tran t_sense when v(sen)=$half fall=1 from={edge_ns(0) - 1:.1f}n to={ramp0:.1f}n")
+    out.append("* read timeline from the clock edge: wl and the replica bitline at half supply, sen falling")
+    out.append(f"meas tran t_edge when v(clk)=$half rise=1 from={edge_ns(0) - 1:.1f}n")
+    out.append(f"meas tran t_wl when v(wl)=$half rise=1 from={edge_ns(0) - 1:.1f}n")
+    out.append(f"meas tran t_replica when v(rrbl)=$half fall=1 from={edge_ns(0) - 1:.1f}n")
+    out.append("let wl_ns = (t_wl - t_edge)*1e9")
+    out.append("let replica_ns = (t_replica - t_edge)*1e9")
+    out.append("let sense_ns = (t_sense - t_edge)*1e9")
+    out.append("print wl_ns replica_ns sense_ns")
     for c, (bit, _) in enumerate(MARGIN_COLUMNS):
         out.append(f"meas tran rbl{c}_at find v(rbl{c}) at=t_sense")
         out.append(f"meas tran dout{c}_end find v(dout{c}) at={ramp0 - 0.5:.1f}n")
@@ -397,7 +431,7 @@ def margin_checks(ramp0: float, ramp: float, sense=lambda c: f"xcol{c}.sense",
 
 def margin_deck() -> str:
     """Read margins through the macro's own registers, control and decoder."""
-    seq = [("idle", 0, 0), ("read", MARGIN_WORD, 0)]
+    seq = [("read", MARGIN_WORD, 0)]
     ncols = len(MARGIN_COLUMNS)
     out = []
     out.append("margin: read margin of both stored values at sense time, macro periphery")
@@ -448,7 +482,7 @@ def margin_deck() -> str:
         for p in range(REPLICA_PORTS):
             line = "wl" if r == MARGIN_WORD else "0"
             out.append(f"xr{r}p{p} {line} rrbl vdd 0 sram_replica")
-    out.append("crrbl rrbl 0 10f")
+    out.append("crrbl rrbl 0 6f")
     out.append("")
     out.append("* the other columns as loads, and the wires of the array and macro")
     left_out = BITS - ncols
@@ -461,8 +495,8 @@ def margin_deck() -> str:
         out.append(f"c{line} {line} 0 {left_out * load + 10.0:.1f}f")
     out.append("")
     out.append("* trip ramp on each read bitline, connected through 1e-3 ohm only after the read")
-    ramp0 = edge_ns(1) + 6.0
-    ramp = 5.0
+    ramp0 = edge_ns(0) + 5.0
+    ramp = 2.0
     out.append(f"vforce force 0 pwl(0 0 {ramp0:.1f}n 0 {ramp0 + ramp:.1f}n {{vdd}} {ramp0 + 2 * ramp:.1f}n 0)")
     for c in range(ncols):
         out.append(f"rforce{c} force rbl{c} 1e12")
@@ -477,15 +511,17 @@ def margin_deck() -> str:
             high, low = ("q", "qb") if value else ("qb", "q")
             out.append(f".ic v({cell}.{high})={{vdd}}")
             out.append(f".nodeset v({cell}.{low})=0 v({cell}.a)=0")
-    out.append(".nodeset v(xctl.read_run)=0 v(xctl.write_run)=0 v(xctl.wo_risen)=0 v(xctl.wz_risen)=0 v(xctl.read_end)=0 v(xctl.write_end)=0")
+    out.append(SEQUENCER_NODESET)
     out.append("")
     out.append(".csparam vdd_v={vdd}")
     out.append("")
     out.append(".control")
     out.append("* the sparse solver: under klu the operating point with these nodesets settles the cells")
     out.append("* in a state with both storage nodes high")
-    out.append("option num_threads=1 gmin=1e-15")
-    out.append("save v(force) v(sen) " + " ".join(
+    out.append("option num_threads=1 gmin=1e-15 itl1=200 gminsteps=20 srcsteps=20")
+    out.append("* no transient fallback for the operating point, so one that fails ends the run at once")
+    out.append("optran 1 1 1 0 10u 0")
+    out.append("save v(clk) v(force) v(sen) v(wl) v(rrbl) " + " ".join(
         f"v(rbl{c}) v(xcol{c}.sense) v(dout{c}) v(xr{MARGIN_WORD}c{c}.q) v(xr{MARGIN_WORD}c{c}.qb)" for c in range(ncols)))
     out.append("let half = vdd_v/2")
     out.append('set half = "$&half"')

@@ -2,9 +2,10 @@
 
 * sense inverter
 .subckt cio_sense rbl sense vdd vss
-* pfet three times the nfet puts the trip at mid-supply, minimum nfet keeps the load on rbl near 2 fF
-xmp sense rbl vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xmn sense rbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* equal widths put the trip near 0.45 vdd, below mid-supply, because a stored 0 pulls rbl to
+* vss within the read while a stored 1 droops through its floating low
+xmp sense rbl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn sense rbl vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends cio_sense
 
 .subckt column_io bl rbl pc_b park wr_step wr_en din sen dout vdd vss

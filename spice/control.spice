@@ -18,6 +18,12 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.5
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends ctl_drive
 
+.subckt ctl_drive_wide a y vdd vss
+* sen, 16 latch clocks and their wire, in a short pulse
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends ctl_drive_wide
+
 .subckt ctl_nand2 a b y vdd vss
 * stacked pull-down widened to match the single pull-up, drives a ctl_drive
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -140,6 +146,15 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.5
 xn y a vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends ctl_detect_fast
 
+* read detector, output high once the replica bitline falls below about 0.6 vdd in a read
+* one gate from the bitline to keep the read window short, which bounds the droop of a stored 1
+.subckt ctl_detect_read rbl idle y vdd vss
+xpa mid idle vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpb y rbl mid vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xna y rbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnb y idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends ctl_detect_read
+
 * replica row driver, a copy of the decoder's rdec_drv with sel held on
 .subckt ctl_row_driver en line vdd vss
 xpa sel_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -193,6 +208,12 @@ xpark line vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 cline line vss 8f
 .ends ctl_bit_replica
 
+* copy of the column's sense inverter, the replica bitline's load and detector
+.subckt ctl_sense rbl sense vdd vss
+xmp sense rbl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn sense rbl vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends ctl_sense
+
 .subckt control clk ce_q we_q rrbl pc_b park wl_en wz_en wo_en wr_step wr_en sen vdd vss
 
 * clock edge pulse
@@ -218,19 +239,21 @@ xrd2 read_run_1 read_wl_on vdd vss ctl_inv_wide
 
 * replica read bitline, loaded like a real one by a precharge device and a sense inverter
 xrpre rrbl pc_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrsense rrbl replica_low vdd vss cio_sense
+xrsense rrbl replica_sense vdd vss ctl_sense
 
 * detector, enabled only in reads because the replica also discharges in every write
-xrdet1 replica_low read_run detect_b vdd vss ctl_nand2
-xrdet2 detect_b detect vdd vss ctl_inv
+xrdet rrbl read_run_b detect vdd vss ctl_detect_read
+xrdet1 detect detect_b vdd vss ctl_inv_wide
 
 * sen pulse from the detection, the latches are open only while it is high
-xrd3 detect detect_late vdd vss ctl_delay_short
-xrd4 detect_late detect_late_b vdd vss ctl_inv
+xrd3 detect detect_late_1 vdd vss ctl_inv
+xrd4 detect_late_1 detect_late_2 vdd vss ctl_inv
+xrd5 detect_late_2 detect_late_b vdd vss ctl_inv
 
 * precharge only after wl has fallen and the latches have closed
-xrd5 detect_late read_end vdd vss ctl_delay
-xrd6 read_end read_end_b vdd vss ctl_inv
+xrd8 detect read_end_1 vdd vss ctl_delay
+xrd9 read_end_1 read_end vdd vss ctl_delay_short
+xrd10 read_end read_end_b vdd vss ctl_inv
 
 * write step 1
 xwlat1 set_write write_run write_run_b vdd vss ctl_nor2
@@ -291,8 +314,8 @@ xwz1 wz_risen_b down_seen up_seen wz_on_b vdd vss ctl_nand3
 xwz2 wz_on_b wz_en vdd vss ctl_enable_drive
 
 * sense enable
-xsen1 detect detect_late_b sen_b vdd vss ctl_nand2
-xsen2 sen_b sen vdd vss ctl_drive
+xsen1 detect detect_late_b sen_b vdd vss ctl_nand2_wide
+xsen2 sen_b sen vdd vss ctl_drive_wide
 
 * write drivers and park
 xwr1 write_run release_b drive_b vdd vss ctl_nand2

@@ -41,6 +41,5 @@ cw_sen sen vss 10f
 cw_wl_en wl_en vss 8f
 cw_wz_en wz_en vss 8f
 cw_wo_en wo_en vss 8f
-cw_rrbl rrbl vss 4f
 
 .ends sram16x16
