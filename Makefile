@@ -5,7 +5,7 @@ CONFIG := signoff/sram16x16.toml
 GENERATED := spice/sram_array.spice benches/macro.sp benches/energy.sp benches/standby.sp \
 	benches/margin.sp benches/retention.sp
 
-.PHONY: all generate macro signoff check clean floating-lows
+.PHONY: all generate macro signoff check clean floating-lows crossings
 
 all: macro
 
@@ -43,3 +43,7 @@ floating-lows:
 		(cd build/floating_low/$$p && ngspice -b $(CURDIR)/benches/unit/floating_low.sp > run.log 2>&1) || { echo "floating-lows: ngspice failed at $$p"; exit 1; }; \
 		echo "process $$p"; grep -E '^(point|qb_of_one_v|q_of_zero_v|a_of_)' build/floating_low/$$p/run.log; \
 	done
+
+# each block's unit bench at the crossings of the ranges, outside CI
+crossings:
+	$(PYTHON) scripts/crossings.py

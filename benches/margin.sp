@@ -320,7 +320,10 @@ rforce3 force rbl3 1e12
 .nodeset v(xr14c3.qb)=0 v(xr14c3.a)=0
 .ic v(xr15c3.q)={vdd}
 .nodeset v(xr15c3.qb)=0 v(xr15c3.a)=0
-.nodeset v(xctl.read_run)=0 v(xctl.write_run)=0 v(xctl.wo_risen)=0 v(xctl.wz_risen)=0 v(xctl.read_end)=0 v(xctl.write_end)=0
+.ic v(xctl.read_run)=0 v(xctl.read_run_b)={vdd} v(xctl.write_run)=0 v(xctl.write_run_b)={vdd} v(xctl.wo_risen)=0 v(xctl.wo_risen_b)={vdd} v(xctl.wz_risen)=0 v(xctl.wz_risen_b)={vdd}
+* the flops hold what their inputs give, and the output latches hold 0
+.ic v(xffce.s)={0*vdd} v(xffwe.s)={1*vdd} v(xffa0.s)={0*vdd} v(xffa1.s)={1*vdd} v(xffa2.s)={0*vdd} v(xffa3.s)={1*vdd}
+.ic v(xcol0.latch)=0 v(xcol1.latch)=0 v(xcol2.latch)=0 v(xcol3.latch)=0
 
 .csparam vdd_v={vdd}
 

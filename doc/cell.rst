@@ -20,13 +20,17 @@ ma0         nfet_01v8_lvt       1.0 / 0.5      wz      q, a                 writ
 ma1         nfet_01v8_lvt       0.42 / 0.5     wo      qb, a                write access, pulls qb low
 mr          nfet_01v8_lvt       1.0 / 0.5      wl      bl, a                row access to the write bitline
 mf          pfet_01v8_lvt       0.42 / 0.35    q       vss, a (body a)      foot, in its own n-well tied to a
-mrd         nfet_01v8_lvt       0.84 / 0.15    qb      x, vss               read driver
+mrd         nfet_01v8           0.84 / 0.15    qb      x, vss               read driver
 mra         nfet_01v8_lvt       0.84 / 0.15    wl      rbl, x               read select of the addressed row
 ==========  ==================  =============  ======  ===================  ==========================================
 
-The foot's n-well is modelled by the kit's n-well to p-well junction
-(``sky130_fd_pr__model__parasitic__diode_pd2nw``, 1.2 um\ :sup:`2`, 4.5 um perimeter) from vss to
-a. The cell wiring is estimated at 0.3 fF on q and qb and 0.2 fF on a.
+The read driver has the standard threshold because its gate is the floating low of a stored 1
+(see below). Against a low-threshold driver it gives 4% less read current with qb at vdd, and
+3.4 times less with qb at 0.8 V (fs, 0 C, 1.98 V, both devices 0.84/0.15 um, mra low-threshold).
+The junction of the foot's n-well to the substrate is left to the extracted layout, because the
+kit's parasitic diode model took about 0.2 s a cell to read in ngspice, and its leakage at a
+reverse bias of a few tens of millivolts is far below the currents that hold the cell. The cell
+wiring is estimated at 0.3 fF on q and qb and 0.2 fF on a.
 
 Ports are ``wl wz wo bl rbl vdd vss``. wl selects the row for both reads and writes, wz and wo
 are the two write steps, bl is the write bitline and rbl the precharged read bitline.
@@ -36,8 +40,11 @@ Operation
 
 Read. rbl is precharged to vdd, bl stays parked low and wl rises with wz and wo low. If q is 0,
 qb is high and the mrd and mra stack discharges rbl. If q is 1 the stack is off and rbl stays
-high. The read current never passes through a storage node, and the cells of the other rows
-hold their mra off, so a column of 0s cannot hold rbl up.
+high, apart from the droop that a floating low on qb allows. The read current never passes
+through a storage node, and the cells of the other rows hold their mra off, so a column of 0s
+cannot hold rbl up. The read is timed by the replica read column at the far end of the rows,
+whose ports (``spice/sram_replica.spice``) copy the read port with mrd's gate on vdd, two to a
+row on the row's own wl.
 
 Write. Both steps take place while wl is high. In step 1 wo rises with every bitline driven to
 the complement of its data bit, so the columns that write 0 pull qb low through mr and ma1. When
@@ -49,6 +56,40 @@ step disturbs it. park comes on while wl is still high, which clears a, and then
 Hold. Every row line is low and every bitline is parked low. With q at 0 the foot conducts and
 sinks the leakage of ma1 from the high qb into a. With q at 1 the foot is off and the leakage
 of mr into the parked bitline holds a, and so qb, low.
+
+Floating lows
+-------------
+
+The node at 0 has no pull-down. It settles where the subthreshold current of its access
+device into a balances the drain leakage (GIDL) and off current of the storage pfet whose
+gate is at vdd. GIDL grows steeply with supply and hardly falls with temperature, while the
+access device's current collapses at 0 C, so the floating lows are highest at 0 C and
+1.98 V. The table gives one cell storing 1 and one storing 0 at their operating point, with
+the high node held at vdd, gmin at 1e-18 S, every row line and bl at vss and rbl at vdd
+(``benches/unit/floating_low.sp`` through ``make floating-lows``, schematic, nominal
+devices).
+
+=======  ===============  ===============  ===============  ===============
+Process  1.62 V, 0 C      1.62 V, 70 C     1.98 V, 0 C      1.98 V, 70 C
+=======  ===============  ===============  ===============  ===============
+tt       0.27 / 0.08      0.03 / 0.00      0.63 / 0.52      0.11 / 0.01
+ss       0.38 / 0.26      0.04 / 0.00      0.73 / 0.62      0.27 / 0.02
+ff       0.15 / 0.02      0.03 / 0.00      0.49 / 0.41      0.05 / 0.00
+sf       0.12 / 0.06      0.03 / 0.01      0.46 / 0.40      0.04 / 0.02
+fs       0.41 / 0.20      0.07 / 0.00      0.76 / 0.63      0.36 / 0.03
+=======  ===============  ===============  ===============  ===============
+
+Each entry is qb of a stored 1 and q of a stored 0, in volts. The worst case of the hold is
+fs at 1.98 V and 0 C, where qb of a stored 1 sits at 0.76 V. The on pfet then still has
+1.22 V of gate drive and holds the high node at vdd, so the stored value is safe. What
+suffers is the read port, whose gate is the floating low of a stored 1. In mismatch samples
+the level spreads widely, because the balancing currents are exponential in the thresholds
+(0.71 to 0.88 V in the 40 margin samples at fs, 0 C, 1.98 V, and one cell at 1.12 V among
+those at fs, 70 C, 1.98 V).
+
+Two sizings were run against the table and not kept. ma1 at 0.42/0.15 um raised qb of a stored
+1 at fs to 0.81 V (0 C) and 0.46 V (70 C), and storage pfets at L = 1 um raised it to 0.82 V and
+0.39 V, both at 1.98 V.
 
 Foot ratio
 ----------

@@ -111,29 +111,59 @@ yet. The row read_energy is listed as pending with its figure.
 Floating lows at 0 C and 1.98 V
 -------------------------------
 
-The whole sign-off run put the stored-1 margin below zero at ss and fs, 0 C and 1.98 V. The
-drain leakage (GIDL) of the storage pfet rises steeply with its drain-to-gate voltage and
-hardly falls with temperature, while the subthreshold leakage of the low-threshold access
-devices that sinks it collapses at 0 C. A two-cell hold run (operating point, gmin 1e-18 S,
-row lines and bl at vss) puts the floating low at 0.73 V at ss and 0.76 V at fs, 0 C,
-1.98 V. qb of a stored 1 then turns the read driver partly on, and rbl droops to about 1.1 V
-at sense time. Shortening ma0, ma1 or mr to 0.15 um raised a instead and left qb at 0.7 to
-0.85 V. At fs, 70 C and 1.98 V the same node reached 1.06 V in one mismatch sample (sample 17
-of the whole run), where the stronger pfet leakage meets the weaker nfet sink, and the stored 1
-read as 0. Not fixed yet. The row read_margin_1 is listed as pending.
+The first cut timed its read with a fixed chain of gate delays, and the whole sign-off run put
+the stored-1 margin below zero at ss and fs, 0 C and 1.98 V. The drain leakage (GIDL) of the
+storage pfet lifts the floating low qb of a stored 1 to 0.73 V at ss and 0.76 V at fs there
+(see the cell record), which turns the read driver partly on, and the read lasted about 1.2 ns
+after a stored 0 had crossed the trip. The read is now timed by a replica read column. The
+attempts, each run with ``signoff sim signoff/sram16x16.toml margin`` on the schematic:
+
+1. Replica column of two ports a row, its bitline into a copy of the sense inverter, a nand
+   with read_run and an inverter as the detector, a sen pulse of one short delay unit, and
+   precharge after a longer one. At tt, 0 C and 1.98 V the detection came 0.23 ns after wl,
+   sen fell 0.70 ns after wl, and the stored 1 kept 729 mV of margin. At fs, 0 C and 1.98 V
+   with 20 mismatch samples, 16 of 80 stored-1 margins stayed below 150 mV (worst -248 mV),
+   with qb between 0.71 and 0.87 V.
+2. A pulse of three inverters after the detection, driven by the same p4/n2 stage, was a runt
+   at tt (sen peaked at 1.37 V of 1.98 V), so the output latches kept their power-up state.
+   The sen driver is now p8/n4.
+3. The detector became one gate from the replica bitline (a nor with read_run_b whose pull-up
+   trips near 0.6 vdd), the read driver mrd took the standard threshold, and the sense
+   inverter went from p1.26/n0.42 to equal widths, which lowers its trip by about 75 mV. At
+   fs, 0 C and 1.98 V the worst of 80 stored-1 margins is then 463 mV, and the worst stored 0
+   905 mV. At fs, 70 C and 1.98 V one cell of sample 1 settled with qb at 1.12 V and read as 0,
+   so that margin is void.
 
 Symmetric operating point in the margin bench
 ---------------------------------------------
 
 At ff, 0 C and 1.62 V the margin bench's operating point needed gmin stepping and ended with
 every cell's q and qb near 1.3 V, although a two-cell hold run at the same corner finds the
-written states. After the second write cut the same happened at tt. The bench now holds each
-cell's high node at vdd through the operating point (where its on pfet keeps it) and lets only
-the floating low and the access node settle, which gives the written states at every corner
-tried except ff, 0 C, 1.62 V. There gmin and source stepping fail, and ngspice's transient
-fallback for the operating point runs until the run's time-out (lows near 0.65 V where it ends).
-Turning that fallback off (``optran 0 0 0 100p 2n 0``) made the point fail at once there but
-put qb of a stored 1 at 0.76 V at tt, so it was not kept. The bench also checks each
-read cell's hold state before the first clock edge and voids the margin of a cell that has lost
-it, so the rows fail there instead of reading a lost cell as a pass. Whether a state with both
-nodes high is stable in the cell itself has not been run yet.
+written states. The bench now holds each cell's high node at vdd through the operating point
+(where its on pfet keeps it) and lets only the floating low and the access node settle. Where
+gmin and source stepping still failed, ngspice's transient fallback for the operating point
+ran until the run's time-out. The fallback is now off (``optran 1 1 1 0 10u 0``) with
+``itl1``, ``gminsteps`` and ``srcsteps`` bounded, so such a run fails within a few seconds
+and prints its margins as failed. With that bound, sample 3 at ff, 0 C and 1.62 V still failed
+its operating point, with the output latches and the flops' slave nodes near mid-supply, so
+the bench now gives those latches nodesets too. The bench also checks each read cell's hold
+state before the first clock edge and voids the margin of a cell that has lost it.
+
+Margin bench run time with the replica column
+---------------------------------------------
+
+With the replica column the margin bench took 45 to 50 s a run, against 15 s. About 13 s went
+into reading the kit's parasitic n-well diode model, once for each of the 64 cells, and most of
+the rest into the transient of an idle cycle and two 5 ns trip ramps. The diode left the cell
+(its junction is left to the extracted layout), the read starts at the first clock edge, and the
+ramps take 2 ns each. A run now takes about 10 s on an idle core.
+
+Macro operating point
+---------------------
+
+The macro bench started from ``.ic`` with ``uic``, which lifts a 0.73 V floating low to about
+0.95 V within the first nanosecond, so its stored words did not start from their hold state.
+It now holds the high node of every cell at vdd through an operating point, with gmin at
+1e-15 S and nodesets on the sequencer's latches, and reads two words before any write. At tt
+the operating point converged through dynamic gmin stepping, and the run took about 16 minutes
+on a loaded machine against about 8 with ``uic``.

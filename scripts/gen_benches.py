@@ -85,8 +85,11 @@ def storage_hold(word: int, data: int, instance: str = "xdut") -> list[str]:
     return lines
 
 
-SEQUENCER_NODESET = (".nodeset v(xctl.read_run)=0 v(xctl.write_run)=0 v(xctl.wo_risen)=0 "
-                     "v(xctl.wz_risen)=0 v(xctl.read_end)=0 v(xctl.write_end)=0")
+# the sequencer's latches, held idle through the operating point, because with nodesets alone
+# the solver can settle a nor latch with both nodes near mid-supply
+SEQUENCER_IDLE = (".ic v(xctl.read_run)=0 v(xctl.read_run_b)={vdd} v(xctl.write_run)=0 "
+                  "v(xctl.write_run_b)={vdd} v(xctl.wo_risen)=0 v(xctl.wo_risen_b)={vdd} "
+                  "v(xctl.wz_risen)=0 v(xctl.wz_risen_b)={vdd}")
 
 
 def drivers(seq, clock=None, data=True) -> list[str]:
@@ -218,6 +221,35 @@ def macro_checks(seq, nodes=MacroNodes()) -> list[str]:
     return out
 
 
+def timeline_read(seq):
+    """The first read of the pattern, a word in its settled hold state, and a column storing 0."""
+    k, (_, word, data) = next((k, c) for k, c in enumerate(seq) if c[0] == "read")
+    bit = next(b for b in range(BITS) if not (data >> b) & 1)
+    return k, word, bit
+
+
+def read_timeline(seq) -> list[str]:
+    """wl and the replica bitline at half supply and the fall of sen, from the clock edge, and a
+    stored 0's read bitline when sen falls."""
+    k, word, bit = timeline_read(seq)
+    t0 = edge_ns(k) - 1.0
+    t1 = edge_ns(k + 1) - 1.0
+    window = f"from={t0:.3f}n to={t1:.3f}n"
+    return [
+        "",
+        f"* read timeline of cycle {k}, word {word}, column {bit} storing 0",
+        f"meas tran t_edge when v(clk)=$half rise=1 {window}",
+        f"meas tran t_wl when v(xdut.wl{word})=$half rise=1 {window}",
+        f"meas tran t_replica when v(xdut.rrbl)=$half fall=1 {window}",
+        f"meas tran t_sense when v(xdut.sen)=$half fall=1 {window}",
+        f"meas tran rbl0_sense_v find v(xdut.rbl{bit}) at=t_sense",
+        "let wl_ns = (t_wl - t_edge)*1e9",
+        "let replica_ns = (t_replica - t_edge)*1e9",
+        "let sense_ns = (t_sense - t_edge)*1e9",
+        "print wl_ns replica_ns sense_ns rbl0_sense_v",
+    ]
+
+
 def deck(seq) -> str:
     n = len(seq)
     stop_ns = edge_ns(n)
@@ -238,7 +270,7 @@ def deck(seq) -> str:
     out.append("* stored words in their hold state")
     for w in range(WORDS):
         out.extend(storage_hold(w, start_pattern(w)))
-    out.append(SEQUENCER_NODESET.replace("xctl", "xdut.xctl"))
+    out.append(SEQUENCER_IDLE.replace("xctl", "xdut.xctl"))
     out.append("")
     out.append(".csparam vdd_v={vdd}")
     out.append("")
@@ -247,7 +279,9 @@ def deck(seq) -> str:
     out.append("* fails ends the run rather than falling back to a transient")
     out.append("option num_threads=1 klu gmin=1e-15 itl1=200 gminsteps=20 srcsteps=20")
     out.append("optran 1 1 1 0 10u 0")
+    k, word, bit = timeline_read(seq)
     saves = ["v(clk)"] + [f"v(dout{b})" for b in range(BITS)]
+    saves += [f"v(xdut.wl{word})", "v(xdut.rrbl)", "v(xdut.sen)", f"v(xdut.rbl{bit})"]
     for kind, word, _ in seq:
         if kind == "write":
             saves.append(f"v({MacroNodes().wl(word)})")
@@ -258,6 +292,7 @@ def deck(seq) -> str:
     out.append(f"tran 100p {stop_ns:.1f}n")
     out.append("")
     out.extend(macro_checks(seq))
+    out.extend(read_timeline(seq))
     out.append(".endc")
     out.append("")
     out.append(".end")
@@ -511,7 +546,12 @@ def margin_deck() -> str:
             high, low = ("q", "qb") if value else ("qb", "q")
             out.append(f".ic v({cell}.{high})={{vdd}}")
             out.append(f".nodeset v({cell}.{low})=0 v({cell}.a)=0")
-    out.append(SEQUENCER_NODESET)
+    out.append(SEQUENCER_IDLE)
+    out.append("* the flops hold what their inputs give, and the output latches hold 0")
+    levels = {"ce": 1, "we": 0}
+    levels.update({f"a{b}": (MARGIN_WORD >> b) & 1 for b in range(4)})
+    out.append(".ic " + " ".join(f"v(xff{name}.s)={{{1 - level}*vdd}}" for name, level in levels.items()))
+    out.append(".ic " + " ".join(f"v(xcol{c}.latch)=0" for c in range(ncols)))
     out.append("")
     out.append(".csparam vdd_v={vdd}")
     out.append("")
