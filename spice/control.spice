@@ -248,7 +248,9 @@ xrdet1 detect detect_b vdd vss ctl_inv_wide
 * sen pulse from the detection, the latches are open only while it is high
 xrd3 detect detect_late_1 vdd vss ctl_inv
 xrd4 detect_late_1 detect_late_2 vdd vss ctl_inv
-xrd5 detect_late_2 detect_late_b vdd vss ctl_inv
+xrd5 detect_late_2 detect_late_3 vdd vss ctl_inv
+xrd6 detect_late_3 detect_late_4 vdd vss ctl_inv
+xrd7 detect_late_4 detect_late_b vdd vss ctl_inv
 
 * precharge only after wl has fallen and the latches have closed
 xrd8 detect read_end_1 vdd vss ctl_delay
