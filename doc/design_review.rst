@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed twice before the first circuit. The first review found eleven faults,
 and the plan carries a fix for each. A second review raised three more cases, and each was
-taken into the circuits. Every finding below names the run that covers it and that run's state
+taken into the circuits. A third review of the revised plan, which times the read by a replica
+read column, found four more. Every finding below names the run that covers it and that run's state
 at the time of writing. Figures are from the schematic with estimated wire loads. The array is
 not drawn yet.
 
@@ -78,3 +79,31 @@ Case   Failing case                                Resolution                   
                                                    inputs. The left-out flops, rows and columns stand
                                                    as gate and wire loads.
 =====  ==========================================  ==================================================  ==========================================
+
+Third review
+------------
+
+=====  ==========  =======================================  =========================================  ==================================================
+No.    Severity    Failing case                             Fix                                        Covering run and state
+=====  ==========  =======================================  =========================================  ==================================================
+12     serious     Stored-0 read in the extracted macro at  The replica read column is part of the     ``margin`` prints the 50% times of wl and of the
+                   ss_cold and sf_cold. A replica inside    array, two ports a row at the far end of   replica bitline, the fall of sen and each read
+                   the control neither sees the extracted   the rows on each row's own wl, and is      bitline when sen falls. ``macro`` prints the same
+                   bitline load nor the real wl's delay.    drawn with it.                             for a settled read (wl_ns, replica_ns, sense_ns,
+                                                                                                       rbl0_sense_v). Extracted runs wait on the drawn
+                                                                                                       array in the macro's configuration.
+13     serious     Write at ss_cold with the whole row set  The first cut's order stays unless the     ``write_mismatch`` and ``macro`` write_time. See
+                   to 1 first: the wo fall kicks every qb   write_mismatch bench shows another         the write notes in the failure record.
+                   below vss and each 0 of step 2 fights    faster.
+                   mp0.
+14     serious     Read energy at tt with every bitline     The detector ends wl_en at once, only sen  ``energy``, with the supply split by block. See
+                   discharging: wl falls about 0.3 ns       and pc_b switch across the columns in a    the energy notes in the failure record.
+                   after sen ends, so the read bitlines     read, and precharge waits for wl to fall.
+                   swing fully.
+15     moderate    A replica driven from wl_en fires in     The detector is enabled by read_run, so    ``macro`` counts a dout change in write and idle
+                   writes too, raises sen in a write and    it stays low in writes. sen is a pulse     cycles as a bit error and reads words of both
+                   ends wl before step 2.                   that the detection starts, the latch is    values. ``margin`` takes both margins when sen
+                                                            open only while it is high, and both       falls.
+                                                            margins are taken when it falls.
+=====  ==========  =======================================  =========================================  ==================================================
+

@@ -133,6 +133,12 @@ attempts, each run with ``signoff sim signoff/sram16x16.toml margin`` on the sch
    fs, 0 C and 1.98 V the worst of 80 stored-1 margins is then 463 mV, and the worst stored 0
    905 mV. At fs, 70 C and 1.98 V one cell of sample 1 settled with qb at 1.12 V and read as 0,
    so that margin is void.
+4. At ff, 0 C and 1.62 V two of 20 samples left an output latch at its power-up 0 under a
+   stored 1, with rbl 0.9 V above the trip, because the pulse of three inverters was shorter
+   than the latch's turnover through its 0.84 um series pfets. The latch input stage is now
+   p2/n1 with a symmetric sen_b inverter, and the pulse is five inverters long. At fs, 0 C and
+   1.98 V the worst of 40 stored-1 margins is then 491 mV and of 40 stored-0 margins 918 mV,
+   and at ff, 0 C and 1.62 V 871 mV and 710 mV.
 
 Symmetric operating point in the margin bench
 ---------------------------------------------

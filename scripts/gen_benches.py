@@ -14,6 +14,7 @@ FIRST_EDGE_NS = 2.0
 MASK = (1 << BITS) - 1
 FINAL_READS = (0, 5, 10, 15)
 SETTLED_READS = (12, 7)
+ZERO_WORD = 9
 
 
 def start_pattern(word: int) -> int:
@@ -39,6 +40,12 @@ def cycles():
     stored[3] ^= 0x0F0F
     seq.append(("write", 3, stored[3]))
     seq.append(("read", 3, stored[3]))
+
+    # a word of all 0s, then an idle cycle before it is read again
+    stored[ZERO_WORD] = 0
+    seq.append(("write", ZERO_WORD, 0))
+    seq.append(("read", ZERO_WORD, 0))
+    seq.append(("idle", 0, 0))
 
     # words spread over the array again after all the writes
     for w in FINAL_READS:
@@ -185,11 +192,12 @@ def macro_checks(seq, nodes=MacroNodes()) -> list[str]:
             out.append("let access = access + (t_last - t_clk - access) * timed * ((t_last - t_clk) gt access)")
             timeable += shown is not None and shown != data
             shown = data
-        elif kind == "write":
-            out.append("* dout holds its last value through a write cycle")
+        else:
+            out.append(f"* dout holds its last value through {'a write' if kind == 'write' else 'an idle'} cycle")
             for b in range(BITS):
                 node = f"v(dout{b})"
                 out.append(f"let bit_errors = bit_errors + ((vecmax({node} * win) - vecmin({node} + 10*(1 - win))) gt $half)")
+        if kind == "write":
             out.append(f"let wl_up = (v({nodes.wl(word)}) gt $half) * win")
             out.append("let t_wl = vecmin(time * wl_up + (1 - wl_up))")
             out.append("let t_last = t_wl")

@@ -43,7 +43,7 @@ class Waveform:
         return "pwl(" + " ".join(f"{t:.4f}n {v:.4f}" for t, v in self.points) + ")"
 
 
-def synthetic_deck(seq, access_ns=2.0, write_ns=1.2, wrong_read=None, write_glitch=None,
+def synthetic_deck(seq, access_ns=2.0, write_ns=1.2, wrong_read=None, glitch=None,
                    dead_wordline=None, stuck_cell=None, late_read=None, late_by_ns=8.5,
                    slow_cycle=None, slow_by_ns=0.0, drop_node=None):
     """A deck of sources that behave as the macro should, with one fault planted if asked."""
@@ -81,9 +81,9 @@ def synthetic_deck(seq, access_ns=2.0, write_ns=1.2, wrong_read=None, write_glit
                     q.move(rise, ramp, VDD * new)
                     qb.move(rise, ramp, VDD * (1 - new))
             stored[word] = data
-            if write_glitch == k:
-                dout[3].move(edge + 2.0, EDGE_NS, VDD - dout[3].points[-1][1])
-                dout[3].move(edge + 2.5, EDGE_NS, VDD - dout[3].points[-1][1])
+        if glitch == k:
+            dout[3].move(edge + 2.0, EDGE_NS, VDD - dout[3].points[-1][1])
+            dout[3].move(edge + 2.5, EDGE_NS, VDD - dout[3].points[-1][1])
 
     out = ["synthetic macro waveforms", f".param vdd={VDD}", ".csparam vdd_v={vdd}"]
     out.append(f"vclk clk 0 pulse(0 {VDD} {gb.FIRST_EDGE_NS - EDGE_NS / 2}n {EDGE_NS}n {EDGE_NS}n "
@@ -138,7 +138,12 @@ def test_wrong_bit_read_is_an_error(tmp_path):
 
 
 def test_dout_change_in_a_write_cycle_is_an_error(tmp_path):
-    result = figures(synthetic_deck(SEQ, write_glitch=index_of("write", 4)), tmp_path)
+    result = figures(synthetic_deck(SEQ, glitch=index_of("write", 4)), tmp_path)
+    assert result["bit_errors"] >= 1
+
+
+def test_dout_change_in_an_idle_cycle_is_an_error(tmp_path):
+    result = figures(synthetic_deck(SEQ, glitch=index_of("idle", 1)), tmp_path)
     assert result["bit_errors"] >= 1
 
 
