@@ -84,8 +84,8 @@ fs at 1.98 V and 0 C, where qb of a stored 1 sits at 0.76 V. The on pfet then st
 1.22 V of gate drive and holds the high node at vdd, so the stored value is safe. What
 suffers is the read port, whose gate is the floating low of a stored 1. In mismatch samples
 the level spreads widely, because the balancing currents are exponential in the thresholds
-(0.71 to 0.88 V in the 40 margin samples at fs, 0 C, 1.98 V, and one cell at 1.12 V among
-those at fs, 70 C, 1.98 V).
+(0.70 to 0.85 V in the 40 margin samples at fs, 0 C, 1.98 V, and 0.21 to 0.64 V at fs,
+70 C, 1.98 V).
 
 Two sizings were run against the table and not kept. ma1 at 0.42/0.15 um raised qb of a stored
 1 at fs to 0.81 V (0 C) and 0.46 V (70 C), and storage pfets at L = 1 um raised it to 0.82 V and

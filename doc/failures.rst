@@ -131,8 +131,10 @@ attempts, each run with ``signoff sim signoff/sram16x16.toml margin`` on the sch
    trips near 0.6 vdd), the read driver mrd took the standard threshold, and the sense
    inverter went from p1.26/n0.42 to equal widths, which lowers its trip by about 75 mV. At
    fs, 0 C and 1.98 V the worst of 80 stored-1 margins is then 463 mV, and the worst stored 0
-   905 mV. At fs, 70 C and 1.98 V one cell of sample 1 settled with qb at 1.12 V and read as 0,
-   so that margin is void.
+   905 mV. At fs, 70 C and 1.98 V one cell of sample 1 started with qb at 1.12 V and read as 0,
+   so that margin was void. That operating point had the sequencer's latches near mid-supply
+   (see the margin bench's operating point below), and with them held idle the same cell
+   starts at 0.45 V and keeps 1027 mV of margin.
 4. At ff, 0 C and 1.62 V two of 20 samples left an output latch at its power-up 0 under a
    stored 1, with rbl 0.9 V above the trip, because the pulse of three inverters was shorter
    than the latch's turnover through its 0.84 um series pfets. The latch input stage is now
@@ -152,7 +154,11 @@ ran until the run's time-out. The fallback is now off (``optran 1 1 1 0 10u 0``)
 ``itl1``, ``gminsteps`` and ``srcsteps`` bounded, so such a run fails within a few seconds
 and prints its margins as failed. With that bound, sample 3 at ff, 0 C and 1.62 V still failed
 its operating point, with the output latches and the flops' slave nodes near mid-supply, so
-the bench now gives those latches nodesets too. The bench also checks each read cell's hold
+the bench now holds the sequencer's latches, the flops' slave nodes and the output latches
+at their idle levels through the operating point with ``.ic``, because with nodesets alone
+the solver settled a nor latch with both nodes near mid-supply (read_run at 0.76 V and
+write_run at 0.81 V), which left wr_en high and park low, drove bl to vdd and lifted qb of a
+stored 1 to 0.78 V in half the samples. The bench also checks each read cell's hold
 state before the first clock edge and voids the margin of a cell that has lost it.
 
 Margin bench run time with the replica column
