@@ -211,7 +211,7 @@ cline line vss 8f
 * copy of the column's sense inverter, the replica bitline's load and detector
 .subckt ctl_sense rbl sense vdd vss
 xmp sense rbl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmn sense rbl vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmn sense rbl vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends ctl_sense
 
 .subckt control clk ce_q we_q rrbl pc_b park wl_en wz_en wo_en wr_step wr_en sen vdd vss
@@ -248,9 +248,7 @@ xrdet1 detect detect_b vdd vss ctl_inv_wide
 * sen pulse from the detection, the latches are open only while it is high
 xrd3 detect detect_late_1 vdd vss ctl_inv
 xrd4 detect_late_1 detect_late_2 vdd vss ctl_inv
-xrd5 detect_late_2 detect_late_3 vdd vss ctl_inv
-xrd6 detect_late_3 detect_late_4 vdd vss ctl_inv
-xrd7 detect_late_4 detect_late_b vdd vss ctl_inv
+xrd5 detect_late_2 detect_late_b vdd vss ctl_inv
 
 * precharge only after wl has fallen and the latches have closed
 xrd8 detect read_end_1 vdd vss ctl_delay

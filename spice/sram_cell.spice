@@ -23,10 +23,10 @@ xmf vss q a a sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0588 as=0.0588 pd=0
 
 * read port
 * the stack discharges rbl only in the addressed row, so unselected cells never fight it
-* mrd has the standard threshold because its gate is the floating low of a stored 1, which
-* reaches 0.8 V at 0 c and 1.98 v, where it leaks a third as much as a low-threshold device
+* standard threshold because mrd's gate is the floating low of a stored 1, which reaches 0.8 v
+* at 0 c and 1.98 v, where the stack then leaks a third as much as a low-threshold one
 xmrd x qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.1218 pd=1.12 ps=1.13
-xmra rbl wl x vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.1218 as=0.1176 pd=1.13 ps=1.12
+xmra rbl wl x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.1176 pd=1.13 ps=1.12
 
 * wire inside the cell
 cq q vss 0.3f
