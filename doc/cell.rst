@@ -24,9 +24,9 @@ mrd         nfet_01v8_lvt       0.84 / 0.15    qb      x, vss               read
 mra         nfet_01v8_lvt       0.84 / 0.15    wl      rbl, x               read select of the addressed row
 ==========  ==================  =============  ======  ===================  ==========================================
 
-The foot's n-well is modelled by the kit's n-well to p-well junction
-(``sky130_fd_pr__model__parasitic__diode_pd2nw``, 1.2 um\ :sup:`2`, 4.5 um perimeter) from vss to
-a. The cell wiring is estimated at 0.3 fF on q and qb and 0.2 fF on a.
+The netlist holds the devices alone, as LVS requires. The wiring comes from the extracted
+layout (``doc/layout.rst``), and the foot's n-well junction, which Magic does not
+extract as a device, is left out.
 
 Ports are ``wl wz wo bl rbl vdd vss``. wl selects the row for both reads and writes, wz and wo
 are the two write steps, bl is the write bitline and rbl the precharged read bitline.

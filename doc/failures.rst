@@ -137,3 +137,31 @@ put qb of a stored 1 at 0.76 V at tt, so it was not kept. The bench also checks 
 read cell's hold state before the first clock edge and voids the margin of a cell that has lost
 it, so the rows fail there instead of reading a lost cell as a pass. Whether a state with both
 nodes high is stable in the cell itself has not been run yet.
+
+First drawing of the array
+--------------------------
+
+The first drawing of the cell had four kinds of rule error. The via pads on the row tracks were
+0.32 um across the 0.26 um met2 tracks and came 0.11 um from the next track (met2.2), the li jog
+of the bitline contact came 0.16 um from the li of a (li.3), the wl poly under ma1 came 0.175 um
+from the gate of mrd (poly.2), and the npc of neighbouring gate contacts, in the replica also
+across the mirrored edge, lay 0.18 to 0.195 um apart (npc.2). The via pads are now long along
+the track, the li pads have no overlap across the contact, the wl contact moved left and the npc
+pieces are bridged. Both decks then found no error.
+
+Operating point of the drawn array
+----------------------------------
+
+The array read bench at first set nodesets on column 15 alone. At ss_cold and ff_hot ngspice fell
+back to gmin stepping, and the operating point put the stored 0 of the read cell at 1.40 V and
+1.77 V, so no 0 was read. With a nodeset on every cell the point converges directly and the
+stored 0 settles at 261 mV at ss_cold, near the 283 mV of the one-column bench.
+
+Trip sweep over the drawn array
+-------------------------------
+
+The array read bench first found the sense trip as the first gate bench does, with a DC sweep of
+a copy of the sense inverter in 1 mV steps. ngspice solves the whole extracted array at every
+step, and the run was still in the sweep after 12 minutes. The trip is now the mean of the
+crossings of a slow rising and a slow falling ramp on the copy during the transient, so their
+small delays cancel.

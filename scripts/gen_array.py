@@ -9,10 +9,6 @@ ROWS = 16
 COLUMNS = 16
 REPLICA_PORTS = 2
 
-# estimated wire loads until the array is drawn, per line
-ROW_WIRE_FF = 7.0
-COLUMN_WIRE_FF = 6.0
-
 
 def netlist() -> str:
     ports = (
@@ -36,15 +32,6 @@ def netlist() -> str:
             lines.append(f"xr{r}c{c} wl{r} wz{r} wo{r} bl{c} rbl{c} vdd vss sram_cell")
         for p in range(REPLICA_PORTS):
             lines.append(f"xr{r}p{p} wl{r} rrbl vdd vss sram_replica")
-    lines.append("")
-    lines.append("* estimated wire loads")
-    for r in range(ROWS):
-        for line in ("wl", "wz", "wo"):
-            lines.append(f"cw{line}{r} {line}{r} vss {ROW_WIRE_FF}f")
-    for c in range(COLUMNS):
-        for line in ("bl", "rbl"):
-            lines.append(f"cw{line}{c} {line}{c} vss {COLUMN_WIRE_FF}f")
-    lines.append(f"cwrrbl rrbl vss {COLUMN_WIRE_FF}f")
     lines.append("")
     lines.append(".ends sram_array")
     return "\n".join(lines) + "\n"

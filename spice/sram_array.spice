@@ -323,87 +323,4 @@ xr15c15 wl15 wz15 wo15 bl15 rbl15 vdd vss sram_cell
 xr15p0 wl15 rrbl vdd vss sram_replica
 xr15p1 wl15 rrbl vdd vss sram_replica
 
-* estimated wire loads
-cwwl0 wl0 vss 7.0f
-cwwz0 wz0 vss 7.0f
-cwwo0 wo0 vss 7.0f
-cwwl1 wl1 vss 7.0f
-cwwz1 wz1 vss 7.0f
-cwwo1 wo1 vss 7.0f
-cwwl2 wl2 vss 7.0f
-cwwz2 wz2 vss 7.0f
-cwwo2 wo2 vss 7.0f
-cwwl3 wl3 vss 7.0f
-cwwz3 wz3 vss 7.0f
-cwwo3 wo3 vss 7.0f
-cwwl4 wl4 vss 7.0f
-cwwz4 wz4 vss 7.0f
-cwwo4 wo4 vss 7.0f
-cwwl5 wl5 vss 7.0f
-cwwz5 wz5 vss 7.0f
-cwwo5 wo5 vss 7.0f
-cwwl6 wl6 vss 7.0f
-cwwz6 wz6 vss 7.0f
-cwwo6 wo6 vss 7.0f
-cwwl7 wl7 vss 7.0f
-cwwz7 wz7 vss 7.0f
-cwwo7 wo7 vss 7.0f
-cwwl8 wl8 vss 7.0f
-cwwz8 wz8 vss 7.0f
-cwwo8 wo8 vss 7.0f
-cwwl9 wl9 vss 7.0f
-cwwz9 wz9 vss 7.0f
-cwwo9 wo9 vss 7.0f
-cwwl10 wl10 vss 7.0f
-cwwz10 wz10 vss 7.0f
-cwwo10 wo10 vss 7.0f
-cwwl11 wl11 vss 7.0f
-cwwz11 wz11 vss 7.0f
-cwwo11 wo11 vss 7.0f
-cwwl12 wl12 vss 7.0f
-cwwz12 wz12 vss 7.0f
-cwwo12 wo12 vss 7.0f
-cwwl13 wl13 vss 7.0f
-cwwz13 wz13 vss 7.0f
-cwwo13 wo13 vss 7.0f
-cwwl14 wl14 vss 7.0f
-cwwz14 wz14 vss 7.0f
-cwwo14 wo14 vss 7.0f
-cwwl15 wl15 vss 7.0f
-cwwz15 wz15 vss 7.0f
-cwwo15 wo15 vss 7.0f
-cwbl0 bl0 vss 6.0f
-cwrbl0 rbl0 vss 6.0f
-cwbl1 bl1 vss 6.0f
-cwrbl1 rbl1 vss 6.0f
-cwbl2 bl2 vss 6.0f
-cwrbl2 rbl2 vss 6.0f
-cwbl3 bl3 vss 6.0f
-cwrbl3 rbl3 vss 6.0f
-cwbl4 bl4 vss 6.0f
-cwrbl4 rbl4 vss 6.0f
-cwbl5 bl5 vss 6.0f
-cwrbl5 rbl5 vss 6.0f
-cwbl6 bl6 vss 6.0f
-cwrbl6 rbl6 vss 6.0f
-cwbl7 bl7 vss 6.0f
-cwrbl7 rbl7 vss 6.0f
-cwbl8 bl8 vss 6.0f
-cwrbl8 rbl8 vss 6.0f
-cwbl9 bl9 vss 6.0f
-cwrbl9 rbl9 vss 6.0f
-cwbl10 bl10 vss 6.0f
-cwrbl10 rbl10 vss 6.0f
-cwbl11 bl11 vss 6.0f
-cwrbl11 rbl11 vss 6.0f
-cwbl12 bl12 vss 6.0f
-cwrbl12 rbl12 vss 6.0f
-cwbl13 bl13 vss 6.0f
-cwrbl13 rbl13 vss 6.0f
-cwbl14 bl14 vss 6.0f
-cwrbl14 rbl14 vss 6.0f
-cwbl15 bl15 vss 6.0f
-cwrbl15 rbl15 vss 6.0f
-cwrrbl rrbl vss 6.0f
-
 .ends sram_array

@@ -20,16 +20,10 @@ xmr bl wl a vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.145 as=0.14 pd=1.29 p
 
 * foot, source and body on a in its own n-well
 xmf vss q a a sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0588 as=0.0588 pd=0.7 ps=0.7
-xdwell vss a sky130_fd_pr__model__parasitic__diode_pd2nw area=1.2 perim=4.5
 
 * read port
 * the stack discharges rbl only in the addressed row, so unselected cells never fight it
 xmrd x qb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.1176 as=0.1218 pd=1.12 ps=1.13
 xmra rbl wl x vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.1218 as=0.1176 pd=1.13 ps=1.12
-
-* wire inside the cell
-cq q vss 0.3f
-cqb qb vss 0.3f
-ca a vss 0.2f
 
 .ends sram_cell

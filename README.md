@@ -46,8 +46,10 @@ been changed to hold each high storage node at vdd through its operating point, 
 of that version give -158 mV for a stored 1 at ss, 0 C and 1.98 V. The causes of the missed rows
 are in [the failure notes](doc/failures.rst).
 
-The schematic carries estimated wire loads. The array is not drawn yet, so no figure is from
-an extracted layout. Open rows and parts not built yet are listed in `signoff/pending`.
+These figures were taken with estimated wire loads on the array, before it was drawn. The array
+is now drawn (`layout/sram_array.py`, see [the array layout](doc/layout.rst)), and the macro's
+benches simulate its extraction. Open rows and parts not built yet are listed in
+`signoff/pending`.
 
 ## Ports
 
@@ -66,7 +68,7 @@ an extracted layout. Open rows and parts not built yet are listed in `signoff/pe
 | Block | File | Contents |
 |---|---|---|
 | sram_cell | `spice/sram_cell.spice` | Loadless storage pair, two write access devices, row access, PMOS foot in its own n-well, read port. |
-| sram_array | `spice/sram_array.spice` | 16 by 16 cells with estimated wire loads, written by `scripts/gen_array.py`. |
+| sram_array | `spice/sram_array.spice`, `layout/sram_array.py` | 16 by 16 cells and the replica read column, written by `scripts/gen_array.py`, and drawn. |
 | row_decoder | `spice/row_decoder.spice` | Two 2-to-4 predecoders, a NAND per row and the wl, wz and wo drivers. |
 | column_io | `spice/column_io.spice` | Read bitline precharge, write bitline park, write driver, sense inverter, output latch and driver. |
 | control | `spice/control.spice` | Self-timed read and write sequencer with row and bitline replicas. |
@@ -80,15 +82,18 @@ bitlines while wl is still high and then lowers wl. The cell record gives the re
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the machine, with ngspice and the
-SKY130 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
+The project needs `signoff`, the sign-off command installed on the machine, with ngspice, the
+SKY130 kit under `$PDK_ROOT`, and KLayout with its Python module to draw the array. Only a
+`signoff run` whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
     make          # the whole macro writes and reads its pattern at the typical corner
     make check    # the tests that CI runs
 
-`make signoff` runs the whole sign-off. `make generate` rewrites the array netlist and the benches
-that follow the macro's pattern (`benches/macro.sp`, `margin.sp`, `retention.sp`, `energy.sp` and
+`make layout` draws the array into `build/sram_array.gds`, which `make signoff` and `make macro`
+need. `make signoff` runs the whole sign-off of the macro, and `signoff run
+signoff/sram_array.toml` that of the drawn array. `make generate` rewrites the array netlist and
+the benches that follow the macro's pattern (`benches/macro.sp`, `margin.sp`, `retention.sp`, `energy.sp` and
 `standby.sp`) from `scripts/gen_array.py` and `scripts/gen_benches.py`. These files are generated
 and committed beside their scripts. `benches/first_gate.sp` and the block benches in
 `benches/unit/` are hand-written. CI runs `.ci/run`.
@@ -97,6 +102,7 @@ and committed beside their scripts. `benches/first_gate.sp` and the block benche
 
 - [Bit cell](doc/cell.rst): devices, operation, foot ratio, first gate and the changes from the
   original cell.
+- [Array layout](doc/layout.rst): floorplan, layers and the extracted loads.
 - [Design review](doc/design_review.rst): the faults found in the plan and the runs that cover
   them.
 - [Design failures](doc/failures.rst): each failure met, with its cause and fix.
