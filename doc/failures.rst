@@ -165,3 +165,23 @@ a copy of the sense inverter in 1 mV steps. ngspice solves the whole extracted a
 step, and the run was still in the sweep after 12 minutes. The trip is now the mean of the
 crossings of a slow rising and a slow falling ramp on the copy during the transient, so their
 small delays cancel.
+
+Sense inverter in the macro configuration
+-----------------------------------------
+
+The replica detector in the control block instantiates ``cio_sense``, which only
+``spice/column_io.spice`` defines. signoff looks a subcircuit up in the cell's own files, in
+another listed cell's files or in the kit, so every macro bench stopped before simulating
+("the schematic of control has no .subckt cio_sense"). ``cio_sense`` is now listed as a cell of
+its own with ``spice/column_io.spice`` as its schematic.
+
+Inner nets of the extracted array
+---------------------------------
+
+The extracted array is one flat subcircuit, in which the storage nodes of row 5, column 3 are
+``xr5c3_q``, ``xr5c3_qb`` and ``xr5c3_a``. signoff renames a probe such as ``xarr.xr5c3.q`` only
+where the drawn block is instantiated by the deck itself, and the macro, energy and standby
+benches reach the array through the macro (``xdut.xarr``), so their probes and ``.ic`` lines name
+nodes that do not exist and ngspice stops. On the extracted array they must name
+``xdut.xarr.xr5c3_q``. Not fixed yet, because the benches are written by
+``scripts/gen_benches.py``.

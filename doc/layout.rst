@@ -89,5 +89,18 @@ inverter, precharges every read bitline with a copy of the column's precharge de
 rbl15 with ``cio_sense``. The figure is the time from wl at 50% until rbl is 150 mV below the
 sense inverter's trip.
 
+Results of ``signoff run signoff/sram_array.toml`` (extracted, capacitance only), which both rule
+decks pass with no error and LVS matches at every level:
+
+=========  ============  ============  ==================
+Corner     read time     sense trip    stored 0 at hold
+=========  ============  ============  ==================
+tt         0.132 ns      0.906 V       35 mV
+ss_cold    0.207 ns      0.814 V       283 mV
+ff_hot     0.097 ns      1.008 V       3 mV
+sf_cold    0.161 ns      0.698 V       59 mV
+fs_hot     0.119 ns      1.124 V       28 mV
+=========  ============  ============  ==================
+
 In ``signoff/sram16x16.toml`` the array has its layout key, so the macro's benches simulate the
 extracted array.
