@@ -23,10 +23,14 @@ sram_replica       2.9 by 4.32            one read port
 sram_array         110.2 by 70.72         straps and the rrbl join included
 =================  =====================  ==============================================
 
+signoff's area figures take each cell's bounding box, in which the shared well and implants reach
+past the pitch: 37.3 um\ :sup:`2` for ``sram_cell``, 14.0 um\ :sup:`2` for ``sram_replica`` and
+7793 um\ :sup:`2` for ``sram_array``.
+
 Odd rows are mirrored about the horizontal axis, so rows pair on two kinds of edge. On the vss
-edge the neighbours share the vss rail, the substrate taps and the diffusion contacts of bl, rbl
-and the read stack's source. On the vdd edge they share the vdd rail, the n-well of the storage
-pfets and their source contacts. Columns repeat without mirroring.
+edge the neighbours share the vss rail, the substrate taps and the diffusion contacts of bl and
+rbl. On the vdd edge they share the vdd rail, the n-well of the storage pfets and their source
+contacts. Columns repeat without mirroring.
 
 Every foot (mf) has an n-well of its own, tied to a by an n-tap, which keeps 1.27 um from the vdd
 well and from the feet of the neighbouring rows. The storage pair is the only standard-threshold

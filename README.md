@@ -24,10 +24,10 @@ transistor level, one block a file under `spice/`.
 
 ## Results
 
-All figures but the drawn array's are from the schematic. The write and access figures come from `macro` runs of the
-second write cut (`signoff sim signoff/sram16x16.toml macro --corner C`), and the rest from one
-whole `signoff run` before it (commit f7e0bb5), with the margins as noted below. The drawn
-array's comes from `signoff run signoff/sram_array.toml` on its extraction.
+All figures but the drawn array's are from the schematic. The write and access figures come
+from `macro` runs of the second write cut (`signoff sim signoff/sram16x16.toml macro --corner C`),
+and the rest from one whole `signoff run` before it (commit f7e0bb5), with the margins as noted
+below. The drawn array's comes from `signoff run signoff/sram_array.toml` on its extraction.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
