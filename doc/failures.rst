@@ -185,3 +185,15 @@ benches reach the array through the macro (``xdut.xarr``), so their probes and `
 nodes that do not exist and ngspice stops. On the extracted array they must name
 ``xdut.xarr.xr5c3_q``. Not fixed yet, because the benches are written by
 ``scripts/gen_benches.py``.
+
+Write time on the extracted array
+---------------------------------
+
+The first macro run on the extracted array (tt, with the probes renamed to the flat nodes in a
+scratch copy) read its pattern with no bit error in 1.79 ns, but write_ns rose from 1.35 ns on
+the schematic to 7.14 ns. The row tracks lay at the least met2 spacing, and each row line
+coupled about 12 fF into its neighbour (wl 35.9 fF, wz 33.5 fF and wo 28.6 fF of wiring, against
+the 7 fF estimate). The tracks are now spread over the cell, which brings the row lines to 30.1,
+22.1 and 24.7 fF, and the same run gives 0 bit errors, 1.77 ns access and 2.94 ns write. Which
+storage node stays out of its band for the rest of the 2.94 ns has not been traced yet, and the
+write still misses 1.5 ns.

@@ -68,17 +68,17 @@ netlist carries no wire estimate and no well diode, so benches that build column
 ``sram_cell`` must add these loads themselves.
 
 ==========  =============  ========================================================
-Net         Wiring (fF)    Share to the rails (fF)
+Net         Wiring (fF)    Largest shares (fF)
 ==========  =============  ========================================================
-wl          35.9           9.3, most of the rest to the neighbouring wz track
-wz          33.5           3.3, most of the rest to wl and wo
-wo          28.6           7.6
-bl          13.3           3.6
-rbl         13.1           4.0
-rrbl        20.7           13.2, with two replica ports a row
-q           1.51           0.89
-qb          1.23           0.56
-a           1.03           0.46
+wl          30.1           vss 8.8, wz 5.7, the wl of the mirrored row 5.4
+wz          22.1           wo 6.1, wl 5.7, vss 3.8
+wo          24.7           vss 6.4, wz 6.1, qb of the row's cells 3.5
+bl          13.7           3.5 to the rails
+rbl         13.5           3.8 to the rails
+rrbl        20.8           13.2 to the rails, with two replica ports a row
+q           1.57           0.88 to the rails
+qb          1.27           0.53 to the rails
+a           1.02           0.46 to the rails
 ==========  =============  ========================================================
 
 Sign-off
@@ -99,11 +99,11 @@ decks pass with no error and LVS matches at every level:
 =========  ============  ============  ==================
 Corner     read time     sense trip    stored 0 at hold
 =========  ============  ============  ==================
-tt         0.132 ns      0.906 V       35 mV
-ss_cold    0.207 ns      0.814 V       283 mV
+tt         0.131 ns      0.906 V       35 mV
+ss_cold    0.204 ns      0.814 V       283 mV
 ff_hot     0.097 ns      1.008 V       3 mV
-sf_cold    0.161 ns      0.698 V       59 mV
-fs_hot     0.119 ns      1.124 V       28 mV
+sf_cold    0.160 ns      0.698 V       59 mV
+fs_hot     0.118 ns      1.124 V       28 mV
 =========  ============  ============  ==================
 
 In ``signoff/sram16x16.toml`` the array has its layout key, so the macro's benches simulate the

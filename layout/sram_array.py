@@ -23,8 +23,9 @@ WIDTH = 6.4
 HEIGHT = 4.32
 REPLICA_WIDTH = 2.9
 
-# horizontal bands, from the shared vss edge (y = 0) up
-ROW_TRACKS = {"wl": 0.885, "wz": 1.285, "wo": 1.685}
+# horizontal bands, from the shared vss edge (y = 0) up; the row tracks are spread over the cell
+# because at their least spacing each row line coupled about 12 fF into its neighbour
+ROW_TRACKS = {"wl": 0.885, "wz": 1.885, "wo": 2.885}
 BITLINE_VIA = 0.43
 
 
@@ -155,9 +156,7 @@ def draw_cell(layout):
     d.licon(2.82, 0.78)
     d.licon(2.525, 1.56)
     d.poly_contact(3.595, 1.20)
-    d.mcon(3.595, 1.20)
-    d.via(3.595, ROW_TRACKS["wz"])
-    d.box("met1", 3.435, 1.085, 3.755, 1.445)
+    d.row_stack(3.595, 1.20, "wz")
 
     # ma1: a, wo, qb
     d.box("diff", 4.10, 0.705, 4.52, 1.775)

@@ -40,7 +40,7 @@ below. The drawn array's comes from `signoff run signoff/sram_array.toml` on its
 | Read energy, every bitline discharging | 2 pJ | 3.38 pJ (whole run after the second write cut) | tt | missed |
 | Standby current, clock stopped low and high | 1 uA | 0.103 and 0.107 uA | tt | met |
 | First gate, stored-0 read bitline 150 mV below trip | 1.5 ns | 0.218 ns and 0.150 ns | ss_cold, sf_cold | met |
-| Drawn array, stored-0 read of the farthest cell, bitline 150 mV below trip (extracted) | 1.5 ns | 0.207 ns | ss_cold | met |
+| Drawn array, stored-0 read of the farthest cell, bitline 150 mV below trip (extracted) | 1.5 ns | 0.204 ns | ss_cold | met |
 
 The 20 stored-0 margin runs at ff_hot moved to 0 C and 1.62 V start from an operating point in
 which the cells have lost their state, and the bench now voids them. The margin bench has since
