@@ -21,16 +21,16 @@ ma1         nfet_01v8_lvt       0.42 / 0.5     wo      qb, a                writ
 mr          nfet_01v8_lvt       1.0 / 0.5      wl      bl, a                row access to the write bitline
 mf          pfet_01v8_lvt       0.42 / 0.35    q       vss, a (body a)      foot, in its own n-well tied to a
 mrd         nfet_01v8           0.84 / 0.15    qb      x, vss               read driver
-mra         nfet_01v8_lvt       0.84 / 0.15    wl      rbl, x               read select of the addressed row
+mra         nfet_01v8           0.84 / 0.15    wl      rbl, x               read select of the addressed row
 ==========  ==================  =============  ======  ===================  ==========================================
 
-The read driver has the standard threshold because its gate is the floating low of a stored 1
-(see below). Against a low-threshold driver it gives 4% less read current with qb at vdd, and
-3.4 times less with qb at 0.8 V (fs, 0 C, 1.98 V, both devices 0.84/0.15 um, mra low-threshold).
-The junction of the foot's n-well to the substrate is left to the extracted layout, because the
-kit's parasitic diode model took about 0.2 s a cell to read in ngspice, and its leakage at a
-reverse bias of a few tens of millivolts is far below the currents that hold the cell. The cell
-wiring is estimated at 0.3 fF on q and qb and 0.2 fF on a.
+The read port has the standard threshold because mrd's gate is the floating low of a stored 1
+(see below). Against low-threshold devices the stack gives 14% less read current with qb at
+vdd, and 3.3 times less with qb at 0.8 V (fs, 0 C, 1.98 V, both devices 0.84/0.15 um). The
+netlist holds the devices alone, as LVS requires. The wiring comes from the extracted layout
+(``doc/layout.rst``). The foot's n-well junction, which Magic does not extract as a device, is
+left out, because its leakage at a reverse bias of a few tens of millivolts is far below the
+currents that hold the cell.
 
 Ports are ``wl wz wo bl rbl vdd vss``. wl selects the row for both reads and writes, wz and wo
 are the two write steps, bl is the write bitline and rbl the precharged read bitline.

@@ -179,3 +179,74 @@ It now holds the high node of every cell at vdd through an operating point, with
 1e-15 S and nodesets on the sequencer's latches, and reads two words before any write. At tt
 the operating point converged through dynamic gmin stepping, and the run took about 16 minutes
 on a loaded machine against about 8 with ``uic``.
+
+written states. After the second write cut the same happened at tt. The bench now holds each
+cell's high node at vdd through the operating point (where its on pfet keeps it) and lets only
+the floating low and the access node settle, which gives the written states at every corner
+tried except ff, 0 C, 1.62 V. There gmin and source stepping fail, and ngspice's transient
+fallback for the operating point runs until the run's time-out (lows near 0.65 V where it ends).
+Turning that fallback off (``optran 0 0 0 100p 2n 0``) made the point fail at once there but
+put qb of a stored 1 at 0.76 V at tt, so it was not kept. The bench also checks each
+read cell's hold state before the first clock edge and voids the margin of a cell that has lost
+it, so the rows fail there instead of reading a lost cell as a pass. Whether a state with both
+nodes high is stable in the cell itself has not been run yet.
+
+First drawing of the array
+--------------------------
+
+The first drawing of the cell had four kinds of rule error. The via pads on the row tracks were
+0.32 um across the 0.26 um met2 tracks and came 0.11 um from the next track (met2.2), the li jog
+of the bitline contact came 0.16 um from the li of a (li.3), the wl poly under ma1 came 0.175 um
+from the gate of mrd (poly.2), and the npc of neighbouring gate contacts, in the replica also
+across the mirrored edge, lay 0.18 to 0.195 um apart (npc.2). The via pads are now long along
+the track, the li pads have no overlap across the contact, the wl contact moved left and the npc
+pieces are bridged. Both decks then found no error.
+
+Operating point of the drawn array
+----------------------------------
+
+The array read bench at first set nodesets on column 15 alone. At ss_cold and ff_hot ngspice fell
+back to gmin stepping, and the operating point put the stored 0 of the read cell at 1.40 V and
+1.77 V, so no 0 was read. With a nodeset on every cell the point converges directly and the
+stored 0 settles at 261 mV at ss_cold, near the 283 mV of the one-column bench.
+
+Trip sweep over the drawn array
+-------------------------------
+
+The array read bench first found the sense trip as the first gate bench does, with a DC sweep of
+a copy of the sense inverter in 1 mV steps. ngspice solves the whole extracted array at every
+step, and the run was still in the sweep after 12 minutes. The trip is now the mean of the
+crossings of a slow rising and a slow falling ramp on the copy during the transient, so their
+small delays cancel.
+
+Sense inverter in the macro configuration
+-----------------------------------------
+
+The first replica detector in the control block instantiated ``cio_sense``, which only
+``spice/column_io.spice`` defines. signoff looks a subcircuit up in the cell's own files, in
+another listed cell's files or in the kit, so every macro bench stopped before simulating
+("the schematic of control has no .subckt cio_sense"). The control now has its own copy of the
+sense inverter, ``ctl_sense``.
+
+Inner nets of the extracted array
+---------------------------------
+
+The extracted array is one flat subcircuit, in which the storage nodes of row 5, column 3 are
+``xr5c3_q``, ``xr5c3_qb`` and ``xr5c3_a``. signoff renames a probe such as ``xarr.xr5c3.q`` only
+where the drawn block is instantiated by the deck itself, and the macro, energy and standby
+benches reach the array through the macro (``xdut.xarr``), so their probes and ``.ic`` lines name
+nodes that do not exist and ngspice stops. The benches written by ``scripts/gen_benches.py``
+now name the flat nodes, such as ``xdut.xarr.xr5c3_q``, so they run on the extracted array
+only, as the macro's configuration has it.
+
+Write time on the extracted array
+---------------------------------
+
+The first macro run on the extracted array (tt, with the probes renamed to the flat nodes in a
+scratch copy) read its pattern with no bit error in 1.79 ns, but write_ns rose from 1.35 ns on
+the schematic to 7.14 ns. The row tracks lay at the least met2 spacing, and each row line
+coupled about 12 fF into its neighbour (wl 35.9 fF, wz 33.5 fF and wo 28.6 fF of wiring, against
+the 7 fF estimate). The tracks are now spread over the cell, which brings the row lines to 30.1,
+22.1 and 24.7 fF, and the same run gives 0 bit errors, 1.77 ns access and 2.94 ns write. Which
+storage node stays out of its band for the rest of the 2.94 ns has not been traced yet, and the
+write still misses 1.5 ns.

@@ -68,14 +68,17 @@ def pwl(values, settle_ns=0.05) -> str:
     return "pwl(" + " ".join(points) + ")"
 
 
+def array_node(instance: str, word: int, bit: int, node: str) -> str:
+    """A storage node of the macro's array, which the benches simulate extracted and flat."""
+    return f"{instance}.xarr.xr{word}c{bit}_{node}"
+
+
 def storage_ic(word: int, data: int, instance: str = "xdut") -> list[str]:
     lines = []
     for bit in range(BITS):
         value = (data >> bit) & 1
-        cell = f"{instance}.xarr.xr{word}c{bit}"
-        lines.append(
-            f".ic v({cell}.q)={{{value}*vdd}} v({cell}.qb)={{{1 - value}*vdd}} v({cell}.a)=0"
-        )
+        q, qb, a = (array_node(instance, word, bit, node) for node in ("q", "qb", "a"))
+        lines.append(f".ic v({q})={{{value}*vdd}} v({qb})={{{1 - value}*vdd}} v({a})=0")
     return lines
 
 
@@ -85,10 +88,10 @@ def storage_hold(word: int, data: int, instance: str = "xdut") -> list[str]:
     lines = []
     for bit in range(BITS):
         value = (data >> bit) & 1
-        cell = f"{instance}.xarr.xr{word}c{bit}"
         high, low = ("q", "qb") if value else ("qb", "q")
-        lines.append(f".ic v({cell}.{high})={{vdd}}")
-        lines.append(f".nodeset v({cell}.{low})=0 v({cell}.a)=0")
+        lines.append(f".ic v({array_node(instance, word, bit, high)})={{vdd}}")
+        lines.append(f".nodeset v({array_node(instance, word, bit, low)})=0 "
+                     f"v({array_node(instance, word, bit, 'a')})=0")
     return lines
 
 
@@ -141,10 +144,10 @@ class MacroNodes:
         return f"xdut.wl{word}"
 
     def q(self, word: int, bit: int) -> str:
-        return f"xdut.xarr.xr{word}c{bit}.q"
+        return array_node("xdut", word, bit, "q")
 
     def qb(self, word: int, bit: int) -> str:
-        return f"xdut.xarr.xr{word}c{bit}.qb"
+        return array_node("xdut", word, bit, "qb")
 
 
 def macro_checks(seq, nodes=MacroNodes()) -> list[str]:

@@ -28,9 +28,4 @@ xmf vss q a a sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0588 as=0.0588 pd=0
 xmrd x qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.1218 pd=1.12 ps=1.13
 xmra rbl wl x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.1176 pd=1.13 ps=1.12
 
-* wire inside the cell
-cq q vss 0.3f
-cqb qb vss 0.3f
-ca a vss 0.2f
-
 .ends sram_cell
