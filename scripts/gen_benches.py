@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Type out the benches that follow the macro's pattern and netlist: macro, energy, standby,
-margin and retention."""
+"""Type out the benches that follow the macro's pattern and netlist: macro, standby, margin
+and retention."""
 
 import argparse
 from pathlib import Path
@@ -232,60 +232,6 @@ def deck(seq) -> str:
     out.append(f"tran 100p {stop_ns:.1f}n uic")
     out.append("")
     out.extend(macro_checks(seq))
-    out.append(".endc")
-    out.append("")
-    out.append(".end")
-    return "\n".join(out) + "\n"
-
-
-ENERGY_WORD = 5
-
-
-def energy_deck() -> str:
-    """Steady reads of an all-zero word, with the rest of the array at 1 and at 0."""
-    seq = [("idle", 0, 0)] * 2 + [("read", ENERGY_WORD, 0)] * 6
-    first, last = 5, 7
-    out = []
-    out.append("energy: energy per read of an all-zero word, every read bitline discharging")
-    out.append("* written by scripts/gen_benches.py, do not edit")
-    out.append("")
-    out.append(".include $ROOT/spice/sram16x16.spice")
-    out.append("")
-    out.append("vsup vdd 0 {vdd}")
-    out.append("vsup_ones vdd_ones 0 {vdd}")
-    out.append("vsup_zeros vdd_zeros 0 {vdd}")
-    out.append("")
-    out.extend(drivers(seq))
-    out.append("")
-    out.append("* the rest of the array at 1, and at 0")
-    out.extend(macro("xones", "vdd_ones", "_ones"))
-    out.extend(macro("xzeros", "vdd_zeros", "_zeros"))
-    out.append("")
-    out.append("* stored words")
-    for w in range(WORDS):
-        out.extend(storage_ic(w, 0 if w == ENERGY_WORD else MASK, "xones"))
-        out.extend(storage_ic(w, 0, "xzeros"))
-    out.append("")
-    out.append(".csparam vdd_v={vdd}")
-    out.append("")
-    out.append(".control")
-    out.append("option num_threads=1 klu")
-    out.append("save i(vsup_ones) i(vsup_zeros) v(dout0_ones) v(dout0_zeros)")
-    out.append(f"tran 100p {edge_ns(len(seq)):.1f}n uic")
-    t0 = edge_ns(first) - 1.0
-    t1 = edge_ns(last) - 1.0
-    reads = last - first
-    out.append(f"meas tran charge_ones integ i(vsup_ones) from={t0:.3f}n to={t1:.3f}n")
-    out.append(f"meas tran charge_zeros integ i(vsup_zeros) from={t0:.3f}n to={t1:.3f}n")
-    out.append(f"meas tran dout_ones find v(dout0_ones) at={t1:.3f}n")
-    out.append(f"meas tran dout_zeros find v(dout0_zeros) at={t1:.3f}n")
-    out.append("* a read that did not return 0 is not a read of an all-zero word")
-    out.append("let wrong = (dout_ones gt vdd_v/2) + (dout_zeros gt vdd_v/2)")
-    out.append("* each figure starts failed, so a measure that ngspice could not make leaves it so")
-    for rest in ("ones", "zeros"):
-        out.append("let read_pj = 1e3")
-        out.append(f"let read_pj = -charge_{rest}*vdd_v/{reads}*1e12 + 1e3*wrong")
-        out.append("print read_pj")
     out.append(".endc")
     out.append("")
     out.append(".end")
@@ -583,7 +529,6 @@ def main() -> None:
     args = parser.parse_args()
     folder = Path(args.folder)
     (folder / "macro.sp").write_text(deck(cycles()))
-    (folder / "energy.sp").write_text(energy_deck())
     (folder / "standby.sp").write_text(standby_deck())
     (folder / "margin.sp").write_text(margin_deck())
     (folder / "retention.sp").write_text(retention_deck())

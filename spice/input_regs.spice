@@ -51,10 +51,40 @@ xmnb1 ck ckb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 
 .ends regs_clock
 
+.subckt regs_clock_gate clk ck ckb en gck gckb vdd vss
+
+* enable latch, open while ck is low, a copy of the flop's master
+xmpi pi en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmpic mb ck pi vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmnic mb ckb ni vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmni ni en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpm m mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmnm m mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpk pk m vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpkc mb ckb pk vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnkc mb ck nk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmnk nk m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* gated clock, in place of the first buffer stage
+* The latch closes one stage after clk rises, so m is held while the nand passes the edge,
+* and while clk is low the nand holds gckb high whatever the latch does.
+xmpga gckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpgb gckb m vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnga gckb clk gmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmngb gmid m vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 43 um of din flop gates
+xmpg1 gck gckb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmng1 gck gckb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+.ends regs_clock_gate
+
 .subckt input_regs clk ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ce_q we_q a0_q a1_q a2_q a3_q d0_q d1_q d2_q d3_q d4_q d5_q d6_q d7_q d8_q d9_q d10_q d11_q d12_q d13_q d14_q d15_q vdd vss
 
 * clock buffer
 xclk clk ck ckb vdd vss regs_clock
+
+* din clock, running only in cycles that capture we high
+xgate clk ck ckb we dck dckb vdd vss regs_clock_gate
 
 * flops
 xce ce ck ckb ce_q vdd vss regs_dff
@@ -63,21 +93,21 @@ xa0 a0 ck ckb a0_q vdd vss regs_dff
 xa1 a1 ck ckb a1_q vdd vss regs_dff
 xa2 a2 ck ckb a2_q vdd vss regs_dff
 xa3 a3 ck ckb a3_q vdd vss regs_dff
-xd0 d0 ck ckb d0_q vdd vss regs_dff
-xd1 d1 ck ckb d1_q vdd vss regs_dff
-xd2 d2 ck ckb d2_q vdd vss regs_dff
-xd3 d3 ck ckb d3_q vdd vss regs_dff
-xd4 d4 ck ckb d4_q vdd vss regs_dff
-xd5 d5 ck ckb d5_q vdd vss regs_dff
-xd6 d6 ck ckb d6_q vdd vss regs_dff
-xd7 d7 ck ckb d7_q vdd vss regs_dff
-xd8 d8 ck ckb d8_q vdd vss regs_dff
-xd9 d9 ck ckb d9_q vdd vss regs_dff
-xd10 d10 ck ckb d10_q vdd vss regs_dff
-xd11 d11 ck ckb d11_q vdd vss regs_dff
-xd12 d12 ck ckb d12_q vdd vss regs_dff
-xd13 d13 ck ckb d13_q vdd vss regs_dff
-xd14 d14 ck ckb d14_q vdd vss regs_dff
-xd15 d15 ck ckb d15_q vdd vss regs_dff
+xd0 d0 dck dckb d0_q vdd vss regs_dff
+xd1 d1 dck dckb d1_q vdd vss regs_dff
+xd2 d2 dck dckb d2_q vdd vss regs_dff
+xd3 d3 dck dckb d3_q vdd vss regs_dff
+xd4 d4 dck dckb d4_q vdd vss regs_dff
+xd5 d5 dck dckb d5_q vdd vss regs_dff
+xd6 d6 dck dckb d6_q vdd vss regs_dff
+xd7 d7 dck dckb d7_q vdd vss regs_dff
+xd8 d8 dck dckb d8_q vdd vss regs_dff
+xd9 d9 dck dckb d9_q vdd vss regs_dff
+xd10 d10 dck dckb d10_q vdd vss regs_dff
+xd11 d11 dck dckb d11_q vdd vss regs_dff
+xd12 d12 dck dckb d12_q vdd vss regs_dff
+xd13 d13 dck dckb d13_q vdd vss regs_dff
+xd14 d14 dck dckb d14_q vdd vss regs_dff
+xd15 d15 dck dckb d15_q vdd vss regs_dff
 
 .ends input_regs

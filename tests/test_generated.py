@@ -25,8 +25,9 @@ def test_array_has_one_instance_per_cell():
 
 
 def test_benches_are_current(tmp_path):
-    subprocess.run([sys.executable, "scripts/gen_benches.py", "--folder", str(tmp_path)], cwd=ROOT, check=True)
+    for script in ("scripts/gen_benches.py", "scripts/gen_energy.py"):
+        subprocess.run([sys.executable, script, "--folder", str(tmp_path)], cwd=ROOT, check=True)
     written = sorted(p.name for p in tmp_path.glob("*.sp"))
-    assert written == ["energy.sp", "macro.sp", "margin.sp", "retention.sp", "standby.sp"]
+    assert written == ["energy.sp", "macro.sp", "margin.sp", "power_up.sp", "retention.sp", "standby.sp"]
     for name in written:
         assert (tmp_path / name).read_text() == (ROOT / "benches" / name).read_text(), name

@@ -1,4 +1,4 @@
-input_regs unit bench: clock to q, then setup 0.3 ns and hold 0.2 ns
+input_regs unit bench: clock to q, setup 0.3 ns and hold 0.2 ns, and din held while we is low
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -15,10 +15,13 @@ vsclk sclk 0 pulse(0 {vdd} 1.95n 0.1n 0.1n 1.9n 4n)
 vseven seven 0 pwl(0 {vdd} 3.95n {vdd} 4.05n 0 7.95n 0 8.05n {vdd} 13.7n {vdd} 13.8n 0 14.15n 0 14.25n {vdd} 15.95n {vdd} 16.05n 0 17.73n 0 17.83n {vdd} 18.15n {vdd} 18.25n 0)
 vsodd sodd 0 pwl(0 0 3.95n 0 4.05n {vdd} 7.95n {vdd} 8.05n 0 13.7n 0 13.8n {vdd} 14.15n {vdd} 14.25n 0 15.95n 0 16.05n {vdd} 17.73n {vdd} 17.83n 0 18.15n 0 18.25n {vdd})
 
+* we high for edges 1 to 3, low for edge 4 and high for edge 5, with the same short windows
+vswe swe 0 pwl(0 {vdd} 13.7n {vdd} 13.8n 0 14.15n 0 14.25n {vdd} 15.95n {vdd} 16.05n 0 17.73n 0 17.83n {vdd} 18.15n {vdd} 18.25n 0)
+
 * drivers
 xbclk sclk 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 xbce seven 0 0 vdd vdd ce sky130_fd_sc_hd__buf_2
-xbwe sodd 0 0 vdd vdd we sky130_fd_sc_hd__buf_2
+xbwe swe 0 0 vdd vdd we sky130_fd_sc_hd__buf_2
 xba0 seven 0 0 vdd vdd a0 sky130_fd_sc_hd__buf_2
 xba1 sodd 0 0 vdd vdd a1 sky130_fd_sc_hd__buf_2
 xba2 seven 0 0 vdd vdd a2 sky130_fd_sc_hd__buf_2
@@ -81,9 +84,9 @@ meas tran t_clk3 when v(clk)=$half rise=3
 meas tran t_clk4 when v(clk)=$half rise=4
 meas tran t_clk5 when v(clk)=$half rise=5
 
-* clock to q, slowest output on each edge
+* clock to q, slowest output on each edge; we stays high over edges 2 and 3
 let clk_q = 0
-foreach name ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+foreach name ce a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
   meas tran t_q2 when v({$name}_q)=$half cross=1 from=t_clk2
   meas tran t_q3 when v({$name}_q)=$half cross=1 from=t_clk3
   let delay = t_q2 - t_clk2
@@ -93,19 +96,36 @@ foreach name ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14
 end
 let clk_q_ns = clk_q*1e9
 
-* captured values just before the next edge, even inputs expect 1 0 1 0 1 and odd inputs the complement
+* captured values just before the next edge, edges 1 to 5
+* din keeps its edge 3 value over edge 4, where we is low
+compose even values 1 0 1 0 1
+compose odd values 0 1 0 1 0
+compose even_din values 1 0 1 1 1
+compose odd_din values 0 1 0 0 0
+compose we_want values 1 1 1 0 1
 let errors = 0
 let index = 0
 foreach name ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-  let odd = index - 2*floor(index/2)
+  let want = even
+  if index - 2*floor(index/2) eq 1
+    let want = odd
+  end
+  if index gt 5
+    let want = even_din
+    if index - 2*floor(index/2) eq 1
+      let want = odd_din
+    end
+  end
+  if index eq 1
+    let want = we_want
+  end
   meas tran v1 find v({$name}_q) at=5.9n
   meas tran v2 find v({$name}_q) at=9.9n
   meas tran v3 find v({$name}_q) at=13.9n
   meas tran v4 find v({$name}_q) at=17.9n
   meas tran v5 find v({$name}_q) at=19.9n
-  let expect = 1 - odd
-  let errors = errors + ((v1 gt vdd_v/2) ne expect) + ((v3 gt vdd_v/2) ne expect) + ((v5 gt vdd_v/2) ne expect)
-  let errors = errors + ((v2 gt vdd_v/2) eq expect) + ((v4 gt vdd_v/2) eq expect)
+  let errors = errors + ((v1 gt vdd_v/2) ne want[0]) + ((v2 gt vdd_v/2) ne want[1]) + ((v3 gt vdd_v/2) ne want[2])
+  let errors = errors + ((v4 gt vdd_v/2) ne want[3]) + ((v5 gt vdd_v/2) ne want[4])
   let index = index + 1
 end
 
