@@ -99,14 +99,66 @@ access meets the 3 ns stretch target at ss_cold (2.77 ns).
 Read energy
 -----------
 
-A read of an all-zero word takes 3.09 pJ at tt (``energy``), against 2 pJ. The energy bench
-was also run with each block on its own supply (a scratch variant of ``benches/energy.sp``,
-not committed): control 1.11 pJ, column periphery 1.17 pJ, input registers 0.46 pJ, decoder
-0.30 pJ and the array below 0.01 pJ. The column's share is mostly the 16 read bitlines, which
-discharge fully because wl stays high for about 1.2 ns after the read port has crossed the
-trip, and are then recharged from vss. The control's share is mostly the four lines across
-the columns (pc_b, sen, park and wl_en, about 200 fF together) and its delay chains. Not fixed
-yet. The row read_energy is listed as pending with its figure.
+A read of an all-zero word took 3.34 pJ at tt against 2 pJ once the read was ended by the
+replica column (``benches/energy.sp``, schematic). The bench gives every block of the macro
+its own supply, and prints each block's share, the lowest rbl of the read and the times from
+the clock edge at which sen and wl fall. Figures per read at tt, with the other words at 1 (at
+0 they agree within 1 fJ):
+
+=====================================  ==========  ==========  ==========  ==========  ==========
+Version                                Registers   Control     Decoder     Columns     Total
+=====================================  ==========  ==========  ==========  ==========  ==========
+replica read, first cut                0.47 pJ     1.42 pJ     0.34 pJ     1.11 pJ     3.34 pJ
+din clock gate                         0.20 pJ     1.41 pJ     0.34 pJ     1.11 pJ     3.07 pJ
+and a smaller register clock buffer    0.15 pJ     1.40 pJ     0.34 pJ     1.08 pJ     2.97 pJ
+and group enables for wl_en            0.15 pJ     1.23 pJ     0.47 pJ     1.09 pJ     2.93 pJ
+=====================================  ==========  ==========  ==========  ==========  ==========
+
+The array's own share is below 1 fJ. In the first three versions rbl falls to -0.03 V, wl
+falls 1.77 to 1.78 ns after the clock edge and sen 1.87 to 1.88 ns after it. A read bitline of
+a stored 0 passes mid-supply about 80 ps after wl rises and is below 10% of vdd 80 ps later,
+while the replica detection, the wl_en fall and the row driver's fall take 0.52 ns from that
+point. Each read bitline therefore swings fully whatever the detector does, as the plan's budget
+assumed.
+
+A scratch variant of the bench (not committed), with one macro and a 0 V source in front of
+every device group of the control, the column periphery and the registers, splits a read of
+the din clock gate version further (the parts add to 3.07 pJ):
+
+============================================================  ==========
+Part                                                          Per read
+============================================================  ==========
+16 rbl precharge devices                                      0.81 pJ
+addressed row driver and its wl line                          0.34 pJ
+wl_en driver                                                  0.31 pJ
+rest of the control (read latches, detector, delay chains,    0.58 pJ
+clock edge pulse)
+register clock buffer                                         0.21 pJ
+sen driver                                                    0.17 pJ
+nand3 in front of the wl_en driver                            0.15 pJ
+16 sense inverters                                            0.14 pJ
+sen inverters, latches and outputs of the 16 columns          0.15 pJ
+pc_b driver                                                   0.13 pJ
+replica column precharge                                      0.09 pJ
+============================================================  ==========
+
+park, wr_en, wr_step, wz_en and wo_en do not move in a read.
+
+The din clock gate is a latch, open while the clock is low, that passes we to a nand with clk,
+and the nand and an inverter drive the 16 din flops in place of the clock buffer. In a read the
+din flops see no clock edge and hold the last written word. The register clock buffer now drives
+only the six flops of ce, we and the address and the gate's latch, and was scaled down to match.
+
+Group enables (wl_en passed to each group of four rows by a nand and an inverter on its phi
+line) saved only 0.04 pJ, because the wl_en driver in the control keeps its size, and wl then
+fell 109 ps later in a read (1.89 ns after the clock edge) and rose about 100 ps after wo in a
+write, which shortens the first write step. They were not kept.
+
+The remaining shares are fixed by the column periphery, the cell's row load and the control's
+read section, so the row read_energy stays pending with its figure. The next steps, none of
+them taken, are a smaller wl_en driver and nand3 in the control (together 0.46 pJ), a smaller
+sense inverter, and a precharge level below vdd with the sense trip moved to match, which
+would change both read margins.
 
 Floating lows at 0 C and 1.98 V
 -------------------------------
@@ -137,3 +189,18 @@ put qb of a stored 1 at 0.76 V at tt, so it was not kept. The bench also checks 
 read cell's hold state before the first clock edge and voids the margin of a cell that has lost
 it, so the rows fail there instead of reading a lost cell as a pass. Whether a state with both
 nodes high is stable in the cell itself has not been run yet.
+
+Row lines during the supply ramp at ss_cold
+-------------------------------------------
+
+The power-up bench (``benches/power_up.sp``) ramps the supply from 0 V to vdd in 1 us with the
+clock low, every node starting at 0 V, and then writes and reads one word. At ss_cold every wo
+line peaked at 0.179 V, when the supply was at 0.75 V, against 10% of vdd (0.162 V), so
+no_row_line_rise is 0 there. Below about 0.9 V at the ss process and 0 C no device conducts
+enough to hold a node against the ramp, so every node of the control sits near half the supply,
+and the row drivers, whose pull-up is more than five times their pull-down, put their lines at
+about a quarter of it. Every node reaches its rail by a supply of 1.05 V, the control comes up
+idle and the first write and read are correct. The peaks are 0.145 V at tt and 0.118 V at
+ff_hot. A 10 us ramp at ss_cold (a scratch run, not committed) gives 0.146 V. Not fixed yet.
+The row power_up_row_lines is listed as pending.
+

@@ -40,14 +40,14 @@ xmno q s vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 
 .subckt regs_clock clk ck ckb vdd vss
 
-* clock buffer of the 22 flops
+* clock buffer of ce, we, the address and the din clock gate
 * ckb is taken from the first stage to open the slave pull-up one stage earlier.
-* it carries 61 um of flop gates and the second stage
-xmpb0 ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmnb0 ckb clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* 59 um of flop gates, strong to keep the ck lag behind ckb short
-xmpb1 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmnb1 ck ckb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* it carries 17 um of flop and latch gates and the second stage
+xmpb0 ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmnb0 ckb clk vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* 17 um of flop and latch gates, strong to keep the ck lag behind ckb short
+xmpb1 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmnb1 ck ckb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 .ends regs_clock
 

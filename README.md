@@ -36,9 +36,12 @@ whole `signoff run` before it (commit f7e0bb5), with the margins as noted below.
 | Read margin, stored 0 | 150 mV | 621 mV in 380 of 400 runs | sf_cold, 0 C, 1.62 V | open, see below |
 | Read margin, stored 1 | 150 mV | below 150 mV in 79 of 800 values | ss and fs at 0 C and 1.98 V, one sample at fs_hot | missed |
 | Retention of a stored 0, 1 us, 20 samples | held | held in every sample, q peak 31.8 mV | sf and ff at 1.98 V, 70 C | met |
-| Read energy, every bitline discharging | 2 pJ | 3.38 pJ (whole run after the second write cut) | tt | missed |
+| Read energy, every bitline discharging | 2 pJ | 2.97 pJ (`energy`, din clock gate) | tt | missed |
 | Standby current, clock stopped low and high | 1 uA | 0.103 and 0.107 uA | tt | met |
 | First gate, stored-0 read bitline 150 mV below trip | 1.5 ns | 0.218 ns and 0.150 ns | ss_cold, sf_cold | met |
+| Power-up, bit errors in the first read after the first write | 0 | 0 | ss_cold, tt, ff_hot (`power_up`) | met where run |
+| Power-up, control idle before the first edge | 1 | 1 | ss_cold, tt, ff_hot | met where run |
+| Power-up, no row line above 10% of vdd during the ramp | 1 | 0 (0.179 V on wo at ss_cold), 1 at tt and ff_hot | ss_cold | missed |
 
 The 20 stored-0 margin runs at ff_hot moved to 0 C and 1.62 V start from an operating point in
 which the cells have lost their state, and the bench now voids them. The margin bench has since
@@ -70,7 +73,7 @@ an extracted layout. Open rows and parts not built yet are listed in `signoff/pe
 | row_decoder | `spice/row_decoder.spice` | Two 2-to-4 predecoders, a NAND per row and the wl, wz and wo drivers. |
 | column_io | `spice/column_io.spice` | Read bitline precharge, write bitline park, write driver, sense inverter, output latch and driver. |
 | control | `spice/control.spice` | Self-timed read and write sequencer with row and bitline replicas. |
-| input_regs | `spice/input_regs.spice` | Clock buffer and 22 rising-edge flip-flops. |
+| input_regs | `spice/input_regs.spice` | Clock buffer, 22 rising-edge flip-flops and a clock gate that clocks the 16 din flops only in cycles with we high. |
 | sram16x16 | `spice/sram16x16.spice` | The macro, included by the benches. |
 
 A read precharges rbl, raises the addressed wl, opens the output latch with sen, and then parks
@@ -88,9 +91,11 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
     make check    # the tests that CI runs
 
 `make signoff` runs the whole sign-off. `make generate` rewrites the array netlist and the benches
-that follow the macro's pattern (`benches/macro.sp`, `margin.sp`, `retention.sp`, `energy.sp` and
-`standby.sp`) from `scripts/gen_array.py` and `scripts/gen_benches.py`. These files are generated
-and committed beside their scripts. `benches/first_gate.sp` and the block benches in
+that follow the macro's pattern (`benches/macro.sp`, `margin.sp`, `retention.sp` and `standby.sp`)
+from `scripts/gen_array.py` and `scripts/gen_benches.py`, and the energy and power-up benches
+(`benches/energy.sp`, `power_up.sp`) from `scripts/gen_energy.py`. The energy bench holds a copy
+of `spice/sram16x16.spice` with one supply a block. These files are generated and committed
+beside their scripts. `benches/first_gate.sp` and the block benches in
 `benches/unit/` are hand-written. CI runs `.ci/run`.
 
 ## Documents
