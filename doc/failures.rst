@@ -112,6 +112,9 @@ replica read, first cut                0.47 pJ     1.42 pJ     0.34 pJ     1.11 
 din clock gate                         0.20 pJ     1.41 pJ     0.34 pJ     1.11 pJ     3.07 pJ
 and a smaller register clock buffer    0.15 pJ     1.40 pJ     0.34 pJ     1.08 pJ     2.97 pJ
 and group enables for wl_en            0.15 pJ     1.23 pJ     0.47 pJ     1.09 pJ     2.93 pJ
+without group enables, with the        0.15 pJ     1.66 pJ     0.34 pJ     1.33 pJ     3.48 pJ
+one-gate detector and five-inverter
+sen pulse
 =====================================  ==========  ==========  ==========  ==========  ==========
 
 The array's own share is below 1 fJ. In the first three versions rbl falls to -0.03 V, wl
@@ -119,27 +122,32 @@ falls 1.77 to 1.78 ns after the clock edge and sen 1.87 to 1.88 ns after it. A r
 a stored 0 passes mid-supply about 80 ps after wl rises and is below 10% of vdd 80 ps later,
 while the replica detection, the wl_en fall and the row driver's fall take 0.52 ns from that
 point. Each read bitline therefore swings fully whatever the detector does, as the plan's budget
-assumed.
+assumed. With the one-gate detector, the five-inverter sen pulse and the wider sen driver and
+latch inputs (the last row, ``signoff sim signoff/sram16x16.toml energy --corner tt``), rbl
+still falls to -0.03 V, sen falls 1.74 ns and wl 1.86 ns after the clock edge, and the sen line,
+the sense inverters and the latches add about 0.5 pJ.
 
 A scratch variant of the bench (not committed), with one macro and a 0 V source in front of
-every device group of the control, the column periphery and the registers, splits a read of
-the din clock gate version further (the parts add to 3.07 pJ):
+every device group of the control, the column periphery and the registers, splits a read of the
+last version further (the parts add to 3.45 pJ):
 
 ============================================================  ==========
 Part                                                          Per read
 ============================================================  ==========
-16 rbl precharge devices                                      0.81 pJ
+16 rbl precharge devices                                      0.82 pJ
 addressed row driver and its wl line                          0.34 pJ
-wl_en driver                                                  0.31 pJ
-rest of the control (read latches, detector, delay chains,    0.58 pJ
-clock edge pulse)
-register clock buffer                                         0.21 pJ
-sen driver                                                    0.17 pJ
-nand3 in front of the wl_en driver                            0.15 pJ
-16 sense inverters                                            0.14 pJ
-sen inverters, latches and outputs of the 16 columns          0.15 pJ
+wl_en driver                                                  0.30 pJ
+sen driver                                                    0.28 pJ
+16 sense inverters                                            0.25 pJ
+16 sen inverters and latch inputs                             0.23 pJ
+register clock buffer                                         0.15 pJ
+nand3 in front of the wl_en driver                            0.14 pJ
 pc_b driver                                                   0.13 pJ
+nand in front of the sen driver                               0.10 pJ
 replica column precharge                                      0.09 pJ
+read detector                                                 0.07 pJ
+rest of the control (read latches, delay chains, sen pulse,   0.55 pJ
+clock edge pulse)
 ============================================================  ==========
 
 park, wr_en, wr_step, wz_en and wo_en do not move in a read.
@@ -150,15 +158,16 @@ din flops see no clock edge and hold the last written word. The register clock b
 only the six flops of ce, we and the address and the gate's latch, and was scaled down to match.
 
 Group enables (wl_en passed to each group of four rows by a nand and an inverter on its phi
-line) saved only 0.04 pJ, because the wl_en driver in the control keeps its size, and wl then
-fell 109 ps later in a read (1.89 ns after the clock edge) and rose about 100 ps after wo in a
-write, which shortens the first write step. They were not kept.
+line) saved only 0.04 pJ, because the wl_en driver in the control keeps its size. They add two
+gates to the wl path alone, so wl fell 109 ps later in a read (1.89 ns after the clock edge),
+and in a write at tt wl rose 96 to 111 ps after wo (``macro`` with the group enables), which
+shortens the first write step. They were not kept.
 
 The remaining shares are fixed by the column periphery, the cell's row load and the control's
 read section, so the row read_energy stays pending with its figure. The next steps, none of
-them taken, are a smaller wl_en driver and nand3 in the control (together 0.46 pJ), a smaller
-sense inverter, and a precharge level below vdd with the sense trip moved to match, which
-would change both read margins.
+them taken, are a smaller wl_en driver and nand3 in the control (together 0.44 pJ), a sense
+inverter with less crossover current, and a precharge level below vdd with the sense trip moved
+to match, which would change both read margins.
 
 Floating lows at 0 C and 1.98 V
 -------------------------------
@@ -225,11 +234,12 @@ Row lines during the supply ramp at ss_cold
 
 The power-up bench (``benches/power_up.sp``) ramps the supply from 0 V to vdd in 1 us with the
 clock low, every node starting at 0 V, and then writes and reads one word. At ss_cold every wo
-line peaked at 0.179 V, when the supply was at 0.75 V, against 10% of vdd (0.162 V), so
-no_row_line_rise is 0 there. Below about 0.9 V at the ss process and 0 C no device conducts
-enough to hold a node against the ramp, so every node of the control sits near half the supply,
-and the row drivers, whose pull-up is more than five times their pull-down, put their lines at
-about a quarter of it. Every node reaches its rail by a supply of 1.05 V, the control comes up
-idle and the first write and read are correct. The peaks are 0.145 V at tt and 0.118 V at
-ff_hot. A 10 us ramp at ss_cold (a scratch run, not committed) gives 0.146 V. Not fixed yet.
+line peaks at 0.183 V against 10% of vdd (0.162 V), so no_row_line_rise is 0 there
+(``signoff sim signoff/sram16x16.toml power_up --corner ss_cold``). Below about 0.9 V at the ss process and 0 C no device conducts enough to hold a node against
+the ramp, so every node of the control sits near half the supply, and the row drivers, whose
+pull-up is more than five times their pull-down, put their lines at about a quarter of it.
+Every node reaches its rail by a supply of 1.05 V, the control comes up idle and the first
+write and read are correct. At ff_hot the peak is 0.118 V and every figure is met. Before the
+one-gate read detector the peaks were 0.179 V at ss_cold, reached as the supply passed 0.75 V,
+and 0.145 V at tt, and a 10 us ramp at ss_cold gave 0.146 V (scratch runs, not committed). Not fixed yet.
 The row power_up_row_lines is listed as pending.
