@@ -115,6 +115,8 @@ and group enables for wl_en            0.15 pJ     1.23 pJ     0.47 pJ     1.09 
 without group enables, with the        0.15 pJ     1.66 pJ     0.34 pJ     1.33 pJ     3.48 pJ
 one-gate detector and five-inverter
 sen pulse
+with the standard-threshold read port  0.15 pJ     1.64 pJ     0.34 pJ     1.55 pJ     3.67 pJ
+and the low-threshold sense nfet
 =====================================  ==========  ==========  ==========  ==========  ==========
 
 The array's own share is below 1 fJ. In the first three versions rbl falls to -0.03 V, wl
@@ -123,13 +125,16 @@ a stored 0 passes mid-supply about 80 ps after wl rises and is below 10% of vdd 
 while the replica detection, the wl_en fall and the row driver's fall take 0.52 ns from that
 point. Each read bitline therefore swings fully whatever the detector does, as the plan's budget
 assumed. With the one-gate detector, the five-inverter sen pulse and the wider sen driver and
-latch inputs (the last row, ``signoff sim signoff/sram16x16.toml energy --corner tt``), rbl
-still falls to -0.03 V, sen falls 1.74 ns and wl 1.86 ns after the clock edge, and the sen line,
-the sense inverters and the latches add about 0.5 pJ.
+latch inputs (``signoff sim signoff/sram16x16.toml energy --corner tt``), rbl still falls to
+-0.03 V, sen falls 1.74 ns and wl 1.86 ns after the clock edge, and the sen line, the sense
+inverters and the latches add about 0.5 pJ. With the standard-threshold read port, the sense
+inverter's low-threshold nfet and the three-inverter sen pulse (the last row, same command),
+rbl falls to -0.03 V, sen falls 1.69 ns and wl 1.89 ns after the clock edge, and the columns
+take 0.22 pJ more.
 
 A scratch variant of the bench (not committed), with one macro and a 0 V source in front of
 every device group of the control, the column periphery and the registers, splits a read of the
-last version further (the parts add to 3.45 pJ):
+version with the one-gate detector further (the parts add to 3.45 pJ):
 
 ============================================================  ==========
 Part                                                          Per read

@@ -36,7 +36,7 @@ whole `signoff run` before it (commit f7e0bb5), with the margins as noted below.
 | Read margin, stored 0 | 150 mV | 621 mV in 380 of 400 runs | sf_cold, 0 C, 1.62 V | open, see below |
 | Read margin, stored 1 | 150 mV | below 150 mV in 79 of 800 values | ss and fs at 0 C and 1.98 V, one sample at fs_hot | missed |
 | Retention of a stored 0, 1 us, 20 samples | held | held in every sample, q peak 31.8 mV | sf and ff at 1.98 V, 70 C | met |
-| Read energy, every bitline discharging | 2 pJ | 3.48 pJ (`energy`, din clock gate, one-gate detector) | tt | missed |
+| Read energy, every bitline discharging | 2 pJ | 3.67 pJ (`energy`, din clock gate, standard-threshold read port) | tt | missed |
 | Standby current, clock stopped low and high | 1 uA | 0.103 and 0.107 uA | tt | met |
 | First gate, stored-0 read bitline 150 mV below trip | 1.5 ns | 0.218 ns and 0.150 ns | ss_cold, sf_cold | met |
 | Power-up, bit errors in the first read after the first write | 0 | 0 | ss_cold, ff_hot (`power_up`) | met where run |
