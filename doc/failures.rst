@@ -99,14 +99,80 @@ access meets the 3 ns stretch target at ss_cold (2.77 ns).
 Read energy
 -----------
 
-A read of an all-zero word takes 3.09 pJ at tt (``energy``), against 2 pJ. The energy bench
-was also run with each block on its own supply (a scratch variant of ``benches/energy.sp``,
-not committed): control 1.11 pJ, column periphery 1.17 pJ, input registers 0.46 pJ, decoder
-0.30 pJ and the array below 0.01 pJ. The column's share is mostly the 16 read bitlines, which
-discharge fully because wl stays high for about 1.2 ns after the read port has crossed the
-trip, and are then recharged from vss. The control's share is mostly the four lines across
-the columns (pc_b, sen, park and wl_en, about 200 fF together) and its delay chains. Not fixed
-yet. The row read_energy is listed as pending with its figure.
+A read of an all-zero word took 3.34 pJ at tt against 2 pJ once the read was ended by the
+replica column (``benches/energy.sp``, schematic). The bench gives every block of the macro
+its own supply, and prints each block's share, the lowest rbl of the read and the times from
+the clock edge at which sen and wl fall. Figures per read at tt, with the other words at 1 (at
+0 they agree within 1 fJ):
+
+=====================================  ==========  ==========  ==========  ==========  ==========
+Version                                Registers   Control     Decoder     Columns     Total
+=====================================  ==========  ==========  ==========  ==========  ==========
+replica read, first cut                0.47 pJ     1.42 pJ     0.34 pJ     1.11 pJ     3.34 pJ
+din clock gate                         0.20 pJ     1.41 pJ     0.34 pJ     1.11 pJ     3.07 pJ
+and a smaller register clock buffer    0.15 pJ     1.40 pJ     0.34 pJ     1.08 pJ     2.97 pJ
+and group enables for wl_en            0.15 pJ     1.23 pJ     0.47 pJ     1.09 pJ     2.93 pJ
+without group enables, with the        0.15 pJ     1.66 pJ     0.34 pJ     1.33 pJ     3.48 pJ
+one-gate detector and five-inverter
+sen pulse
+with the standard-threshold read port  0.15 pJ     1.64 pJ     0.34 pJ     1.55 pJ     3.67 pJ
+and the low-threshold sense nfet
+=====================================  ==========  ==========  ==========  ==========  ==========
+
+The array's own share is below 1 fJ. In the first three versions rbl falls to -0.03 V, wl
+falls 1.77 to 1.78 ns after the clock edge and sen 1.87 to 1.88 ns after it. A read bitline of
+a stored 0 passes mid-supply about 80 ps after wl rises and is below 10% of vdd 80 ps later,
+while the replica detection, the wl_en fall and the row driver's fall take 0.52 ns from that
+point. Each read bitline therefore swings fully whatever the detector does, as the plan's budget
+assumed. With the one-gate detector, the five-inverter sen pulse and the wider sen driver and
+latch inputs (``signoff sim signoff/sram16x16.toml energy --corner tt``), rbl still falls to
+-0.03 V, sen falls 1.74 ns and wl 1.86 ns after the clock edge, and the sen line, the sense
+inverters and the latches add about 0.5 pJ. With the standard-threshold read port, the sense
+inverter's low-threshold nfet and the three-inverter sen pulse (the last row, same command),
+rbl falls to -0.03 V, sen falls 1.69 ns and wl 1.89 ns after the clock edge, and the columns
+take 0.22 pJ more.
+
+A scratch variant of the bench (not committed), with one macro and a 0 V source in front of
+every device group of the control, the column periphery and the registers, splits a read of the
+version with the one-gate detector further (the parts add to 3.45 pJ):
+
+============================================================  ==========
+Part                                                          Per read
+============================================================  ==========
+16 rbl precharge devices                                      0.82 pJ
+addressed row driver and its wl line                          0.34 pJ
+wl_en driver                                                  0.30 pJ
+sen driver                                                    0.28 pJ
+16 sense inverters                                            0.25 pJ
+16 sen inverters and latch inputs                             0.23 pJ
+register clock buffer                                         0.15 pJ
+nand3 in front of the wl_en driver                            0.14 pJ
+pc_b driver                                                   0.13 pJ
+nand in front of the sen driver                               0.10 pJ
+replica column precharge                                      0.09 pJ
+read detector                                                 0.07 pJ
+rest of the control (read latches, delay chains, sen pulse,   0.55 pJ
+clock edge pulse)
+============================================================  ==========
+
+park, wr_en, wr_step, wz_en and wo_en do not move in a read.
+
+The din clock gate is a latch, open while the clock is low, that passes we to a nand with clk,
+and the nand and an inverter drive the 16 din flops in place of the clock buffer. In a read the
+din flops see no clock edge and hold the last written word. The register clock buffer now drives
+only the six flops of ce, we and the address and the gate's latch, and was scaled down to match.
+
+Group enables (wl_en passed to each group of four rows by a nand and an inverter on its phi
+line) saved only 0.04 pJ, because the wl_en driver in the control keeps its size. They add two
+gates to the wl path alone, so wl fell 109 ps later in a read (1.89 ns after the clock edge),
+and in a write at tt wl rose 96 to 111 ps after wo (``macro`` with the group enables), which
+shortens the first write step. They were not kept.
+
+The remaining shares are fixed by the column periphery, the cell's row load and the control's
+read section, so the row read_energy stays pending with its figure. The next steps, none of
+them taken, are a smaller wl_en driver and nand3 in the control (together 0.44 pJ), a sense
+inverter with less crossover current, and a precharge level below vdd with the sense trip moved
+to match, which would change both read margins.
 
 Floating lows at 0 C and 1.98 V
 -------------------------------
@@ -175,21 +241,10 @@ Macro operating point
 
 The macro bench started from ``.ic`` with ``uic``, which lifts a 0.73 V floating low to about
 0.95 V within the first nanosecond, so its stored words did not start from their hold state.
-It now holds the high node of every cell at vdd through an operating point, with gmin at
-1e-15 S and nodesets on the sequencer's latches, and reads two words before any write. At tt
+It now holds the high node of every cell and the sequencer's latches at their levels through
+an operating point, with gmin at 1e-15 S, and reads two words before any write. At tt
 the operating point converged through dynamic gmin stepping, and the run took about 16 minutes
 on a loaded machine against about 8 with ``uic``.
-
-written states. After the second write cut the same happened at tt. The bench now holds each
-cell's high node at vdd through the operating point (where its on pfet keeps it) and lets only
-the floating low and the access node settle, which gives the written states at every corner
-tried except ff, 0 C, 1.62 V. There gmin and source stepping fail, and ngspice's transient
-fallback for the operating point runs until the run's time-out (lows near 0.65 V where it ends).
-Turning that fallback off (``optran 0 0 0 100p 2n 0``) made the point fail at once there but
-put qb of a stored 1 at 0.76 V at tt, so it was not kept. The bench also checks each
-read cell's hold state before the first clock edge and voids the margin of a cell that has lost
-it, so the rows fail there instead of reading a lost cell as a pass. Whether a state with both
-nodes high is stable in the cell itself has not been run yet.
 
 First drawing of the array
 --------------------------
@@ -250,3 +305,18 @@ the 7 fF estimate). The tracks are now spread over the cell, which brings the ro
 22.1 and 24.7 fF, and the same run gives 0 bit errors, 1.77 ns access and 2.94 ns write. Which
 storage node stays out of its band for the rest of the 2.94 ns has not been traced yet, and the
 write still misses 1.5 ns.
+
+Row lines during the supply ramp at ss_cold
+-------------------------------------------
+
+The power-up bench (``benches/power_up.sp``) ramps the supply from 0 V to vdd in 1 us with the
+clock low, every node starting at 0 V, and then writes and reads one word. At ss_cold every wo
+line peaks at 0.183 V against 10% of vdd (0.162 V), so no_row_line_rise is 0 there
+(``signoff sim signoff/sram16x16.toml power_up --corner ss_cold``). Below about 0.9 V at the ss process and 0 C no device conducts enough to hold a node against
+the ramp, so every node of the control sits near half the supply, and the row drivers, whose
+pull-up is more than five times their pull-down, put their lines at about a quarter of it.
+Every node reaches its rail by a supply of 1.05 V, the control comes up idle and the first
+write and read are correct. At ff_hot the peak is 0.118 V and every figure is met. Before the
+one-gate read detector the peaks were 0.179 V at ss_cold, reached as the supply passed 0.75 V,
+and 0.145 V at tt, and a 10 us ramp at ss_cold gave 0.146 V (scratch runs, not committed). Not fixed yet.
+The row power_up_row_lines is listed as pending.
