@@ -33,10 +33,10 @@ xc15 idle_low idle_low idle_low bl rbl vdd 0 sram_cell
 xcol bl rbl pc_b park idle_low idle_low idle_low sen dout vdd 0 column_io
 xload dout 0 0 vdd vdd load sky130_fd_sc_hd__buf_2
 
-* the other 15 cells on the row line, and the column wires
-cwl wl0 0 90f
-cbl bl 0 6f
-crbl rbl 0 6f
+* the other 15 cells on the row line, and the column wires as extracted from the drawn array
+cwl wl0 0 113f
+cbl bl 0 13.7f
+crbl rbl 0 13.5f
 
 * sense inverter copy for the trip sweep
 vtrip trip_in 0 0

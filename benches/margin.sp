@@ -19,8 +19,8 @@ xbaddr2 addr2_src 0 0 vdd vdd addr2 sky130_fd_sc_hd__buf_2
 vaddr3 addr3_src 0 pwl(0 {0*vdd})
 xbaddr3 addr3_src 0 0 vdd vdd addr3 sky130_fd_sc_hd__buf_2
 
-* the macro's registers for ce, we and the address, and its clock buffer; the other
-* 16 flops are left out and their clock gates stand as loads
+* the macro's registers for ce, we and the address, and its clock buffer; the din
+* flops, clocked only in writes, are left out and their clock gate's latch stands as loads
 xclkbuf clk ck ckb vdd 0 regs_clock
 xffce ce ck ckb ce_q vdd 0 regs_dff
 xffwe we ck ckb we_q vdd 0 regs_dff
@@ -28,8 +28,8 @@ xffa0 addr0 ck ckb a0_q vdd 0 regs_dff
 xffa1 addr1 ck ckb a1_q vdd 0 regs_dff
 xffa2 addr2 ck ckb a2_q vdd 0 regs_dff
 xffa3 addr3 ck ckb a3_q vdd 0 regs_dff
-cck ck 0 55.8f
-cckb ckb 0 57.7f
+cck ck 0 1.6f
+cckb ckb 0 1.1f
 xctl clk ce_q we_q rrbl pc_b park wl_en wz_en wo_en wr_step wr_en sen vdd 0 control
 
 * the decoder path of the read word: both predecoders and its row; the other rows'
@@ -162,20 +162,20 @@ xr14p0 0 rrbl vdd 0 sram_replica
 xr14p1 0 rrbl vdd 0 sram_replica
 xr15p0 0 rrbl vdd 0 sram_replica
 xr15p1 0 rrbl vdd 0 sram_replica
-crrbl rrbl 0 6f
+crrbl rrbl 0 20.8f
 
 * the other columns as loads, and the wires of the array and macro
-cwl wl 0 83.8f
-cwz wz 0 64.6f
-cwo wo 0 31.0f
-cbl0 bl0 0 6f
-crbl0 rbl0 0 6f
-cbl1 bl1 0 6f
-crbl1 rbl1 0 6f
-cbl2 bl2 0 6f
-crbl2 rbl2 0 6f
-cbl3 bl3 0 6f
-crbl3 rbl3 0 6f
+cwl wl 0 106.9f
+cwz wz 0 79.7f
+cwo wo 0 48.7f
+cbl0 bl0 0 13.7f
+crbl0 rbl0 0 13.5f
+cbl1 bl1 0 13.7f
+crbl1 rbl1 0 13.5f
+cbl2 bl2 0 13.7f
+crbl2 rbl2 0 13.5f
+cbl3 bl3 0 13.7f
+crbl3 rbl3 0 13.5f
 cwr_step wr_step 0 130.0f
 cwr_en wr_en 0 59.2f
 csen sen 0 55.6f

@@ -68,24 +68,24 @@ xcol bl rbl pc_b park idle_low idle_low idle_low sen dout vdd 0 column_io
 xload dout 0 0 vdd vdd load sky130_fd_sc_hd__buf_2
 
 * loads of the other 15 cells on each row line and the column wires
-cwl0 wl0 0 103.0f
-cwl1 wl1 0 103.0f
-cwl2 wl2 0 103.0f
-cwl3 wl3 0 103.0f
-cwl4 wl4 0 103.0f
-cwl5 wl5 0 103.0f
-cwl6 wl6 0 103.0f
-cwl7 wl7 0 103.0f
-cwl8 wl8 0 103.0f
-cwl9 wl9 0 103.0f
-cwl10 wl10 0 103.0f
-cwl11 wl11 0 103.0f
-cwl12 wl12 0 103.0f
-cwl13 wl13 0 103.0f
-cwl14 wl14 0 103.0f
-cwl15 wl15 0 103.0f
-cbl bl 0 6f
-crbl rbl 0 6f
+cwl0 wl0 0 126.1f
+cwl1 wl1 0 126.1f
+cwl2 wl2 0 126.1f
+cwl3 wl3 0 126.1f
+cwl4 wl4 0 126.1f
+cwl5 wl5 0 126.1f
+cwl6 wl6 0 126.1f
+cwl7 wl7 0 126.1f
+cwl8 wl8 0 126.1f
+cwl9 wl9 0 126.1f
+cwl10 wl10 0 126.1f
+cwl11 wl11 0 126.1f
+cwl12 wl12 0 126.1f
+cwl13 wl13 0 126.1f
+cwl14 wl14 0 126.1f
+cwl15 wl15 0 126.1f
+cbl bl 0 13.7f
+crbl rbl 0 13.5f
 
 * hold state, settled by the operating point
 .nodeset v(xc0.q)={0*vdd} v(xc0.qb)={1*vdd} v(xc0.a)=0

@@ -364,14 +364,19 @@ MARGIN_WORD = 5
 # columns with cells in the margin bench: (stored bit of the read word, the other 15)
 MARGIN_COLUMNS = ((0, 1), (1, 0), (0, 0), (1, 1))
 
+# wiring of each line in the drawn array, from its extraction (signoff extract), in fF
+ROW_WIRE_FF = {"wl": 30.1, "wz": 22.1, "wo": 24.7}
+COLUMN_WIRE_FF = {"bl": 13.7, "rbl": 13.5}
+REPLICA_WIRE_FF = 20.8
+
 # per-cell gate and wire loads standing for the columns left out, in fF
 CELL_LOAD_FF = {"wl": 6.4, "wz": 4.8, "wo": 2.0}
 COLUMN_IO_LOAD_FF = {"wr_step": 10.0, "wr_en": 4.1, "sen": 3.8, "pc_b": 2.7, "park": 1.8}
 # gate widths of the blocks left out of the margin bench, and the gate capacitance per um
 # (1.16 fF/um measured for a 0.15 um nfet and pfet pair at tt, rounded up for the Miller
 # charge of a switching drain)
-CK_GATE_UM = 59.0 / 22
-CKB_GATE_UM = 61.0 / 22
+CLOCK_GATE_CK_UM = 1.26
+CLOCK_GATE_CKB_UM = 0.84
 ROW_NAND_UM = 2.0
 ROW_ENABLE_UM = 4.5
 GATE_FF_PER_UM = 1.3
@@ -433,15 +438,14 @@ def margin_deck() -> str:
     out.append("")
     out.extend(drivers(seq, data=False))
     out.append("")
-    out.append("* the macro's registers for ce, we and the address, and its clock buffer; the other")
-    out.append("* 16 flops are left out and their clock gates stand as loads")
+    out.append("* the macro's registers for ce, we and the address, and its clock buffer; the din")
+    out.append("* flops, clocked only in writes, are left out and their clock gate's latch stands as loads")
     out.append("xclkbuf clk ck ckb vdd 0 regs_clock")
     for name in ("ce", "we", "a0", "a1", "a2", "a3"):
         pin = name.replace("a", "addr") if name.startswith("a") else name
         out.append(f"xff{name} {pin} ck ckb {name}_q vdd 0 regs_dff")
-    omitted_flops = 2 + 4 + BITS - 6
-    out.append(f"cck ck 0 {omitted_flops * CK_GATE_UM * GATE_FF_PER_UM:.1f}f")
-    out.append(f"cckb ckb 0 {omitted_flops * CKB_GATE_UM * GATE_FF_PER_UM:.1f}f")
+    out.append(f"cck ck 0 {CLOCK_GATE_CK_UM * GATE_FF_PER_UM:.1f}f")
+    out.append(f"cckb ckb 0 {CLOCK_GATE_CKB_UM * GATE_FF_PER_UM:.1f}f")
     out.append("xctl clk ce_q we_q rrbl pc_b park wl_en wz_en wo_en wr_step wr_en sen vdd 0 control")
     out.append("")
     out.append("* the decoder path of the read word: both predecoders and its row; the other rows'")
@@ -474,15 +478,15 @@ def margin_deck() -> str:
         for p in range(REPLICA_PORTS):
             line = "wl" if r == MARGIN_WORD else "0"
             out.append(f"xr{r}p{p} {line} rrbl vdd 0 sram_replica")
-    out.append("crrbl rrbl 0 6f")
+    out.append(f"crrbl rrbl 0 {REPLICA_WIRE_FF}f")
     out.append("")
     out.append("* the other columns as loads, and the wires of the array and macro")
     left_out = BITS - ncols
     for line, load in CELL_LOAD_FF.items():
-        out.append(f"c{line} {line} 0 {left_out * load + 7.0:.1f}f")
+        out.append(f"c{line} {line} 0 {left_out * load + ROW_WIRE_FF[line]:.1f}f")
     for c in range(ncols):
-        out.append(f"cbl{c} bl{c} 0 6f")
-        out.append(f"crbl{c} rbl{c} 0 6f")
+        out.append(f"cbl{c} bl{c} 0 {COLUMN_WIRE_FF['bl']}f")
+        out.append(f"crbl{c} rbl{c} 0 {COLUMN_WIRE_FF['rbl']}f")
     for line, load in COLUMN_IO_LOAD_FF.items():
         out.append(f"c{line} {line} 0 {left_out * load + 10.0:.1f}f")
     out.append("")
@@ -580,9 +584,9 @@ def retention_deck() -> str:
     out.append("")
     out.append("* loads of the other 15 cells on each row line and the column wires")
     for r in range(WORDS):
-        out.append(f"cwl{r} wl{r} 0 {(BITS - 1) * CELL_LOAD_FF['wl'] + 7.0:.1f}f")
-    out.append("cbl bl 0 6f")
-    out.append("crbl rbl 0 6f")
+        out.append(f"cwl{r} wl{r} 0 {(BITS - 1) * CELL_LOAD_FF['wl'] + ROW_WIRE_FF['wl']:.1f}f")
+    out.append(f"cbl bl 0 {COLUMN_WIRE_FF['bl']}f")
+    out.append(f"crbl rbl 0 {COLUMN_WIRE_FF['rbl']}f")
     out.append("")
     out.append("* hold state, settled by the operating point")
     for r in range(WORDS):
