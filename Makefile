@@ -3,7 +3,7 @@ VENV := .venv
 CONFIG := signoff/sram16x16.toml
 
 GENERATED := spice/sram_array.spice benches/macro.sp benches/energy.sp benches/standby.sp \
-	benches/margin.sp benches/retention.sp
+	benches/margin.sp benches/retention.sp benches/write_mismatch.sp
 
 .PHONY: all generate macro signoff check clean
 
@@ -16,6 +16,9 @@ spice/sram_array.spice: scripts/gen_array.py
 
 benches/macro.sp benches/energy.sp benches/standby.sp benches/margin.sp benches/retention.sp &: scripts/gen_benches.py
 	$(PYTHON) scripts/gen_benches.py --folder benches
+
+benches/write_mismatch.sp: scripts/gen_write_mismatch.py scripts/gen_benches.py scripts/gen_array.py
+	$(PYTHON) scripts/gen_write_mismatch.py -o $@
 
 # the whole macro writes and reads its pattern at the typical corner
 macro: generate

@@ -40,9 +40,10 @@ high. The read current never passes through a storage node, and the cells of the
 hold their mra off, so a column of 0s cannot hold rbl up.
 
 Write. Both steps take place while wl is high. In step 1 wo rises with every bitline driven to
-the complement of its data bit, so the columns that write 0 pull qb low through mr and ma1. When
-the wo replica has fallen below 0.1 vdd the write drivers swap to the true data, and when both
-bit replicas have passed 90% wz rises, so the columns that write 1 pull q low through mr and ma0.
+the complement of its data bit, so the columns that write 1 pull qb low through mr and ma1. When
+the wo replica has fallen below about 0.4 vdd the write drivers swap to the true data, and once
+both bit replicas are under way wz rises, so the columns that write 0 pull q low through mr and
+ma0.
 Because the last step writes the true data through q, every 0 is written last and no later
 step disturbs it. park comes on while wl is still high, which clears a, and then wl falls.
 

@@ -69,12 +69,75 @@ of its access device turning on, and the time went into the sequence: the wo pul
 from the wo replica to the swap, the write driver's bitline swing and the delay from the bit
 replicas to wz. The second cut widens the write driver's output stage to p6/n3 and the row
 driver's pull-up to p8, gives wo and wz replicas of their own loads, makes each bit replica a
-full copy of the write driver, and drives the swap and wz through fewer gates. The write now
-takes 1.95 ns at ss_cold, 1.70 ns at sf_cold, 1.35 ns at tt, 1.23 ns at fs_hot and 1.09 ns at
-ff_hot (``macro``), so ss_cold and sf_cold still miss. Two terms remain. When wz falls it
-leaves a written 0 about 0.3 V below vss, so a later 1 over that 0 fights a fully-on mp1 and wo
-must stay high about 0.6 ns at ss_cold. The strictly ordered swap, from wo falling to wz rising,
-takes about 0.9 ns at ss_cold. The row write_time is listed as pending with its figure.
+full copy of the write driver, and drives the swap and wz through fewer gates. It wrote in
+1.92 ns at ss_cold (``macro``, after the replica read column was added).
+
+The third cut starts wz from a detector that trips at about a quarter of vdd on the rising bit
+replica instead of 0.6 vdd, because the wz path behind it is longer than the rest of the
+bitline's swing. The write now takes 1.87 ns at ss_cold, 1.65 ns at sf_cold, 1.29 ns at tt,
+1.19 ns at fs_hot and 1.04 ns at ff_hot (``signoff sim signoff/sram16x16.toml macro --corner C``,
+schematic), so ss_cold and sf_cold still miss. In the ``write_mismatch`` bench at ss_cold the
+write splits into step 1 (wl rise to wo at 10%) 0.72 ns, the swap (wo at 10% to wz at 10%)
+0.80 ns and step 2 (wz at 10% to the last storage node in its band) 0.49 ns.
+
+Step 1 is set by a 1 written over a fresh 0. When wz falls it leaves a written 0 between
+0.26 and 0.36 V below vss, so the next 1 over that 0 fights a fully-on mp1, and
+its q passes half supply only 0.8 ns after wo rises at ss_cold. Of the swap, 0.36 ns at ss_cold
+is the guard between wo at 10% and the first rising bitline, which the wo replica and the
+write driver's gates set, and 0.26 ns is the guard between the bitlines' swing and wz. Both
+guards shrink to 0.19 ns and 0.14 ns at fs_hot, the corner where the wo line falls through slow
+nfets while the bitline rises through fast pfets. The attempts below were run with
+``signoff sim signoff/sram16x16.toml write_mismatch --corner C --samples 0`` on the schematic,
+against 2.06 ns at ss_cold for the second cut.
+
+=====  ================================================  ==================  ==========================================
+No.    Change                                            ss_cold write_ns    Outcome
+=====  ================================================  ==================  ==========================================
+1      wz started at a quarter of vdd on the rising bit  2.00 ns             kept, 1.26 ns at fs_hot
+       replica
+2      write_wl_on sharpened, so wo ends on its          2.50 ns             step 1 1.15 ns, because the detector's
+       replica, with a high-trip detector on the                             long pull-down charged 13 um of gate
+       replica line
+3      as 2 with a 4 um wo pull-down and the fast        1.94 ns             write error at fs_hot, step 1 of 0.43 ns
+       detector                                                              left a 1 over a fresh 0 with qb at 0.49 V
+4      step 1 ended by a replica cell reset to 0 before  2.29 ns             no error and 1.40 ns at fs_hot, but the
+       each write                                                            cell's own 0.8 ns flip plus 0.55 ns of
+                                                                             detector and wo path made step 1 1.29 ns
+5      swap from the step 1 flag through two, then four  1.63, 1.73 ns       at fs_hot the first bitline rose 37 ps
+       gates, without the wo replica                                         before and 11 ps after wo reached 10%,
+                                                                             and qb of the new 1 stayed near 0.27 V,
+                                                                             outside its band
+6      wz pull-down 0.42/0.5 um, a 2 ns fall             (not timed)         undershoot only from -0.26 V to -0.17 V,
+                                                                             and at fs_hot wz was above 10% when the
+                                                                             bitlines were parked
+7      as 1 with a 16 um wr_step pull-down, a p8 write   1.95 ns             ``macro`` 1.87 ns at ss_cold and 1.61 ns
+       driver and a p16 wz_en driver                                         at sf_cold, no gain at ss_cold
+=====  ================================================  ==================  ==========================================
+
+Attempt 1 is kept. The write_time and write_mismatch_time rows are listed as pending with
+their figures. What remains is the undershoot of a fresh 0, which sets step 1 and the guard
+that step 1 leaves at fs_hot. A slower wz fall does not remove it, and a replica cell tracks it
+but adds its detection delay.
+
+Fresh 1 outside its band at fs_hot
+----------------------------------
+
+With mismatch, 6 of the 20 ``write_mismatch`` samples at fs_hot leave qb of a 1 written over a
+fresh 0 between 0.2 and 0.34 V after step 1, outside its 10% band, so write_ns has no end there
+(``signoff sim signoff/sram16x16.toml write_mismatch --corner fs_hot --samples 20``, schematic,
+values from 1.25 ns). The stored value is right and reads back. At fs the access devices are
+weak against mp1, whose gate is the fresh 0 below vss, so wo falls while q is still low and
+qb is left where ma1 and mr held it. A longer step 1 at fs, which a replica cell would give,
+costs ss_cold the time shown in attempt 4. Not fixed yet.
+
+Park coupling at sf_cold in the write_mismatch bench
+----------------------------------------------------
+
+At sf_cold the ``write_mismatch`` bench gives 3.14 ns, against 1.65 ns in ``macro``. When the
+bitline of a column that wrote 1 is parked while wl is still high, its access node falls from
+about 1.1 V to vss and couples q of the new 1 down to 1.45 V, just below its 90% band (1.458 V),
+before mp0 restores it, and the last entry into the band is taken there. The macro's columns
+carry the same coupling and stay inside the band. Not fixed yet.
 
 Write sequence slips on the way
 -------------------------------

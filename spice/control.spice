@@ -126,12 +126,12 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 
 xn y a vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ctl_detect_low
 
-* high-level detector for the rising replica bitline, output low above about 0.6 vdd
-* small, so that it adds little to the replica's load
-.subckt ctl_detect_high a y vdd vss
-xp y a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends ctl_detect_high
+* early detector for the rising replica bitline, output low above about 0.25 vdd
+* the wz path behind it is longer than the rest of the bitline's rise
+.subckt ctl_detect_rise a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn y a vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends ctl_detect_rise
 
 * fast low-level detector, trip near 0.4 vdd, for a replica whose tail below the trip
 * is shorter than the two gates that follow
@@ -250,10 +250,10 @@ xwol2 write_wl_on_b wo_risen_b wo_risen vdd vss ctl_nor2
 * swap after the wo replica is low
 xswap wo_risen wo_low wr_step vdd vss ctl_step_drive
 
-* step 2 after both replica bitlines have swung
+* step 2 once both replica bitlines are under way
 xblu wr_step vdd vss bit_up vdd vss ctl_bit_replica
 xbld wr_step vss vdd bit_down vdd vss ctl_bit_replica
-xblu1 bit_up up_seen_b vdd vss ctl_detect_high
+xblu1 bit_up up_seen_b vdd vss ctl_detect_rise
 xblu2 up_seen_b up_seen vdd vss ctl_inv_wide
 xbld1 bit_down down_seen vdd vss ctl_detect_fast
 xbld2 down_seen down_seen_b vdd vss ctl_inv

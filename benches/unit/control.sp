@@ -3,6 +3,8 @@ control unit bench: read, write, read, idle, write with the clock stopped high, 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include spice/control.spice
+.include spice/column_io.spice
+.include spice/sram_replica.spice
 .temp 27
 .param vdd=1.8
 .param tcq=0.3n
@@ -23,7 +25,44 @@ xbclk clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 xbce ce_in 0 0 vdd vdd ce_q sky130_fd_sc_hd__buf_2
 xbwe we_in 0 0 vdd vdd we_q sky130_fd_sc_hd__buf_2
 
-xctl clk ce_q we_q pc_b park wl_en wz_en wo_en wr_step wr_en sen vdd 0 control
+xctl clk ce_q we_q rrbl pc_b park wl_en wz_en wo_en wr_step wr_en sen vdd 0 control
+
+* replica read column on a row line that follows wl_en through a kit buffer, one row selected
+xbwl wl_en 0 0 vdd vdd row sky130_fd_sc_hd__buf_4
+crow row 0 100f
+xrep0 row rrbl vdd 0 sram_replica
+xrep1 row rrbl vdd 0 sram_replica
+xoff0 0 rrbl vdd 0 sram_replica
+xoff1 0 rrbl vdd 0 sram_replica
+xoff2 0 rrbl vdd 0 sram_replica
+xoff3 0 rrbl vdd 0 sram_replica
+xoff4 0 rrbl vdd 0 sram_replica
+xoff5 0 rrbl vdd 0 sram_replica
+xoff6 0 rrbl vdd 0 sram_replica
+xoff7 0 rrbl vdd 0 sram_replica
+xoff8 0 rrbl vdd 0 sram_replica
+xoff9 0 rrbl vdd 0 sram_replica
+xoff10 0 rrbl vdd 0 sram_replica
+xoff11 0 rrbl vdd 0 sram_replica
+xoff12 0 rrbl vdd 0 sram_replica
+xoff13 0 rrbl vdd 0 sram_replica
+xoff14 0 rrbl vdd 0 sram_replica
+xoff15 0 rrbl vdd 0 sram_replica
+xoff16 0 rrbl vdd 0 sram_replica
+xoff17 0 rrbl vdd 0 sram_replica
+xoff18 0 rrbl vdd 0 sram_replica
+xoff19 0 rrbl vdd 0 sram_replica
+xoff20 0 rrbl vdd 0 sram_replica
+xoff21 0 rrbl vdd 0 sram_replica
+xoff22 0 rrbl vdd 0 sram_replica
+xoff23 0 rrbl vdd 0 sram_replica
+xoff24 0 rrbl vdd 0 sram_replica
+xoff25 0 rrbl vdd 0 sram_replica
+xoff26 0 rrbl vdd 0 sram_replica
+xoff27 0 rrbl vdd 0 sram_replica
+xoff28 0 rrbl vdd 0 sram_replica
+xoff29 0 rrbl vdd 0 sram_replica
+crrbl rrbl 0 10f
 
 * output wire loads
 cpc pc_b 0 70f

@@ -24,15 +24,19 @@ transistor level, one block a file under `spice/`.
 
 ## Results
 
-All figures are from the schematic. The write and access figures come from `macro` runs of the
-second write cut (`signoff sim signoff/sram16x16.toml macro --corner C`), and the rest from one
-whole `signoff run` before it (commit f7e0bb5), with the margins as noted below.
+All figures are from the schematic. The write figures come from `macro` runs of the third write
+cut (`signoff sim signoff/sram16x16.toml macro --corner C`) and from `signoff sim
+signoff/sram16x16.toml write_mismatch --corner C --samples 20`, the access figures from `macro`
+runs of the second write cut, and the rest from one whole `signoff run` before them (commit
+f7e0bb5), with the margins as noted below.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
 | Pattern, whole macro, bit errors | 0 | 0 | all five corners | met |
 | Read access, clock to dout | 5 ns (stretch 3 ns) | 2.77 ns (1.27 ns at ff_hot, 1.76 ns at tt) | ss_cold | met, stretch met |
-| Write, wl rise to the last storage node in its band | 1.5 ns | 1.95 ns (1.70 ns at sf_cold, 1.35 ns at tt, 1.09 ns at ff_hot) | ss_cold | missed |
+| Write, wl rise to the last storage node in its band | 1.5 ns | 1.87 ns (1.65 ns at sf_cold, 1.29 ns at tt, 1.19 ns at fs_hot, 1.04 ns at ff_hot) | ss_cold | missed |
+| Write of one word twice running, 20 samples, errors | 0 | 0 | ss_cold, ff_hot, fs_hot | met |
+| Write of one word twice running, 20 samples, time | 1.5 ns | 2.06 ns at ss_cold, no end in 6 samples at fs_hot, 1.13 ns at ff_hot | ss_cold, fs_hot | missed |
 | Read margin, stored 0 | 150 mV | 621 mV in 380 of 400 runs | sf_cold, 0 C, 1.62 V | open, see below |
 | Read margin, stored 1 | 150 mV | below 150 mV in 79 of 800 values | ss and fs at 0 C and 1.98 V, one sample at fs_hot | missed |
 | Retention of a stored 0, 1 us, 20 samples | held | held in every sample, q peak 31.8 mV | sf and ff at 1.98 V, 70 C | met |
@@ -88,10 +92,11 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
     make check    # the tests that CI runs
 
 `make signoff` runs the whole sign-off. `make generate` rewrites the array netlist and the benches
-that follow the macro's pattern (`benches/macro.sp`, `margin.sp`, `retention.sp`, `energy.sp` and
-`standby.sp`) from `scripts/gen_array.py` and `scripts/gen_benches.py`. These files are generated
-and committed beside their scripts. `benches/first_gate.sp` and the block benches in
-`benches/unit/` are hand-written. CI runs `.ci/run`.
+that follow the macro's pattern (`benches/macro.sp`, `margin.sp`, `retention.sp`, `energy.sp`,
+`standby.sp` and `write_mismatch.sp`) from `scripts/gen_array.py`, `scripts/gen_benches.py` and
+`scripts/gen_write_mismatch.py`. These files are generated and committed beside their scripts.
+`benches/first_gate.sp` and the block benches in `benches/unit/` are hand-written. CI runs
+`.ci/run`.
 
 ## Documents
 
