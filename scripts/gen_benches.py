@@ -13,6 +13,8 @@ PERIOD_NS = 10.0
 FIRST_EDGE_NS = 2.0
 MASK = (1 << BITS) - 1
 FINAL_READS = (0, 5, 10, 15)
+SETTLED_READS = (12, 7)
+ZERO_WORD = 9
 
 
 def start_pattern(word: int) -> int:
@@ -24,6 +26,10 @@ def cycles():
     stored = {w: start_pattern(w) for w in range(WORDS)}
     seq = [("idle", 0, 0)]
 
+    # words read from their leakage-settled hold state, before any write
+    for w in SETTLED_READS:
+        seq.append(("read", w, stored[w]))
+
     # every bit flips, each word read straight after its write
     for w in range(WORDS):
         stored[w] ^= MASK
@@ -34,6 +40,12 @@ def cycles():
     stored[3] ^= 0x0F0F
     seq.append(("write", 3, stored[3]))
     seq.append(("read", 3, stored[3]))
+
+    # a word of all 0s, then an idle cycle before it is read again
+    stored[ZERO_WORD] = 0
+    seq.append(("write", ZERO_WORD, 0))
+    seq.append(("read", ZERO_WORD, 0))
+    seq.append(("idle", 0, 0))
 
     # words spread over the array again after all the writes
     for w in FINAL_READS:
@@ -65,6 +77,26 @@ def storage_ic(word: int, data: int, instance: str = "xdut") -> list[str]:
             f".ic v({cell}.q)={{{value}*vdd}} v({cell}.qb)={{{1 - value}*vdd}} v({cell}.a)=0"
         )
     return lines
+
+
+def storage_hold(word: int, data: int, instance: str = "xdut") -> list[str]:
+    """The high node held at vdd through the operating point, where its on pfet keeps it, and
+    the floating low and the access node left to settle from a nodeset."""
+    lines = []
+    for bit in range(BITS):
+        value = (data >> bit) & 1
+        cell = f"{instance}.xarr.xr{word}c{bit}"
+        high, low = ("q", "qb") if value else ("qb", "q")
+        lines.append(f".ic v({cell}.{high})={{vdd}}")
+        lines.append(f".nodeset v({cell}.{low})=0 v({cell}.a)=0")
+    return lines
+
+
+# the sequencer's latches, held idle through the operating point, because with nodesets alone
+# the solver can settle a nor latch with both nodes near mid-supply
+SEQUENCER_IDLE = (".ic v(xctl.read_run)=0 v(xctl.read_run_b)={vdd} v(xctl.write_run)=0 "
+                  "v(xctl.write_run_b)={vdd} v(xctl.wo_risen)=0 v(xctl.wo_risen_b)={vdd} "
+                  "v(xctl.wz_risen)=0 v(xctl.wz_risen_b)={vdd}")
 
 
 def drivers(seq, clock=None, data=True) -> list[str]:
@@ -160,11 +192,12 @@ def macro_checks(seq, nodes=MacroNodes()) -> list[str]:
             out.append("let access = access + (t_last - t_clk - access) * timed * ((t_last - t_clk) gt access)")
             timeable += shown is not None and shown != data
             shown = data
-        elif kind == "write":
-            out.append("* dout holds its last value through a write cycle")
+        else:
+            out.append(f"* dout holds its last value through {'a write' if kind == 'write' else 'an idle'} cycle")
             for b in range(BITS):
                 node = f"v(dout{b})"
                 out.append(f"let bit_errors = bit_errors + ((vecmax({node} * win) - vecmin({node} + 10*(1 - win))) gt $half)")
+        if kind == "write":
             out.append(f"let wl_up = (v({nodes.wl(word)}) gt $half) * win")
             out.append("let t_wl = vecmin(time * wl_up + (1 - wl_up))")
             out.append("let t_last = t_wl")
@@ -196,6 +229,35 @@ def macro_checks(seq, nodes=MacroNodes()) -> list[str]:
     return out
 
 
+def timeline_read(seq):
+    """The first read of the pattern, a word in its settled hold state, and a column storing 0."""
+    k, (_, word, data) = next((k, c) for k, c in enumerate(seq) if c[0] == "read")
+    bit = next(b for b in range(BITS) if not (data >> b) & 1)
+    return k, word, bit
+
+
+def read_timeline(seq) -> list[str]:
+    """wl and the replica bitline at half supply and the fall of sen, from the clock edge, and a
+    stored 0's read bitline when sen falls."""
+    k, word, bit = timeline_read(seq)
+    t0 = edge_ns(k) - 1.0
+    t1 = edge_ns(k + 1) - 1.0
+    window = f"from={t0:.3f}n to={t1:.3f}n"
+    return [
+        "",
+        f"* read timeline of cycle {k}, word {word}, column {bit} storing 0",
+        f"meas tran t_edge when v(clk)=$half rise=1 {window}",
+        f"meas tran t_wl when v(xdut.wl{word})=$half rise=1 {window}",
+        f"meas tran t_replica when v(xdut.rrbl)=$half fall=1 {window}",
+        f"meas tran t_sense when v(xdut.sen)=$half fall=1 {window}",
+        f"meas tran rbl0_sense_v find v(xdut.rbl{bit}) at=t_sense",
+        "let wl_ns = (t_wl - t_edge)*1e9",
+        "let replica_ns = (t_replica - t_edge)*1e9",
+        "let sense_ns = (t_sense - t_edge)*1e9",
+        "print wl_ns replica_ns sense_ns rbl0_sense_v",
+    ]
+
+
 def deck(seq) -> str:
     n = len(seq)
     stop_ns = edge_ns(n)
@@ -213,15 +275,21 @@ def deck(seq) -> str:
     out.append("* macro and the next stage on dout")
     out.extend(macro("xdut", "vdd"))
     out.append("")
-    out.append("* stored words at power-up")
+    out.append("* stored words in their hold state")
     for w in range(WORDS):
-        out.extend(storage_ic(w, start_pattern(w)))
+        out.extend(storage_hold(w, start_pattern(w)))
+    out.append(SEQUENCER_IDLE.replace("xctl", "xdut.xctl"))
     out.append("")
     out.append(".csparam vdd_v={vdd}")
     out.append("")
     out.append(".control")
-    out.append("option num_threads=1 klu")
+    out.append("* the floating lows settle in the operating point, so gmin stays low and a point that")
+    out.append("* fails ends the run rather than falling back to a transient")
+    out.append("option num_threads=1 klu gmin=1e-15 itl1=200 gminsteps=20 srcsteps=20")
+    out.append("optran 1 1 1 0 10u 0")
+    k, word, bit = timeline_read(seq)
     saves = ["v(clk)"] + [f"v(dout{b})" for b in range(BITS)]
+    saves += [f"v(xdut.wl{word})", "v(xdut.rrbl)", "v(xdut.sen)", f"v(xdut.rbl{bit})"]
     for kind, word, _ in seq:
         if kind == "write":
             saves.append(f"v({MacroNodes().wl(word)})")
@@ -229,9 +297,10 @@ def deck(seq) -> str:
                 saves.append(f"v({MacroNodes().q(word, b)})")
                 saves.append(f"v({MacroNodes().qb(word, b)})")
     out.append("save " + " ".join(dict.fromkeys(saves)))
-    out.append(f"tran 100p {stop_ns:.1f}n uic")
+    out.append(f"tran 100p {stop_ns:.1f}n")
     out.append("")
     out.extend(macro_checks(seq))
+    out.extend(read_timeline(seq))
     out.append(".endc")
     out.append("")
     out.append(".end")
@@ -368,7 +437,15 @@ def margin_checks(ramp0: float, ramp: float, sense=lambda c: f"xcol{c}.sense",
     for c in range(len(MARGIN_COLUMNS)):
         for node in ("q", "qb"):
             out.append(f"meas tran {node}{c}_hold find v({storage(c, node)}) at={FIRST_EDGE_NS / 2:.1f}n")
-    out.append(f"meas tran t_sense when v(sen)=$half fall=1 from={edge_ns(1) - 1:.1f}n to={ramp0:.1f}n")
+    out.append(f"meas tran t_sense when v(sen)=$half fall=1 from={edge_ns(0) - 1:.1f}n to={ramp0:.1f}n")
+    out.append("* read timeline from the clock edge: wl and the replica bitline at half supply, sen falling")
+    out.append(f"meas tran t_edge when v(clk)=$half rise=1 from={edge_ns(0) - 1:.1f}n")
+    out.append(f"meas tran t_wl when v(wl)=$half rise=1 from={edge_ns(0) - 1:.1f}n")
+    out.append(f"meas tran t_replica when v(rrbl)=$half fall=1 from={edge_ns(0) - 1:.1f}n")
+    out.append("let wl_ns = (t_wl - t_edge)*1e9")
+    out.append("let replica_ns = (t_replica - t_edge)*1e9")
+    out.append("let sense_ns = (t_sense - t_edge)*1e9")
+    out.append("print wl_ns replica_ns sense_ns")
     for c, (bit, _) in enumerate(MARGIN_COLUMNS):
         out.append(f"meas tran rbl{c}_at find v(rbl{c}) at=t_sense")
         out.append(f"meas tran dout{c}_end find v(dout{c}) at={ramp0 - 0.5:.1f}n")
@@ -397,7 +474,7 @@ def margin_checks(ramp0: float, ramp: float, sense=lambda c: f"xcol{c}.sense",
 
 def margin_deck() -> str:
     """Read margins through the macro's own registers, control and decoder."""
-    seq = [("idle", 0, 0), ("read", MARGIN_WORD, 0)]
+    seq = [("read", MARGIN_WORD, 0)]
     ncols = len(MARGIN_COLUMNS)
     out = []
     out.append("margin: read margin of both stored values at sense time, macro periphery")
@@ -448,7 +525,7 @@ def margin_deck() -> str:
         for p in range(REPLICA_PORTS):
             line = "wl" if r == MARGIN_WORD else "0"
             out.append(f"xr{r}p{p} {line} rrbl vdd 0 sram_replica")
-    out.append("crrbl rrbl 0 10f")
+    out.append("crrbl rrbl 0 6f")
     out.append("")
     out.append("* the other columns as loads, and the wires of the array and macro")
     left_out = BITS - ncols
@@ -461,8 +538,8 @@ def margin_deck() -> str:
         out.append(f"c{line} {line} 0 {left_out * load + 10.0:.1f}f")
     out.append("")
     out.append("* trip ramp on each read bitline, connected through 1e-3 ohm only after the read")
-    ramp0 = edge_ns(1) + 6.0
-    ramp = 5.0
+    ramp0 = edge_ns(0) + 5.0
+    ramp = 2.0
     out.append(f"vforce force 0 pwl(0 0 {ramp0:.1f}n 0 {ramp0 + ramp:.1f}n {{vdd}} {ramp0 + 2 * ramp:.1f}n 0)")
     for c in range(ncols):
         out.append(f"rforce{c} force rbl{c} 1e12")
@@ -477,15 +554,22 @@ def margin_deck() -> str:
             high, low = ("q", "qb") if value else ("qb", "q")
             out.append(f".ic v({cell}.{high})={{vdd}}")
             out.append(f".nodeset v({cell}.{low})=0 v({cell}.a)=0")
-    out.append(".nodeset v(xctl.read_run)=0 v(xctl.write_run)=0 v(xctl.wo_risen)=0 v(xctl.wz_risen)=0 v(xctl.read_end)=0 v(xctl.write_end)=0")
+    out.append(SEQUENCER_IDLE)
+    out.append("* the flops hold what their inputs give, and the output latches hold 0")
+    levels = {"ce": 1, "we": 0}
+    levels.update({f"a{b}": (MARGIN_WORD >> b) & 1 for b in range(4)})
+    out.append(".ic " + " ".join(f"v(xff{name}.s)={{{1 - level}*vdd}}" for name, level in levels.items()))
+    out.append(".ic " + " ".join(f"v(xcol{c}.latch)=0" for c in range(ncols)))
     out.append("")
     out.append(".csparam vdd_v={vdd}")
     out.append("")
     out.append(".control")
     out.append("* the sparse solver: under klu the operating point with these nodesets settles the cells")
     out.append("* in a state with both storage nodes high")
-    out.append("option num_threads=1 gmin=1e-15")
-    out.append("save v(force) v(sen) " + " ".join(
+    out.append("option num_threads=1 gmin=1e-15 itl1=200 gminsteps=20 srcsteps=20")
+    out.append("* no transient fallback for the operating point, so one that fails ends the run at once")
+    out.append("optran 1 1 1 0 10u 0")
+    out.append("save v(clk) v(force) v(sen) v(wl) v(rrbl) " + " ".join(
         f"v(rbl{c}) v(xcol{c}.sense) v(dout{c}) v(xr{MARGIN_WORD}c{c}.q) v(xr{MARGIN_WORD}c{c}.qb)" for c in range(ncols)))
     out.append("let half = vdd_v/2")
     out.append('set half = "$&half"')
