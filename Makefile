@@ -3,7 +3,7 @@ VENV := .venv
 CONFIG := signoff/sram16x16.toml
 
 GENERATED := spice/sram_array.spice benches/macro.sp benches/standby.sp benches/margin.sp \
-	benches/retention.sp benches/energy.sp benches/power_up.sp
+	benches/retention.sp benches/energy.sp benches/power_up.sp benches/write_mismatch.sp
 
 .PHONY: all generate layout macro signoff check clean floating-lows crossings
 
@@ -25,6 +25,9 @@ build/sram_array.gds: layout/sram_array.py scripts/gen_array.py
 # the energy bench copies the macro's netlist with its supply split by block
 benches/energy.sp benches/power_up.sp &: scripts/gen_energy.py scripts/gen_benches.py spice/sram16x16.spice
 	$(PYTHON) scripts/gen_energy.py --folder benches
+
+benches/write_mismatch.sp: scripts/gen_write_mismatch.py scripts/gen_benches.py scripts/gen_array.py
+	$(PYTHON) scripts/gen_write_mismatch.py -o $@
 
 # the whole macro writes and reads its pattern at the typical corner, on the extracted array
 macro: generate layout

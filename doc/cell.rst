@@ -47,9 +47,10 @@ whose ports (``spice/sram_replica.spice``) copy the read port with mrd's gate on
 row on the row's own wl.
 
 Write. Both steps take place while wl is high. In step 1 wo rises with every bitline driven to
-the complement of its data bit, so the columns that write 0 pull qb low through mr and ma1. When
-the wo replica has fallen below 0.1 vdd the write drivers swap to the true data, and when both
-bit replicas have passed 90% wz rises, so the columns that write 1 pull q low through mr and ma0.
+the complement of its data bit, so the columns that write 1 pull qb low through mr and ma1. When
+the wo replica has fallen below about 0.4 vdd the write drivers swap to the true data, and once
+both bit replicas are under way wz rises, so the columns that write 0 pull q low through mr and
+ma0.
 Because the last step writes the true data through q, every 0 is written last and no later
 step disturbs it. park comes on while wl is still high, which clears a, and then wl falls.
 
