@@ -122,10 +122,10 @@ but adds its detection delay.
 Fresh 1 outside its band at fs_hot
 ----------------------------------
 
-With mismatch, 6 of the 20 ``write_mismatch`` samples at fs_hot leave qb of a 1 written over a
-fresh 0 between 0.2 and 0.34 V after step 1, outside its 10% band, so write_ns has no end there
+With mismatch, 7 of the 20 ``write_mismatch`` samples at fs_hot leave qb of a 1 written over a
+fresh 0 between 0.2 and 0.39 V after step 1, outside its 10% band, so write_ns has no end there
 (``signoff sim signoff/sram16x16.toml write_mismatch --corner fs_hot --samples 20``, schematic,
-values from 1.25 ns). The stored value is right and reads back. At fs the access devices are
+values from 1.25 ns, after the standard-threshold read port; 6 of 20 before it). The stored value is right and reads back. At fs the access devices are
 weak against mp1, whose gate is the fresh 0 below vss, so wo falls while q is still low and
 qb is left where ma1 and mr held it. A longer step 1 at fs, which a replica cell would give,
 costs ss_cold the time shown in attempt 4. Not fixed yet.

@@ -36,7 +36,7 @@ f7e0bb5), with the margins as noted below.
 | Read access, clock to dout | 5 ns (stretch 3 ns) | 2.77 ns (1.27 ns at ff_hot, 1.76 ns at tt) | ss_cold | met, stretch met |
 | Write, wl rise to the last storage node in its band | 1.5 ns | 1.87 ns (1.65 ns at sf_cold, 1.29 ns at tt, 1.19 ns at fs_hot, 1.04 ns at ff_hot) | ss_cold | missed |
 | Write of one word twice running, 20 samples, errors | 0 | 0 | ss_cold, ff_hot, fs_hot | met |
-| Write of one word twice running, 20 samples, time | 1.5 ns | 2.06 ns at ss_cold, no end in 6 samples at fs_hot, 1.13 ns at ff_hot | ss_cold, fs_hot | missed |
+| Write of one word twice running, 20 samples, time | 1.5 ns | 2.05 ns at ss_cold, no end in 7 samples at fs_hot, 1.13 ns at ff_hot | ss_cold, fs_hot | missed |
 | Read margin, stored 0 | 150 mV | 621 mV in 380 of 400 runs | sf_cold, 0 C, 1.62 V | open, see below |
 | Read margin, stored 1 | 150 mV | below 150 mV in 79 of 800 values | ss and fs at 0 C and 1.98 V, one sample at fs_hot | missed |
 | Retention of a stored 0, 1 us, 20 samples | held | held in every sample, q peak 31.8 mV | sf and ff at 1.98 V, 70 C | met |
