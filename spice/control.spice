@@ -171,7 +171,8 @@ xnd line sel_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd
 .subckt ctl_wo_replica en low vdd vss
 xdrv en line vdd vss ctl_row_driver
 xgates vss line vss vss sky130_fd_pr__nfet_01v8_lvt w=6.72 l=0.5 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-cline line vss 7f
+* wire of a drawn wo line, from the array extraction
+cline line vss 25f
 xdet line low vdd vss ctl_detect_fast
 .ends ctl_wo_replica
 
@@ -180,7 +181,8 @@ xdet line low vdd vss ctl_detect_fast
 .subckt ctl_wz_replica en low vdd vss
 xdrv en line vdd vss ctl_row_driver
 xgates vss line vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-cline line vss 7f
+* wire of a drawn wz line, from the array extraction
+cline line vss 22f
 xdet line low vdd vss ctl_detect_low
 .ends ctl_wz_replica
 
@@ -205,7 +207,7 @@ xdrvnd drive_down drive_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 
 * column load, the 16 mr drains in one device, the park device, the wire and the open row's access node
 xcells line vss vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=2.32 as=2.32 pd=20.64 ps=20.64
 xpark line vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cline line vss 8f
+cline line vss 14f
 .ends ctl_bit_replica
 
 * copy of the column's sense inverter, the replica bitline's load and detector

@@ -183,9 +183,9 @@ meas tran pcb_in_idle max v(pc_b) from=31n to=41n
 meas tran wr_in_idle max v(wr_en) from=31n to=41n
 
 * ordering, 1 when every check holds
-let read_order = (r_pcb_rise lt r_wl_rise) and (r_sen_rise gt r_wl_rise) and (r_sen_fall lt r_wl_fall) and (r_pcb_fall gt (r_wl_fall + 150e-12))
-let read_order = read_order and (r2_pcb_rise lt r2_wl_rise) and (r2_sen_fall lt r2_wl_fall) and (r2_pcb_fall gt (r2_wl_fall + 150e-12))
-let read_order = read_order and (r3_pcb_rise lt r3_wl_rise) and (r3_sen_fall lt r3_wl_fall) and (r3_pcb_fall gt (r3_wl_fall + 150e-12))
+let read_order = (r_pcb_rise lt r_wl_rise) and (r_sen_rise gt r_wl_rise) and (r_pcb_fall gt r_sen_fall) and (r_pcb_fall gt (r_wl_fall + 150e-12))
+let read_order = read_order and (r2_pcb_rise lt r2_wl_rise) and (r2_pcb_fall gt r2_sen_fall) and (r2_pcb_fall gt (r2_wl_fall + 150e-12))
+let read_order = read_order and (r3_pcb_rise lt r3_wl_rise) and (r3_pcb_fall gt r3_sen_fall) and (r3_pcb_fall gt (r3_wl_fall + 150e-12))
 let write_order = (w_pcb_rise lt w_wl_rise) and (w_wr_rise lt w_wo_rise) and (w_park_fall lt w_wo_rise)
 let write_order = write_order and (w_step_start gt w_wo_line_low) and (w_wz_start gt w_up_high) and (w_wz_start gt w_down_low)
 let write_order = write_order and (w_wr_fall gt w_wz_line_low) and (w_park_rise gt w_wz_line_low) and (w_wl_fall gt (w_park_rise + 150e-12))
