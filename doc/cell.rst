@@ -156,13 +156,15 @@ the foot) leave no headroom at 1.62 V. Attempt 3 brings the floating 0 down to 6
 (peak 138 mV during the read) and 21 mV at sf_cold (peak 98 mV) and still misses 1.5 ns.
 
 The read-port cell passes with the same storage pair and foot. First gate runs
-(``signoff sim signoff/sram16x16.toml first_gate --corner C``, schematic):
+(``signoff sim signoff/sram16x16.toml first_gate --corner C``, schematic, standard-threshold read
+port and the sense inverter's trip near 0.37 vdd, before the column wiring was taken from the
+extracted array):
 
 =========  ============  ============  ==================  ==========  ============
 Corner     read time     sense trip    rbl at that time    q at hold   q peak
 =========  ============  ============  ==================  ==========  ============
-ss_cold    0.218 ns      0.810 V       0.660 V             283 mV      292 mV
-sf_cold    0.150 ns      0.697 V       0.547 V             59 mV       70 mV
+ss_cold    0.234 ns      0.753 V       0.603 V             283 mV      301 mV
+sf_cold    0.159 ns      0.674 V       0.524 V             59 mV       78 mV
 =========  ============  ============  ==================  ==========  ============
 
 Note that at ss_cold the settled stored 0 still floats near 0.28 V. It reads correctly because

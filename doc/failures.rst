@@ -383,3 +383,36 @@ write and read are correct. At ff_hot the peak is 0.118 V and every figure is me
 one-gate read detector the peaks were 0.179 V at ss_cold, reached as the supply passed 0.75 V,
 and 0.145 V at tt, and a 10 us ramp at ss_cold gave 0.146 V (scratch runs, not committed). Not fixed yet.
 The row power_up_row_lines is listed as pending.
+
+Write replicas against the drawn row lines
+------------------------------------------
+
+On the extracted array the write took 6.13 ns at ss_cold and 1.54 ns at tt (``macro``), against
+1.87 ns and 1.29 ns on the schematic, while the wo and wz replica lines in the control still
+carried the 7 fF estimate of the row wiring, against 24.7 fF and 22.1 fF drawn, and the bit
+replicas 8 fF against 13.7 fF. With the replicas loaded as drawn (25, 22 and 14 fF) the write
+takes 4.50 ns at ss_cold and 3.26 ns at sf_cold, with no bit error, so the replicas now track
+the drawn lines but the write still misses 1.5 ns. In the control's unit bench at ff, 70 C and
+1.98 V with high passives the swap then starts 5 ps before the bench's own wo line is low, so
+that bench's write order fails there. The late storage node of the extracted write has not been
+traced. The row write_time stays pending.
+
+Crossing runs
+-------------
+
+``make crossings`` runs each block's unit bench at ss, 0 C, 1.98 V, at ff, 70 C, 1.62 V, at
+ff_hot with high passives and at ss_cold with low passives, on the schematic. The blocks hold no
+kit passives, so the last two differ from the plain corners only in the model files.
+
+==========  ======================  ======================  ======================  ======================
+Block       ss, 0 C, 1.98 V         ff, 70 C, 1.62 V        ff_hot, high passives   ss_cold, low passives
+==========  ======================  ======================  ======================  ======================
+control     order kept              order kept              write order broken      order kept
+column_io   output held             output held             output held             output held
+input_regs  no error                no error                no error                no error
+row_decoder glitch 0.7 mV           glitch 0.9 mV           glitch 1.1 mV           glitch 0.7 mV
+==========  ======================  ======================  ======================  ======================
+
+The control's failure at ff_hot is the 5 ps early swap of the note above, with the write
+replicas loaded as drawn. It is listed in ``signoff/pending`` as a part to mend.
+
