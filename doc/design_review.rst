@@ -90,14 +90,17 @@ No.    Severity    Failing case                             Fix                 
                    ss_cold and sf_cold. A replica inside    array, two ports a row at the far end of   replica bitline, the fall of sen and each read
                    the control neither sees the extracted   the rows on each row's own wl, and is      bitline when sen falls. ``macro`` prints the same
                    bitline load nor the real wl's delay.    drawn with it.                             for a settled read (wl_ns, replica_ns, sense_ns,
-                                                                                                       rbl0_sense_v). Extracted runs wait on the drawn
-                                                                                                       array in the macro's configuration.
-13     serious     Write at ss_cold with the whole row set  The first cut's order stays unless the     ``write_mismatch`` and ``macro`` write_time. See
-                   to 1 first: the wo fall kicks every qb   write_mismatch bench shows another         the write notes in the failure record.
+                                                                                                       rbl0_sense_v). Extracted at ss_cold: wl 1.75 ns,
+                                                                                                       replica 1.95 ns, sen falls 2.60 ns, stored-0
+                                                                                                       rbl 0.5 mV. Met.
+13     serious     Write at ss_cold with the whole row set  The first cut's order stays unless the     ``write_mismatch`` and ``macro`` write_time. The
+                   to 1 first: the wo fall kicks every qb   write_mismatch bench shows another         cheaper order was not tried. Write missed at
+                                                                                                       ss_cold (see the failure record), pending.
                    below vss and each 0 of step 2 fights    faster.
                    mp0.
-14     serious     Read energy at tt with every bitline     The detector ends wl_en at once, only sen  ``energy``, with the supply split by block. See
-                   discharging: wl falls about 0.3 ns       and pc_b switch across the columns in a    the energy notes in the failure record.
+14     serious     Read energy at tt with every bitline     The detector ends wl_en at once, only sen  ``energy``, with the supply split by block:
+                   discharging: wl falls about 0.3 ns       and pc_b switch across the columns in a    3.67 pJ, missed and pending (see the failure
+                                                                                                       record).
                    after sen ends, so the read bitlines     read, and precharge waits for wl to fall.
                    swing fully.
 15     moderate    A replica driven from wl_en fires in     The detector is enabled by read_run, so    ``macro`` counts a dout change in write and idle
