@@ -26,7 +26,8 @@ vdin2 din2_src 0 pwl(0 {0*vdd} 7.000n {0*vdd} 7.050n {1*vdd} 17.000n {1*vdd} 17.
 xbdin2 din2_src 0 0 vdd vdd din2 sky130_fd_sc_hd__buf_2
 
 * the macro's registers for ce, we, the address and the three data bits, and its
-* clock buffer; the other 13 flops stand as clock loads
+* clock buffer; the other 13 din flops sit on the gated din clock, whose gate's latch
+* stands as clock load
 xclkbuf clk ck ckb vdd 0 regs_clock
 xffce ce ck ckb ce_q vdd 0 regs_dff
 xffwe we ck ckb we_q vdd 0 regs_dff
@@ -37,8 +38,8 @@ xffa3 addr3 ck ckb a3_q vdd 0 regs_dff
 xffd0 din0 ck ckb d0_q vdd 0 regs_dff
 xffd1 din1 ck ckb d1_q vdd 0 regs_dff
 xffd2 din2 ck ckb d2_q vdd 0 regs_dff
-cck ck 0 45.3f
-cckb ckb 0 46.9f
+cck ck 0 1.6f
+cckb ckb 0 1.1f
 xctl clk ce_q we_q rrbl pc_b park wl_en wz_en wo_en wr_step wr_en sen vdd 0 control
 
 * decoder path of the written word; the other rows' nand inputs and enable gates

@@ -36,15 +36,15 @@ def data_sources() -> list[str]:
 def netlist() -> list[str]:
     out = []
     out.append("* the macro's registers for ce, we, the address and the three data bits, and its")
-    out.append("* clock buffer; the other 13 flops stand as clock loads")
+    out.append("* clock buffer; the other 13 din flops sit on the gated din clock, whose gate's latch")
+    out.append("* stands as clock load")
     out.append("xclkbuf clk ck ckb vdd 0 regs_clock")
     flops = [("ce", "ce"), ("we", "we")] + [(f"a{b}", f"addr{b}") for b in range(4)]
     flops += [(f"d{c}", f"din{c}") for c in range(COLUMNS)]
     for name, pin in flops:
         out.append(f"xff{name} {pin} ck ckb {name}_q vdd 0 regs_dff")
-    omitted = 2 + 4 + gb.BITS - len(flops)
-    out.append(f"cck ck 0 {omitted * gb.CK_GATE_UM * gb.GATE_FF_PER_UM:.1f}f")
-    out.append(f"cckb ckb 0 {omitted * gb.CKB_GATE_UM * gb.GATE_FF_PER_UM:.1f}f")
+    out.append(f"cck ck 0 {gb.CLOCK_GATE_CK_UM * gb.GATE_FF_PER_UM:.1f}f")
+    out.append(f"cckb ckb 0 {gb.CLOCK_GATE_CKB_UM * gb.GATE_FF_PER_UM:.1f}f")
     out.append("xctl clk ce_q we_q rrbl pc_b park wl_en wz_en wo_en wr_step wr_en sen vdd 0 control")
     out.append("")
 
