@@ -34,13 +34,13 @@ figure below names the run that made it, as `signoff sim signoff/sram16x16.toml 
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| Pattern, whole macro, bit errors | 0 | 0 at ss_cold, sf_cold, tt and fs_hot, 1 at ff_hot (`macro`, extracted) | ff_hot | missed |
+| Pattern, whole macro, bit errors | 0 | 0 at ss_cold, sf_cold, tt and fs_hot, 1 at ff_hot (`macro`, extracted) | ff_hot | missed (met at tt) |
 | Read access, clock to dout | 5 ns (stretch 3 ns) | 2.64 ns at ss_cold, 2.27 ns at sf_cold, 1.71 ns at tt (`macro`, extracted) | ss_cold | met, stretch met |
-| Write, wl rise to the last storage node in its band | 1.5 ns | 7.46 ns at fs_hot, 4.50 ns at ss_cold, 3.26 ns at sf_cold, 1.16 ns at ff_hot (`macro`, extracted, write replicas loaded as drawn); 1.87 ns at ss_cold on the schematic | fs_hot | missed |
+| Write, wl rise to the last storage node in its band | 1.5 ns | 7.46 ns at fs_hot, 4.50 ns at ss_cold, 3.26 ns at sf_cold, 1.52 ns at tt, 1.16 ns at ff_hot (`macro`, extracted, write replicas loaded as drawn); 1.87 ns at ss_cold on the schematic | fs_hot | missed |
 | Write of one word twice running, 20 samples, errors | 0 | 0 (`write_mismatch`, schematic) | ss_cold, ff_hot, fs_hot | met |
 | Write of one word twice running, 20 samples, time | 1.5 ns | 2.12 ns at ss_cold, 1.34 ns at fs_hot, 1.13 ns at ff_hot (`write_mismatch`, schematic) | ss_cold | missed |
-| Read margin, stored 0 | 150 mV | 516 mV worst of 160 (schematic, extracted line wiring) | sf_cold, 0 C, 1.62 V | met where run |
-| Read margin, stored 1 | 150 mV | 907 mV worst of 160 (schematic, extracted line wiring) | fs_hot, 0 C, 1.98 V | met where run |
+| Read margin, stored 0 | 150 mV | 516 mV worst of 800 values (`margin`, schematic, extracted line wiring) | sf_cold, 0 C, 1.62 V | met |
+| Read margin, stored 1 | 150 mV | 890 mV worst of 800 values (`margin`, schematic, extracted line wiring) | 0 C, 1.98 V | met |
 | Read energy, every bitline discharging | 2 pJ | 3.67 pJ (`energy` at tt, extracted) | tt | missed |
 | First gate, stored-0 read bitline 150 mV below trip | 1.5 ns | 0.234 ns and 0.159 ns (`first_gate`, schematic) | ss_cold, sf_cold | met |
 | Drawn array, stored-0 read of the farthest cell, bitline 150 mV below trip | 1.5 ns | 0.294 ns (`signoff run signoff/sram_array.toml`, extracted) | ss_cold | met |
@@ -48,11 +48,9 @@ figure below names the run that made it, as `signoff sim signoff/sram16x16.toml 
 | Power-up, control idle before the first edge | 1 | 1 | ss_cold, ff_hot | met where run |
 | Power-up, no row line above 10% of vdd during the ramp | 1 | 0 (0.183 V on wo) at ss_cold, 1 at ff_hot | ss_cold | missed |
 
-The margins were taken at the worst points of the earlier runs, fs_hot and sf_cold moved to
-0 C at 1.62 and 1.98 V, with 20 mismatch samples each (160 values a row). A sweep of 244 of the
-400 runs of each row, before the line wiring was taken from the extraction, gave at least
-530 mV for a stored 0 and 798 mV for a stored 1. The whole set of 400 runs is made by every CI
-run. Retention of a stored 0 held in all 40 samples at ff_hot and sf_cold moved to 1.98 V and 70 C,
+The margins come from the 400 runs of each row in a whole `signoff run` on a clean clone (every
+process corner at 1.62 and 1.98 V and 0 and 70 C, 20 mismatch samples each, two columns a value
+for each stored value). Retention of a stored 0 held in all 40 samples at ff_hot and sf_cold moved to 1.98 V and 70 C,
 with q peaking at 31.9 mV (`retention`). Standby was not rerun for this table, and its row is
 judged by CI. The
 causes of the missed rows, and the attempts at each, are in [the failure notes](doc/failures.rst).
