@@ -41,18 +41,18 @@ figure below names the run that made it, as `signoff sim signoff/sram16x16.toml 
 | Write of one word twice running, 20 samples, time | 1.5 ns | 2.12 ns at ss_cold, 1.34 ns at fs_hot, 1.13 ns at ff_hot (`write_mismatch`, schematic) | ss_cold | missed |
 | Read margin, stored 0 | 150 mV | 516 mV worst of 800 values (`margin`, schematic, extracted line wiring) | sf_cold, 0 C, 1.62 V | met |
 | Read margin, stored 1 | 150 mV | 890 mV worst of 800 values (`margin`, schematic, extracted line wiring) | 0 C, 1.98 V | met |
-| Read energy, every bitline discharging | 2 pJ | 3.67 pJ (`energy` at tt, extracted) | tt | missed |
-| First gate, stored-0 read bitline 150 mV below trip | 1.5 ns | 0.234 ns and 0.159 ns (`first_gate`, schematic) | ss_cold, sf_cold | met |
+| Read energy, every bitline discharging | 2 pJ | 4.18 pJ (`energy` at tt, extracted, clean-clone run) | tt | missed |
+| First gate, stored-0 read bitline 150 mV below trip | 1.5 ns | 0.429 ns and 0.342 ns (`first_gate`, schematic with extracted line wiring, clean-clone run) | ss_cold, sf_cold | met |
 | Drawn array, stored-0 read of the farthest cell, bitline 150 mV below trip | 1.5 ns | 0.294 ns (`signoff run signoff/sram_array.toml`, extracted) | ss_cold | met |
-| Power-up, bit errors in the first read after the first write | 0 | 0 (`power_up`) | ss_cold, ff_hot | met where run |
-| Power-up, control idle before the first edge | 1 | 1 | ss_cold, ff_hot | met where run |
-| Power-up, no row line above 10% of vdd during the ramp | 1 | 0 (0.183 V on wo) at ss_cold, 1 at ff_hot | ss_cold | missed |
+| Power-up, bit errors in the first read after the first write | 0 | 0 (`power_up`, clean-clone run) | all five corners | met |
+| Power-up, control idle before the first edge | 1 | 1 | all five corners | met |
+| Power-up, no row line above 10% of vdd during the ramp | 1 | 0 at tt, ss_cold and sf_cold (0.183 V on wo at ss_cold), 1 at ff_hot and fs_hot | ss_cold | missed |
+| Standby current, clock stopped low and high | 1 uA | 0.130 and 0.136 uA (`standby`, extracted, clean-clone run) | tt | met |
 
 The margins come from the 400 runs of each row in a whole `signoff run` on a clean clone (every
 process corner at 1.62 and 1.98 V and 0 and 70 C, 20 mismatch samples each, two columns a value
 for each stored value). Retention of a stored 0 held in all 40 samples at ff_hot and sf_cold moved to 1.98 V and 70 C,
-with q peaking at 31.9 mV (`retention`). Standby was not rerun for this table, and its row is
-judged by CI. The
+with q peaking at 31.9 mV (`retention`). The
 causes of the missed rows, and the attempts at each, are in [the failure notes](doc/failures.rst).
 Open rows and parts not built yet are listed in `signoff/pending`.
 
