@@ -382,6 +382,24 @@ ROW_ENABLE_UM = 4.5
 GATE_FF_PER_UM = 1.3
 
 
+def decoder_path(word: int) -> list[str]:
+    """Both predecoders and one word's row, with the other rows' nand inputs and enable gates
+    as loads."""
+    lo, hi = word % 4, word // 4
+    out = [
+        "xplo a0_q a1_q plo0 plo1 plo2 plo3 vdd 0 rdec_pre",
+        "xphi a2_q a3_q phi0 phi1 phi2 phi3 vdd 0 rdec_pre",
+        f"xrow plo{lo} phi{hi} wl_en wz_en wo_en wl wz wo vdd 0 rdec_row",
+    ]
+    for k in range(4):
+        for bank, chosen in (("plo", lo), ("phi", hi)):
+            others = 4 - (k == chosen)
+            out.append(f"c{bank}{k} {bank}{k} 0 {others * ROW_NAND_UM * GATE_FF_PER_UM:.1f}f")
+    for line in ("wl_en", "wz_en", "wo_en"):
+        out.append(f"c{line} {line} 0 {8.0 + (WORDS - 1) * ROW_ENABLE_UM * GATE_FF_PER_UM:.1f}f")
+    return out
+
+
 def margin_checks(ramp0: float, ramp: float, sense=lambda c: f"xcol{c}.sense",
                   storage=lambda c, node: f"xr{MARGIN_WORD}c{c}.{node}") -> list[str]:
     """Control lines that take each column's trip from the forced ramp and its margin at sen."""
@@ -451,16 +469,7 @@ def margin_deck() -> str:
     out.append("* the decoder path of the read word: both predecoders and its row; the other rows'")
     out.append("* nand inputs and enable gates stand as loads, and their lines are held at vss as")
     out.append("* their drivers hold them in a read")
-    lo, hi = MARGIN_WORD % 4, MARGIN_WORD // 4
-    out.append("xplo a0_q a1_q plo0 plo1 plo2 plo3 vdd 0 rdec_pre")
-    out.append("xphi a2_q a3_q phi0 phi1 phi2 phi3 vdd 0 rdec_pre")
-    out.append(f"xrow plo{lo} phi{hi} wl_en wz_en wo_en wl wz wo vdd 0 rdec_row")
-    for k in range(4):
-        for bank, chosen in (("plo", lo), ("phi", hi)):
-            others = 4 - (k == chosen)
-            out.append(f"c{bank}{k} {bank}{k} 0 {others * ROW_NAND_UM * GATE_FF_PER_UM:.1f}f")
-    for line in ("wl_en", "wz_en", "wo_en"):
-        out.append(f"c{line} {line} 0 {8.0 + (WORDS - 1) * ROW_ENABLE_UM * GATE_FF_PER_UM:.1f}f")
+    out.extend(decoder_path(MARGIN_WORD))
     out.append("")
     for c in range(ncols):
         out.append(f"xcol{c} bl{c} rbl{c} pc_b park wr_step wr_en 0 sen dout{c} vdd 0 column_io")

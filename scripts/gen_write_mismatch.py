@@ -50,16 +50,7 @@ def netlist() -> list[str]:
 
     out.append("* decoder path of the written word; the other rows' nand inputs and enable gates")
     out.append("* stand as loads, and their lines are held at vss as their drivers hold them")
-    lo, hi = WORD % 4, WORD // 4
-    out.append("xplo a0_q a1_q plo0 plo1 plo2 plo3 vdd 0 rdec_pre")
-    out.append("xphi a2_q a3_q phi0 phi1 phi2 phi3 vdd 0 rdec_pre")
-    out.append(f"xrow plo{lo} phi{hi} wl_en wz_en wo_en wl wz wo vdd 0 rdec_row")
-    for k in range(4):
-        for bank, chosen in (("plo", lo), ("phi", hi)):
-            others = 4 - (k == chosen)
-            out.append(f"c{bank}{k} {bank}{k} 0 {others * gb.ROW_NAND_UM * gb.GATE_FF_PER_UM:.1f}f")
-    for line in ("wl_en", "wz_en", "wo_en"):
-        out.append(f"c{line} {line} 0 {8.0 + (gb.WORDS - 1) * gb.ROW_ENABLE_UM * gb.GATE_FF_PER_UM:.1f}f")
+    out.extend(gb.decoder_path(WORD))
     out.append("")
 
     out.append("* column periphery")
