@@ -344,7 +344,7 @@ let qb_now = (vecmax(v(xr9c1.qb) * (time eq t_at)) + vecmin(v(xr9c1.qb) * (time 
 let qb_step2 = qb_step2 + (qb_now - qb_step2) * (qb_now gt qb_step2)
 let qb_seen = qb_seen + (t_wz lt 1)
 * handshakes at 10% and 90% of vdd
-let t_b = vecmin(time * (v(wr_step) lt $half) * win + (1 - (v(wr_step) lt $half) * win))
+let t_b = vecmin(time * (v(wr_step) lt $half) * (win * (time gt t_wl)) + (1 - (v(wr_step) lt $half) * (win * (time gt t_wl))))
 let t_a = vecmax(time * (time lt t_b))
 let found = t_b lt 1
 let v_a = (vecmax(v(wr_step) * (time eq t_a)) + vecmin(v(wr_step) * (time eq t_a)))
@@ -539,7 +539,7 @@ let qb_now = (vecmax(v(xr9c2.qb) * (time eq t_at)) + vecmin(v(xr9c2.qb) * (time 
 let qb_step2 = qb_step2 + (qb_now - qb_step2) * (qb_now gt qb_step2)
 let qb_seen = qb_seen + (t_wz lt 1)
 * handshakes at 10% and 90% of vdd
-let t_b = vecmin(time * (v(wr_step) lt $half) * win + (1 - (v(wr_step) lt $half) * win))
+let t_b = vecmin(time * (v(wr_step) lt $half) * (win * (time gt t_wl)) + (1 - (v(wr_step) lt $half) * (win * (time gt t_wl))))
 let t_a = vecmax(time * (time lt t_b))
 let found = t_b lt 1
 let v_a = (vecmax(v(wr_step) * (time eq t_a)) + vecmin(v(wr_step) * (time eq t_a)))

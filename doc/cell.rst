@@ -47,8 +47,11 @@ whose ports (``spice/sram_replica.spice``) copy the read port with mrd's gate on
 row on the row's own wl.
 
 Write. Both steps take place while wl is high. In step 1 wo rises with every bitline driven to
-the complement of its data bit, so the columns that write 1 pull qb low through mr and ma1. When
-the wo replica has fallen below about 0.4 vdd the write drivers swap to the true data, and once
+the complement of its data bit, so the columns that write 1 pull qb low through mr and ma1. wo
+falls once a replica cell in the control, written 1 over a held 0 through the wo replica line,
+has raised its q past mid-supply, because a new 1 whose q is still low when wo falls has mp1
+on, which recharges qb out of its band. When the wo replica line has fallen below about 0.3 vdd
+the write drivers swap to the true data, and once
 both bit replicas are under way wz rises, so the columns that write 0 pull q low through mr and
 ma0.
 Because the last step writes the true data through q, every 0 is written last and no later

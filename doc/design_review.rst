@@ -94,14 +94,12 @@ No.    Severity    Failing case                             Fix                 
                                                                                                        replica 1.95 ns, sen falls 2.60 ns, stored-0
                                                                                                        rbl 0.5 mV. Met.
 13     serious     Write at ss_cold with the whole row set  The first cut's order stays unless the     ``write_mismatch`` and ``macro`` write_time. The
-                   to 1 first: the wo fall kicks every qb   write_mismatch bench shows another         cheaper order was not tried. Write missed at
-                                                                                                       ss_cold (see the failure record), pending.
-                   below vss and each 0 of step 2 fights    faster.
-                   mp0.
+                   to 1 first: the wo fall kicks every qb   write_mismatch bench shows another         cheaper order was not tried. Step 1 now ends on a
+                   below vss and each 0 of step 2 fights    faster.                                    replica cell. Write missed at ss_cold (see the
+                   mp0.                                                                                failure record), pending.
 14     serious     Read energy at tt with every bitline     The detector ends wl_en at once, only sen  ``energy``, with the supply split by block:
-                   discharging: wl falls about 0.3 ns       and pc_b switch across the columns in a    3.67 pJ, missed and pending (see the failure
-                                                                                                       record).
-                   after sen ends, so the read bitlines     read, and precharge waits for wl to fall.
+                   discharging: wl falls about 0.3 ns       and pc_b switch across the columns in a    3.88 pJ on the extracted array, missed and
+                   after sen ends, so the read bitlines     read, and precharge waits for wl to fall.  pending (see the failure record).
                    swing fully.
 15     moderate    A replica driven from wl_en fires in     The detector is enabled by read_run, so    ``macro`` counts a dout change in write and idle
                    writes too, raises sen in a write and    it stays low in writes. sen is a pulse     cycles as a bit error and reads words of both

@@ -112,12 +112,21 @@ No.    Change                                            ss_cold write_ns    Out
                                                                              bitlines were parked
 7      as 1 with a 16 um wr_step pull-down, a p8 write   1.95 ns             ``macro`` 1.87 ns at ss_cold and 1.61 ns
        driver and a p16 wz_en driver                                         at sf_cold, no gain at ss_cold
+8      step 1 ended by a replica cell in the wo          2.97 ns             kept, every new 1 in its band before the
+       replica, written 1 over a held 0 through the                          swap; ``macro`` on the extracted array
+       replica line, its q ending wo in one gate                             2.99 ns at ss_cold, 2.73 ns at sf_cold,
+                                                                             1.80 ns at fs_hot, 1.59 ns at ff_hot
+9      as 8 with a 4 um pull-down in the wo drivers      2.88 ns             kept, the wo line below 0.3 vdd about
+       and their replica                                                     90 ps sooner at ss_cold, 1.72 ns at
+                                                                             fs_hot and 1.51 ns at ff_hot
 =====  ================================================  ==================  ==========================================
 
-Attempt 1 is kept. The write_time and write_mismatch_time rows are listed as pending with
-their figures. What remains is the undershoot of a fresh 0, which sets step 1 and the guard
-that step 1 leaves at fs_hot. A slower wz fall does not remove it, and a replica cell tracks it
-but adds its detection delay.
+Attempts 1, 8 and 9 are kept. The write_time and write_mismatch_time rows are listed as pending
+with their figures. Attempt 8 is the fix of the note "A new 1 cut short on the extracted array"
+below, so its figures and those after it are not comparable with the first seven, whose new 1s
+could be left out of their band (the next note). What sets the write now is the cell itself. A 1 written over a
+fresh 0 turns mp1 off only once q has risen through the weak mp0, about 1.1 ns after wo rises at
+ss_cold, and the swap and step 2 add 0.9 ns and 0.45 ns to that.
 
 Fresh 1 outside its band at fs_hot
 ----------------------------------
@@ -127,8 +136,9 @@ fresh 0 between 0.2 and 0.39 V after step 1, outside its 10% band, so write_ns h
 (``signoff sim signoff/sram16x16.toml write_mismatch --corner fs_hot --samples 20``, schematic,
 values from 1.25 ns, after the standard-threshold read port; 6 of 20 before it). The stored value is right and reads back. At fs the access devices are
 weak against mp1, whose gate is the fresh 0 below vss, so wo falls while q is still low and
-qb is left where ma1 and mr held it. A longer step 1 at fs, which a replica cell would give,
-costs ss_cold the time shown in attempt 4. Not fixed yet.
+qb is left where ma1 and mr held it. The replica cell of attempt 8 now ends step 1, and the same
+run gives every one of the 20 samples a write time, from 1.75 to 1.80 ns with no write error,
+and 2.90 to 3.04 ns at ss_cold (schematic, before the read energy attempts were merged).
 
 Park coupling at sf_cold in the write_mismatch bench
 ----------------------------------------------------
@@ -157,7 +167,8 @@ Row driver edge at ss_cold
 The row line rose from 10% to 90% in 565 ps at ss_cold (``benches/unit/row_decoder.sp`` at
 the ss process, 1.62 V, 0 C), against a block target of 150 ps, with the last driver stage at
 p3/n1.5 um. With the pull-up at 8 um it rises in 211 ps, still above the target, and the read
-access meets the 3 ns stretch target at ss_cold (2.77 ns).
+access meets the 3 ns stretch target at ss_cold (2.77 ns). The power-up leaker on every row
+line brings the rise to 222 ps (see "Row lines during the supply ramp at ss_cold").
 
 Read energy
 -----------
@@ -231,11 +242,73 @@ gates to the wl path alone, so wl fell 109 ps later in a read (1.89 ns after the
 and in a write at tt wl rose 96 to 111 ps after wo (``macro`` with the group enables), which
 shortens the first write step. They were not kept.
 
-The remaining shares are fixed by the column periphery, the cell's row load and the control's
-read section, so the row read_energy stays pending with its figure. The next steps, none of
-them taken, are a smaller wl_en driver and nand3 in the control (together 0.44 pJ), a sense
-inverter with less crossover current, and a precharge level below vdd with the sense trip moved
-to match, which would change both read margins.
+With the drawn array and the write replicas loaded as drawn, the same read took 4.18 pJ. The
+attempts since then were made on the read path alone and are numbered below. Each energy figure
+comes from ``signoff sim signoff/sram16x16.toml energy --corner tt`` on the extracted array,
+with the other words at 1, and the times are from the clock edge:
+
+===========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+Attempt      Registers   Control     Decoder     Columns     Total       sen falls   wl falls
+===========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+0, start     0.15 pJ     1.68 pJ     0.42 pJ     1.93 pJ     4.18 pJ     1.75 ns     1.99 ns
+1            0.15 pJ     1.57 pJ     0.43 pJ     1.94 pJ     4.09 pJ     1.80 ns     2.03 ns
+2            0.15 pJ     1.55 pJ     0.43 pJ     1.75 pJ     3.88 pJ     1.79 ns     2.02 ns
+3            0.15 pJ     1.52 pJ     0.42 pJ     1.59 pJ     3.67 pJ     1.79 ns     2.03 ns
+4            0.15 pJ     1.32 pJ     0.43 pJ     1.49 pJ     failed      none        1.99 ns
+5            0.15 pJ     1.49 pJ     0.43 pJ     1.66 pJ     3.73 pJ     1.78 ns     2.02 ns
+===========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+
+The array's share stays below 0.01 pJ and rbl still falls to -0.03 V in every attempt. The
+margins were taken with ``signoff sim signoff/sram16x16.toml margin --samples 20 --at temp=0
+--at vdd=1.62,1.98`` at ``--corner sf_cold`` and at ``--corner fs_hot`` (schematic, 80 values
+of each margin a corner), where the whole run found the worst stored-0 and stored-1 margins.
+For attempts 2 and 3 the sf_cold run was started without ``--at`` and stopped after its runs
+at 0 C, and the figures come from their logs.
+
+1. The wl_en driver went from p10/n8 to p6/n5 and the read input of the wl_en driver became its
+   own nand3 of p2/n2.5 (``ctl_nand3_read``), where it had shared the p3/n4 nand3 of the wz
+   enable. The control saved 0.11 pJ. wl falls 34 ps later, because the smaller driver pulls
+   wl_en down more slowly. Kept.
+2. The sense inverter (``cio_sense`` and its copy ``ctl_sense``) went from p0.84/n2 to p0.42/n1
+   at the same ratio, which halves its gate load on rbl, its output charge and its crossover
+   current while rbl is precharged. The columns saved 0.19 pJ. In a dc sweep of the inverter
+   alone at 0 C (scratch, not committed) the trip moves from 0.576 to 0.558 V at sf and 1.62 V
+   and from 0.791 to 0.828 V at fs and 1.98 V. With attempts 1 and 2 the worst stored-0 margin is 449 mV at sf_cold and 1.62 V
+   and 667 mV at fs_hot, and the worst stored-1 margin 1119 mV at sf_cold and 870 mV at fs_hot
+   and 1.98 V. Kept.
+3. A precharge level below vdd: an lvt nfet with its gate at vdd between the precharge pfet and
+   rbl (and the same on the replica column), the sense pfet lengthened to 0.35 um so that it
+   draws no static current with its gate at the clamped level, and the read detector changed to
+   p2/p2/n1.5 to trip about 0.2 V under that level. The columns saved a further 0.16 pJ, far
+   less than the third of the rbl share that a level of 1.2 V promises, because the clamp keeps
+   charging rbl by subthreshold current through the idle part of the cycle (rbl of a stored 1
+   was at 1.42 V at sense time at sf_cold and 1.62 V). There the long sense pfet was so slow
+   that the trip ramp found no trip in most columns, which voids their margins, and the valid
+   stored-0 margins of the 20 samples were 274 to 332 mV. The run was stopped after 7
+   samples at 1.98 V, which kept 474 mV and 1245 mV. Reverted.
+4. The nand in front of the sen driver went from ``ctl_nand2_wide`` to ``ctl_nand2`` and the sen
+   driver from p8/n4 to p6/n3. sen never reached mid-supply, so the output latches did not open
+   and dout stayed at 1. Reverted.
+5. The sen driver alone went to p6/n3, with ``ctl_nand2_wide`` kept in front of it. The control
+   saved 0.07 pJ and the columns 0.09 pJ, since the slower sen edges take less crossover current
+   in the 16 sen inverters. At sf_cold and 1.62 V sample 17 left one output latch at 0 under a
+   stored 1 with rbl at 1.64 V, so that margin was void. This is the latch turnover failure of
+   attempt 4 in "Floating lows at 0 C and 1.98 V" below, and the stored-0 margins (worst
+   448 mV) were unchanged. Reverted.
+
+Attempts 1 and 2 are kept and bring the read to 3.88 pJ. With both, ``signoff sim
+signoff/sram16x16.toml macro`` on the extracted array gives no bit errors at ss_cold and
+ff_hot, a read access of 2.65 ns at ss_cold (2.64 ns before) and 1.26 ns at ff_hot, and a write
+time of 3.58 ns at ss_cold and 1.14 ns at ff_hot. The first-gate read takes 0.412 ns at
+ss_cold and 0.329 ns at sf_cold (``first_gate``), and the drawn array's read 0.281 ns at
+ss_cold (``signoff sim signoff/sram_array.toml array_read``). Every read bitline of a stored 0
+still swings fully, because rbl is below 10% of vdd about 160 ps after wl rises while the
+detection, the wl_en fall and the row driver's fall take about 0.5 ns, and the smaller wl_en
+driver makes that slightly longer. The columns took 1.55 pJ on the schematic and 1.93 pJ with
+the drawn array, most of it in that swing. No faster detector can close the gap, so the
+remaining step is a precharge level below vdd that is held by a reference rather than by a
+clamp, with a sense stage whose pull-up does not conduct at that level and still raises its
+output within the sen pulse.
 
 Floating lows at 0 C and 1.98 V
 -------------------------------
@@ -374,15 +447,85 @@ Row lines during the supply ramp at ss_cold
 
 The power-up bench (``benches/power_up.sp``) ramps the supply from 0 V to vdd in 1 us with the
 clock low, every node starting at 0 V, and then writes and reads one word. At ss_cold every wo
-line peaks at 0.183 V against 10% of vdd (0.162 V), so no_row_line_rise is 0 there
-(``signoff sim signoff/sram16x16.toml power_up --corner ss_cold``). Below about 0.9 V at the ss process and 0 C no device conducts enough to hold a node against
-the ramp, so every node of the control sits near half the supply, and the row drivers, whose
-pull-up is more than five times their pull-down, put their lines at about a quarter of it.
-Every node reaches its rail by a supply of 1.05 V, the control comes up idle and the first
-write and read are correct. At ff_hot the peak is 0.118 V and every figure is met. Before the
-one-gate read detector the peaks were 0.179 V at ss_cold, reached as the supply passed 0.75 V,
-and 0.145 V at tt, and a 10 us ramp at ss_cold gave 0.146 V (scratch runs, not committed). Not fixed yet.
-The row power_up_row_lines is listed as pending.
+line peaked at 0.183 V against 10% of vdd (0.162 V), so no_row_line_rise was 0 there
+(``signoff sim signoff/sram16x16.toml power_up --corner ss_cold``). Every node reaches its rail
+by a supply of 1.05 V, the control comes up idle and the first write and read are correct.
+Before the one-gate read detector the peaks were 0.179 V at ss_cold and 0.145 V at tt, and a
+10 us ramp at ss_cold gave 0.146 V (scratch runs, not committed).
+
+With the tree as it stood before the fix the same command gave 0.229 V at ss_cold, on the
+extracted array with the periphery as schematic. A copy of that deck cut at 700 ns, with the
+decoder's inner nodes saved, shows that the lines are set by capacitance, not by the drivers.
+From the first millivolts of the ramp every wo line sits at 31% of the supply, every wz line at
+24% and every wl line at 16%, and lb of every driver at about 60%. These are the shares of each
+node's capacitance that couple to the supply and to nodes that rise with it. No device conducts
+enough to carry the displacement current until the supply passes about 0.8 V at ss and 0 C,
+where the lines fall to 0 V, so a wo line crosses 10% of vdd once the supply passes 0.52 V.
+
+Every row driver (``rdec_drv`` in ``spice/row_decoder.spice``) now has a leaker, a
+low-threshold nfet (``sky130_fd_pr__nfet_01v8_lvt``, w=0.42 um, l=2 um) from its line to vss
+with its gate on vdd. During the ramp its gate sees the whole supply while the drivers' gates
+see fractions of it, so it holds the line from a supply of about 0.45 V at ss and 0 C. In
+operation it only opposes the pull-up of the selected lines, and it draws no standby current
+because every row line is low. The control's replica driver (``ctl_row_driver``) does not carry
+it, so at ss a replica line reaches 50% about 4 ps ahead of a real one.
+
+The sizes below were tried in the ramp-only copy of the ss_cold deck (extracted array), and
+the edges come from ``benches/unit/row_decoder.sp`` at the ss process, 1.62 V and 0 C, with the
+deck rewritten by the ``deck`` function of ``scripts/crossings.py`` and run with ``ngspice -b``
+from the project root (scratch runs, not committed).
+
+==============================  =================  =============  =============
+Leaker                          Peak at ss_cold    wl rise, ss    wl fall, ss
+==============================  =================  =============  =============
+none                            0.229 V            211 ps         322 ps
+nfet_01v8, w=0.42, l=0.5        0.165 V            not run        not run
+nfet_01v8, w=0.42, l=1          0.163 V            not run        not run
+nfet_01v8_lvt, w=0.42, l=1      0.131 V            229 ps         304 ps
+nfet_01v8_lvt, w=0.42, l=2      0.142 V            222 ps         314 ps
+nfet_01v8_lvt, w=0.42, l=4      0.158 V            219 ps         323 ps
+==============================  =================  =============  =============
+
+A standard-threshold leaker starts to hold the line only at about 0.5 V, which is too late. The cost
+does not fall in proportion to the leaker's current, because the channel of the conducting
+device adds its gate capacitance to the line. The l=2 device keeps 20 mV of margin at ss_cold
+for 11 ps of rise. A pfet from vdd to lb with its gate on vss (w=0.42, l=1), meant to bring lb
+up to the supply so that the driver's own pull-down holds the line, left the peak at 0.228 V,
+because lb already sits at 60% of the supply and that pull-down has a standard threshold.
+
+With the leaker every power_up row is met at all five corners
+(``signoff sim signoff/sram16x16.toml power_up --corner C`` for each corner, extracted array):
+
+==========  ===============  ==========  ===============  ===============
+Corner      Row line peak    Limit       Idle at start    Wrong bits
+==========  ===============  ==========  ===============  ===============
+tt          0.127 V          0.180 V     1                0
+ss_cold     0.142 V          0.162 V     1                0
+sf_cold     0.130 V          0.162 V     1                0
+fs_hot      0.131 V          0.198 V     1                0
+ff_hot      0.118 V          0.198 V     1                0
+==========  ===============  ==========  ===============  ===============
+
+The row decoder's unit bench gives the following edges before and after the leaker, at the ss
+process, 1.62 V and 0 C as above, and at tt as committed (``ngspice -b
+benches/unit/row_decoder.sp``):
+
+==============================  =================  =================
+Figure                          ss, 1.62 V, 0 C    tt, 1.8 V, 27 C
+==============================  =================  =================
+wl_en to wl, 50%                184 to 188 ps      122 to 124 ps
+wl rise, 10% to 90%             211 to 222 ps      152 to 159 ps
+wl fall, 90% to 10%             322 to 314 ps      260 to 253 ps
+wo_en to wo, 50%                155 to 159 ps      102 to 104 ps
+Largest glitch on an idle line  0.68 to 0.66 mV    0.64 to 0.62 mV
+==============================  =================  =================
+
+The leaker speeds the fall of every line, including wz, whose fall is kept slow on purpose. The
+wl fall is 8 ps faster at ss, and the wz fall was not measured. The standby current
+at tt is 0.137 uA with the clock low and 0.130 uA with it high
+(``signoff sim signoff/sram16x16.toml standby --corner tt``, extracted array), as before.
+The read energy and the macro, margin and write_mismatch benches have not been run with the
+leaker.
 
 Write replicas against the drawn row lines
 ------------------------------------------
@@ -397,6 +540,66 @@ the drawn lines but the write still misses 1.5 ns. In the control's unit bench a
 that bench's write order fails there. The late storage node of the extracted write has not been
 traced. The row write_time stays pending.
 
+A new 1 cut short on the extracted array
+----------------------------------------
+
+The late storage node of the extracted write was traced with copies of the ``macro`` deck at
+ss_cold and fs_hot that saved every node. Every write but one took 2.00 to 2.20 ns at ss_cold and
+1.24 to 1.33 ns at fs_hot. The exception was the rewrite of word 3, a 1 written over a fresh 0.
+There wo fell while q of the new 1 was still below 0.6 V, so mp1 was still on and recharged qb to
+0.20 V at ss_cold and 0.25 V at fs_hot, above the 10% band. When the bitline of the column rose
+for step 2 it coupled qb up by another 50 to 100 mV. qb then stayed out of its band until park
+and the fall of wl pulled it back (4.38 ns at ss_cold) or until leakage did (7.43 ns at fs_hot).
+The stored value was right. The wo replica ended step 1 by the rise of its own line, which
+follows the row driver's pfet, while the write of a 1 waits for ma1 and mr to overcome mp1 and
+then for mp0 to raise q, so the replica ended step 1 soonest at fs, where the cell is slowest.
+
+The wo replica now carries a copy of the cell written 1 over a held 0 through the replica line
+(attempt 8 above), with the extracted internal wiring of q and qb (1.5 fF each). It is held at 0
+outside step 1, and an inverter near mid-supply on its q ends wo through the nand in front of
+the wo_en driver, in one gate, while the flag latch holds wo off after. The swap waits for the
+replica line below about 0.3 vdd rather than 0.4 vdd, which gives the control's unit bench 21 ps
+between the line at 10% and the start of the swap at ff, 70 C, 1.98 V with high passives, where
+it was 5 ps short, and 42 ps at tt. After the change the macro bench
+(``signoff sim signoff/sram16x16.toml macro --corner C``, extracted array, before the read energy
+attempts 1 and 2 below were merged) gives no bit error and a write of 2.99 ns at ss_cold,
+2.73 ns at sf_cold, 1.80 ns at fs_hot and 1.59 ns at ff_hot. With attempt 9 and the read energy
+attempts merged the same runs give no bit error at any of the five corners and a write of
+2.95 ns at ss_cold, 2.74 ns at sf_cold, 1.97 ns at tt, 1.75 ns at fs_hot and 1.55 ns at ff_hot.
+
+Output latch at mid-supply in the macro's operating point
+----------------------------------------------------------
+
+The one bit error of the macro at ff_hot on the extracted array was not a read. The operating
+point left the output latch of column 10 near mid-supply, with dout10 at 1.71 V, and the latch
+fell to 0 at 1.5 ns, before the first clock edge, so the first cycle's check counted a changed
+dout (a copy of the ``macro`` deck at ff_hot with every node saved and the running error count
+printed after each check). The bench now holds every output latch at 0 through the operating
+point, as the margin bench does.
+
+Runt sen pulse at ff, 70 C and 1.62 V
+-------------------------------------
+
+A clean-clone run of the whole sign-off, after the sense inverter was halved, voided one of the
+400 runs of each margin row: at ff, 70 C and 1.62 V, sample 18, sen peaked at 1.25 V of 1.62 V
+and the bench found no fall of sen through half supply (``margin``, schematic with the extracted
+line wiring, the run's own deck rerun with every node saved). The pulse was the overlap of the detection and its copy through three
+inverters, about 80 ps at that corner. Two of the inverters are now a ``ctl_delay_short`` unit,
+which is slow only on the rising detection, so the pulse is longer at every corner and ends as
+fast as before. The same sample then reaches 1.65 V, and the 20 samples at that point keep
+567 mV and 1012 mV (``signoff sim signoff/sram16x16.toml margin --corner ff_hot --samples 20
+--at temp=70 --at vdd=1.62``, schematic).
+
+Swap found too early in the write_mismatch bench
+------------------------------------------------
+
+Once step 1 ended on the replica cell, the write sequence at ss_cold ran until about 9 ns after
+the clock edge, and wr_step was still rising from the first write when the window of the second
+opened. The bench took the first time wr_step was below half supply in the window as the swap,
+so at ss_cold its handshake margins printed as not found (``signoff sim signoff/sram16x16.toml
+write_mismatch --corner ss_cold --samples 0``, schematic). The swap is now searched only after
+wl has risen in the same window.
+
 Crossing runs
 -------------
 
@@ -404,15 +607,20 @@ Crossing runs
 ff_hot with high passives and at ss_cold with low passives, on the schematic. The blocks hold no
 kit passives, so the last two differ from the plain corners only in the model files.
 
-==========  ======================  ======================  ======================  ======================
-Block       ss, 0 C, 1.98 V         ff, 70 C, 1.62 V        ff_hot, high passives   ss_cold, low passives
-==========  ======================  ======================  ======================  ======================
-control     order kept              order kept              write order broken      order kept
-column_io   output held             output held             output held             output held
-input_regs  no error                no error                no error                no error
-row_decoder glitch 0.7 mV           glitch 0.9 mV           glitch 1.1 mV           glitch 0.7 mV
-==========  ======================  ======================  ======================  ======================
+===========  ======================  ======================  ======================  ======================
+Block        ss, 0 C, 1.98 V         ff, 70 C, 1.62 V        ff_hot, high passives   ss_cold, low passives
+===========  ======================  ======================  ======================  ======================
+control      order kept              order kept              order kept              order kept
+column_io    output held             output held             output held             output held
+input_regs   no error                no error                no error                no error
+row_decoder  glitch 0.7 mV           glitch 0.9 mV           glitch 1.1 mV           glitch 0.7 mV
+===========  ======================  ======================  ======================  ======================
 
-The control's failure at ff_hot is the 5 ps early swap of the note above, with the write
-replicas loaded as drawn. It is listed in ``signoff/pending`` as a part to mend.
+With the write replicas first loaded as drawn, the control's swap started 5 ps before its wo
+replica line was at 10% at ff_hot with high passives, so that write order broke there. Since the
+swap waits for the line below about 0.3 vdd and the wo drivers fall through 4 um (attempts 8
+and 9 of the write), the swap starts 41 ps after the line is at 10% there, 57 ps at ss, 0 C,
+1.98 V, 62 ps at ff, 70 C, 1.62 V and 99 ps at ss_cold with low passives (swap_margin of the
+control's unit bench at each crossing, the same decks as ``make crossings``). The other rows
+come from ``make crossings`` on this revision.
 

@@ -282,6 +282,8 @@ def deck(seq) -> str:
     for w in range(WORDS):
         out.extend(storage_hold(w, start_pattern(w)))
     out.append(SEQUENCER_IDLE.replace("xctl", "xdut.xctl"))
+    out.append("* the output latches start at 0, because the solver can leave one near mid-supply")
+    out.append(".ic " + " ".join(f"v(xdut.xcol{b}.latch)=0" for b in range(BITS)))
     out.append("")
     out.append(".csparam vdd_v={vdd}")
     out.append("")

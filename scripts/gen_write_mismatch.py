@@ -211,7 +211,8 @@ def checks(cell=storage) -> list[str]:
         out.append("let qb_seen = qb_seen + (t_wz lt 1)")
 
         out.append("* handshakes at 10% and 90% of vdd")
-        out.extend(crossing("t_swap", "v(wr_step)", "$half", False, "win", last=False))
+        # after wl rises, since at ss_cold wr_step is still rising from the last write as the window opens
+        out.extend(crossing("t_swap", "v(wr_step)", "$half", False, "(win * (time gt t_wl))", last=False))
         out.append("let after_swap = win * (time gt t_swap)")
         out.extend(crossing("t_wo_low", "v(wo)", "low", False, "win", last=True))
         out.extend(crossing("t_wz_up", "v(wz)", "low", True, "win", last=False))

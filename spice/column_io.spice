@@ -4,8 +4,8 @@
 .subckt cio_sense rbl sense vdd vss
 * a strong low-threshold nfet puts the trip near 0.37 vdd, well below mid-supply, because a
 * stored 0 pulls rbl to vss within the read while a stored 1 droops through its floating low
-xmp sense rbl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmn sense rbl vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp sense rbl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn sense rbl vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends cio_sense
 
 .subckt column_io bl rbl pc_b park wr_step wr_en din sen dout vdd vss

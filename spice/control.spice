@@ -77,12 +77,24 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10
 .ends ctl_enable_drive
 
 * wl_en driver, same load as ctl_enable_drive
+* smaller than ctl_enable_drive because every read charges its gates and drains
 .subckt ctl_nand2_enable a b y vdd vss
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xna y a mid vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xna y a mid vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends ctl_nand2_enable
+
+* read half of the wl_en driver's input, sized to it
+.subckt ctl_nand3_read a b c y vdd vss
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* c nearest the output, for the input that arrives last
+xna low a vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnb mid b low vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xnc y c mid vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+.ends ctl_nand3_read
 
 .subckt ctl_nand2_wide a b y vdd vss
 * drives a ctl_nand2_enable
@@ -156,24 +168,48 @@ xnb y idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 .ends ctl_detect_read
 
 * replica row driver, a copy of the decoder's rdec_drv with sel held on
-.subckt ctl_row_driver en line vdd vss
+.subckt ctl_row_driver en line vdd vss pull_down=1.5
 xpa sel_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xpb sel_b vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xna sel_b en mid vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xnb mid vdd vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpd line sel_b vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnd line sel_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnd line sel_b vss vss sky130_fd_pr__nfet_01v8 w={pull_down} l=0.15 ad={0.29*pull_down} as={0.29*pull_down} pd={2*pull_down+0.58} ps={2*pull_down+0.58}
+xleak line vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends ctl_row_driver
 
-* replica wo line, output high while the line is low
+* replica wo line, with low high while the line is low and flipped high once its replica cell holds a 1
 * one device carries the gates of the row's 16 ma1 with source and drain grounded, so it loads the line
 * at least as much as the real row, whose access nodes sit high in the columns that write 0
-.subckt ctl_wo_replica en low vdd vss
-xdrv en line vdd vss ctl_row_driver
+.subckt ctl_wo_replica en clear low q_low flipped vdd vss
+xdrv en line vdd vss ctl_row_driver pull_down=4
 xgates vss line vss vss sky130_fd_pr__nfet_01v8_lvt w=6.72 l=0.5 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 * wire of a drawn wo line, from the array extraction
 cline line vss 25f
-xdet line low vdd vss ctl_detect_fast
+* line-low detector, trip near 0.3 vdd so that the swap starts only once ma1 is off
+xlp low line vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xln low line vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* replica cell, written 1 over a held 0 through the line
+* a device copy of sram_cell, whose q is not a port, so its sizes must follow the cell's
+* Step 1 must last until the new 1 has turned mp1 off. Ended earlier, mp1 recharges qb to
+* 0.2 to 0.4 v, out of its band, and q rises through the weak mp0 in about 0.6 ns at ss_cold,
+* which no copy of the line's own rise tracks. mr is on the line as wl rises with wo.
+xmp0 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+xmp1 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+xma1 qb line a vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1134 as=0.0588 pd=1.38 ps=0.7
+xmr vss line a vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.145 as=0.14 pd=1.29 ps=1.28
+xmf vss q a a sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0588 as=0.0588 pd=0.7 ps=0.7
+xmrd vss qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.1218 pd=1.12 ps=1.13
+* held at 0 outside step 1, in place of ma0
+xclear q clear vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.14 pd=2.54 ps=1.28
+* internal wiring of a drawn cell
+cq q vss 1.5f
+cqb qb vss 1.5f
+* trip near mid-supply
+xqp q_low q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xqn q_low q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqi q_low flipped vdd vss ctl_inv
 .ends ctl_wo_replica
 
 * replica wz line, output high while the line is low
@@ -212,8 +248,8 @@ cline line vss 14f
 
 * copy of the column's sense inverter, the replica bitline's load and detector
 .subckt ctl_sense rbl sense vdd vss
-xmp sense rbl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmn sense rbl vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp sense rbl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn sense rbl vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ctl_sense
 
 .subckt control clk ce_q we_q rrbl pc_b park wl_en wz_en wo_en wr_step wr_en sen vdd vss
@@ -248,8 +284,9 @@ xrdet rrbl read_run_b detect vdd vss ctl_detect_read
 xrdet1 detect detect_b vdd vss ctl_inv_wide
 
 * sen pulse from the detection, the latches are open only while it is high
-xrd3 detect detect_late_1 vdd vss ctl_inv
-xrd4 detect_late_1 detect_late_2 vdd vss ctl_inv
+* a delay unit rather than two inverters, which left a runt pulse (1.25 v of 1.62 v) at ff,
+* 70 c and 1.62 v with mismatch
+xrd3 detect detect_late_2 vdd vss ctl_delay_short
 xrd5 detect_late_2 detect_late_b vdd vss ctl_inv
 
 * precharge only after wl has fallen and the latches have closed
@@ -265,11 +302,10 @@ xwlat2 write_end write_run_b write_run vdd vss ctl_nor2
 xwd1 write_run write_wl_on vdd vss ctl_delay_short
 xwd2 write_wl_on write_wl_on_b vdd vss ctl_inv
 
-* wo ends once its replica has risen
+* wo ends once its replica cell has flipped
 * the flag is latched so that it holds while the line falls again, and it is cleared only after write_wl_on
-xwor wo_en wo_low vdd vss ctl_wo_replica
-xwol wo_low wo_low_b vdd vss ctl_inv
-xwol1 wo_low_b wo_risen wo_risen_b vdd vss ctl_nor2
+xwor wo_en write_wl_on_b wo_low wo_written_b wo_flipped vdd vss ctl_wo_replica
+xwol1 wo_flipped wo_risen wo_risen_b vdd vss ctl_nor2
 xwol2 write_wl_on_b wo_risen_b wo_risen vdd vss ctl_nor2
 
 * swap after the wo replica is low
@@ -307,10 +343,11 @@ xpc pc_read_b pc_write_b pc_b vdd vss ctl_nand2_drive
 * row enables
 * the detection ends wl_en at once; read_end_b holds it low while read_wl_on falls after
 * read_run, which detect_b follows sooner
-xwlr read_wl_on detect_b read_end_b wl_read_b vdd vss ctl_nand3
+xwlr read_wl_on detect_b read_end_b wl_read_b vdd vss ctl_nand3_read
 xwlw write_wl_on write_wl_off_b wl_write_b vdd vss ctl_nand2_wide
 xwl wl_read_b wl_write_b wl_en vdd vss ctl_nand2_enable
-xwo1 write_wl_on wo_risen_b wo_on_b vdd vss ctl_nand2_wide
+* the replica cell ends wo in one gate, and the flag holds it off after
+xwo1 write_wl_on wo_risen_b wo_written_b wo_on_b vdd vss ctl_nand3
 xwo2 wo_on_b wo_en vdd vss ctl_enable_drive
 xwz1 wz_risen_b down_seen up_seen wz_on_b vdd vss ctl_nand3
 xwz2 wz_on_b wz_en vdd vss ctl_enable_drive

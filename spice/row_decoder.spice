@@ -27,7 +27,7 @@ xt3 x1 x0 p3 vdd vss rdec_and2
 
 .ends rdec_pre
 
-.subckt rdec_drv sel en line vdd vss
+.subckt rdec_drv sel en line vdd vss pull_down=1.5
 
 * gate nand, en nearest the output since it arrives last
 * en pfet sized for the line fall, the sel pfet only acts while en is low
@@ -39,10 +39,16 @@ xmnb s sel vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 p
 
 * final stage, copied by the control block as its row line replica
 * wide pull-up for the timed rise of wl and wz
-* The pull-down stays narrow on purpose: a faster wl fall kicks the access nodes of the row
+* The pull-down of wl and wz stays narrow on purpose: a faster wl fall kicks the access nodes of the row
 * further below ground, and a faster wz fall leaves a written 0 further below ground.
 xmpo line lb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmno line lb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmno line lb vss vss sky130_fd_pr__nfet_01v8 w={pull_down} l=0.15 ad={0.29*pull_down} as={0.29*pull_down} pd={2*pull_down+0.58} ps={2*pull_down+0.58}
+
+* power-up leaker, gate on the supply
+* below about 0.8 v of supply no driver conducts and the array's coupling lifts the line to
+* about 0.3 of the supply. low threshold so it holds the line from about 0.45 v at ss and 0 c,
+* long so it adds only about 10 ps to the rise at ss.
+xmleak line vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends rdec_drv
 
@@ -61,7 +67,8 @@ xmns sel selb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * line drivers
 xdwl sel wl_en wl vdd vss rdec_drv
 xdwz sel wz_en wz vdd vss rdec_drv
-xdwo sel wo_en wo vdd vss rdec_drv
+* wo may fall fast, since its kick lands on the low qb of a new 1 and the swap waits for it
+xdwo sel wo_en wo vdd vss rdec_drv pull_down=4
 
 .ends rdec_row
 

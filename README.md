@@ -29,31 +29,49 @@ its own sign-off, `signoff run signoff/sram_array.toml`, with no DRC error in ei
 LVS match. The macro's `macro`, `energy`, `standby` and `power_up` benches simulate the extracted
 array with the periphery as schematic. The margin, retention, first-gate and write_mismatch
 benches build their columns from the schematic cell and carry the extracted line wiring. Each
-figure below names the run that made it, as `signoff sim signoff/sram16x16.toml BENCH --corner C`
-(written `BENCH at C`) on the commits of this revision.
+figure below comes from the whole `signoff run signoff/sram16x16.toml` or
+`signoff run signoff/sram_array.toml` of `.ci/run` on a clean clone of this revision, and names
+the bench that made it.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| Pattern, whole macro, bit errors | 0 | 0 at ss_cold, sf_cold, tt and fs_hot, 1 at ff_hot (`macro`, extracted) | ff_hot | missed (met at tt) |
-| Read access, clock to dout | 5 ns (stretch 3 ns) | 2.64 ns at ss_cold, 2.27 ns at sf_cold, 1.71 ns at tt (`macro`, extracted) | ss_cold | met, stretch met |
-| Write, wl rise to the last storage node in its band | 1.5 ns | 7.46 ns at fs_hot, 4.50 ns at ss_cold, 3.26 ns at sf_cold, 1.52 ns at tt, 1.16 ns at ff_hot (`macro`, extracted, write replicas loaded as drawn); 1.87 ns at ss_cold on the schematic | fs_hot | missed |
-| Write of one word twice running, 20 samples, errors | 0 | 0 (`write_mismatch`, schematic) | ss_cold, ff_hot, fs_hot | met |
-| Write of one word twice running, 20 samples, time | 1.5 ns | 2.12 ns at ss_cold, 1.34 ns at fs_hot, 1.13 ns at ff_hot (`write_mismatch`, schematic) | ss_cold | missed |
-| Read margin, stored 0 | 150 mV | 516 mV worst of 800 values (`margin`, schematic, extracted line wiring) | sf_cold, 0 C, 1.62 V | met |
-| Read margin, stored 1 | 150 mV | 890 mV worst of 800 values (`margin`, schematic, extracted line wiring) | 0 C, 1.98 V | met |
-| Read energy, every bitline discharging | 2 pJ | 4.18 pJ (`energy` at tt, extracted, clean-clone run) | tt | missed |
-| First gate, stored-0 read bitline 150 mV below trip | 1.5 ns | 0.429 ns and 0.342 ns (`first_gate`, schematic with extracted line wiring, clean-clone run) | ss_cold, sf_cold | met |
-| Drawn array, stored-0 read of the farthest cell, bitline 150 mV below trip | 1.5 ns | 0.294 ns (`signoff run signoff/sram_array.toml`, extracted) | ss_cold | met |
-| Power-up, bit errors in the first read after the first write | 0 | 0 (`power_up`, clean-clone run) | all five corners | met |
-| Power-up, control idle before the first edge | 1 | 1 | all five corners | met |
-| Power-up, no row line above 10% of vdd during the ramp | 1 | 0 at tt, ss_cold and sf_cold (0.183 V on wo at ss_cold), 1 at ff_hot and fs_hot | ss_cold | missed |
-| Standby current, clock stopped low and high | 1 uA | 0.130 and 0.136 uA (`standby`, extracted, clean-clone run) | tt | met |
+| Pattern, whole macro, bit errors | 0 | 0 at all five corners (`macro`, extracted) | every corner | met |
+| Read access, clock to dout | 5 ns (stretch 3 ns) | 2.67 ns at ss_cold, 2.30 ns at sf_cold, 1.73 ns at tt, 1.47 ns at fs_hot, 1.27 ns at ff_hot (`macro`, extracted) | ss_cold | met, stretch met |
+| Write, wl rise to the last storage node in its band | 1.5 ns | 2.95 ns at ss_cold, 2.73 ns at sf_cold, 1.98 ns at tt, 1.75 ns at fs_hot, 1.53 ns at ff_hot (`macro`, extracted) | ss_cold | missed |
+| Write of one word twice running, 20 samples, errors | 0 | 0 in all 60 runs (`write_mismatch`, schematic) | ss_cold, ff_hot, fs_hot | met |
+| Write of one word twice running, 20 samples, time | 1.5 ns | 2.97 ns at ss_cold, 1.75 ns at fs_hot, 1.54 ns at ff_hot (`write_mismatch`, schematic) | ss_cold | missed |
+| Read margin, stored 0 | 150 mV | 445 mV worst of 800 values (`margin`, schematic, extracted line wiring) | sf_cold, 0 C, 1.62 V | met |
+| Read margin, stored 1 | 150 mV | 603 mV worst of 800 values (`margin`, schematic, extracted line wiring) | ss_cold and fs_hot, 0 C, 1.98 V | met |
+| Read energy, every bitline discharging | 2 pJ | 3.88 pJ (`energy`, extracted) | tt | missed |
+| First gate, stored-0 read bitline 150 mV below trip | 1.5 ns | 0.412 ns and 0.329 ns (`first_gate`, schematic with extracted line wiring) | ss_cold, sf_cold | met |
+| Drawn array, stored-0 read of the farthest cell, bitline 150 mV below trip | 1.5 ns | 0.281 ns (`array_read`, extracted) | ss_cold | met |
+| Power-up, bit errors in the first read after the first write | 0 | 0 (`power_up`, extracted) | all five corners | met |
+| Power-up, control idle before the first edge | 1 | 1 (`power_up`, extracted) | all five corners | met |
+| Power-up, no row line above 10% of vdd during the ramp | 1 | 1 at all five corners, peak 0.135 V at ss_cold against 0.162 V (`power_up`, extracted) | ss_cold | met |
+| Standby current, clock stopped low and high | 1 uA | 0.132 and 0.126 uA (`standby`, extracted) | tt | met |
 
-The margins come from the 400 runs of each row in a whole `signoff run` on a clean clone (every
-process corner at 1.62 and 1.98 V and 0 and 70 C, 20 mismatch samples each, two columns a value
-for each stored value). Retention of a stored 0 held in all 40 samples at ff_hot and sf_cold moved to 1.98 V and 70 C,
-with q peaking at 31.9 mV (`retention`). The
-causes of the missed rows, and the attempts at each, are in [the failure notes](doc/failures.rst).
+The margins come from the 400 runs of each row (every process corner at 1.62 and 1.98 V and 0
+and 70 C, 20 mismatch samples each, two columns a value for each stored value). Retention of a
+stored 0 held in all 40 samples at ff_hot and sf_cold moved to 1.98 V and 70 C, with q peaking
+at 31.9 mV (`retention`). The causes of the missed rows, and the attempts at each, are in
+[the failure notes](doc/failures.rst).
+
+The same run took 43 minutes for the macro's benches and 59 minutes in all on 8 cores, running the benches side by side.
+The time of each run below is its wall time there, from its deck being written to its log's
+last line, with the other runs sharing the cores.
+
+| Bench | Runs | Median run | Slowest run |
+|---|---|---|---|
+| `macro` | 5 | 15 min | 18 min (sf_cold) |
+| `margin` | 400 | 13 s | 267 s, an operating point that needed true gmin stepping (sf_cold, 0 C, 1.98 V) |
+| `write_mismatch` | 60 | 16 s | 23 s |
+| `retention` | 40 | 29 s | 39 s |
+| `power_up` | 5 | 120 s | 127 s |
+| `first_gate` | 2 | | 115 s |
+| `energy` | 1 | | 309 s |
+| `standby` | 1 | | 306 s |
+| `array_read` (array alone) | 5 | | 556 s (ff_hot) |
+
 Open rows and parts not built yet are listed in `signoff/pending`.
 
 ## Ports
@@ -84,9 +102,10 @@ Open rows and parts not built yet are listed in `signoff/pending`.
 A read raises the addressed wl with rbl precharged. The replica read column at the far end of the
 rows discharges its own bitline through two ports a row, and its detector, enabled only in reads,
 ends wl_en at once and starts a short sen pulse, during which alone the output latches are open.
-Precharge starts again after wl has fallen. A write raises wl with wo while the bitlines carry the complement data, swaps them to the
-true data once the wo replica has fallen, pulses wz once both bitline replicas have swung, parks the
-bitlines while wl is still high and then lowers wl. The cell record gives the reason for the order.
+Precharge starts again after wl has fallen. A write raises wl with wo while the bitlines carry
+the complement data, ends wo once a replica cell written through the wo replica line holds a 1,
+swaps the bitlines to the true data once that line has fallen, pulses wz once both bitline
+replicas have swung, parks the bitlines while wl is still high and then lowers wl. The cell record gives the reason for the order.
 
 ## Use
 
