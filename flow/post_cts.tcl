@@ -1,0 +1,8 @@
+# port delays again, now against the mean arrival of the tree
+set ::clock_tree_built 1
+source $::env(BIST_SDC_FILE)
+estimate_parasitics -placement
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose
