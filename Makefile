@@ -2,8 +2,13 @@ PYTHON ?= python3
 VENV := .venv
 CONFIG := signoff/sram16x16.toml
 
+BENCH_INCLUDES := benches/macro/hold_state.spice benches/standby/stored_words.spice \
+	benches/margin/columns.spice benches/margin/stored_words.spice \
+	benches/energy/split_macro.spice benches/energy/stored_words.spice \
+	benches/write_mismatch/columns.spice benches/write_mismatch/stored_words.spice
 GENERATED := spice/sram_array.spice benches/macro.sp benches/standby.sp benches/margin.sp \
-	benches/retention.sp benches/energy.sp benches/power_up.sp benches/write_mismatch.sp
+	benches/retention.sp benches/energy.sp benches/power_up.sp benches/write_mismatch.sp \
+	$(BENCH_INCLUDES)
 
 .PHONY: all generate layout macro signoff check clean floating-lows crossings
 
@@ -14,7 +19,10 @@ generate: $(GENERATED)
 spice/sram_array.spice: scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py -o $@
 
-benches/macro.sp benches/standby.sp benches/margin.sp benches/retention.sp &: scripts/gen_benches.py
+# the macro bench follows its pattern and start state in benches/macro
+benches/macro.sp benches/standby.sp benches/margin.sp benches/retention.sp benches/macro/hold_state.spice \
+		benches/standby/stored_words.spice benches/margin/columns.spice benches/margin/stored_words.spice &: \
+		scripts/gen_benches.py scripts/macro_pattern.py benches/macro/pattern.vec benches/macro/start.vec
 	$(PYTHON) scripts/gen_benches.py --folder benches
 
 layout: build/sram_array.gds
@@ -23,11 +31,13 @@ build/sram_array.gds: layout/sram_array.py scripts/gen_array.py
 	$(PYTHON) layout/sram_array.py -o $@
 
 # the energy bench copies the macro's netlist with its supply split by block
-benches/energy.sp benches/power_up.sp &: scripts/gen_energy.py scripts/gen_benches.py spice/sram16x16.spice
+benches/energy.sp benches/power_up.sp benches/energy/split_macro.spice benches/energy/stored_words.spice &: \
+		scripts/gen_energy.py scripts/gen_benches.py scripts/macro_pattern.py spice/sram16x16.spice
 	$(PYTHON) scripts/gen_energy.py --folder benches
 
-benches/write_mismatch.sp: scripts/gen_write_mismatch.py scripts/gen_benches.py scripts/gen_array.py
-	$(PYTHON) scripts/gen_write_mismatch.py -o $@
+benches/write_mismatch.sp benches/write_mismatch/columns.spice benches/write_mismatch/stored_words.spice &: \
+		scripts/gen_write_mismatch.py scripts/gen_benches.py scripts/macro_pattern.py scripts/gen_array.py
+	$(PYTHON) scripts/gen_write_mismatch.py -o benches/write_mismatch.sp
 
 # the whole macro writes and reads its pattern at the typical corner, on the extracted array
 macro: generate layout

@@ -63,105 +63,8 @@ xcol3 bl3 rbl3 pc_b park wr_step wr_en 0 sen dout3 vdd 0 column_io
 xload3 dout3 0 0 vdd vdd load3 sky130_fd_sc_hd__buf_2
 cload3 dout3 0 5f
 
-* columns with cells
-xr0c0 0 0 0 bl0 rbl0 vdd 0 sram_cell
-xr1c0 0 0 0 bl0 rbl0 vdd 0 sram_cell
-xr2c0 0 0 0 bl0 rbl0 vdd 0 sram_cell
-xr3c0 0 0 0 bl0 rbl0 vdd 0 sram_cell
-xr4c0 0 0 0 bl0 rbl0 vdd 0 sram_cell
-xr5c0 wl wz wo bl0 rbl0 vdd 0 sram_cell
-xr6c0 0 0 0 bl0 rbl0 vdd 0 sram_cell
-xr7c0 0 0 0 bl0 rbl0 vdd 0 sram_cell
-xr8c0 0 0 0 bl0 rbl0 vdd 0 sram_cell
-xr9c0 0 0 0 bl0 rbl0 vdd 0 sram_cell
-xr10c0 0 0 0 bl0 rbl0 vdd 0 sram_cell
-xr11c0 0 0 0 bl0 rbl0 vdd 0 sram_cell
-xr12c0 0 0 0 bl0 rbl0 vdd 0 sram_cell
-xr13c0 0 0 0 bl0 rbl0 vdd 0 sram_cell
-xr14c0 0 0 0 bl0 rbl0 vdd 0 sram_cell
-xr15c0 0 0 0 bl0 rbl0 vdd 0 sram_cell
-xr0c1 0 0 0 bl1 rbl1 vdd 0 sram_cell
-xr1c1 0 0 0 bl1 rbl1 vdd 0 sram_cell
-xr2c1 0 0 0 bl1 rbl1 vdd 0 sram_cell
-xr3c1 0 0 0 bl1 rbl1 vdd 0 sram_cell
-xr4c1 0 0 0 bl1 rbl1 vdd 0 sram_cell
-xr5c1 wl wz wo bl1 rbl1 vdd 0 sram_cell
-xr6c1 0 0 0 bl1 rbl1 vdd 0 sram_cell
-xr7c1 0 0 0 bl1 rbl1 vdd 0 sram_cell
-xr8c1 0 0 0 bl1 rbl1 vdd 0 sram_cell
-xr9c1 0 0 0 bl1 rbl1 vdd 0 sram_cell
-xr10c1 0 0 0 bl1 rbl1 vdd 0 sram_cell
-xr11c1 0 0 0 bl1 rbl1 vdd 0 sram_cell
-xr12c1 0 0 0 bl1 rbl1 vdd 0 sram_cell
-xr13c1 0 0 0 bl1 rbl1 vdd 0 sram_cell
-xr14c1 0 0 0 bl1 rbl1 vdd 0 sram_cell
-xr15c1 0 0 0 bl1 rbl1 vdd 0 sram_cell
-xr0c2 0 0 0 bl2 rbl2 vdd 0 sram_cell
-xr1c2 0 0 0 bl2 rbl2 vdd 0 sram_cell
-xr2c2 0 0 0 bl2 rbl2 vdd 0 sram_cell
-xr3c2 0 0 0 bl2 rbl2 vdd 0 sram_cell
-xr4c2 0 0 0 bl2 rbl2 vdd 0 sram_cell
-xr5c2 wl wz wo bl2 rbl2 vdd 0 sram_cell
-xr6c2 0 0 0 bl2 rbl2 vdd 0 sram_cell
-xr7c2 0 0 0 bl2 rbl2 vdd 0 sram_cell
-xr8c2 0 0 0 bl2 rbl2 vdd 0 sram_cell
-xr9c2 0 0 0 bl2 rbl2 vdd 0 sram_cell
-xr10c2 0 0 0 bl2 rbl2 vdd 0 sram_cell
-xr11c2 0 0 0 bl2 rbl2 vdd 0 sram_cell
-xr12c2 0 0 0 bl2 rbl2 vdd 0 sram_cell
-xr13c2 0 0 0 bl2 rbl2 vdd 0 sram_cell
-xr14c2 0 0 0 bl2 rbl2 vdd 0 sram_cell
-xr15c2 0 0 0 bl2 rbl2 vdd 0 sram_cell
-xr0c3 0 0 0 bl3 rbl3 vdd 0 sram_cell
-xr1c3 0 0 0 bl3 rbl3 vdd 0 sram_cell
-xr2c3 0 0 0 bl3 rbl3 vdd 0 sram_cell
-xr3c3 0 0 0 bl3 rbl3 vdd 0 sram_cell
-xr4c3 0 0 0 bl3 rbl3 vdd 0 sram_cell
-xr5c3 wl wz wo bl3 rbl3 vdd 0 sram_cell
-xr6c3 0 0 0 bl3 rbl3 vdd 0 sram_cell
-xr7c3 0 0 0 bl3 rbl3 vdd 0 sram_cell
-xr8c3 0 0 0 bl3 rbl3 vdd 0 sram_cell
-xr9c3 0 0 0 bl3 rbl3 vdd 0 sram_cell
-xr10c3 0 0 0 bl3 rbl3 vdd 0 sram_cell
-xr11c3 0 0 0 bl3 rbl3 vdd 0 sram_cell
-xr12c3 0 0 0 bl3 rbl3 vdd 0 sram_cell
-xr13c3 0 0 0 bl3 rbl3 vdd 0 sram_cell
-xr14c3 0 0 0 bl3 rbl3 vdd 0 sram_cell
-xr15c3 0 0 0 bl3 rbl3 vdd 0 sram_cell
-
-* replica read column
-xr0p0 0 rrbl vdd 0 sram_replica
-xr0p1 0 rrbl vdd 0 sram_replica
-xr1p0 0 rrbl vdd 0 sram_replica
-xr1p1 0 rrbl vdd 0 sram_replica
-xr2p0 0 rrbl vdd 0 sram_replica
-xr2p1 0 rrbl vdd 0 sram_replica
-xr3p0 0 rrbl vdd 0 sram_replica
-xr3p1 0 rrbl vdd 0 sram_replica
-xr4p0 0 rrbl vdd 0 sram_replica
-xr4p1 0 rrbl vdd 0 sram_replica
-xr5p0 wl rrbl vdd 0 sram_replica
-xr5p1 wl rrbl vdd 0 sram_replica
-xr6p0 0 rrbl vdd 0 sram_replica
-xr6p1 0 rrbl vdd 0 sram_replica
-xr7p0 0 rrbl vdd 0 sram_replica
-xr7p1 0 rrbl vdd 0 sram_replica
-xr8p0 0 rrbl vdd 0 sram_replica
-xr8p1 0 rrbl vdd 0 sram_replica
-xr9p0 0 rrbl vdd 0 sram_replica
-xr9p1 0 rrbl vdd 0 sram_replica
-xr10p0 0 rrbl vdd 0 sram_replica
-xr10p1 0 rrbl vdd 0 sram_replica
-xr11p0 0 rrbl vdd 0 sram_replica
-xr11p1 0 rrbl vdd 0 sram_replica
-xr12p0 0 rrbl vdd 0 sram_replica
-xr12p1 0 rrbl vdd 0 sram_replica
-xr13p0 0 rrbl vdd 0 sram_replica
-xr13p1 0 rrbl vdd 0 sram_replica
-xr14p0 0 rrbl vdd 0 sram_replica
-xr14p1 0 rrbl vdd 0 sram_replica
-xr15p0 0 rrbl vdd 0 sram_replica
-xr15p1 0 rrbl vdd 0 sram_replica
+* columns with cells, and the replica read column
+.include $ROOT/benches/margin/columns.spice
 crrbl rrbl 0 20.8f
 
 * the other columns as loads, and the wires of the array and macro
@@ -192,134 +95,7 @@ rforce3 force rbl3 1e12
 * stored words: the operating point holds each high node at vdd, where its on pfet
 * keeps it, and settles the floating low and the access node to their leakage-held
 * levels; nodesets alone let the solver fall into a state with both nodes high
-.ic v(xr0c0.q)={vdd}
-.nodeset v(xr0c0.qb)=0 v(xr0c0.a)=0
-.ic v(xr1c0.q)={vdd}
-.nodeset v(xr1c0.qb)=0 v(xr1c0.a)=0
-.ic v(xr2c0.q)={vdd}
-.nodeset v(xr2c0.qb)=0 v(xr2c0.a)=0
-.ic v(xr3c0.q)={vdd}
-.nodeset v(xr3c0.qb)=0 v(xr3c0.a)=0
-.ic v(xr4c0.q)={vdd}
-.nodeset v(xr4c0.qb)=0 v(xr4c0.a)=0
-.ic v(xr5c0.qb)={vdd}
-.nodeset v(xr5c0.q)=0 v(xr5c0.a)=0
-.ic v(xr6c0.q)={vdd}
-.nodeset v(xr6c0.qb)=0 v(xr6c0.a)=0
-.ic v(xr7c0.q)={vdd}
-.nodeset v(xr7c0.qb)=0 v(xr7c0.a)=0
-.ic v(xr8c0.q)={vdd}
-.nodeset v(xr8c0.qb)=0 v(xr8c0.a)=0
-.ic v(xr9c0.q)={vdd}
-.nodeset v(xr9c0.qb)=0 v(xr9c0.a)=0
-.ic v(xr10c0.q)={vdd}
-.nodeset v(xr10c0.qb)=0 v(xr10c0.a)=0
-.ic v(xr11c0.q)={vdd}
-.nodeset v(xr11c0.qb)=0 v(xr11c0.a)=0
-.ic v(xr12c0.q)={vdd}
-.nodeset v(xr12c0.qb)=0 v(xr12c0.a)=0
-.ic v(xr13c0.q)={vdd}
-.nodeset v(xr13c0.qb)=0 v(xr13c0.a)=0
-.ic v(xr14c0.q)={vdd}
-.nodeset v(xr14c0.qb)=0 v(xr14c0.a)=0
-.ic v(xr15c0.q)={vdd}
-.nodeset v(xr15c0.qb)=0 v(xr15c0.a)=0
-.ic v(xr0c1.qb)={vdd}
-.nodeset v(xr0c1.q)=0 v(xr0c1.a)=0
-.ic v(xr1c1.qb)={vdd}
-.nodeset v(xr1c1.q)=0 v(xr1c1.a)=0
-.ic v(xr2c1.qb)={vdd}
-.nodeset v(xr2c1.q)=0 v(xr2c1.a)=0
-.ic v(xr3c1.qb)={vdd}
-.nodeset v(xr3c1.q)=0 v(xr3c1.a)=0
-.ic v(xr4c1.qb)={vdd}
-.nodeset v(xr4c1.q)=0 v(xr4c1.a)=0
-.ic v(xr5c1.q)={vdd}
-.nodeset v(xr5c1.qb)=0 v(xr5c1.a)=0
-.ic v(xr6c1.qb)={vdd}
-.nodeset v(xr6c1.q)=0 v(xr6c1.a)=0
-.ic v(xr7c1.qb)={vdd}
-.nodeset v(xr7c1.q)=0 v(xr7c1.a)=0
-.ic v(xr8c1.qb)={vdd}
-.nodeset v(xr8c1.q)=0 v(xr8c1.a)=0
-.ic v(xr9c1.qb)={vdd}
-.nodeset v(xr9c1.q)=0 v(xr9c1.a)=0
-.ic v(xr10c1.qb)={vdd}
-.nodeset v(xr10c1.q)=0 v(xr10c1.a)=0
-.ic v(xr11c1.qb)={vdd}
-.nodeset v(xr11c1.q)=0 v(xr11c1.a)=0
-.ic v(xr12c1.qb)={vdd}
-.nodeset v(xr12c1.q)=0 v(xr12c1.a)=0
-.ic v(xr13c1.qb)={vdd}
-.nodeset v(xr13c1.q)=0 v(xr13c1.a)=0
-.ic v(xr14c1.qb)={vdd}
-.nodeset v(xr14c1.q)=0 v(xr14c1.a)=0
-.ic v(xr15c1.qb)={vdd}
-.nodeset v(xr15c1.q)=0 v(xr15c1.a)=0
-.ic v(xr0c2.qb)={vdd}
-.nodeset v(xr0c2.q)=0 v(xr0c2.a)=0
-.ic v(xr1c2.qb)={vdd}
-.nodeset v(xr1c2.q)=0 v(xr1c2.a)=0
-.ic v(xr2c2.qb)={vdd}
-.nodeset v(xr2c2.q)=0 v(xr2c2.a)=0
-.ic v(xr3c2.qb)={vdd}
-.nodeset v(xr3c2.q)=0 v(xr3c2.a)=0
-.ic v(xr4c2.qb)={vdd}
-.nodeset v(xr4c2.q)=0 v(xr4c2.a)=0
-.ic v(xr5c2.qb)={vdd}
-.nodeset v(xr5c2.q)=0 v(xr5c2.a)=0
-.ic v(xr6c2.qb)={vdd}
-.nodeset v(xr6c2.q)=0 v(xr6c2.a)=0
-.ic v(xr7c2.qb)={vdd}
-.nodeset v(xr7c2.q)=0 v(xr7c2.a)=0
-.ic v(xr8c2.qb)={vdd}
-.nodeset v(xr8c2.q)=0 v(xr8c2.a)=0
-.ic v(xr9c2.qb)={vdd}
-.nodeset v(xr9c2.q)=0 v(xr9c2.a)=0
-.ic v(xr10c2.qb)={vdd}
-.nodeset v(xr10c2.q)=0 v(xr10c2.a)=0
-.ic v(xr11c2.qb)={vdd}
-.nodeset v(xr11c2.q)=0 v(xr11c2.a)=0
-.ic v(xr12c2.qb)={vdd}
-.nodeset v(xr12c2.q)=0 v(xr12c2.a)=0
-.ic v(xr13c2.qb)={vdd}
-.nodeset v(xr13c2.q)=0 v(xr13c2.a)=0
-.ic v(xr14c2.qb)={vdd}
-.nodeset v(xr14c2.q)=0 v(xr14c2.a)=0
-.ic v(xr15c2.qb)={vdd}
-.nodeset v(xr15c2.q)=0 v(xr15c2.a)=0
-.ic v(xr0c3.q)={vdd}
-.nodeset v(xr0c3.qb)=0 v(xr0c3.a)=0
-.ic v(xr1c3.q)={vdd}
-.nodeset v(xr1c3.qb)=0 v(xr1c3.a)=0
-.ic v(xr2c3.q)={vdd}
-.nodeset v(xr2c3.qb)=0 v(xr2c3.a)=0
-.ic v(xr3c3.q)={vdd}
-.nodeset v(xr3c3.qb)=0 v(xr3c3.a)=0
-.ic v(xr4c3.q)={vdd}
-.nodeset v(xr4c3.qb)=0 v(xr4c3.a)=0
-.ic v(xr5c3.q)={vdd}
-.nodeset v(xr5c3.qb)=0 v(xr5c3.a)=0
-.ic v(xr6c3.q)={vdd}
-.nodeset v(xr6c3.qb)=0 v(xr6c3.a)=0
-.ic v(xr7c3.q)={vdd}
-.nodeset v(xr7c3.qb)=0 v(xr7c3.a)=0
-.ic v(xr8c3.q)={vdd}
-.nodeset v(xr8c3.qb)=0 v(xr8c3.a)=0
-.ic v(xr9c3.q)={vdd}
-.nodeset v(xr9c3.qb)=0 v(xr9c3.a)=0
-.ic v(xr10c3.q)={vdd}
-.nodeset v(xr10c3.qb)=0 v(xr10c3.a)=0
-.ic v(xr11c3.q)={vdd}
-.nodeset v(xr11c3.qb)=0 v(xr11c3.a)=0
-.ic v(xr12c3.q)={vdd}
-.nodeset v(xr12c3.qb)=0 v(xr12c3.a)=0
-.ic v(xr13c3.q)={vdd}
-.nodeset v(xr13c3.qb)=0 v(xr13c3.a)=0
-.ic v(xr14c3.q)={vdd}
-.nodeset v(xr14c3.qb)=0 v(xr14c3.a)=0
-.ic v(xr15c3.q)={vdd}
-.nodeset v(xr15c3.qb)=0 v(xr15c3.a)=0
+.include $ROOT/benches/margin/stored_words.spice
 .ic v(xctl.read_run)=0 v(xctl.read_run_b)={vdd} v(xctl.write_run)=0 v(xctl.write_run_b)={vdd} v(xctl.wo_risen)=0 v(xctl.wo_risen_b)={vdd} v(xctl.wz_risen)=0 v(xctl.wz_risen_b)={vdd}
 * the flops hold what their inputs give, and the output latches hold 0
 .ic v(xffce.s)={0*vdd} v(xffwe.s)={1*vdd} v(xffa0.s)={0*vdd} v(xffa1.s)={1*vdd} v(xffa2.s)={0*vdd} v(xffa3.s)={1*vdd}

@@ -105,150 +105,13 @@ let high_band = 0.9*vdd_v
 let before = time lt 1011.900e-9
 let risen = 48
 let row_line_peak_v = 0
-let peak = vecmax(v(xdut.wl0) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wz0) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wo0) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wl1) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wz1) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wo1) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wl2) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wz2) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wo2) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wl3) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wz3) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wo3) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wl4) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wz4) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wo4) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wl5) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wz5) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wo5) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wl6) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wz6) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wo6) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wl7) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wz7) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wo7) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wl8) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wz8) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wo8) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wl9) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wz9) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wo9) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wl10) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wz10) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wo10) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wl11) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wz11) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wo11) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wl12) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wz12) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wo12) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wl13) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wz13) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wo13) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wl14) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wz14) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wo14) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wl15) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wz15) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
-let peak = vecmax(v(xdut.wo15) * before)
-let risen = risen - 1 + (peak gt low_band)
-let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach line wl wz wo
+    let peak = vecmax(v(xdut.{$line}{$r}) * before)
+    let risen = risen - 1 + (peak gt low_band)
+    let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
+  end
+end
 let no_row_line_rise = 0
 let no_row_line_rise = risen eq 0
 

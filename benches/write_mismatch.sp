@@ -70,89 +70,8 @@ xcol2 bl2 rbl2 pc_b park wr_step wr_en d2_q sen dout2 vdd 0 column_io
 xload2 dout2 0 0 vdd vdd load2 sky130_fd_sc_hd__buf_2
 cload2 dout2 0 5f
 
-* columns with cells
-xr0c0 0 0 0 bl0 rbl0 vdd 0 sram_cell
-xr1c0 0 0 0 bl0 rbl0 vdd 0 sram_cell
-xr2c0 0 0 0 bl0 rbl0 vdd 0 sram_cell
-xr3c0 0 0 0 bl0 rbl0 vdd 0 sram_cell
-xr4c0 0 0 0 bl0 rbl0 vdd 0 sram_cell
-xr5c0 0 0 0 bl0 rbl0 vdd 0 sram_cell
-xr6c0 0 0 0 bl0 rbl0 vdd 0 sram_cell
-xr7c0 0 0 0 bl0 rbl0 vdd 0 sram_cell
-xr8c0 0 0 0 bl0 rbl0 vdd 0 sram_cell
-xr9c0 wl wz wo bl0 rbl0 vdd 0 sram_cell
-xr10c0 0 0 0 bl0 rbl0 vdd 0 sram_cell
-xr11c0 0 0 0 bl0 rbl0 vdd 0 sram_cell
-xr12c0 0 0 0 bl0 rbl0 vdd 0 sram_cell
-xr13c0 0 0 0 bl0 rbl0 vdd 0 sram_cell
-xr14c0 0 0 0 bl0 rbl0 vdd 0 sram_cell
-xr15c0 0 0 0 bl0 rbl0 vdd 0 sram_cell
-xr0c1 0 0 0 bl1 rbl1 vdd 0 sram_cell
-xr1c1 0 0 0 bl1 rbl1 vdd 0 sram_cell
-xr2c1 0 0 0 bl1 rbl1 vdd 0 sram_cell
-xr3c1 0 0 0 bl1 rbl1 vdd 0 sram_cell
-xr4c1 0 0 0 bl1 rbl1 vdd 0 sram_cell
-xr5c1 0 0 0 bl1 rbl1 vdd 0 sram_cell
-xr6c1 0 0 0 bl1 rbl1 vdd 0 sram_cell
-xr7c1 0 0 0 bl1 rbl1 vdd 0 sram_cell
-xr8c1 0 0 0 bl1 rbl1 vdd 0 sram_cell
-xr9c1 wl wz wo bl1 rbl1 vdd 0 sram_cell
-xr10c1 0 0 0 bl1 rbl1 vdd 0 sram_cell
-xr11c1 0 0 0 bl1 rbl1 vdd 0 sram_cell
-xr12c1 0 0 0 bl1 rbl1 vdd 0 sram_cell
-xr13c1 0 0 0 bl1 rbl1 vdd 0 sram_cell
-xr14c1 0 0 0 bl1 rbl1 vdd 0 sram_cell
-xr15c1 0 0 0 bl1 rbl1 vdd 0 sram_cell
-xr0c2 0 0 0 bl2 rbl2 vdd 0 sram_cell
-xr1c2 0 0 0 bl2 rbl2 vdd 0 sram_cell
-xr2c2 0 0 0 bl2 rbl2 vdd 0 sram_cell
-xr3c2 0 0 0 bl2 rbl2 vdd 0 sram_cell
-xr4c2 0 0 0 bl2 rbl2 vdd 0 sram_cell
-xr5c2 0 0 0 bl2 rbl2 vdd 0 sram_cell
-xr6c2 0 0 0 bl2 rbl2 vdd 0 sram_cell
-xr7c2 0 0 0 bl2 rbl2 vdd 0 sram_cell
-xr8c2 0 0 0 bl2 rbl2 vdd 0 sram_cell
-xr9c2 wl wz wo bl2 rbl2 vdd 0 sram_cell
-xr10c2 0 0 0 bl2 rbl2 vdd 0 sram_cell
-xr11c2 0 0 0 bl2 rbl2 vdd 0 sram_cell
-xr12c2 0 0 0 bl2 rbl2 vdd 0 sram_cell
-xr13c2 0 0 0 bl2 rbl2 vdd 0 sram_cell
-xr14c2 0 0 0 bl2 rbl2 vdd 0 sram_cell
-xr15c2 0 0 0 bl2 rbl2 vdd 0 sram_cell
-
-* replica read column
-xr0p0 0 rrbl vdd 0 sram_replica
-xr0p1 0 rrbl vdd 0 sram_replica
-xr1p0 0 rrbl vdd 0 sram_replica
-xr1p1 0 rrbl vdd 0 sram_replica
-xr2p0 0 rrbl vdd 0 sram_replica
-xr2p1 0 rrbl vdd 0 sram_replica
-xr3p0 0 rrbl vdd 0 sram_replica
-xr3p1 0 rrbl vdd 0 sram_replica
-xr4p0 0 rrbl vdd 0 sram_replica
-xr4p1 0 rrbl vdd 0 sram_replica
-xr5p0 0 rrbl vdd 0 sram_replica
-xr5p1 0 rrbl vdd 0 sram_replica
-xr6p0 0 rrbl vdd 0 sram_replica
-xr6p1 0 rrbl vdd 0 sram_replica
-xr7p0 0 rrbl vdd 0 sram_replica
-xr7p1 0 rrbl vdd 0 sram_replica
-xr8p0 0 rrbl vdd 0 sram_replica
-xr8p1 0 rrbl vdd 0 sram_replica
-xr9p0 wl rrbl vdd 0 sram_replica
-xr9p1 wl rrbl vdd 0 sram_replica
-xr10p0 0 rrbl vdd 0 sram_replica
-xr10p1 0 rrbl vdd 0 sram_replica
-xr11p0 0 rrbl vdd 0 sram_replica
-xr11p1 0 rrbl vdd 0 sram_replica
-xr12p0 0 rrbl vdd 0 sram_replica
-xr12p1 0 rrbl vdd 0 sram_replica
-xr13p0 0 rrbl vdd 0 sram_replica
-xr13p1 0 rrbl vdd 0 sram_replica
-xr14p0 0 rrbl vdd 0 sram_replica
-xr14p1 0 rrbl vdd 0 sram_replica
-xr15p0 0 rrbl vdd 0 sram_replica
-xr15p1 0 rrbl vdd 0 sram_replica
+* columns with cells, and the replica read column
+.include $ROOT/benches/write_mismatch/columns.spice
 crrbl rrbl 0 10f
 
 * the other columns as loads, and the wires of the array and macro
@@ -173,54 +92,7 @@ cpark park 0 33.4f
 
 * stored words at power-up; the run starts from these with uic, so no operating point
 * is solved and none can fall back to a transient one
-.ic v(xr0c0.q)={1*vdd} v(xr0c0.qb)={0*vdd} v(xr0c0.a)=0
-.ic v(xr1c0.q)={1*vdd} v(xr1c0.qb)={0*vdd} v(xr1c0.a)=0
-.ic v(xr2c0.q)={1*vdd} v(xr2c0.qb)={0*vdd} v(xr2c0.a)=0
-.ic v(xr3c0.q)={1*vdd} v(xr3c0.qb)={0*vdd} v(xr3c0.a)=0
-.ic v(xr4c0.q)={1*vdd} v(xr4c0.qb)={0*vdd} v(xr4c0.a)=0
-.ic v(xr5c0.q)={1*vdd} v(xr5c0.qb)={0*vdd} v(xr5c0.a)=0
-.ic v(xr6c0.q)={1*vdd} v(xr6c0.qb)={0*vdd} v(xr6c0.a)=0
-.ic v(xr7c0.q)={1*vdd} v(xr7c0.qb)={0*vdd} v(xr7c0.a)=0
-.ic v(xr8c0.q)={1*vdd} v(xr8c0.qb)={0*vdd} v(xr8c0.a)=0
-.ic v(xr9c0.q)={1*vdd} v(xr9c0.qb)={0*vdd} v(xr9c0.a)=0
-.ic v(xr10c0.q)={1*vdd} v(xr10c0.qb)={0*vdd} v(xr10c0.a)=0
-.ic v(xr11c0.q)={1*vdd} v(xr11c0.qb)={0*vdd} v(xr11c0.a)=0
-.ic v(xr12c0.q)={1*vdd} v(xr12c0.qb)={0*vdd} v(xr12c0.a)=0
-.ic v(xr13c0.q)={1*vdd} v(xr13c0.qb)={0*vdd} v(xr13c0.a)=0
-.ic v(xr14c0.q)={1*vdd} v(xr14c0.qb)={0*vdd} v(xr14c0.a)=0
-.ic v(xr15c0.q)={1*vdd} v(xr15c0.qb)={0*vdd} v(xr15c0.a)=0
-.ic v(xr0c1.q)={0*vdd} v(xr0c1.qb)={1*vdd} v(xr0c1.a)=0
-.ic v(xr1c1.q)={0*vdd} v(xr1c1.qb)={1*vdd} v(xr1c1.a)=0
-.ic v(xr2c1.q)={0*vdd} v(xr2c1.qb)={1*vdd} v(xr2c1.a)=0
-.ic v(xr3c1.q)={0*vdd} v(xr3c1.qb)={1*vdd} v(xr3c1.a)=0
-.ic v(xr4c1.q)={0*vdd} v(xr4c1.qb)={1*vdd} v(xr4c1.a)=0
-.ic v(xr5c1.q)={0*vdd} v(xr5c1.qb)={1*vdd} v(xr5c1.a)=0
-.ic v(xr6c1.q)={0*vdd} v(xr6c1.qb)={1*vdd} v(xr6c1.a)=0
-.ic v(xr7c1.q)={0*vdd} v(xr7c1.qb)={1*vdd} v(xr7c1.a)=0
-.ic v(xr8c1.q)={0*vdd} v(xr8c1.qb)={1*vdd} v(xr8c1.a)=0
-.ic v(xr9c1.q)={0*vdd} v(xr9c1.qb)={1*vdd} v(xr9c1.a)=0
-.ic v(xr10c1.q)={0*vdd} v(xr10c1.qb)={1*vdd} v(xr10c1.a)=0
-.ic v(xr11c1.q)={0*vdd} v(xr11c1.qb)={1*vdd} v(xr11c1.a)=0
-.ic v(xr12c1.q)={0*vdd} v(xr12c1.qb)={1*vdd} v(xr12c1.a)=0
-.ic v(xr13c1.q)={0*vdd} v(xr13c1.qb)={1*vdd} v(xr13c1.a)=0
-.ic v(xr14c1.q)={0*vdd} v(xr14c1.qb)={1*vdd} v(xr14c1.a)=0
-.ic v(xr15c1.q)={0*vdd} v(xr15c1.qb)={1*vdd} v(xr15c1.a)=0
-.ic v(xr0c2.q)={1*vdd} v(xr0c2.qb)={0*vdd} v(xr0c2.a)=0
-.ic v(xr1c2.q)={1*vdd} v(xr1c2.qb)={0*vdd} v(xr1c2.a)=0
-.ic v(xr2c2.q)={1*vdd} v(xr2c2.qb)={0*vdd} v(xr2c2.a)=0
-.ic v(xr3c2.q)={1*vdd} v(xr3c2.qb)={0*vdd} v(xr3c2.a)=0
-.ic v(xr4c2.q)={1*vdd} v(xr4c2.qb)={0*vdd} v(xr4c2.a)=0
-.ic v(xr5c2.q)={1*vdd} v(xr5c2.qb)={0*vdd} v(xr5c2.a)=0
-.ic v(xr6c2.q)={1*vdd} v(xr6c2.qb)={0*vdd} v(xr6c2.a)=0
-.ic v(xr7c2.q)={1*vdd} v(xr7c2.qb)={0*vdd} v(xr7c2.a)=0
-.ic v(xr8c2.q)={1*vdd} v(xr8c2.qb)={0*vdd} v(xr8c2.a)=0
-.ic v(xr9c2.q)={1*vdd} v(xr9c2.qb)={0*vdd} v(xr9c2.a)=0
-.ic v(xr10c2.q)={1*vdd} v(xr10c2.qb)={0*vdd} v(xr10c2.a)=0
-.ic v(xr11c2.q)={1*vdd} v(xr11c2.qb)={0*vdd} v(xr11c2.a)=0
-.ic v(xr12c2.q)={1*vdd} v(xr12c2.qb)={0*vdd} v(xr12c2.a)=0
-.ic v(xr13c2.q)={1*vdd} v(xr13c2.qb)={0*vdd} v(xr13c2.a)=0
-.ic v(xr14c2.q)={1*vdd} v(xr14c2.qb)={0*vdd} v(xr14c2.a)=0
-.ic v(xr15c2.q)={1*vdd} v(xr15c2.qb)={0*vdd} v(xr15c2.a)=0
+.include $ROOT/benches/write_mismatch/stored_words.spice
 * sequencer idle
 .ic v(xctl.read_run)=0 v(xctl.read_run_b)={vdd}
 .ic v(xctl.write_run)=0 v(xctl.write_run_b)={vdd}
@@ -648,51 +520,15 @@ let write_errors = write_errors - 1 + (vecmin(v(dout2) + 10*(1 - tail)) lt high)
 
 * rest of the columns still hold their words
 let tail = time gt 26.600e-9
-let write_errors = write_errors - 1 + (vecmin(v(xr0c0.q) - v(xr0c0.qb) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr1c0.q) - v(xr1c0.qb) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr2c0.q) - v(xr2c0.qb) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr3c0.q) - v(xr3c0.qb) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr4c0.q) - v(xr4c0.qb) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr5c0.q) - v(xr5c0.qb) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr6c0.q) - v(xr6c0.qb) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr7c0.q) - v(xr7c0.qb) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr8c0.q) - v(xr8c0.qb) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr10c0.q) - v(xr10c0.qb) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr11c0.q) - v(xr11c0.qb) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr12c0.q) - v(xr12c0.qb) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr13c0.q) - v(xr13c0.qb) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr14c0.q) - v(xr14c0.qb) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr15c0.q) - v(xr15c0.qb) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr0c1.qb) - v(xr0c1.q) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr1c1.qb) - v(xr1c1.q) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr2c1.qb) - v(xr2c1.q) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr3c1.qb) - v(xr3c1.q) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr4c1.qb) - v(xr4c1.q) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr5c1.qb) - v(xr5c1.q) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr6c1.qb) - v(xr6c1.q) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr7c1.qb) - v(xr7c1.q) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr8c1.qb) - v(xr8c1.q) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr10c1.qb) - v(xr10c1.q) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr11c1.qb) - v(xr11c1.q) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr12c1.qb) - v(xr12c1.q) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr13c1.qb) - v(xr13c1.q) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr14c1.qb) - v(xr14c1.q) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr15c1.qb) - v(xr15c1.q) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr0c2.q) - v(xr0c2.qb) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr1c2.q) - v(xr1c2.qb) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr2c2.q) - v(xr2c2.qb) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr3c2.q) - v(xr3c2.qb) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr4c2.q) - v(xr4c2.qb) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr5c2.q) - v(xr5c2.qb) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr6c2.q) - v(xr6c2.qb) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr7c2.q) - v(xr7c2.qb) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr8c2.q) - v(xr8c2.qb) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr10c2.q) - v(xr10c2.qb) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr11c2.q) - v(xr11c2.qb) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr12c2.q) - v(xr12c2.qb) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr13c2.q) - v(xr13c2.qb) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr14c2.q) - v(xr14c2.qb) + 10*(1 - tail)) lt $half)
-let write_errors = write_errors - 1 + (vecmin(v(xr15c2.q) - v(xr15c2.qb) + 10*(1 - tail)) lt $half)
+foreach r 0 1 2 3 4 5 6 7 8 10 11 12 13 14 15
+  let write_errors = write_errors - 1 + (vecmin(v(xr{$r}c0.q) - v(xr{$r}c0.qb) + 10*(1 - tail)) lt $half)
+end
+foreach r 0 1 2 3 4 5 6 7 8 10 11 12 13 14 15
+  let write_errors = write_errors - 1 + (vecmin(v(xr{$r}c1.qb) - v(xr{$r}c1.q) + 10*(1 - tail)) lt $half)
+end
+foreach r 0 1 2 3 4 5 6 7 8 10 11 12 13 14 15
+  let write_errors = write_errors - 1 + (vecmin(v(xr{$r}c2.q) - v(xr{$r}c2.qb) + 10*(1 - tail)) lt $half)
+end
 
 * every figure stays failed unless each write was timed and each event found
 let write_ns = write*1e9 + 1e3*(writes_timed lt 2)

@@ -3,58 +3,29 @@
 and retention."""
 
 import argparse
+from functools import cache
 from pathlib import Path
 
 from gen_array import REPLICA_PORTS
+from macro_pattern import (BITS, FIRST_EDGE_NS, MASK, PATTERN, PERIOD_NS, START, WORDS, array_node,
+                           edge_ns, read_cycles, read_start, timeline_read, written_words)
 
-WORDS = 16
-BITS = 16
-PERIOD_NS = 10.0
-FIRST_EDGE_NS = 2.0
-MASK = (1 << BITS) - 1
-FINAL_READS = (0, 5, 10, 15)
-SETTLED_READS = (12, 7)
-ZERO_WORD = 9
-
-
-def start_pattern(word: int) -> int:
-    return ((word * 0x9E37) ^ 0xA5C3) & MASK
+MACRO_FOLDER = "macro"
+WAVES = "pattern_waves.txt"
 
 
 def cycles():
-    """The access list: (kind, word, data) with kind idle, write or read."""
-    stored = {w: start_pattern(w) for w in range(WORDS)}
-    seq = [("idle", 0, 0)]
-
-    # words read from their leakage-settled hold state, before any write
-    for w in SETTLED_READS:
-        seq.append(("read", w, stored[w]))
-
-    # every bit flips, each word read straight after its write
-    for w in range(WORDS):
-        stored[w] ^= MASK
-        seq.append(("write", w, stored[w]))
-        seq.append(("read", w, stored[w]))
-
-    # half the bits of a word rewritten with their own value: a 0 over a 0, a 1 over a 1
-    stored[3] ^= 0x0F0F
-    seq.append(("write", 3, stored[3]))
-    seq.append(("read", 3, stored[3]))
-
-    # a word of all 0s, then an idle cycle before it is read again
-    stored[ZERO_WORD] = 0
-    seq.append(("write", ZERO_WORD, 0))
-    seq.append(("read", ZERO_WORD, 0))
-    seq.append(("idle", 0, 0))
-
-    # words spread over the array again after all the writes
-    for w in FINAL_READS:
-        seq.append(("read", w, stored[w]))
-    return seq
+    """The access list of benches/macro/pattern.vec: (kind, word, data) with kind idle, write or read."""
+    return read_cycles(PATTERN)
 
 
-def edge_ns(k: int) -> float:
-    return FIRST_EDGE_NS + k * PERIOD_NS
+@cache
+def start_words() -> dict[int, int]:
+    return read_start(START)
+
+
+def start_pattern(word: int) -> int:
+    return start_words()[word]
 
 
 def pwl(values, settle_ns=0.05) -> str:
@@ -66,11 +37,6 @@ def pwl(values, settle_ns=0.05) -> str:
             points.append(f"{t:.3f}n {{{values[k - 1]}*vdd}}")
             points.append(f"{t + settle_ns:.3f}n {{{values[k]}*vdd}}")
     return "pwl(" + " ".join(points) + ")"
-
-
-def array_node(instance: str, word: int, bit: int, node: str) -> str:
-    """A storage node of the macro's array, which the benches simulate extracted and flat."""
-    return f"{instance}.xarr.xr{word}c{bit}_{node}"
 
 
 def storage_ic(word: int, data: int, instance: str = "xdut") -> list[str]:
@@ -137,137 +103,42 @@ def macro(instance: str, supply: str, suffix: str = "") -> list[str]:
     return out
 
 
-class MacroNodes:
-    """Names of the nets that the macro checks read, inside the macro instance xdut."""
-
-    def wl(self, word: int) -> str:
-        return f"xdut.wl{word}"
-
-    def q(self, word: int, bit: int) -> str:
-        return array_node("xdut", word, bit, "q")
-
-    def qb(self, word: int, bit: int) -> str:
-        return array_node("xdut", word, bit, "qb")
-
-
-def macro_checks(seq, nodes=MacroNodes()) -> list[str]:
-    """Control lines that turn the saved waveforms into bit_errors, access_ns and write_ns."""
-    out = []
-    out.append("let half = vdd_v/2")
-    out.append('set half = "$&half"')
-    out.append("let low_band = 0.1*vdd_v")
-    out.append("let high_band = 0.9*vdd_v")
-    # every check line takes one off the start value, so a line that ngspice could not
-    # evaluate (a missing or garbled vector) is left standing as an error
-    out.append("let bit_errors = CHECK_LINES")
-    out.append("let access = 0")
-    out.append("let reads_timed = 0")
-    out.append("let write = 0")
-    out.append("let writes_timed = 0")
-
-    shown = None
-    timeable = 0
-    for k, (kind, word, data) in enumerate(seq):
-        t0 = edge_ns(k) - 1.0
-        t1 = edge_ns(k + 1) - 1.0
-        out.append("")
-        out.append(f"* cycle {k}: {kind} word {word} data {data:04x}")
-        out.append(f"let win = (time gt {t0:.3f}e-9) * (time lt {t1:.3f}e-9)")
-        out.append("let clk_up = (v(clk) gt $half) * win")
-        out.append("let t_clk = vecmin(time * clk_up + (1 - clk_up))")
-        if kind == "read":
-            out.append(f"let tail = (time gt {t1 - 0.4:.3f}e-9) * (time lt {t1:.3f}e-9)")
-            out.append("* dout within 10% of its rail at the end of the cycle; a tail with no time point")
-            out.append("* is an error, not a pass")
-            out.append("let bit_errors = bit_errors + (vecmax(tail) lt 1)")
-            out.append("let t_last = 0")
-            for b in range(BITS):
-                node = f"v(dout{b})"
-                if (data >> b) & 1:
-                    out.append(f"let bit_errors = bit_errors + (vecmin({node} + 10*(1 - tail)) lt high_band)")
-                    out.append(f"let t_bit = vecmax(time * ({node} lt $half) * win)")
-                else:
-                    out.append(f"let bit_errors = bit_errors + (vecmax({node} * tail) gt low_band)")
-                    out.append(f"let t_bit = vecmax(time * ({node} gt $half) * win)")
-                out.append("let t_last = t_last + (t_bit - t_last) * (t_bit gt t_last)")
-            out.append("let timed = t_last gt t_clk")
-            out.append("let reads_timed = reads_timed + timed")
-            out.append("let access = access + (t_last - t_clk - access) * timed * ((t_last - t_clk) gt access)")
-            timeable += shown is not None and shown != data
-            shown = data
-        else:
-            out.append(f"* dout holds its last value through {'a write' if kind == 'write' else 'an idle'} cycle")
-            for b in range(BITS):
-                node = f"v(dout{b})"
-                out.append(f"let bit_errors = bit_errors + ((vecmax({node} * win) - vecmin({node} + 10*(1 - win))) gt $half)")
-        if kind == "write":
-            out.append(f"let wl_up = (v({nodes.wl(word)}) gt $half) * win")
-            out.append("let t_wl = vecmin(time * wl_up + (1 - wl_up))")
-            out.append("let t_last = t_wl")
-            for b in range(BITS):
-                value = (data >> b) & 1
-                for node, target in ((f"v({nodes.q(word, b)})", value), (f"v({nodes.qb(word, b)})", 1 - value)):
-                    if target:
-                        out.append(f"let t_bit = vecmax(time * ({node} lt high_band) * win)")
-                    else:
-                        out.append(f"let t_bit = vecmax(time * ({node} gt low_band) * win)")
-                    out.append("let t_last = t_last + (t_bit - t_last) * (t_bit gt t_last)")
-            out.append("* a wordline that never rose leaves the write untimed")
-            out.append("let timed = t_wl lt 1")
-            out.append("let writes_timed = writes_timed + timed")
-            out.append("let write = write + (t_last - t_wl - write) * timed * ((t_last - t_wl) gt write)")
-
-    out.append("")
-    out.append("* a bench that timed nothing must not pass")
-    out.append("* every read whose word differs from the one before must be timed")
-    out.append(f"let access_ns = access*1e9 + 1e3*(reads_timed lt {timeable})")
-    out.append(f"let write_ns = write*1e9 + 1e3*(writes_timed lt {sum(k == 'write' for k, _, _ in seq)})")
-    out.append("print bit_errors access_ns write_ns reads_timed writes_timed")
-    checks = 0
-    for i, line in enumerate(out):
-        if line.startswith("let bit_errors = bit_errors + "):
-            out[i] = line.replace("bit_errors + ", "bit_errors - 1 + ", 1)
-            checks += 1
-    out[out.index("let bit_errors = CHECK_LINES")] = f"let bit_errors = {checks}"
-    return out
-
-
-def timeline_read(seq):
-    """The first read of the pattern, a word in its settled hold state, and a column storing 0."""
-    k, (_, word, data) = next((k, c) for k, c in enumerate(seq) if c[0] == "read")
-    bit = next(b for b in range(BITS) if not (data >> b) & 1)
-    return k, word, bit
-
-
-def read_timeline(seq) -> list[str]:
-    """wl and the replica bitline at half supply and the fall of sen, from the clock edge, and a
-    stored 0's read bitline when sen falls."""
+def wave_saves(seq, instance: str = "xdut") -> list[str]:
+    """Control lines that save the nets that scripts/check_pattern.py reads, and nothing else."""
     k, word, bit = timeline_read(seq)
-    t0 = edge_ns(k) - 1.0
-    t1 = edge_ns(k + 1) - 1.0
-    window = f"from={t0:.3f}n to={t1:.3f}n"
+    written = written_words(seq)
+    bits = " ".join(str(b) for b in range(BITS))
+    timeline = [f"v({instance}.rrbl)", f"v({instance}.sen)", f"v({instance}.rbl{bit})"]
+    if word not in written:
+        timeline.insert(0, f"v({instance}.wl{word})")
     return [
-        "",
-        f"* read timeline of cycle {k}, word {word}, column {bit} storing 0",
-        f"meas tran t_edge when v(clk)=$half rise=1 {window}",
-        f"meas tran t_wl when v(xdut.wl{word})=$half rise=1 {window}",
-        f"meas tran t_replica when v(xdut.rrbl)=$half fall=1 {window}",
-        f"meas tran t_sense when v(xdut.sen)=$half fall=1 {window}",
-        f"meas tran rbl0_sense_v find v(xdut.rbl{bit}) at=t_sense",
-        "let wl_ns = (t_wl - t_edge)*1e9",
-        "let replica_ns = (t_replica - t_edge)*1e9",
-        "let sense_ns = (t_sense - t_edge)*1e9",
-        "print wl_ns replica_ns sense_ns rbl0_sense_v",
+        "save v(vdd) v(clk) " + " ".join(timeline),
+        f"foreach b {bits}",
+        "  save v(dout$b)",
+        "end",
+        f"foreach w {' '.join(str(w) for w in written)}",
+        f"  save v({instance}.wl$w)",
+        f"  foreach b {bits}",
+        f"    save v({array_node(instance, '{$w}', '{$b}', 'q')}) v({array_node(instance, '{$w}', '{$b}', 'qb')})",
+        "  end",
+        "end",
     ]
 
 
-def deck(seq) -> str:
-    n = len(seq)
-    stop_ns = edge_ns(n)
+def hold_state() -> str:
+    out = ["* stored words of benches/macro/start.vec in their hold state",
+           "* written by scripts/gen_benches.py, do not edit"]
+    for w in range(WORDS):
+        out.append(f"* word {w}: {start_pattern(w):04x}")
+        out.extend(storage_hold(w, start_pattern(w)))
+    return "\n".join(out) + "\n"
 
+
+def deck(seq) -> str:
     out = []
     out.append("macro: whole sram16x16 writes and reads a pattern at 100 MHz")
-    out.append("* written by scripts/gen_benches.py, do not edit")
+    out.append("* written by scripts/gen_benches.py from benches/macro/pattern.vec, do not edit")
+    out.append(f"* scripts/check_pattern.py takes the bench's figures from {WAVES}")
     out.append("")
     out.append(".include $ROOT/spice/sram16x16.spice")
     out.append("")
@@ -278,37 +149,35 @@ def deck(seq) -> str:
     out.append("* macro and the next stage on dout")
     out.extend(macro("xdut", "vdd"))
     out.append("")
-    out.append("* stored words in their hold state")
-    for w in range(WORDS):
-        out.extend(storage_hold(w, start_pattern(w)))
+    out.append(f".include $ROOT/benches/{MACRO_FOLDER}/hold_state.spice")
     out.append(SEQUENCER_IDLE.replace("xctl", "xdut.xctl"))
     out.append("* the output latches start at 0, because the solver can leave one near mid-supply")
     out.append(".ic " + " ".join(f"v(xdut.xcol{b}.latch)=0" for b in range(BITS)))
-    out.append("")
-    out.append(".csparam vdd_v={vdd}")
     out.append("")
     out.append(".control")
     out.append("* the floating lows settle in the operating point, so gmin stays low and a point that")
     out.append("* fails ends the run rather than falling back to a transient")
     out.append("option num_threads=1 klu gmin=1e-15 itl1=200 gminsteps=20 srcsteps=20")
     out.append("optran 1 1 1 0 10u 0")
-    k, word, bit = timeline_read(seq)
-    saves = ["v(clk)"] + [f"v(dout{b})" for b in range(BITS)]
-    saves += [f"v(xdut.wl{word})", "v(xdut.rrbl)", "v(xdut.sen)", f"v(xdut.rbl{bit})"]
-    for kind, word, _ in seq:
-        if kind == "write":
-            saves.append(f"v({MacroNodes().wl(word)})")
-            for b in range(BITS):
-                saves.append(f"v({MacroNodes().q(word, b)})")
-                saves.append(f"v({MacroNodes().qb(word, b)})")
-    out.append("save " + " ".join(dict.fromkeys(saves)))
-    out.append(f"tran 100p {stop_ns:.1f}n")
+    out.extend(wave_saves(seq))
+    out.append(f"tran 100p {edge_ns(len(seq)):.1f}n")
     out.append("")
-    out.extend(macro_checks(seq))
-    out.extend(read_timeline(seq))
+    out.append("* one time column, named columns, and times to 15 digits")
+    out.append("set wr_singlescale")
+    out.append("set wr_vecnames")
+    out.append("set numdgt=15")
+    out.append(f"wrdata {WAVES} all")
     out.append(".endc")
     out.append("")
     out.append(".end")
+    return "\n".join(out) + "\n"
+
+
+def standby_words() -> str:
+    out = ["* stored words of the standby bench, as in benches/macro/start.vec",
+           "* written by scripts/gen_benches.py, do not edit"]
+    for w in range(WORDS):
+        out.extend(storage_ic(w, start_pattern(w)))
     return "\n".join(out) + "\n"
 
 
@@ -339,9 +208,7 @@ def standby_deck() -> str:
     out.append("")
     out.extend(macro("xdut", "vdd_macro"))
     out.append("")
-    out.append("* stored words")
-    for w in range(WORDS):
-        out.extend(storage_ic(w, start_pattern(w)))
+    out.append(".include $ROOT/benches/standby/stored_words.spice")
     out.append("")
     out.append(".control")
     out.append("option num_threads=1 klu")
@@ -446,6 +313,35 @@ def margin_checks(ramp0: float, ramp: float, sense=lambda c: f"xcol{c}.sense",
     return out
 
 
+def margin_columns() -> str:
+    ncols = len(MARGIN_COLUMNS)
+    out = ["* columns with cells and the replica read column of the margin bench",
+           "* written by scripts/gen_benches.py, do not edit"]
+    for c in range(ncols):
+        for r in range(WORDS):
+            lines = "wl wz wo" if r == MARGIN_WORD else "0 0 0"
+            out.append(f"xr{r}c{c} {lines} bl{c} rbl{c} vdd 0 sram_cell")
+    out.append("* replica read column")
+    for r in range(WORDS):
+        for p in range(REPLICA_PORTS):
+            line = "wl" if r == MARGIN_WORD else "0"
+            out.append(f"xr{r}p{p} {line} rrbl vdd 0 sram_replica")
+    return "\n".join(out) + "\n"
+
+
+def margin_words() -> str:
+    out = ["* stored words of the margin bench, held through the operating point",
+           "* written by scripts/gen_benches.py, do not edit"]
+    for c, (bit, rest) in enumerate(MARGIN_COLUMNS):
+        for r in range(WORDS):
+            value = bit if r == MARGIN_WORD else rest
+            cell = f"xr{r}c{c}"
+            high, low = ("q", "qb") if value else ("qb", "q")
+            out.append(f".ic v({cell}.{high})={{vdd}}")
+            out.append(f".nodeset v({cell}.{low})=0 v({cell}.a)=0")
+    return "\n".join(out) + "\n"
+
+
 def margin_deck() -> str:
     """Read margins through the macro's own registers, control and decoder."""
     seq = [("read", MARGIN_WORD, 0)]
@@ -478,17 +374,8 @@ def margin_deck() -> str:
         out.append(f"xload{c} dout{c} 0 0 vdd vdd load{c} sky130_fd_sc_hd__buf_2")
         out.append(f"cload{c} dout{c} 0 5f")
     out.append("")
-    out.append("* columns with cells")
-    for c in range(ncols):
-        for r in range(WORDS):
-            lines = "wl wz wo" if r == MARGIN_WORD else "0 0 0"
-            out.append(f"xr{r}c{c} {lines} bl{c} rbl{c} vdd 0 sram_cell")
-    out.append("")
-    out.append("* replica read column")
-    for r in range(WORDS):
-        for p in range(REPLICA_PORTS):
-            line = "wl" if r == MARGIN_WORD else "0"
-            out.append(f"xr{r}p{p} {line} rrbl vdd 0 sram_replica")
+    out.append("* columns with cells, and the replica read column")
+    out.append(".include $ROOT/benches/margin/columns.spice")
     out.append(f"crrbl rrbl 0 {REPLICA_WIRE_FF}f")
     out.append("")
     out.append("* the other columns as loads, and the wires of the array and macro")
@@ -511,13 +398,7 @@ def margin_deck() -> str:
     out.append("* stored words: the operating point holds each high node at vdd, where its on pfet")
     out.append("* keeps it, and settles the floating low and the access node to their leakage-held")
     out.append("* levels; nodesets alone let the solver fall into a state with both nodes high")
-    for c, (bit, rest) in enumerate(MARGIN_COLUMNS):
-        for r in range(WORDS):
-            value = bit if r == MARGIN_WORD else rest
-            cell = f"xr{r}c{c}"
-            high, low = ("q", "qb") if value else ("qb", "q")
-            out.append(f".ic v({cell}.{high})={{vdd}}")
-            out.append(f".nodeset v({cell}.{low})=0 v({cell}.a)=0")
+    out.append(".include $ROOT/benches/margin/stored_words.spice")
     out.append(SEQUENCER_IDLE)
     out.append("* the flops hold what their inputs give, and the output latches hold 0")
     levels = {"ce": 1, "we": 0}
@@ -631,8 +512,15 @@ def main() -> None:
     args = parser.parse_args()
     folder = Path(args.folder)
     (folder / "macro.sp").write_text(deck(cycles()))
+    (folder / MACRO_FOLDER).mkdir(exist_ok=True)
+    (folder / MACRO_FOLDER / "hold_state.spice").write_text(hold_state())
     (folder / "standby.sp").write_text(standby_deck())
+    (folder / "standby").mkdir(exist_ok=True)
+    (folder / "standby" / "stored_words.spice").write_text(standby_words())
     (folder / "margin.sp").write_text(margin_deck())
+    (folder / "margin").mkdir(exist_ok=True)
+    (folder / "margin" / "columns.spice").write_text(margin_columns())
+    (folder / "margin" / "stored_words.spice").write_text(margin_words())
     (folder / "retention.sp").write_text(retention_deck())
 
 

@@ -19,6 +19,22 @@ BLOCK_SUPPLIES = {
 }
 
 ENERGY_WORD = 5
+ENERGY_FOLDER = "energy"
+
+
+def split_macro_file() -> str:
+    out = ["* the macro of spice/sram16x16.spice with one supply pin a block",
+           "* written by scripts/gen_energy.py, do not edit"]
+    return "\n".join(out + split_macro()) + "\n"
+
+
+def stored_words_file() -> str:
+    """Every word at 1 but the read one in the array xones, and every word at 0 in xzeros."""
+    out = ["* stored words of the energy bench", "* written by scripts/gen_energy.py, do not edit"]
+    for w in range(WORDS):
+        out.extend(storage_ic(w, 0 if w == ENERGY_WORD else MASK, "xones"))
+        out.extend(storage_ic(w, 0, "xzeros"))
+    return "\n".join(out) + "\n"
 
 
 def split_macro() -> list[str]:
@@ -63,8 +79,7 @@ def energy_deck() -> str:
     out.append("energy: energy per read of an all-zero word, every read bitline discharging")
     out.append("* written by scripts/gen_energy.py, do not edit")
     out.append("")
-    out.append("* the macro of spice/sram16x16.spice with one supply pin a block")
-    out.extend(split_macro())
+    out.append(f".include $ROOT/benches/{ENERGY_FOLDER}/split_macro.spice")
     out.append("")
     out.append("vsup vdd 0 {vdd}")
     for rest in rests:
@@ -77,10 +92,7 @@ def energy_deck() -> str:
     for rest in rests:
         out.extend(split_instance(f"x{rest}", f"_{rest}"))
     out.append("")
-    out.append("* stored words")
-    for w in range(WORDS):
-        out.extend(storage_ic(w, 0 if w == ENERGY_WORD else MASK, "xones"))
-        out.extend(storage_ic(w, 0, "xzeros"))
+    out.append(f".include $ROOT/benches/{ENERGY_FOLDER}/stored_words.spice")
     out.append("")
     out.append(".csparam vdd_v={vdd}")
     out.append("")
@@ -118,9 +130,10 @@ def energy_deck() -> str:
         total = " + ".join(f"read_pj_{block}" for block in blocks)
         out.append(f"let read_pj = {total} + 1e3*(dout_{rest} gt vdd_v/2)")
         out.append("let lowest = vdd_v")
-        for b in range(BITS):
-            out.append(f"let rbl = vecmin(v(x{rest}.rbl{b}) + 10*(1 - win))")
-            out.append("let lowest = lowest + (rbl - lowest)*(rbl lt lowest)")
+        out.append("foreach b " + " ".join(str(b) for b in range(BITS)))
+        out.append(f"  let rbl = vecmin(v(x{rest}.rbl$b) + 10*(1 - win))")
+        out.append("  let lowest = lowest + (rbl - lowest)*(rbl lt lowest)")
+        out.append("end")
         out.append("let rbl_min_v = lowest")
         out.append(f"let sen_fall_ns = (t_sen_{rest} - t_clk)*1e9")
         out.append(f"let wl_fall_ns = (t_wl_{rest} - t_clk)*1e9")
@@ -185,10 +198,13 @@ def power_up_deck() -> str:
     out.append(f"let before = time lt {first_edge - 0.1:.3f}e-9")
     out.append(f"let risen = {len(lines)}")
     out.append("let row_line_peak_v = 0")
-    for node in lines:
-        out.append(f"let peak = vecmax(v({node}) * before)")
-        out.append("let risen = risen - 1 + (peak gt low_band)")
-        out.append("let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)")
+    out.append("foreach r " + " ".join(str(r) for r in range(WORDS)))
+    out.append("  foreach line wl wz wo")
+    out.append("    let peak = vecmax(v(xdut.{$line}{$r}) * before)")
+    out.append("    let risen = risen - 1 + (peak gt low_band)")
+    out.append("    let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)")
+    out.append("  end")
+    out.append("end")
     out.append("let no_row_line_rise = 0")
     out.append("let no_row_line_rise = risen eq 0")
     out.append("")
@@ -226,6 +242,9 @@ def main() -> None:
     args = parser.parse_args()
     folder = Path(args.folder)
     (folder / "energy.sp").write_text(energy_deck())
+    (folder / ENERGY_FOLDER).mkdir(exist_ok=True)
+    (folder / ENERGY_FOLDER / "split_macro.spice").write_text(split_macro_file())
+    (folder / ENERGY_FOLDER / "stored_words.spice").write_text(stored_words_file())
     (folder / "power_up.sp").write_text(power_up_deck())
 
 

@@ -10,6 +10,7 @@ from gen_array import REPLICA_PORTS
 
 WORD = 9
 COLUMNS = 3
+FOLDER = "write_mismatch"
 
 # stored before the first write, then the two words written; the second write covers
 # 0 over a fresh 0, 0 over a fresh 1 and 1 over a fresh 0
@@ -60,18 +61,8 @@ def netlist() -> list[str]:
         out.append(f"cload{c} dout{c} 0 5f")
     out.append("")
 
-    out.append("* columns with cells")
-    for c in range(COLUMNS):
-        for r in range(gb.WORDS):
-            lines = "wl wz wo" if r == WORD else "0 0 0"
-            out.append(f"xr{r}c{c} {lines} bl{c} rbl{c} vdd 0 sram_cell")
-    out.append("")
-
-    out.append("* replica read column")
-    for r in range(gb.WORDS):
-        for p in range(REPLICA_PORTS):
-            line = "wl" if r == WORD else "0"
-            out.append(f"xr{r}p{p} {line} rrbl vdd 0 sram_replica")
+    out.append("* columns with cells, and the replica read column")
+    out.append(f".include $ROOT/benches/{FOLDER}/columns.spice")
     out.append("crrbl rrbl 0 10f")
     out.append("")
 
@@ -87,6 +78,32 @@ def netlist() -> list[str]:
     return out
 
 
+def columns() -> str:
+    out = ["* columns with cells and the replica read column of the write_mismatch bench",
+           "* written by scripts/gen_write_mismatch.py, do not edit"]
+    for c in range(COLUMNS):
+        for r in range(gb.WORDS):
+            lines = "wl wz wo" if r == WORD else "0 0 0"
+            out.append(f"xr{r}c{c} {lines} bl{c} rbl{c} vdd 0 sram_cell")
+    out.append("* replica read column")
+    for r in range(gb.WORDS):
+        for p in range(REPLICA_PORTS):
+            line = "wl" if r == WORD else "0"
+            out.append(f"xr{r}p{p} {line} rrbl vdd 0 sram_replica")
+    return "\n".join(out) + "\n"
+
+
+def stored_words() -> str:
+    out = ["* stored words of the write_mismatch bench at power-up",
+           "* written by scripts/gen_write_mismatch.py, do not edit"]
+    for c in range(COLUMNS):
+        for r in range(gb.WORDS):
+            cell = f"xr{r}c{c}"
+            value = stored(r, c)
+            out.append(f".ic v({cell}.q)={{{value}*vdd}} v({cell}.qb)={{{1 - value}*vdd}} v({cell}.a)=0")
+    return "\n".join(out) + "\n"
+
+
 def stored(r: int, c: int) -> int:
     return START[c] if r == WORD else REST[c]
 
@@ -94,11 +111,7 @@ def stored(r: int, c: int) -> int:
 def initial_state() -> list[str]:
     out = ["* stored words at power-up; the run starts from these with uic, so no operating point"]
     out.append("* is solved and none can fall back to a transient one")
-    for c in range(COLUMNS):
-        for r in range(gb.WORDS):
-            cell = f"xr{r}c{c}"
-            value = stored(r, c)
-            out.append(f".ic v({cell}.q)={{{value}*vdd}} v({cell}.qb)={{{1 - value}*vdd}} v({cell}.a)=0")
+    out.append(f".include $ROOT/benches/{FOLDER}/stored_words.spice")
     out.append("* sequencer idle")
     for latch in ("read_run", "write_run", "wo_risen", "wz_risen"):
         out.append(f".ic v(xctl.{latch})=0 v(xctl.{latch}_b)={{vdd}}")
@@ -249,14 +262,13 @@ def checks(cell=storage) -> list[str]:
     out.append("")
     out.append("* rest of the columns still hold their words")
     out.append(f"let tail = time gt {STOP_NS - 0.4:.3f}e-9")
+    rows = [r for r in range(gb.WORDS) if r != WORD]
     for c in range(COLUMNS):
-        for r in range(gb.WORDS):
-            if r == WORD:
-                continue
-            value = stored(r, c)
-            q, qb = f"v({cell(r, c, 'q')})", f"v({cell(r, c, 'qb')})"
-            high_node, low_node = (q, qb) if value else (qb, q)
-            out.append(f"let write_errors = write_errors + (vecmin({high_node} - {low_node} + 10*(1 - tail)) lt $half)")
+        q, qb = f"v({cell('{$r}', c, 'q')})", f"v({cell('{$r}', c, 'qb')})"
+        high_node, low_node = (q, qb) if REST[c] else (qb, q)
+        out.append("foreach r " + " ".join(str(r) for r in rows))
+        out.append(f"  let write_errors = write_errors + (vecmin({high_node} - {low_node} + 10*(1 - tail)) lt $half)")
+        out.append("end")
 
     out.append("")
     out.append("* every figure stays failed unless each write was timed and each event found")
@@ -266,11 +278,12 @@ def checks(cell=storage) -> list[str]:
         out.append(f"let {name}_margin_ps = {name}_margin*1e12 - 1e5*(margins_seen lt {writes})")
     out.append("print write_errors write_ns qb_step2_mv wo_margin_ps wz_margin_ps release_margin_ps")
 
+    # a check line in a loop counts once for each pass
     lines = 0
     for i, line in enumerate(out):
-        if line.startswith("let write_errors = write_errors + "):
+        if line.lstrip().startswith("let write_errors = write_errors + "):
             out[i] = line.replace("write_errors + ", "write_errors - 1 + ", 1)
-            lines += 1
+            lines += len(out[i - 1].split()) - 2 if line.startswith(" ") else 1
     out[out.index("let write_errors = CHECK_LINES")] = f"let write_errors = {lines}"
     return out
 
@@ -310,7 +323,11 @@ def main() -> None:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-o", "--output", default="benches/write_mismatch.sp")
     args = parser.parse_args()
-    Path(args.output).write_text(deck())
+    output = Path(args.output)
+    output.write_text(deck())
+    (output.parent / FOLDER).mkdir(exist_ok=True)
+    (output.parent / FOLDER / "columns.spice").write_text(columns())
+    (output.parent / FOLDER / "stored_words.spice").write_text(stored_words())
 
 
 if __name__ == "__main__":

@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -27,7 +29,33 @@ def test_array_has_one_instance_per_cell():
 def test_benches_are_current(tmp_path):
     for script in ("scripts/gen_benches.py", "scripts/gen_energy.py"):
         subprocess.run([sys.executable, script, "--folder", str(tmp_path)], cwd=ROOT, check=True)
-    written = sorted(p.name for p in tmp_path.glob("*.sp"))
-    assert written == ["energy.sp", "macro.sp", "margin.sp", "power_up.sp", "retention.sp", "standby.sp"]
+    written = sorted(str(p.relative_to(tmp_path)) for p in tmp_path.rglob("*") if p.is_file())
+    assert written == ["energy.sp", "energy/split_macro.spice", "energy/stored_words.spice", "macro.sp",
+                       "macro/hold_state.spice", "margin.sp", "margin/columns.spice", "margin/stored_words.spice",
+                       "power_up.sp", "retention.sp", "standby.sp", "standby/stored_words.spice"]
     for name in written:
         assert (tmp_path / name).read_text() == (ROOT / "benches" / name).read_text(), name
+
+
+def test_generated_files_name_their_script():
+    for path in sorted((ROOT / "benches").rglob("*")):
+        if path.suffix in (".sp", ".spice") and "written by" in path.read_text():
+            head = path.read_text().splitlines()[:3]
+            assert any(line.startswith("* written by scripts/") for line in head), path
+
+
+def test_generated_decks_are_short():
+    for name in ("macro", "standby", "margin", "retention", "energy", "power_up"):
+        lines = (ROOT / "benches" / f"{name}.sp").read_text().count("\n")
+        assert lines <= 300, f"{name}.sp has {lines} lines"
+
+
+@pytest.mark.xfail(reason="the write_mismatch deck still types out its checks line by line", strict=True)
+def test_write_mismatch_deck_is_short():
+    assert (ROOT / "benches" / "write_mismatch.sp").read_text().count("\n") <= 300
+
+
+def test_macro_deck_saves_only_what_its_check_reads():
+    text = (ROOT / "benches" / "macro.sp").read_text()
+    assert "let " not in text and "meas " not in text
+    assert "wrdata pattern_waves.txt all" in text

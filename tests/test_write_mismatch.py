@@ -31,10 +31,19 @@ def test_bench_is_current(tmp_path):
     out = tmp_path / "write_mismatch.sp"
     subprocess.run([sys.executable, "scripts/gen_write_mismatch.py", "-o", str(out)], cwd=ROOT, check=True)
     assert out.read_text() == (ROOT / "benches/write_mismatch.sp").read_text()
+    for name in ("columns.spice", "stored_words.spice"):
+        assert (tmp_path / wm.FOLDER / name).read_text() == (ROOT / "benches" / wm.FOLDER / name).read_text()
+
+
+def deck_text():
+    """The bench with its own include files typed in."""
+    def inline(match):
+        return (ROOT / match[1]).read_text()
+    return re.sub(r"(?m)^\.include \$ROOT/(benches/\S+)$", inline, (ROOT / "benches/write_mismatch.sp").read_text())
 
 
 def test_bench_holds_full_columns_and_one_written_row():
-    text = (ROOT / "benches/write_mismatch.sp").read_text()
+    text = deck_text()
     cells = re.findall(r"^xr(\d+)c(\d+) (\S+) (\S+) (\S+) bl(\d+) rbl(\d+) vdd 0 sram_cell$", text, re.M)
     assert len(cells) == gb.WORDS * wm.COLUMNS
     for r, c, wl, wz, wo, bl, rbl in cells:
