@@ -10,7 +10,7 @@ GENERATED := spice/sram_array.spice benches/macro.sp benches/standby.sp benches/
 	benches/retention.sp benches/energy.sp benches/power_up.sp benches/write_mismatch.sp \
 	$(BENCH_INCLUDES)
 
-.PHONY: all generate layout macro signoff check clean floating-lows crossings
+.PHONY: all generate layout macro signoff check clean floating-lows crossings model-timing plots
 
 all: macro
 
@@ -69,3 +69,17 @@ floating-lows:
 # each block's unit bench at the crossings of the ranges, outside CI
 crossings:
 	$(PYTHON) scripts/crossings.py
+
+# the model's delays at every corner, from the model bench, into the committed includes
+TIMING_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+model-timing: $(addprefix model-timing-,$(TIMING_CORNERS))
+
+model-timing-%: generate layout
+	mkdir -p build/model model/timing/$*
+	signoff sim $(CONFIG) model --corner $* --out build/model/$* > build/model/$*.log 2>&1 || { cat build/model/$*.log; exit 1; }
+	cp build/model/$*/spec/model/$*/timing/$*/sram16x16_timing.svh model/timing/$*/
+
+# datasheet plots from the last whole sign-off run
+plots: $(VENV)/bin/pytest
+	$(VENV)/bin/pip install --quiet --no-cache-dir matplotlib
+	$(VENV)/bin/python scripts/plot_datasheet.py build/signoff/sram16x16

@@ -12,7 +12,8 @@ module sram16x16 (
     // per-corner delays, found through +incdir+model/timing/CORNER
     `include "sram16x16_timing.svh"
 
-    localparam real ACCESS_NS = CLOCK_TO_Q_NS + WORDLINE_NS + REPLICA_NS + OUTPUT_NS;
+    // the control's clock pulse waits for the registers, so the read starts from their outputs
+    localparam real ACCESS_NS = CLOCK_TO_Q_NS + START_NS + WORDLINE_NS + REPLICA_NS + OUTPUT_NS;
 
     logic [15:0] mem [0:15];
     logic [15:0] read_data;

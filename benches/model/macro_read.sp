@@ -1,0 +1,71 @@
+macro_read: the whole macro writes two words and reads each back, the access from the clock edge
+.include header.spice
+.include cells.spice
+.include kit_cells.spice
+.include top.spice
+.include storage_macro.spice
+.csparam vdd_v={vdd}
+
+vsup vdd 0 {vdd}
+
+* edges at 2, 12, 22, 32 and 42 ns: idle, write 5a5a to word 10, read it, write a5a5 to
+* word 5, read it; inputs switch half a period before each edge
+vclk clk_src 0 pulse(0 {vdd} 1.95n 0.1n 0.1n 4.9n 10n)
+xbclk clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
+vce ce_src 0 pwl(0 0 7n 0 7.05n {vdd})
+vwe we_src 0 pwl(0 0 7n 0 7.05n {vdd} 17n {vdd} 17.05n 0 27n 0 27.05n {vdd} 37n {vdd} 37.05n 0)
+vfirst first_src 0 pwl(0 0 7n 0 7.05n {vdd} 27n {vdd} 27.05n 0)
+vsecond second_src 0 pwl(0 0 27n 0 27.05n {vdd})
+xbce ce_src 0 0 vdd vdd ce sky130_fd_sc_hd__buf_2
+xbwe we_src 0 0 vdd vdd we sky130_fd_sc_hd__buf_2
+xbfirst first_src 0 0 vdd vdd first sky130_fd_sc_hd__buf_8
+xbsecond second_src 0 0 vdd vdd second sky130_fd_sc_hd__buf_8
+
+* word 10 on first, word 5 on second; 5a5a on first, a5a5 on second
+xdut clk ce we second first second first
++ second first second first first second first second second first second first first second first second
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd 0 sram16x16
+.ic v(xdut.xctl.read_run)=0 v(xdut.xctl.read_run_b)={vdd} v(xdut.xctl.write_run)=0 v(xdut.xctl.write_run_b)={vdd}
+.ic v(xdut.xctl.wo_risen)=0 v(xdut.xctl.wo_risen_b)={vdd} v(xdut.xctl.wz_risen)=0 v(xdut.xctl.wz_risen_b)={vdd}
+.include loads.spice
+
+.control
+option num_threads=1 klu gmin=1e-15 itl1=200 gminsteps=20 srcsteps=20
+optran 1 1 1 0 10u 0
+save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+tran 100p 50n
+let half = vdd_v/2
+set half = "$&half"
+
+* the slowest dout bit after each read edge; a bit that does not move leaves a failed measure
+let access = 0
+let timed = 0
+let edge = 3
+repeat 2
+  let t_clk = 0
+  meas tran t_clk when v(clk)=$half rise=$&edge
+  let bit = 0
+  repeat 16
+    set node = "dout$&bit"
+    let window = t_clk + 8e-9
+    let t_bit = 0
+    meas tran t_bit when v($node)=$half cross=1 from=$&t_clk to=$&window
+    if t_bit gt 0
+      let timed = timed + 1
+      if t_bit - t_clk gt access
+        let access = t_bit - t_clk
+      end
+    end
+    let bit = bit + 1
+  end
+  let edge = edge + 2
+end
+
+* word 10 moves the 8 bits of 5a5a from 0, word 5 moves all 16, and a read that moved fewer
+* counts as a failed read
+let transistor_access_ns = access*1e9 + 1e3*(timed ne 24)
+print transistor_access_ns timed
+.endc
+
+.end
