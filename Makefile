@@ -35,6 +35,7 @@ benches/energy.sp benches/power_up.sp benches/energy/split_macro.spice benches/e
 		scripts/gen_energy.py scripts/gen_benches.py scripts/macro_pattern.py spice/sram16x16.spice
 	$(PYTHON) scripts/gen_energy.py --folder benches
 
+# the write_mismatch deck saves its nets for scripts/check_write_mismatch.py, its post script
 benches/write_mismatch.sp benches/write_mismatch/columns.spice benches/write_mismatch/stored_words.spice &: \
 		scripts/gen_write_mismatch.py scripts/gen_benches.py scripts/macro_pattern.py scripts/gen_array.py
 	$(PYTHON) scripts/gen_write_mismatch.py -o benches/write_mismatch.sp

@@ -24,6 +24,8 @@ REST = (1, 0, 1)
 SEQUENCE = [("write", WORD, FIRST), ("write", WORD, SECOND), ("read", WORD, SECOND)]
 STOP_NS = gb.edge_ns(len(SEQUENCE) - 1) + 5.0
 
+WAVES = "write_waves.txt"
+
 
 def data_sources() -> list[str]:
     out = []
@@ -118,174 +120,12 @@ def initial_state() -> list[str]:
     return out
 
 
-def value_at(node: str, instant: str) -> str:
-    """A node's value at a time point, which is exactly one of the saved ones."""
-    return f"(vecmax({node} * (time eq {instant})) + vecmin({node} * (time eq {instant})))"
-
-
-def crossing(name: str, node: str, level: str, above: bool, window: str, last: bool,
-             settled: str = "1") -> list[str]:
-    """The first or last crossing of a level inside a window, interpolated between the two
-    time points around it, into the vector name; 1 s if the window holds no crossing, or
-    settled for a last crossing of a node that was never outside."""
-    inside = f"({node} gt {level})" if above else f"({node} lt {level})"
-    out = []
-    if last:
-        # last point outside the target side, then the one after it
-        outside = f"(1 - {inside})"
-        out.append(f"let t_a = vecmax(time * {outside} * {window})")
-        out.append("let t_b = vecmin(time * (time gt t_a) + (time le t_a))")
-        out.append(f"let found = (t_a gt 0) * (t_b lt 1)")
-    else:
-        # first point on the target side, and the one before it
-        out.append(f"let t_b = vecmin(time * {inside} * {window} + (1 - {inside} * {window}))")
-        out.append("let t_a = vecmax(time * (time lt t_b))")
-        out.append("let found = t_b lt 1")
-    out.append(f"let v_a = {value_at(node, 't_a')}")
-    out.append(f"let v_b = {value_at(node, 't_b')}")
-    out.append("let step = v_b - v_a")
-    out.append("let step = step + 1e-30 * (step eq 0)")
-    out.append(f"let {name} = (t_a + (t_b - t_a) * ({level} - v_a) / step) * found + (1 - found)")
-    if last:
-        out.append(f"let {name} = {name} + ({settled} - {name}) * (t_a eq 0)")
-    return out
-
-
-def storage(r: int, c: int, node: str) -> str:
-    return f"xr{r}c{c}.{node}"
-
-
-def checks(cell=storage) -> list[str]:
-    """Control lines that turn the saved waveforms into write_errors, write_ns, qb_step2_mv and
-    the handshake margins."""
-    out = []
-    out.append("let half = vdd_v/2")
-    out.append('set half = "$&half"')
-    out.append("let low = 0.1*vdd_v")
-    out.append("let high = 0.9*vdd_v")
-    out.append("let write_errors = CHECK_LINES")
-    out.append("let write = 0")
-    out.append("let writes_timed = 0")
-    out.append("let qb_step2 = -1")
-    out.append("let qb_seen = 0")
-    for name in ("wo", "wz", "release"):
-        out.append(f"let {name}_margin = 1")
-    out.append("let margins_seen = 0")
-
-    writes = 0
-    for k, (kind, word, data) in enumerate(SEQUENCE):
-        if kind == "idle":
-            continue
-        t0 = gb.edge_ns(k) - 1.0
-        t1 = gb.edge_ns(k + 1) - 1.0 if k + 1 < len(SEQUENCE) else STOP_NS
-        out.append("")
-        out.append(f"* cycle {k}: {kind} " + "".join(str(bit) for bit in data))
-        out.append(f"let win = (time gt {t0:.3f}e-9) * (time lt {t1:.3f}e-9)")
-        out.append(f"let tail = (time gt {t1 - 0.4:.3f}e-9) * (time lt {t1:.3f}e-9)")
-        out.append("let write_errors = write_errors + (vecmax(tail) lt 1)")
-        if kind == "read":
-            for c in range(COLUMNS):
-                node = f"v(dout{c})"
-                if data[c]:
-                    out.append(f"let write_errors = write_errors + (vecmin({node} + 10*(1 - tail)) lt high)")
-                else:
-                    out.append(f"let write_errors = write_errors + (vecmax({node} * tail) gt low)")
-            continue
-
-        writes += 1
-        out.append("* stored word at the end of the cycle; a low left outside its band is a slow write,")
-        out.append("* which write_ns reports, and only a node on the wrong side is an error")
-        for c in range(COLUMNS):
-            q, qb = f"v({cell(word, c, 'q')})", f"v({cell(word, c, 'qb')})"
-            high_node, low_node = (q, qb) if data[c] else (qb, q)
-            out.append(f"let write_errors = write_errors + (vecmin({high_node} - {low_node} + 10*(1 - tail)) lt $half)")
-        cells = [(f"v({cell(word, c, 'q')})", data[c]) for c in range(COLUMNS)]
-        cells += [(f"v({cell(word, c, 'qb')})", 1 - data[c]) for c in range(COLUMNS)]
-
-        out.append("* wl rise to the last storage node in its band")
-        out.extend(crossing("t_wl", "v(wl)", "$half", True, "win", last=False))
-        out.append("let t_last = t_wl")
-        for node, target in cells:
-            out.extend(crossing("t_bit", node, "high" if target else "low", bool(target), "win", last=True,
-                                settled="0"))
-            out.append("let t_last = t_last + (t_bit - t_last) * (t_bit gt t_last)")
-        out.append("let timed = t_wl lt 1")
-        out.append("let writes_timed = writes_timed + timed")
-        out.append("let write = write + (t_last - t_wl - write) * timed * ((t_last - t_wl) gt write)")
-
-        out.append("* qb of the columns writing 1 at the first time point after wz passes half")
-        out.extend(crossing("t_wz", "v(wz)", "$half", True, "win", last=False))
-        out.append("let t_at = vecmin(time * (time ge t_wz) + (time lt t_wz))")
-        for c in range(COLUMNS):
-            if data[c]:
-                node = f"v({cell(word, c, 'qb')})"
-                out.append(f"let qb_now = {value_at(node, 't_at')}")
-                out.append("let qb_step2 = qb_step2 + (qb_now - qb_step2) * (qb_now gt qb_step2)")
-        out.append("let qb_seen = qb_seen + (t_wz lt 1)")
-
-        out.append("* handshakes at 10% and 90% of vdd")
-        # after wl rises, since at ss_cold wr_step is still rising from the last write as the window opens
-        out.extend(crossing("t_swap", "v(wr_step)", "$half", False, "(win * (time gt t_wl))", last=False))
-        out.append("let after_swap = win * (time gt t_swap)")
-        out.extend(crossing("t_wo_low", "v(wo)", "low", False, "win", last=True))
-        out.extend(crossing("t_wz_up", "v(wz)", "low", True, "win", last=False))
-        out.extend(crossing("t_wz_low", "v(wz)", "low", False, "win", last=True))
-        out.append("let after_wz = win * (time gt t_wz_up)")
-        out.append("let t_rise = 1")
-        out.append("let t_swung = 0")
-        out.append("let t_park = 1")
-        for c in range(COLUMNS):
-            node = f"v(bl{c})"
-            if data[c]:
-                out.extend(crossing("t_bit", node, "low", True, "after_swap", last=False))
-                out.append("let t_rise = t_rise + (t_bit - t_rise) * (t_bit lt t_rise)")
-                out.extend(crossing("t_bit", node, "high", True, "after_swap", last=False))
-                out.append("let t_swung = t_swung + (t_bit - t_swung) * (t_bit gt t_swung)")
-                out.extend(crossing("t_bit", node, "high", False, "after_wz", last=False))
-                out.append("let t_park = t_park + (t_bit - t_park) * (t_bit lt t_park)")
-            else:
-                out.extend(crossing("t_bit", node, "low", False, "after_swap", last=False))
-                out.append("let t_swung = t_swung + (t_bit - t_swung) * (t_bit gt t_swung)")
-        out.append("let found = (t_swap lt 1) * (t_rise lt 1) * (t_swung lt 1) * (t_wz_up lt 1) * (t_park lt 1)")
-        out.append("let found = found * (t_wo_low lt 1) * (t_wz_low lt 1)")
-        out.append("let margins_seen = margins_seen + found")
-        for name, value in (("wo", "t_rise - t_wo_low"), ("wz", "t_wz_up - t_swung"),
-                            ("release", "t_park - t_wz_low")):
-            out.append(f"let gap = {value}")
-            out.append(f"let {name}_margin = {name}_margin + (gap - {name}_margin) * (gap lt {name}_margin)")
-        out.append("* the three parts of this write")
-        out.append("let step1_ns = (t_wo_low - t_wl)*1e9")
-        out.append("let swap_ns = (t_wz_up - t_wo_low)*1e9")
-        out.append("let step2_ns = (t_last - t_wz_up)*1e9")
-        out.append("print step1_ns swap_ns step2_ns")
-
-    out.append("")
-    out.append("* rest of the columns still hold their words")
-    out.append(f"let tail = time gt {STOP_NS - 0.4:.3f}e-9")
-    rows = [r for r in range(gb.WORDS) if r != WORD]
-    for c in range(COLUMNS):
-        q, qb = f"v({cell('{$r}', c, 'q')})", f"v({cell('{$r}', c, 'qb')})"
-        high_node, low_node = (q, qb) if REST[c] else (qb, q)
-        out.append("foreach r " + " ".join(str(r) for r in rows))
-        out.append(f"  let write_errors = write_errors + (vecmin({high_node} - {low_node} + 10*(1 - tail)) lt $half)")
-        out.append("end")
-
-    out.append("")
-    out.append("* every figure stays failed unless each write was timed and each event found")
-    out.append(f"let write_ns = write*1e9 + 1e3*(writes_timed lt {writes})")
-    out.append(f"let qb_step2_mv = qb_step2*1e3 + 1e4*(qb_seen lt {writes})")
-    for name in ("wo", "wz", "release"):
-        out.append(f"let {name}_margin_ps = {name}_margin*1e12 - 1e5*(margins_seen lt {writes})")
-    out.append("print write_errors write_ns qb_step2_mv wo_margin_ps wz_margin_ps release_margin_ps")
-
-    # a check line in a loop counts once for each pass
-    lines = 0
-    for i, line in enumerate(out):
-        if line.lstrip().startswith("let write_errors = write_errors + "):
-            out[i] = line.replace("write_errors + ", "write_errors - 1 + ", 1)
-            lines += len(out[i - 1].split()) - 2 if line.startswith(" ") else 1
-    out[out.index("let write_errors = CHECK_LINES")] = f"let write_errors = {lines}"
-    return out
+def wave_saves() -> list[str]:
+    """The save line of the nets that scripts/check_write_mismatch.py reads, and no others."""
+    saves = ["v(vdd)", "v(wl)", "v(wz)", "v(wo)", "v(wr_step)"]
+    saves += [f"v(bl{c}) v(dout{c})" for c in range(COLUMNS)]
+    saves += [f"v(xr{r}c{c}.q) v(xr{r}c{c}.qb)" for c in range(COLUMNS) for r in range(gb.WORDS)]
+    return ["save " + " ".join(saves)]
 
 
 def deck() -> str:
@@ -302,17 +142,17 @@ def deck() -> str:
     out.append("")
     out.extend(initial_state())
     out.append("")
-    out.append(".csparam vdd_v={vdd}")
-    out.append("")
     out.append(".control")
     out.append("option num_threads=1 klu")
-    saves = ["v(wl)", "v(wz)", "v(wo)", "v(wr_step)"]
-    saves += [f"v(bl{c}) v(dout{c})" for c in range(COLUMNS)]
-    saves += [f"v(xr{r}c{c}.q) v(xr{r}c{c}.qb)" for c in range(COLUMNS) for r in range(gb.WORDS)]
-    out.append("save " + " ".join(saves))
+    out.extend(wave_saves())
     out.append(f"tran 50p {STOP_NS:.1f}n uic")
     out.append("")
-    out.extend(checks())
+    out.append("* one time column, named columns, and every value to 18 digits, so that it reads back")
+    out.append("* exactly as ngspice held it")
+    out.append("set wr_singlescale")
+    out.append("set wr_vecnames")
+    out.append("set numdgt=17")
+    out.append(f"wrdata {WAVES} all")
     out.append(".endc")
     out.append("")
     out.append(".end")

@@ -5,8 +5,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import pytest
-
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -50,7 +48,6 @@ def test_generated_decks_are_short():
         assert lines <= 300, f"{name}.sp has {lines} lines"
 
 
-@pytest.mark.xfail(reason="the write_mismatch deck still types out its checks line by line", strict=True)
 def test_write_mismatch_deck_is_short():
     assert (ROOT / "benches" / "write_mismatch.sp").read_text().count("\n") <= 300
 
