@@ -108,7 +108,7 @@ def main() -> None:
     timing = folder / "timing" / corner
     timing.mkdir(parents=True, exist_ok=True)
     (timing / "sram16x16_timing.svh").write_text(
-        f"// written by benches/model/run.py from block simulations at {corner}, do not edit\n"
+        f"// written by benches/model/run.py from block simulations at {corner} (make model-timing), do not edit\n"
         f"localparam real CLOCK_TO_Q_NS = {clock_to_q:.3f};\n"
         f"localparam real START_NS = {start:.3f};\n"
         f"localparam real WORDLINE_NS = {wordline:.3f};\n"

@@ -1,8 +1,8 @@
-// placeholder delays until the model bench writes this file
-localparam real CLOCK_TO_Q_NS = 0.3;
-localparam real START_NS = 0.5;
-localparam real WORDLINE_NS = 0.5;
-localparam real REPLICA_NS = 0.6;
-localparam real OUTPUT_NS = 0.3;
-localparam real SETUP_NS = 0.2;
-localparam real HOLD_NS = 0.1;
+// written by benches/model/run.py from block simulations at tt (make model-timing), do not edit
+localparam real CLOCK_TO_Q_NS = 0.206;
+localparam real START_NS = 0.802;
+localparam real WORDLINE_NS = 0.120;
+localparam real REPLICA_NS = 0.392;
+localparam real OUTPUT_NS = 0.172;
+localparam real SETUP_NS = 0.125;
+localparam real HOLD_NS = -0.031;

@@ -1,0 +1,8 @@
+// written by benches/model/run.py from block simulations at ff_hot (make model-timing), do not edit
+localparam real CLOCK_TO_Q_NS = 0.165;
+localparam real START_NS = 0.582;
+localparam real WORDLINE_NS = 0.097;
+localparam real REPLICA_NS = 0.289;
+localparam real OUTPUT_NS = 0.134;
+localparam real SETUP_NS = 0.094;
+localparam real HOLD_NS = 0.000;

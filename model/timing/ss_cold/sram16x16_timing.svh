@@ -1,0 +1,8 @@
+// written by benches/model/run.py from block simulations at ss_cold (make model-timing), do not edit
+localparam real CLOCK_TO_Q_NS = 0.294;
+localparam real START_NS = 1.265;
+localparam real WORDLINE_NS = 0.170;
+localparam real REPLICA_NS = 0.585;
+localparam real OUTPUT_NS = 0.258;
+localparam real SETUP_NS = 0.188;
+localparam real HOLD_NS = -0.062;
