@@ -624,3 +624,19 @@ and 9 of the write), the swap starts 41 ps after the line is at 10% there, 57 ps
 control's unit bench at each crossing, the same decks as ``make crossings``). The other rows
 come from ``make crossings`` on this revision.
 
+
+Self-test controller routing at 35% utilisation
+-----------------------------------------------
+
+The first floorplan of ``sram_bist`` on sky130hd, at 35% core utilisation, left 16 met3 spacing
+violations that the detailed router did not clear after 16 passes. At 25% utilisation the
+controller routes with none (``flow/run.sh``). The router's passes are capped at 20 so that a
+block that does not route ends with its violation count rather than running on.
+
+Model bench reading random output latches
+-----------------------------------------
+
+The model bench's first read of the whole macro left some dout bits uncounted, because the
+operating point set those output latches to 1 before the read that was to raise them. The
+latches now start at 0 by ``.ic``, as in the macro bench, and the read of word 10 moves all
+eight of its 1 bits.

@@ -72,6 +72,7 @@ def waveform(waves: Path, folder: Path) -> None:
     labels = ["wl", "replica rbl", "rbl, stored 1", "rbl, stored 0", "sen"]
     for index, label in enumerate(labels):
         axes.plot(time, [row[2 * index + 1] for row in columns], label=label)
+    axes.set_xlim(1.5, 7.0)
     axes.set_xlabel("time (ns), clock edge at 2 ns")
     axes.set_ylabel("V")
     axes.set_title("Read of word 5 at ss_cold, extracted array")

@@ -45,7 +45,7 @@ cw_wo_en wo_en 0 8f
 option num_threads=1 klu itl1=200 gminsteps=20 srcsteps=20
 save v(wl_en) v(wl5) v(sen) v(rrbl) v(rbl0) v(rbl1) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-tran 50p 7n
+tran 50p 15n
 let half = vdd_v/2
 set half = "$&half"
 meas tran t_enable when v(wl_en)=$half rise=1

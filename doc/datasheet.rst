@@ -1,0 +1,148 @@
+sram16x16 datasheet
+===================
+
+sram16x16 is a 16-word by 16-bit synchronous SRAM macro on SKY130 for the scratchpad of a small
+accelerator. It runs from one supply of 1.62 to 1.98 V with a 100 MHz clock over 0 to 70 C.
+Every access reads or writes a whole word. The access starts at the rising clock edge and is
+self-timed from it, and a read is ended by a replica read column drawn in the array. The bit
+cell is the single-ended loadless cell with a PMOS foot and a two-device read port.
+
+::
+
+             +---------------------+
+     clk --->|>                    |
+      ce --->|                     |
+      we --->|      sram16x16      |---> dout[15:0]
+   addr[3:0]>|     16 x 16 bit     |
+  din[15:0]->|                     |
+             +----------+----------+
+                        |
+                    vdd    vss
+
+Figures below name the run that made them and whether they come from the model, the schematic
+or the extracted array. FIGURES_RUN
+
+Ports
+-----
+
+=========  =========  =====  ============================================================
+Port       Direction  Width  Description
+=========  =========  =====  ============================================================
+clk        input      1      Clock. Inputs are captured on the rising edge. The clock may
+                             stop high or low.
+ce         input      1      Chip enable, active high. With ce low the cycle is idle and
+                             dout holds.
+we         input      1      Write enable, active high. With ce high and we low the cycle
+                             is a read.
+addr       input      4      Word address.
+din        input      16     Write data, captured only in write cycles.
+dout       output     16     Read data. It changes only in a read cycle and holds until the
+                             next read.
+vdd, vss   supply            1.62 to 1.98 V. There is no second supply.
+=========  =========  =====  ============================================================
+
+Timing
+------
+
+::
+
+    clk     ____/‾‾‾‾‾‾‾‾\________/‾‾‾‾‾‾‾‾\________/‾‾‾‾‾‾‾‾\____
+    ce we   ==X= write ==========X= read ===========X= idle ======
+    addr    ==X= A ==============X= B ==============X=============
+    din     ==X= D ==============X===================X=============
+    dout    ===== old ====================X= mem[B] ==============
+                 |<-tsu->|<-th->|      |<- tacc ->|
+
+The inputs must be stable from tsu before the rising edge to th after it. dout changes once,
+tacc after the edge of a read cycle, and holds through write and idle cycles. A read of a word
+that was never written returns an undefined word.
+
+The tables give the model's delays at every corner, from ``model/timing/CORNER``, which the
+model bench writes from its block simulations with the array extracted (``make model-timing``
+on this revision, one ``signoff sim`` of the model bench a corner). Beside them is the read
+access of the whole macro on transistors with the array extracted, from the same model bench
+runs (two words written and read back) and from the ``macro`` bench (its whole pattern).
+
+=======  =======  ====  ========  ==========  =========  ======  =====  =====  ==========
+Corner   Process  vdd   Temp (C)  Clock to q  Start      Word-   Rep-   Out-   Access
+                  (V)             (ns)        (ns)       line    lica   put    model (ns)
+=======  =======  ====  ========  ==========  =========  ======  =====  =====  ==========
+tt       tt       1.80  27        0.206       0.802      0.120   0.392  0.172  1.692
+ss_cold  ss       1.62  0         0.294       1.265      0.170   0.585  0.258  2.572
+sf_cold  sf       1.62  0         0.256       1.131      0.163   0.497  0.218  2.265
+fs_hot   fs       1.98  70        0.183       0.679      0.098   0.341  0.160  1.461
+ff_hot   ff       1.98  70        0.165       0.582      0.097   0.289  0.134  1.267
+=======  =======  ====  ========  ==========  =========  ======  =====  =====  ==========
+
+=======  =========  =========  ============================  ==============================
+Corner   Setup      Hold       Access, transistors, model    Access, transistors, ``macro``
+         tsu (ns)   th (ns)    bench (ns), model error       bench (ns)
+=======  =========  =========  ============================  ==============================
+tt       0.125      -0.031     1.758, 3.7%                         MA_TT
+ss_cold  0.188      -0.062     2.657, 3.2%                         MA_SS
+sf_cold  0.125      -0.062     2.309, 1.9%                         MA_SF
+fs_hot   0.125      0.000      1.517, 3.7%                         MA_FS
+ff_hot   0.094      0.000      1.290, 1.8%                         MA_FF
+=======  =========  =========  ============================  ==============================
+
+Setup and hold are found by bisection to within 31 ps, and the side that still captures the
+data is given. The corners' resistors and capacitors follow their process (high at ss_cold and
+sf_cold, low at fs_hot and ff_hot). The model's access is 2 to 4% shorter than that of the whole
+macro at every corner.
+
+Electrical
+----------
+
+ELECTRICAL_TABLE
+
+Layout
+------
+
+The 16 by 16 cell array and its replica read column are drawn by ``layout/sram_array.py`` under
+the kit's ordinary logic rules, with no DRC error in KLayout's or Magic's deck and an LVS match
+(``signoff run signoff/sram_array.toml``). The cell pitch is 6.4 by 4.32 um (27.6 um\
+:sup:`2`), and the array measures 110.2 by 70.72 um (7793 um\ :sup:`2`). The periphery is not
+drawn.
+
+.. image:: sram_array.png
+
+Views
+-----
+
+=============================  ===========================================================
+View                           Files
+=============================  ===========================================================
+SPICE netlists                 ``spice/*.spice``, one block a file, ``spice/sram16x16.spice``
+                               at the top
+Drawn array                    ``layout/sram_array.py`` writes ``build/sram_array.gds``
+Extracted array                ``signoff run signoff/sram_array.toml`` extracts it
+                               (capacitance only) with Magic
+Timed model                    ``model/sram16x16.sv`` with ``model/timing/CORNER/``
+                               ``sram16x16_timing.svh``, written by ``make model-timing``
+Self-test controller           ``rtl/sram_bist.sv``, March C- with solid and checkerboard
+                               backgrounds, hardened on sky130hd by ``flow/run.sh``
+=============================  ===========================================================
+
+Timed model
+-----------
+
+The model captures the inputs at the rising edge, writes the word at once and drives a read's
+word on dout after its access time. An input that changes inside the setup or hold window
+spoils the access with X, and an unknown control input or address spoils every word that it
+could reach. The access is the sum of five stage delays, each from its own block simulation at
+the corner: the input registers' clock to output, the control's start to wl_en, the row
+decoder and wordline, the replica read and its detector to sen, and the sense inverter, latch
+and output driver to dout. The register deck also finds the setup and hold by bisection. The
+model bench compares the model's access with a read of the whole macro on transistors in the
+same run (``model_access``, at most 10%).
+
+Self-test
+---------
+
+``rtl/sram_bist.sv`` drives the macro's ports alone. After ``start`` it runs March C- over every
+word, first with the solid background (0 = 0000) and then with a checkerboard (0 = 5555 at even
+addresses and AAAA at odd), the 1 data being the complement. A read issued at one edge is
+compared at the next. ``done`` rises at the end, ``pass`` is high if no read miscompared, and
+``fail_addr`` and ``fail_data`` hold the first failing address and the word read there.
+
+BIST_TABLE

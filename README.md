@@ -98,6 +98,8 @@ Open rows and parts not built yet are listed in `signoff/pending`.
 | control | `spice/control.spice` | Self-timed read and write sequencer with the replica read detector and the write replicas. |
 | input_regs | `spice/input_regs.spice` | Clock buffer, 22 rising-edge flip-flops and a clock gate that clocks the 16 din flops only in cycles with we high. |
 | sram16x16 | `spice/sram16x16.spice` | The macro, included by the benches. |
+| timed model | `model/sram16x16.sv` | SystemVerilog model of the macro, its delays in `model/timing/CORNER/`. |
+| sram_bist | `rtl/sram_bist.sv` | March C- self-test controller, solid and checkerboard backgrounds, hardened by `flow/run.sh`. |
 
 A read raises the addressed wl with rbl precharged. The replica read column at the far end of the
 rows discharges its own bitline through two ports a row, and its detector, enabled only in reads,
@@ -110,7 +112,9 @@ replicas have swung, parks the bitlines while wl is still high and then lowers w
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice, the
-SKY130 kit under `$PDK_ROOT`, and KLayout with its Python module to draw the array. Only a
+SKY130 kit under `$PDK_ROOT`, KLayout with its Python module to draw the array, Icarus Verilog
+for the model and the self-test bench, and Yosys, OpenROAD and OpenROAD-flow-scripts under
+`$FLOW_HOME` for the controller's flow. Only a
 `signoff run` whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -118,19 +122,36 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
     make check    # the tests that CI runs
 
 `make layout` draws the array into `build/sram_array.gds`, which `make signoff` and `make macro`
-need, and `signoff run signoff/sram_array.toml` signs the drawn array off alone. `make
-floating-lows` prints the hold levels of the cell's floating nodes at every process, supply and
-temperature (the table in the cell record), and `make crossings` runs each block's unit bench at
-the crossings of the ranges, outside CI. `make signoff` runs the whole sign-off. `make generate` rewrites the array netlist and the benches
-that follow the macro's pattern (`benches/macro.sp`, `margin.sp`, `retention.sp`, `energy.sp`,
-`standby.sp` and `write_mismatch.sp`) from `scripts/gen_array.py`, `scripts/gen_benches.py` and
-`scripts/gen_write_mismatch.py`, and the energy and power-up benches from `scripts/gen_energy.py`.
-These files are generated and committed beside their scripts.
-`benches/first_gate.sp` and the block benches in `benches/unit/` are hand-written. CI runs
-`.ci/run`.
+need, and `signoff run signoff/sram_array.toml` signs the drawn array off alone. `make signoff`
+runs the whole sign-off. `make floating-lows` prints the hold levels of the cell's floating nodes
+at every process, supply and temperature (the table in the cell record), and `make crossings`
+runs each block's unit bench at the crossings of the ranges, outside CI.
+
+`make generate` rewrites the array netlist and the benches that follow the macro's pattern
+(`benches/macro.sp`, `margin.sp`, `retention.sp`, `standby.sp`, `energy.sp`, `power_up.sp` and
+`write_mismatch.sp`) from `scripts/gen_array.py`, `scripts/gen_benches.py`,
+`scripts/gen_energy.py` and `scripts/gen_write_mismatch.py`. Their repeated instance and
+initial-condition lines are placed in generated include files in a folder beside each deck.
+The macro bench follows `benches/macro/pattern.vec`, one clock cycle a line, from the start state
+in `benches/macro/start.vec`. Its deck writes the nets that its check reads to
+`pattern_waves.txt`, and `scripts/check_pattern.py`, run by signoff after the deck, prints its
+figures. The write_mismatch deck does the same through `scripts/check_write_mismatch.py`. These
+files are generated and committed beside their scripts. `benches/first_gate.sp`,
+`benches/array_read.sp`, the model bench in `benches/model/` and the block benches in
+`benches/unit/` are hand-written.
+
+`make model-timing` runs the model bench at every corner and copies the delays it writes into
+`model/timing/CORNER/sram16x16_timing.svh`, which are committed. A chip simulation includes
+`model/sram16x16.sv` with `+incdir+model/timing/CORNER`. `bash benches/bist/run.sh` runs the
+self-test controller's testbench around the model in Icarus, and `bash flow/run.sh` hardens the
+controller on sky130hd with the kit's stock OpenROAD flow (`$FLOW_HOME`). `make plots` draws the
+datasheet's plots from the last whole sign-off run into `doc/`, with matplotlib installed in
+`.venv`. CI runs `.ci/run`.
 
 ## Documents
 
+- [Datasheet](doc/datasheet.rst): ports, timing, electrical figures, layout, views, the timed
+  model and the self-test controller.
 - [Bit cell](doc/cell.rst): devices, operation, foot ratio, first gate and the changes from the
   original cell.
 - [Array layout](doc/layout.rst): floorplan, layers and the extracted loads.
