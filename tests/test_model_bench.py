@@ -1,0 +1,273 @@
+"""The model bench, benches/model: the measurements of its read decks on synthetic waveforms,
+and the figure handling and arithmetic of run.py."""
+
+import importlib.util
+import re
+from pathlib import Path
+
+import pytest
+from synthetic import printed, simulate
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "model"
+
+spec = importlib.util.spec_from_file_location("model_run", BENCH / "run.py")
+run = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(run)
+
+VDD = 1.8
+RAMP_NS = 0.1
+HALF_NS = RAMP_NS / 2
+BITS = 16
+FIRST_WORD = 0x5A5A
+SECOND_WORD = 0xA5A5
+
+# read.sp: ramp starts, ns
+WL_EN_AT = 2.3
+WL5_AT = 2.6
+SEN_AT = 3.4
+
+# macro_read.sp: the clock of the deck, and its two read edges
+CLOCK = "pulse(0 {vdd} 1.95n 0.1n 0.1n 4.9n 10n)"
+READ_EDGES_NS = (22.0, 42.0)
+
+
+def control(deck):
+    """The deck's own .control section, from the committed file."""
+    found = re.search(r"^\.control$.*?^\.endc$", (BENCH / deck).read_text(), re.M | re.S)
+    assert found, f"{deck} has no .control section"
+    return found[0]
+
+
+def ramps(node, level, moves):
+    """A source holding node at level, then ramping at each (start_ns, level) in turn."""
+    points = [f"0 {level}"]
+    for start, new in moves:
+        points += [f"{start:.4f}n {level}", f"{start + RAMP_NS:.4f}n {new}"]
+        level = new
+    return f"v{node} {node} 0 pwl({' '.join(points)})"
+
+
+def synthetic_deck(deck, sources):
+    lines = [f"{Path(deck).stem}: the deck's measurements on synthetic nets", ".param vdd=1.8",
+             ".csparam vdd_v={vdd}", "vsup vdd 0 {vdd}", *sources, control(deck), ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def figures(deck_text, tmp_path):
+    ran = simulate(deck_text, tmp_path, timeout=60)
+    assert ran.returncode == 0, ran.stdout + ran.stderr
+    return dict(printed(ran))
+
+
+def bit(word, index):
+    return (word >> index) & 1
+
+
+# read.sp
+
+def read_deck(dout_at, still=()):
+    """Word 5 read with each dout ramp starting at dout_at[bit] ns, bits in still never moving."""
+    sources = [ramps("wl_en", 0, [(WL_EN_AT, VDD)]), ramps("wl5", 0, [(WL5_AT, VDD)]),
+               ramps("sen", 0, [(SEN_AT, VDD)])]
+    for index in range(BITS):
+        value = bit(run.READ_DATA, index)
+        moves = [] if index in still else [(dout_at[index], VDD * value)]
+        sources.append(ramps(f"dout{index}", VDD * (1 - value), moves))
+    # saved and written by the deck, not measured
+    sources += ["vrrbl rrbl 0 0", "vrbl0 rbl0 0 0", "vrbl1 rbl1 0 0"]
+    return synthetic_deck("read.sp", sources)
+
+
+def spread(order):
+    return [3.5 + 0.02 * (index if order == "rising" else BITS - 1 - index) for index in range(BITS)]
+
+
+def test_read_stages(tmp_path):
+    values = figures(read_deck(spread("rising")), tmp_path)
+    assert values["wordline_ns"] == pytest.approx(WL5_AT - WL_EN_AT, abs=1e-4)
+    assert values["replica_ns"] == pytest.approx(SEN_AT - WL5_AT, abs=1e-4)
+    assert values["crossed"] == BITS
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_read_output_is_the_slowest_bit(tmp_path, order):
+    values = figures(read_deck(spread(order)), tmp_path)
+    assert values["output_ns"] == pytest.approx(3.5 + 0.02 * (BITS - 1) - SEN_AT, abs=1e-4)
+
+
+@pytest.mark.parametrize("slow", [0, 6, 15])
+def test_read_output_follows_one_slow_bit(tmp_path, slow):
+    dout_at = [3.5] * BITS
+    dout_at[slow] = 4.25
+    assert figures(read_deck(dout_at), tmp_path)["output_ns"] == pytest.approx(4.25 - SEN_AT, abs=1e-4)
+
+
+@pytest.mark.parametrize("still", [0, 9, 15])
+def test_read_with_a_bit_that_never_moves_fails(tmp_path, still):
+    values = figures(read_deck(spread("falling"), still=(still,)), tmp_path)
+    assert values["crossed"] == BITS - 1
+    assert values["output_ns"] > 1000
+
+
+# macro_read.sp
+
+def macro_deck(first_at, second_at, first_word=FIRST_WORD, second_word=SECOND_WORD):
+    """Every dout starts low, takes first_word at first_at[bit] ns after the edge at 22 ns and
+    second_word at second_at[bit] ns after the edge at 42 ns; a bit that keeps its level does not move."""
+    sources = [f"vclk clk 0 {CLOCK}"]
+    for index in range(BITS):
+        moves, level = [], 0
+        for edge, delays, word in zip(READ_EDGES_NS, (first_at, second_at), (first_word, second_word)):
+            if bit(word, index) != level:
+                level = bit(word, index)
+                moves.append((edge + delays[index], VDD * level))
+        sources.append(ramps(f"dout{index}", 0, moves))
+    return synthetic_deck("macro_read.sp", sources)
+
+
+def test_macro_read_times_both_reads(tmp_path):
+    values = figures(macro_deck([1.2] * BITS, [1.3] * BITS), tmp_path)
+    assert values["timed"] == 24
+    assert values["transistor_access_ns"] == pytest.approx(1.3 + HALF_NS, abs=1e-4)
+
+
+@pytest.mark.parametrize("slow_read", [0, 1])
+@pytest.mark.parametrize("slow", [1, 14])
+def test_macro_read_access_is_the_slowest_bit_of_either_read(tmp_path, slow_read, slow):
+    delays = [[1.0 + 0.01 * index for index in range(BITS)], [1.1 - 0.01 * index for index in range(BITS)]]
+    delays[slow_read][slow] = 2.4
+    values = figures(macro_deck(*delays), tmp_path)
+    assert values["timed"] == 24
+    assert values["transistor_access_ns"] == pytest.approx(2.4 + HALF_NS, abs=1e-4)
+
+
+@pytest.mark.parametrize("read, still", [(0, 3), (1, 0), (1, 15)])
+def test_macro_read_that_moves_too_few_bits_fails(tmp_path, read, still):
+    # the stuck bit keeps its level through that read
+    words = [FIRST_WORD, SECOND_WORD]
+    words[read] ^= 1 << still
+    values = figures(macro_deck([1.2] * BITS, [1.3] * BITS, *words), tmp_path)
+    assert values["timed"] < 24
+    assert values["transistor_access_ns"] > 1000
+
+
+@pytest.mark.xfail(strict=True, reason="macro_read.sp counts the bits of both reads together, so a bit wrongly "
+                                       "moved by the first read makes up for the same bit missing from the second")
+def test_macro_read_counts_each_read_on_its_own(tmp_path):
+    # bit 0 of 5a5a is low: the first read moves it anyway, so the second read, which should move
+    # all 16 bits, moves only 15
+    values = figures(macro_deck([1.2] * BITS, [1.3] * BITS, first_word=FIRST_WORD | 1), tmp_path)
+    assert values["timed"] == 24
+    assert values["transistor_access_ns"] > 1000
+
+
+# run.py
+
+@pytest.mark.parametrize("line, figure", [
+    ("output_ns = 1.000250e+03", ("output_ns", 1000.25)),
+    ("hold_ns = -6.250000e-02", ("hold_ns", -0.0625)),
+    ("  crossed   =  1.600000e+01  ", ("crossed", 16.0)),
+    ("access_ns = 3.0000", ("access_ns", 3.0)),
+    ("t_wl                =  2.650000e-09 at=  2.650000e-09", None),
+    ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", None),
+    ("v(dout0) = 1.8", None),
+])
+def test_figure_pattern(line, figure):
+    match = run.FIGURE.match(line.strip())
+    assert (match and (match[1], float(match[2]))) == (figure if figure else None)
+
+
+def test_simulate_reads_the_figures_of_its_log(tmp_path, monkeypatch):
+    source = tmp_path / "source"
+    folder = tmp_path / "run"
+    source.mkdir()
+    folder.mkdir()
+    (source / "read.sp").write_text(read_deck(spread("rising")))
+    monkeypatch.setattr(run, "BENCH", source)
+    values = run.simulate(folder, "read.sp")
+    assert (folder / "read.log").exists()
+    assert values["wordline_ns"] == pytest.approx(WL5_AT - WL_EN_AT, abs=1e-4)
+    assert values["output_ns"] == pytest.approx(3.5 + 0.02 * (BITS - 1) - SEN_AT, abs=1e-4)
+    assert values["crossed"] == BITS
+    # the measures print as figures too
+    assert values["t_enable"] == pytest.approx((WL_EN_AT + HALF_NS) * 1e-9, rel=1e-6)
+
+
+def test_simulate_stops_when_ngspice_fails(tmp_path, monkeypatch):
+    source = tmp_path / "source"
+    folder = tmp_path / "run"
+    source.mkdir()
+    folder.mkdir()
+    (source / "broken.sp").write_text("broken\n.include absent.spice\nv1 a 0 1\n.end\n")
+    monkeypatch.setattr(run, "BENCH", source)
+    with pytest.raises(SystemExit, match="ngspice failed on broken.sp"):
+        run.simulate(folder, "broken.sp")
+
+
+def test_need_stops_on_a_missing_figure():
+    assert run.need({"start_ns": 0.8}, "start_ns", "start.sp") == 0.8
+    with pytest.raises(SystemExit, match="start.sp printed no start_ns"):
+        run.need({"start_clock_to_q_ns": 0.2}, "start_ns", "start.sp")
+
+
+def test_storage_puts_word_5_on_its_cells():
+    lines = run.storage("xarr.").splitlines()
+    assert len(lines) == run.WORDS * run.BITS
+    levels = {}
+    for line in lines:
+        for node, level in re.findall(r"v\((\S+)\)=\{?([^} ]+)\}?", line):
+            levels[node] = level
+    # a5a5 reads the same from either end, so word 0 (a5c3) checks the bit order
+    for word, data in ((5, SECOND_WORD), (0, 0xA5C3)):
+        for index in range(BITS):
+            value = bit(data, index)
+            assert levels[f"xarr.xr{word}c{index}_q"] == f"{value}*vdd"
+            assert levels[f"xarr.xr{word}c{index}_qb"] == f"{1 - value}*vdd"
+            assert levels[f"xarr.xr{word}c{index}_a"] == "0"
+
+    # the cells named by row and column sit on wordline 5 and on the bitline of their bit
+    array = (ROOT / "spice" / "sram_array.spice").read_text()
+    for index in range(BITS):
+        assert re.search(rf"^xr5c{index} wl5 wz5 wo5 bl{index} rbl{index} ", array, re.M)
+
+
+@pytest.fixture
+def bench_folder(tmp_path, monkeypatch):
+    """The environment of a model bench run in tmp_path, the decks' figures left to each test."""
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "test")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    return tmp_path
+
+
+@pytest.mark.parametrize("transistors, error_pct", [(2.4, "25.00"), (3.75, "20.00")])
+def test_access_error_against_the_transistors(bench_folder, monkeypatch, capsys, transistors, error_pct):
+    # the delays of the test include, so the model reads in 3 ns
+    decks = {
+        "registers.sp": {"clock_to_q_ns": 0.125, "setup_ns": 0.2, "hold_ns": 0.1},
+        "start.sp": {"start_clock_to_q_ns": 0.12, "start_ns": 1.0},
+        "read.sp": {"wordline_ns": 0.25, "replica_ns": 1.125, "output_ns": 0.5, "crossed": 16},
+        "macro_read.sp": {"transistor_access_ns": transistors, "timed": 24},
+    }
+    monkeypatch.setattr(run, "simulate", lambda folder, deck: decks[deck])
+    run.main()
+
+    values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert values["access_ns"] == "3.0000"
+    assert values["transistor_access_ns"] == f"{transistors:.4f}"
+    assert values["access_error_pct"] == error_pct
+    # the include written for the run holds the same delays as the test include
+    written = (bench_folder / "timing" / "test" / "sram16x16_timing.svh").read_text()
+    expected = (ROOT / "tests" / "cases" / "model_timing" / "sram16x16_timing.svh").read_text()
+    assert written.splitlines()[1:] == expected.splitlines()[1:]
+
+
+def test_missing_figure_stops_the_bench(bench_folder, monkeypatch):
+    monkeypatch.setattr(run, "simulate", lambda folder, deck: {"clock_to_q_ns": 0.1, "setup_ns": 0.1})
+    with pytest.raises(SystemExit, match="registers.sp printed no hold_ns"):
+        run.main()
