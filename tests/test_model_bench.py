@@ -128,7 +128,7 @@ def macro_deck(first_at, second_at, first_word=FIRST_WORD, second_word=SECOND_WO
 
 def test_macro_read_times_both_reads(tmp_path):
     values = figures(macro_deck([1.2] * BITS, [1.3] * BITS), tmp_path)
-    assert values["timed"] == 24
+    assert values["failed"] == 0
     assert values["transistor_access_ns"] == pytest.approx(1.3 + HALF_NS, abs=1e-4)
 
 
@@ -138,7 +138,7 @@ def test_macro_read_access_is_the_slowest_bit_of_either_read(tmp_path, slow_read
     delays = [[1.0 + 0.01 * index for index in range(BITS)], [1.1 - 0.01 * index for index in range(BITS)]]
     delays[slow_read][slow] = 2.4
     values = figures(macro_deck(*delays), tmp_path)
-    assert values["timed"] == 24
+    assert values["failed"] == 0
     assert values["transistor_access_ns"] == pytest.approx(2.4 + HALF_NS, abs=1e-4)
 
 
@@ -148,17 +148,15 @@ def test_macro_read_that_moves_too_few_bits_fails(tmp_path, read, still):
     words = [FIRST_WORD, SECOND_WORD]
     words[read] ^= 1 << still
     values = figures(macro_deck([1.2] * BITS, [1.3] * BITS, *words), tmp_path)
-    assert values["timed"] < 24
+    assert values["failed"] > 0
     assert values["transistor_access_ns"] > 1000
 
 
-@pytest.mark.xfail(strict=True, reason="macro_read.sp counts the bits of both reads together, so a bit wrongly "
-                                       "moved by the first read makes up for the same bit missing from the second")
 def test_macro_read_counts_each_read_on_its_own(tmp_path):
     # bit 0 of 5a5a is low: the first read moves it anyway, so the second read, which should move
     # all 16 bits, moves only 15
     values = figures(macro_deck([1.2] * BITS, [1.3] * BITS, first_word=FIRST_WORD | 1), tmp_path)
-    assert values["timed"] == 24
+    assert values["failed"] > 0
     assert values["transistor_access_ns"] > 1000
 
 
@@ -252,7 +250,7 @@ def test_access_error_against_the_transistors(bench_folder, monkeypatch, capsys,
         "registers.sp": {"clock_to_q_ns": 0.125, "setup_ns": 0.2, "hold_ns": 0.1},
         "start.sp": {"start_clock_to_q_ns": 0.12, "start_ns": 1.0},
         "read.sp": {"wordline_ns": 0.25, "replica_ns": 1.125, "output_ns": 0.5, "crossed": 16},
-        "macro_read.sp": {"transistor_access_ns": transistors, "timed": 24},
+        "macro_read.sp": {"transistor_access_ns": transistors, "failed": 0},
     }
     monkeypatch.setattr(run, "simulate", lambda folder, deck: decks[deck])
     run.main()

@@ -38,34 +38,46 @@ tran 100p 50n
 let half = vdd_v/2
 set half = "$&half"
 
-* the slowest dout bit after each read edge; a bit that does not move leaves a failed measure
+* every dout at its level at the end of each read, and the slowest of the bits that the read
+* must move; a failed measure keeps the value set before it, which counts as a failure
+let high_band = 0.9*vdd_v
+let low_band = 0.1*vdd_v
 let access = 0
-let timed = 0
+let failed = 0
+let previous = 0
 let edge = 3
-repeat 2
+foreach data 23130 42405
   let t_clk = 0
   meas tran t_clk when v(clk)=$half rise=$&edge
+  let window = t_clk + 7.5e-9
   let bit = 0
   repeat 16
     set node = "dout$&bit"
-    let window = t_clk + 8e-9
-    let t_bit = 0
-    meas tran t_bit when v($node)=$half cross=1 from=$&t_clk to=$&window
-    if t_bit gt 0
-      let timed = timed + 1
+    let word = $data
+    let part = floor(word / 2^bit)
+    let expected = part - 2*floor(part/2)
+    let part = floor(previous / 2^bit)
+    let before = part - 2*floor(part/2)
+    let level = vdd_v/2
+    meas tran level find v($node) at=$&window
+    let failed = failed + ((expected*(level lt high_band) + (1 - expected)*(level gt low_band)) gt 0)
+    if expected ne before
+      let t_bit = 0
+      meas tran t_bit when v($node)=$half cross=1 from=$&t_clk to=$&window
+      let failed = failed + (t_bit eq 0)
       if t_bit - t_clk gt access
         let access = t_bit - t_clk
       end
     end
     let bit = bit + 1
   end
+  let previous = $data
   let edge = edge + 2
 end
 
-* word 10 moves the 8 bits of 5a5a from 0, word 5 moves all 16, and a read that moved fewer
-* counts as a failed read
-let transistor_access_ns = access*1e9 + 1e3*(timed ne 24)
-print transistor_access_ns timed
+* 5a5a into word 10, then a5a5 into word 5, so the second read moves every bit
+let transistor_access_ns = access*1e9 + 1e3*(failed gt 0)
+print transistor_access_ns failed
 .endc
 
 .end
