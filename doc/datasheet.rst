@@ -20,7 +20,10 @@ cell is the single-ended loadless cell with a PMOS foot and a two-device read po
                     vdd    vss
 
 Figures below name the run that made them and whether they come from the model, the schematic
-or the extracted array. FIGURES_RUN
+or the extracted array. Unless a figure names another
+run, it comes from the whole ``signoff run signoff/sram16x16.toml`` or
+``signoff run signoff/sram_array.toml`` of ``.ci/run`` on a clean clone of this revision, and
+the table names its bench.
 
 Ports
 -----
@@ -78,11 +81,11 @@ ff_hot   ff       1.98  70        0.165       0.582      0.097   0.289  0.134  1
 Corner   Setup      Hold       Access, transistors, model    Access, transistors, ``macro``
          tsu (ns)   th (ns)    bench (ns), model error       bench (ns)
 =======  =========  =========  ============================  ==============================
-tt       0.125      -0.031     1.758, 3.7%                         MA_TT
-ss_cold  0.188      -0.062     2.657, 3.2%                         MA_SS
-sf_cold  0.125      -0.062     2.309, 1.9%                         MA_SF
-fs_hot   0.125      0.000      1.517, 3.7%                         MA_FS
-ff_hot   0.094      0.000      1.290, 1.8%                         MA_FF
+tt       0.125      -0.031     1.758, 3.7%                         1.73
+ss_cold  0.188      -0.062     2.657, 3.2%                         2.67
+sf_cold  0.125      -0.062     2.309, 1.9%                         2.30
+fs_hot   0.125      0.000      1.517, 3.7%                         1.47
+ff_hot   0.094      0.000      1.290, 1.8%                         1.27
 =======  =========  =========  ============================  ==============================
 
 Setup and hold are found by bisection to within 31 ps, and the side that still captures the
@@ -93,7 +96,39 @@ macro at every corner.
 Electrical
 ----------
 
-ELECTRICAL_TABLE
+===========================================  ===================  ==========================  ==================================
+Parameter                                    Limit                Value                       Bench, netlist
+===========================================  ===================  ==========================  ==================================
+Supply (vdd)                                 1.62 to 1.98 V
+Temperature                                  0 to 70 C
+Clock                                        100 MHz
+Read access, clock to dout, worst corner     5 ns (stretch 3 ns)  2.67 ns (ss_cold)           ``macro``, extracted array
+Write, wl rise to the last storage node      1.5 ns               2.95 ns (ss_cold), missed   ``macro``, extracted array
+Write twice running, 20 samples a corner     1.5 ns, 0 errors     2.97 ns, 0 errors, missed   ``write_mismatch``, schematic
+Read margin, stored 0, worst of 400 runs     150 mV               445 mV                      ``margin``, schematic
+Read margin, stored 1, worst of 400 runs     150 mV               603 mV                      ``margin``, schematic
+Stored 0 held 1 us, 40 samples               held                 held in all 40              ``retention``, schematic
+Standby current, clock low and high, tt      1 uA                 0.132 and 0.126 uA          ``standby``, extracted array
+Read energy, every bitline discharging, tt   2 pJ                 3.88 pJ, missed             ``energy``, extracted array
+Power-up, first write and read               0 errors             0 at all five corners       ``power_up``, extracted array
+Model access against the transistors         10%                  3.7% (tt), 3.2% (ss_cold)   ``model``, model and extracted
+===========================================  ===================  ==========================  ==================================
+
+The margins are taken at every process corner at 1.62 and 1.98 V and at 0 and 70 C, with 20
+mismatch samples each. The margin and write_mismatch benches build their columns from the
+schematic cell and carry the wiring of the extracted array. The write and read-energy rows are
+not met. Their causes and the attempts at each are in the failure notes.
+
+.. image:: read_access.png
+
+.. image:: read_waveform.png
+
+The read waveform comes from the model bench's read deck at ss_cold in the same run (word 5,
+a5a5, with the array extracted). The replica bitline and the bitline of a stored 0 fall
+together, sen opens the latches once the replica has crossed its detector's trip, and the
+bitline of a stored 1 stays high.
+
+.. image:: read_margins.png
 
 Layout
 ------
@@ -129,10 +164,14 @@ Timed model
 The model captures the inputs at the rising edge, writes the word at once and drives a read's
 word on dout after its access time. An input that changes inside the setup or hold window
 spoils the access with X, and an unknown control input or address spoils every word that it
-could reach. The access is the sum of five stage delays, each from its own block simulation at
-the corner: the input registers' clock to output, the control's start to wl_en, the row
-decoder and wordline, the replica read and its detector to sen, and the sense inverter, latch
-and output driver to dout. The register deck also finds the setup and hold by bisection. The
+could reach. The access is the sum of five stage delays, taken from block simulations at the
+corner: the input registers' clock to output, the control's start to wl_en, the row decoder
+and wordline, the replica read and its detector to sen, and the sense inverter, latch and
+output driver to dout. The registers, loaded by the control's input gates and the
+predecoders, have a deck of their own, which also finds the setup and hold by bisection. The
+control's start has a deck of its own with the row decoder as its load. The last three stages
+share one deck holding the control, the row decoder, the extracted array and the columns,
+because ngspice takes two to three minutes to expand the extracted array. The
 model bench compares the model's access with a read of the whole macro on transistors in the
 same run (``model_access``, at most 10%).
 
@@ -145,4 +184,18 @@ addresses and AAAA at odd), the 1 data being the complement. A read issued at on
 compared at the next. ``done`` rises at the end, ``pass`` is high if no read miscompared, and
 ``fail_addr`` and ``fail_data`` hold the first failing address and the word read there.
 
-BIST_TABLE
+=====================================  =======  ===============================================
+Figure                                 Limit    Value
+=====================================  =======  ===============================================
+Bench failures, 7 cases                0        0 (``bist``, model in Icarus)
+Setup slack, slow and fast, 5% derate  0 ns     2.97 ns (``flow``)
+Hold slack, slow and fast, 5% derate   0 ns     0.24 ns (``flow``)
+Routing violations                     0        0 (``flow``)
+=====================================  =======  ===============================================
+
+The bench runs the controller around the model with the typical delays. It covers a clean
+memory, a stuck-at 0 and a stuck-at 1 bit, a bit that cannot rise, a coupling fault between two
+words that only a down element finds, a coupling fault between two bits of one word that only
+the checkerboard finds, and a reset test that fails on any X or Z output. Each faulty case must
+report the right first failing address and data. The flow takes the model's longest read access
+(2.57 ns, ss_cold) as the input delay of ``mem_dout``.

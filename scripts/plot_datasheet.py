@@ -53,7 +53,7 @@ def margins(values: Path, folder: Path) -> None:
     axes.axvline(150, color="#b03030", linestyle="--", label="limit, 150 mV")
     axes.set_xlabel("read margin (mV)")
     axes.set_ylabel("runs")
-    axes.set_title("Read margins, every corner, supply, temperature and sample")
+    axes.set_title("Read margins, 400 runs a value")
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(folder / "read_margins.png", dpi=100)

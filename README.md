@@ -49,6 +49,11 @@ the bench that made it.
 | Power-up, control idle before the first edge | 1 | 1 (`power_up`, extracted) | all five corners | met |
 | Power-up, no row line above 10% of vdd during the ramp | 1 | 1 at all five corners, peak 0.135 V at ss_cold against 0.162 V (`power_up`, extracted) | ss_cold | met |
 | Standby current, clock stopped low and high | 1 uA | 0.132 and 0.126 uA (`standby`, extracted) | tt | met |
+| Model read access against the transistors | 10% | 3.73% at tt (model 1.692 ns, transistors 1.758 ns), 3.2% at ss_cold (2.572 and 2.657 ns) (`model`, model and extracted) | tt | met |
+| Model read access, clock to dout | 5 ns (own row) | 2.572 ns at ss_cold, 1.692 ns at tt (`model`, model) | ss_cold | met |
+| Self-test controller bench, failures | 0 | 0 in 7 cases (`bist`, model in Icarus) | | met |
+| Self-test controller, worst setup and hold slack, slow and fast with 5% derate | 0 ns | 2.97 ns and 0.24 ns (`flow`, routed) | | met |
+| Self-test controller, routing violations | 0 | 0 (`flow`, routed) | | met |
 
 The margins come from the 400 runs of each row (every process corner at 1.62 and 1.98 V and 0
 and 70 C, 20 mismatch samples each, two columns a value for each stored value). Retention of a
@@ -56,23 +61,35 @@ stored 0 held in all 40 samples at ff_hot and sf_cold moved to 1.98 V and 70 C, 
 at 31.9 mV (`retention`). The causes of the missed rows, and the attempts at each, are in
 [the failure notes](doc/failures.rst).
 
-The same run took 43 minutes for the macro's benches and 59 minutes in all on 8 cores, running the benches side by side.
+The same run took 55 minutes in all on 8 cores, running the benches side by side: 39 minutes
+for the macro's rows, 8 for its planted faults and 8 for the drawn array.
 The time of each run below is its wall time there, from its deck being written to its log's
 last line, with the other runs sharing the cores.
 
 | Bench | Runs | Median run | Slowest run |
 |---|---|---|---|
-| `macro` | 5 | 15 min | 18 min (sf_cold) |
-| `margin` | 400 | 13 s | 267 s, an operating point that needed true gmin stepping (sf_cold, 0 C, 1.98 V) |
-| `write_mismatch` | 60 | 16 s | 23 s |
-| `retention` | 40 | 29 s | 39 s |
-| `power_up` | 5 | 120 s | 127 s |
-| `first_gate` | 2 | | 115 s |
-| `energy` | 1 | | 309 s |
-| `standby` | 1 | | 306 s |
-| `array_read` (array alone) | 5 | | 556 s (ff_hot) |
+| `macro` | 5 | 14 min | 16 min (sf_cold) |
+| `model` | 2 | | 7 min (tt) |
+| `flow` | 1 | | 75 s |
+| `bist` | 1 | | under 1 s |
+| `margin` | 400 | 10 s | 209 s, an operating point that needed true gmin stepping (sf_cold, 0 C, 1.98 V) |
+| `write_mismatch` | 60 | 11 s | 16 s |
+| `retention` | 40 | 26 s | 33 s |
+| `power_up` | 5 | 102 s | 107 s |
+| `first_gate` | 2 | | 89 s |
+| `energy` | 1 | | 251 s |
+| `standby` | 1 | | 240 s |
+| `array_read` (array alone) | 5 | 414 s | 427 s (tt and fs_hot) |
 
-Open rows and parts not built yet are listed in `signoff/pending`.
+Four planted faults, each a patch in `tests/faults/` that signoff applies to a copy, were caught
+in the same runs: `storage_pfet_min_length` (mp0 at the minimum length) by `retention_0`,
+`mp1_gate_contact_open` (a missing contact in the drawn cell) by the array's LVS,
+`bist_march_order` (the fourth March element run upward) by the self-test bench, and
+`row_driver_pullup_long` (the row driver's pull-up at 1.5 um) by the model's own read-access
+row, at 5.43 ns at ss_cold.
+
+Open rows are listed in `signoff/pending`. The [datasheet](doc/datasheet.rst) gathers these
+figures with the timing of every corner and its plots.
 
 ## Ports
 
