@@ -49,20 +49,24 @@ Timing
 
 ::
 
-    clk     ____/‾‾‾‾‾‾‾‾\________/‾‾‾‾‾‾‾‾\________/‾‾‾‾‾‾‾‾\____
-    ce we   ==X= write ==========X= read ===========X= idle ======
-    addr    ==X= A ==============X= B ==============X=============
-    din     ==X= D ==============X===================X=============
-    dout    ===== old ====================X= mem[B] ==============
-                 |<-tsu->|<-th->|      |<- tacc ->|
+             |<tsu>|<th>|
+    clk   _________/‾‾‾‾‾‾‾‾‾\_________/‾‾‾‾‾‾‾‾‾\_________/‾‾‾‾‾
+    ce    ___/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+    we    ___/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________________________________
+    addr  ===X=== A =========X====== B ==========X================
+    din   ===X=== D =========X===================================
+    dout  =====================================X=== mem[B] ======
+                                       |<tacc>|
 
-The inputs must be stable from tsu before the rising edge to th after it. dout changes once,
+The example writes D to word A in the first cycle and reads word B in the second. The inputs
+must be stable from tsu before the rising edge to th after it. dout changes once,
 tacc after the edge of a read cycle, and holds through write and idle cycles. A read of a word
 that was never written returns an undefined word.
 
 The tables give the model's delays at every corner, from ``model/timing/CORNER``, which the
-model bench writes from its block simulations with the array extracted (``make model-timing``
-on this revision, one ``signoff sim`` of the model bench a corner). Beside them is the read
+model bench writes from its block simulations with the array extracted (``make model-timing``,
+one ``signoff sim`` of the model bench a corner). The block decks have not changed since those
+runs, and the tt and ss_cold delays equal those of the clean-clone run. Beside them is the read
 access of the whole macro on transistors with the array extracted, from the same model bench
 runs (two words written and read back) and from the ``macro`` bench (its whole pattern).
 
