@@ -65,8 +65,9 @@ that was never written returns an undefined word.
 
 The tables give the model's delays at every corner, from ``model/timing/CORNER``, which the
 model bench writes from its block simulations with the array extracted (``make model-timing``,
-one ``signoff sim`` of the model bench a corner). The block decks have not changed since those
-runs, and the tt and ss_cold delays equal those of the clean-clone run. Beside them is the read
+one ``signoff sim`` of the model bench a corner). Since those runs only the read deck's run
+length and the check of the transistor read have changed, and the tt and ss_cold delays equal
+those of the clean-clone run. Beside them is the read
 access of the whole macro on transistors with the array extracted, from the same model bench
 runs (two words written and read back) and from the ``macro`` bench (its whole pattern).
 
