@@ -62,7 +62,8 @@ at 31.9 mV (`retention`). The causes of the missed rows, and the attempts at eac
 [the failure notes](doc/failures.rst).
 
 The same run took 55 minutes in all on 8 cores, running the benches side by side: 39 minutes
-for the macro's rows, 8 for its planted faults and 8 for the drawn array.
+for the macro's rows, 8 for its planted faults and 8 for the drawn array. A second clean-clone
+run, of the revision that added the datasheet, gave the same figures in 59 minutes.
 The time of each run below is its wall time there, from its deck being written to its log's
 last line, with the other runs sharing the cores.
 
