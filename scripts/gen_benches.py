@@ -313,20 +313,24 @@ def margin_checks(ramp0: float, ramp: float, sense=lambda c: f"xcol{c}.sense",
     return out
 
 
-def margin_columns() -> str:
-    ncols = len(MARGIN_COLUMNS)
-    out = ["* columns with cells and the replica read column of the margin bench",
-           "* written by scripts/gen_benches.py, do not edit"]
-    for c in range(ncols):
+def cell_columns(title: str, script: str, columns: int, word: int) -> str:
+    """Columns of schematic cells and the replica read column, with only row word driven."""
+    out = [f"* columns with cells and the replica read column of the {title} bench",
+           f"* written by {script}, do not edit"]
+    for c in range(columns):
         for r in range(WORDS):
-            lines = "wl wz wo" if r == MARGIN_WORD else "0 0 0"
+            lines = "wl wz wo" if r == word else "0 0 0"
             out.append(f"xr{r}c{c} {lines} bl{c} rbl{c} vdd 0 sram_cell")
     out.append("* replica read column")
     for r in range(WORDS):
         for p in range(REPLICA_PORTS):
-            line = "wl" if r == MARGIN_WORD else "0"
+            line = "wl" if r == word else "0"
             out.append(f"xr{r}p{p} {line} rrbl vdd 0 sram_replica")
     return "\n".join(out) + "\n"
+
+
+def margin_columns() -> str:
+    return cell_columns("margin", "scripts/gen_benches.py", len(MARGIN_COLUMNS), MARGIN_WORD)
 
 
 def margin_words() -> str:

@@ -6,7 +6,6 @@ import argparse
 from pathlib import Path
 
 import gen_benches as gb
-from gen_array import REPLICA_PORTS
 
 WORD = 9
 COLUMNS = 3
@@ -81,18 +80,7 @@ def netlist() -> list[str]:
 
 
 def columns() -> str:
-    out = ["* columns with cells and the replica read column of the write_mismatch bench",
-           "* written by scripts/gen_write_mismatch.py, do not edit"]
-    for c in range(COLUMNS):
-        for r in range(gb.WORDS):
-            lines = "wl wz wo" if r == WORD else "0 0 0"
-            out.append(f"xr{r}c{c} {lines} bl{c} rbl{c} vdd 0 sram_cell")
-    out.append("* replica read column")
-    for r in range(gb.WORDS):
-        for p in range(REPLICA_PORTS):
-            line = "wl" if r == WORD else "0"
-            out.append(f"xr{r}p{p} {line} rrbl vdd 0 sram_replica")
-    return "\n".join(out) + "\n"
+    return gb.cell_columns("write_mismatch", "scripts/gen_write_mismatch.py", COLUMNS, WORD)
 
 
 def stored_words() -> str:

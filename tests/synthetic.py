@@ -21,3 +21,31 @@ def simulate(deck_text, tmp_path, timeout=600):
 def printed(run):
     """Every figure printed as name = number, in order."""
     return [(name, float(value)) for name, value in FIGURE.findall(run.stdout)]
+
+
+DAMAGES = ["short row", "long row", "word", "nan", "empty", "header only", "no header", "backwards", "twice"]
+
+
+def garble(lines, damage, column, other):
+    """A wrdata file's lines with one kind of damage; twice names column as other in the header."""
+    lines = list(lines)
+    middle = len(lines) // 2
+    if damage == "short row":
+        lines[middle] = lines[middle].rsplit(" ", 1)[0]
+    elif damage == "long row":
+        lines[middle] += " 0.0"
+    elif damage == "word":
+        lines[middle] = lines[middle].replace(" ", " x", 1)
+    elif damage == "nan":
+        lines[middle] = lines[middle].rsplit(" ", 1)[0] + " nan"
+    elif damage == "empty":
+        lines = []
+    elif damage == "header only":
+        lines = lines[:1]
+    elif damage == "no header":
+        lines = lines[1:]
+    elif damage == "backwards":
+        lines[middle], lines[middle + 1] = lines[middle + 1], lines[middle]
+    elif damage == "twice":
+        lines[0] = lines[0].replace(column, other)
+    return lines

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import check_pattern as cp  # noqa: E402
 import gen_benches as gb  # noqa: E402
 import macro_pattern as mp  # noqa: E402
-from synthetic import printed, simulate  # noqa: E402
+from synthetic import DAMAGES, garble, printed, simulate  # noqa: E402
 
 VDD = 1.8
 EDGE_NS = 0.1
@@ -330,31 +330,11 @@ def test_missing_column_fails(tmp_path, drop):
     assert drop in run.stderr
 
 
-@pytest.mark.parametrize("damage", ["short row", "long row", "word", "nan", "empty", "header only",
-                                    "no header", "backwards", "twice"])
+@pytest.mark.parametrize("damage", DAMAGES)
 def test_garbled_file_fails(tmp_path, damage):
     seq = mp.read_cycles(SHORT)
     waves_file = write_waves(tmp_path / "waves.txt", seq, synthetic_waves(seq))
-    lines = waves_file.read_text().splitlines()
-    middle = len(lines) // 2
-    if damage == "short row":
-        lines[middle] = lines[middle].rsplit(" ", 1)[0]
-    elif damage == "long row":
-        lines[middle] += " 0.0"
-    elif damage == "word":
-        lines[middle] = lines[middle].replace(" ", " x", 1)
-    elif damage == "nan":
-        lines[middle] = lines[middle].rsplit(" ", 1)[0] + " nan"
-    elif damage == "empty":
-        lines = []
-    elif damage == "header only":
-        lines = lines[:1]
-    elif damage == "no header":
-        lines = lines[1:]
-    elif damage == "backwards":
-        lines[middle], lines[middle + 1] = lines[middle + 1], lines[middle]
-    elif damage == "twice":
-        lines[0] = lines[0].replace("v(dout2)", "v(dout1)")
+    lines = garble(waves_file.read_text().splitlines(), damage, "v(dout2)", "v(dout1)")
     waves_file.write_text("\n".join(lines) + "\n")
     run = run_check(SHORT, waves_file)
     assert run.returncode != 0

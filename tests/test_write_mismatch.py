@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import check_write_mismatch as cw  # noqa: E402
 import gen_benches as gb  # noqa: E402
 import gen_write_mismatch as wm  # noqa: E402
-from synthetic import printed, simulate  # noqa: E402
+from synthetic import DAMAGES, garble, printed, simulate  # noqa: E402
 
 VDD = 1.8
 STEP_NS = 0.01
@@ -387,30 +387,10 @@ def test_missing_column_fails(tmp_path, drop):
     assert "write_errors" not in run.stdout
 
 
-@pytest.mark.parametrize("damage", ["short row", "long row", "word", "nan", "empty", "header only",
-                                    "no header", "backwards", "twice"])
+@pytest.mark.parametrize("damage", DAMAGES)
 def test_garbled_file_fails(tmp_path, damage):
     waves_file = write_waves(tmp_path / "waves.txt", synthetic_waves())
-    lines = waves_file.read_text().splitlines()
-    middle = len(lines) // 2
-    if damage == "short row":
-        lines[middle] = lines[middle].rsplit(" ", 1)[0]
-    elif damage == "long row":
-        lines[middle] += " 0.0"
-    elif damage == "word":
-        lines[middle] = lines[middle].replace(" ", " x", 1)
-    elif damage == "nan":
-        lines[middle] = lines[middle].rsplit(" ", 1)[0] + " nan"
-    elif damage == "empty":
-        lines = []
-    elif damage == "header only":
-        lines = lines[:1]
-    elif damage == "no header":
-        lines = lines[1:]
-    elif damage == "backwards":
-        lines[middle], lines[middle + 1] = lines[middle + 1], lines[middle]
-    elif damage == "twice":
-        lines[0] = lines[0].replace("v(bl2)", "v(bl1)")
+    lines = garble(waves_file.read_text().splitlines(), damage, "v(bl2)", "v(bl1)")
     waves_file.write_text("\n".join(lines) + "\n")
     run = run_check(waves_file)
     assert run.returncode != 0

@@ -15,14 +15,18 @@ WORDS = 16
 BITS = 16
 READ_WORD = 5
 READ_DATA = 0xA5A5
-MACRO_WORDS = {10: 0x5A5A, 5: 0xA5A5}
+sys.path.insert(0, str(ROOT / "scripts"))
+from macro_pattern import read_start  # noqa: E402
+
+START_WORDS = read_start()
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def stored(word: int) -> int:
+    """The macro bench's start state, with the word that the block decks read in its place."""
     if word == READ_WORD:
         return READ_DATA
-    return ((word * 0x9E37) ^ 0xA5C3) & 0xFFFF
+    return START_WORDS[word]
 
 
 def storage(prefix: str) -> str:
