@@ -628,9 +628,9 @@ come from ``make crossings`` on this revision.
 Self-test controller routing at 35% utilisation
 -----------------------------------------------
 
-The first floorplan of ``sram_bist`` on sky130hd, at 35% core utilisation, left 16 met3 spacing
-violations that the detailed router did not clear after 16 passes. At 25% utilisation the
-controller routes with none (``flow/run.sh``). The router's passes are capped at 20 so that a
+In its first flow run, the floorplan of ``sram_bist`` on sky130hd at 35% core utilisation left
+16 met3 spacing violations that the detailed router did not clear after 16 passes. At 25%
+utilisation the controller routes with none (``flow/run.sh``). The router's passes are capped at 20 so that a
 block that does not route ends with its violation count rather than running on.
 
 Model bench reading random output latches
@@ -640,3 +640,12 @@ The model bench's first read of the whole macro left some dout bits uncounted, b
 operating point set those output latches to 1 before the read that was to raise them. The
 latches now start at 0 by ``.ic``, as in the macro bench, and the read of word 10 moves all
 eight of its 1 bits.
+
+Model bench pooling the bits of its two reads
+---------------------------------------------
+
+The first check of the model bench's transistor read counted the dout bits that moved in both
+reads together (24). A bit that the first read moved wrongly could then make up for one that
+the second read failed to move, and the read still counted as good. Its known-answer test found
+this on a synthetic waveform. The check now compares every dout with its expected level at the
+end of each read and times only the bits that the read must move, so either fault fails the run.
