@@ -90,7 +90,8 @@ xload15 dout15 0 0 vdd vdd load15 sky130_fd_sc_hd__buf_2
 cload15 dout15 0 5f
 
 .include $ROOT/benches/macro/hold_state.spice
-.ic v(xdut.xctl.read_run)=0 v(xdut.xctl.read_run_b)={vdd} v(xdut.xctl.write_run)=0 v(xdut.xctl.write_run_b)={vdd} v(xdut.xctl.wo_risen)=0 v(xdut.xctl.wo_risen_b)={vdd} v(xdut.xctl.wz_risen)=0 v(xdut.xctl.wz_risen_b)={vdd}
+.ic v(xdut.xctl.read_run)=0 v(xdut.xctl.read_run_b)={vdd} v(xdut.xctl.write_run)=0 v(xdut.xctl.write_run_b)={vdd} v(xdut.xctl.done)=0 v(xdut.xctl.done_b)={vdd} v(xdut.xctl.back)=0 v(xdut.xctl.back_b)={vdd} v(xdut.xctl.xrep.qb)={vdd}
+.nodeset v(xdut.xctl.xrep.q)=0 v(xdut.xctl.xrep.a0)=0 v(xdut.xctl.xrep.a1)=0
 * the output latches start at 0, because the solver can leave one near mid-supply
 .ic v(xdut.xcol0.latch)=0 v(xdut.xcol1.latch)=0 v(xdut.xcol2.latch)=0 v(xdut.xcol3.latch)=0 v(xdut.xcol4.latch)=0 v(xdut.xcol5.latch)=0 v(xdut.xcol6.latch)=0 v(xdut.xcol7.latch)=0 v(xdut.xcol8.latch)=0 v(xdut.xcol9.latch)=0 v(xdut.xcol10.latch)=0 v(xdut.xcol11.latch)=0 v(xdut.xcol12.latch)=0 v(xdut.xcol13.latch)=0 v(xdut.xcol14.latch)=0 v(xdut.xcol15.latch)=0
 
@@ -99,12 +100,12 @@ cload15 dout15 0 5f
 * fails ends the run rather than falling back to a transient
 option num_threads=1 klu gmin=1e-15 itl1=200 gminsteps=20 srcsteps=20
 optran 1 1 1 0 10u 0
-save v(vdd) v(clk) v(xdut.rrbl) v(xdut.sen) v(xdut.rbl3)
+save v(vdd) v(clk) v(xdut.rwl12) v(xdut.rrbl) v(xdut.sen) v(xdut.rbl3)
 foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save v(dout$b)
 end
 foreach w 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  save v(xdut.wl$w)
+  save v(xdut.wwl$w)
   foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     save v(xdut.xarr.xr{$w}c{$b}_q) v(xdut.xarr.xr{$w}c{$b}_qb)
   end

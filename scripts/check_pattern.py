@@ -165,7 +165,7 @@ def pattern_figures(cycles, waves, vdd, instance=INSTANCE):
                 bit_errors += highest_inside_or_zero(values, window) - lowest_inside_or_ten_up(values, window) > half
 
         if kind == "write":
-            t_wl = first_time(time, column(waves, f"{instance}.wl{word}"), window, lambda v: v > half)
+            t_wl = first_time(time, column(waves, f"{instance}.wwl{word}"), window, lambda v: v > half)
             t_last = t_wl
             for b in range(BITS):
                 value = (data >> b) & 1
@@ -245,7 +245,7 @@ def timeline_figures(cycles, waves, vdd, instance=INSTANCE):
         return float(f"{when(time, column(waves, node), half, rising, start, stop):.6e}")
 
     t_edge = measured("clk", True)
-    t_wl = measured(f"{instance}.wl{word}", True)
+    t_wl = measured(f"{instance}.rwl{word}", True)
     t_replica = measured(f"{instance}.rrbl", False)
     t_sense = measured(f"{instance}.sen", False)
     return {

@@ -12,10 +12,10 @@ REPLICA_PORTS = 2
 
 def netlist() -> str:
     ports = (
-        [f"wl{r}" for r in range(ROWS)]
-        + [f"wz{r}" for r in range(ROWS)]
-        + [f"wo{r}" for r in range(ROWS)]
-        + [f"bl{c}" for c in range(COLUMNS)]
+        [f"rwl{r}" for r in range(ROWS)]
+        + [f"wwl{r}" for r in range(ROWS)]
+        + [f"wz{c}" for c in range(COLUMNS)]
+        + [f"wo{c}" for c in range(COLUMNS)]
         + [f"rbl{c}" for c in range(COLUMNS)]
         + ["rrbl", "vdd", "vss"]
     )
@@ -29,9 +29,9 @@ def netlist() -> str:
         lines.append("")
         lines.append(f"* row {r}")
         for c in range(COLUMNS):
-            lines.append(f"xr{r}c{c} wl{r} wz{r} wo{r} bl{c} rbl{c} vdd vss sram_cell")
+            lines.append(f"xr{r}c{c} rwl{r} wwl{r} wz{c} wo{c} rbl{c} vdd vss sram_cell")
         for p in range(REPLICA_PORTS):
-            lines.append(f"xr{r}p{p} wl{r} rrbl vdd vss sram_replica")
+            lines.append(f"xr{r}p{p} rwl{r} rrbl vdd vss sram_replica")
     lines.append("")
     lines.append(".ends sram_array")
     return "\n".join(lines) + "\n"

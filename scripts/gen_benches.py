@@ -43,8 +43,8 @@ def storage_ic(word: int, data: int, instance: str = "xdut") -> list[str]:
     lines = []
     for bit in range(BITS):
         value = (data >> bit) & 1
-        q, qb, a = (array_node(instance, word, bit, node) for node in ("q", "qb", "a"))
-        lines.append(f".ic v({q})={{{value}*vdd}} v({qb})={{{1 - value}*vdd}} v({a})=0")
+        q, qb, a0, a1 = (array_node(instance, word, bit, node) for node in ("q", "qb", "a0", "a1"))
+        lines.append(f".ic v({q})={{{value}*vdd}} v({qb})={{{1 - value}*vdd}} v({a0})=0 v({a1})=0")
     return lines
 
 
@@ -57,15 +57,17 @@ def storage_hold(word: int, data: int, instance: str = "xdut") -> list[str]:
         high, low = ("q", "qb") if value else ("qb", "q")
         lines.append(f".ic v({array_node(instance, word, bit, high)})={{vdd}}")
         lines.append(f".nodeset v({array_node(instance, word, bit, low)})=0 "
-                     f"v({array_node(instance, word, bit, 'a')})=0")
+                     f"v({array_node(instance, word, bit, 'a0')})=0 v({array_node(instance, word, bit, 'a1')})=0")
     return lines
 
 
 # the sequencer's latches, held idle through the operating point, because with nodesets alone
 # the solver can settle a nor latch with both nodes near mid-supply
+# the write replica holds the 0 that every write leaves it
 SEQUENCER_IDLE = (".ic v(xctl.read_run)=0 v(xctl.read_run_b)={vdd} v(xctl.write_run)=0 "
-                  "v(xctl.write_run_b)={vdd} v(xctl.wo_risen)=0 v(xctl.wo_risen_b)={vdd} "
-                  "v(xctl.wz_risen)=0 v(xctl.wz_risen_b)={vdd}")
+                  "v(xctl.write_run_b)={vdd} v(xctl.done)=0 v(xctl.done_b)={vdd} "
+                  "v(xctl.back)=0 v(xctl.back_b)={vdd} v(xctl.xrep.qb)={vdd}\n"
+                  ".nodeset v(xctl.xrep.q)=0 v(xctl.xrep.a0)=0 v(xctl.xrep.a1)=0")
 
 
 def drivers(seq, clock=None, data=True) -> list[str]:
@@ -108,16 +110,15 @@ def wave_saves(seq, instance: str = "xdut") -> list[str]:
     k, word, bit = timeline_read(seq)
     written = written_words(seq)
     bits = " ".join(str(b) for b in range(BITS))
-    timeline = [f"v({instance}.rrbl)", f"v({instance}.sen)", f"v({instance}.rbl{bit})"]
-    if word not in written:
-        timeline.insert(0, f"v({instance}.wl{word})")
+    timeline = [f"v({instance}.rwl{word})", f"v({instance}.rrbl)", f"v({instance}.sen)",
+                f"v({instance}.rbl{bit})"]
     return [
         "save v(vdd) v(clk) " + " ".join(timeline),
         f"foreach b {bits}",
         "  save v(dout$b)",
         "end",
         f"foreach w {' '.join(str(w) for w in written)}",
-        f"  save v({instance}.wl$w)",
+        f"  save v({instance}.wwl$w)",
         f"  foreach b {bits}",
         f"    save v({array_node(instance, '{$w}', '{$b}', 'q')}) v({array_node(instance, '{$w}', '{$b}', 'qb')})",
         "  end",

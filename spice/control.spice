@@ -76,14 +76,12 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends ctl_enable_drive
 
-* wl_en driver, same load as ctl_enable_drive
+* row enable driver, 16 decoder nands of 4.5 um each and 8 fF of wire
 * smaller than ctl_enable_drive because every read charges its gates and drains
-.subckt ctl_nand2_enable a b y vdd vss
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xna y a mid vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-.ends ctl_nand2_enable
+.subckt ctl_read_enable_drive a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+.ends ctl_read_enable_drive
 
 * read half of the wl_en driver's input, sized to it
 .subckt ctl_nand3_read a b c y vdd vss
@@ -103,15 +101,6 @@ xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.
 xna y a mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends ctl_nand2_wide
-
-* wr_step driver, 16 write drivers and both bit replicas, about 120 um of gate
-* only the fall at the swap is timed, so the pull-up stays small
-.subckt ctl_step_drive a b y vdd vss
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xna y a mid vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-.ends ctl_step_drive
 
 * delay units, slow on a rising input and fast on a falling one
 * every chain therefore clears within a few gate delays when its latch resets
@@ -144,20 +133,6 @@ xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 
 xn y a vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ctl_detect_low
 
-* early detector for the rising replica bitline, output low above about 0.25 vdd
-* the wz path behind it is longer than the rest of the bitline's rise
-.subckt ctl_detect_rise a y vdd vss
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xn y a vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends ctl_detect_rise
-
-* fast low-level detector, trip near 0.4 vdd, for a replica whose tail below the trip
-* is shorter than the two gates that follow
-.subckt ctl_detect_fast a y vdd vss
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn y a vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends ctl_detect_fast
-
 * read detector, output high once the replica bitline falls below about 0.6 vdd in a read
 * one gate from the bitline to keep the read window short, which bounds the droop of a stored 1
 .subckt ctl_detect_read rbl idle y vdd vss
@@ -178,73 +153,16 @@ xnd line sel_b vss vss sky130_fd_pr__nfet_01v8 w={pull_down} l=0.15 ad={0.29*pul
 xleak line vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends ctl_row_driver
 
-* replica wo line, with low high while the line is low and flipped high once its replica cell holds a 1
-* one device carries the gates of the row's 16 ma1 with source and drain grounded, so it loads the line
-* at least as much as the real row, whose access nodes sit high in the columns that write 0
-.subckt ctl_wo_replica en clear low q_low flipped vdd vss
-xdrv en line vdd vss ctl_row_driver pull_down=4
-xgates vss line vss vss sky130_fd_pr__nfet_01v8_lvt w=6.72 l=0.5 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-* wire of a drawn wo line, from the array extraction
-cline line vss 25f
-* line-low detector, trip near 0.3 vdd so that the swap starts only once ma1 is off
-xlp low line vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xln low line vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* replica cell, written 1 over a held 0 through the line
-* a device copy of sram_cell, whose q is not a port, so its sizes must follow the cell's
-* Step 1 must last until the new 1 has turned mp1 off. Ended earlier, mp1 recharges qb to
-* 0.2 to 0.4 v, out of its band, and q rises through the weak mp0 in about 0.6 ns at ss_cold,
-* which no copy of the line's own rise tracks. mr is on the line as wl rises with wo.
-xmp0 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-xmp1 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-xma1 qb line a vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1134 as=0.0588 pd=1.38 ps=0.7
-xmr vss line a vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.145 as=0.14 pd=1.29 ps=1.28
-xmf vss q a a sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0588 as=0.0588 pd=0.7 ps=0.7
-xmrd vss qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.1218 pd=1.12 ps=1.13
-* held at 0 outside step 1, in place of ma0
-xclear q clear vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.27 as=0.14 pd=2.54 ps=1.28
-* internal wiring of a drawn cell
-cq q vss 1.5f
-cqb qb vss 1.5f
-* trip near mid-supply
-xqp q_low q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xqn q_low q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xqi q_low flipped vdd vss ctl_inv
-.ends ctl_wo_replica
-
-* replica wz line, output high while the line is low
-* one device carries the gates of the row's 16 ma0
-.subckt ctl_wz_replica en low vdd vss
-xdrv en line vdd vss ctl_row_driver
-xgates vss line vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* wire of a drawn wz line, from the array extraction
-cline line vss 22f
-xdet line low vdd vss ctl_detect_low
-.ends ctl_wz_replica
-
-* replica bitline, a copy of the column write driver from the wr_step inverter on
-* with its enables held on and din tied
-.subckt ctl_bit_replica step din din_b line vdd vss
-xstepp step_b step vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xstepn step_b step vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xselp1 select_mid din vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xselp2 select_mid step_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xselp3 drive_gate din_b select_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xselp4 drive_gate step select_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xseln1 select_true din vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xseln2 drive_gate step_b select_true vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xseln3 select_flip din_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xseln4 drive_gate step select_flip vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xdrvpd drive_up drive_gate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xdrvpe line vss drive_up vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xdrvne line vdd drive_down vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdrvnd drive_down drive_gate vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-
-* column load, the 16 mr drains in one device, the park device, the wire and the open row's access node
-xcells line vss vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=2.32 as=2.32 pd=20.64 ps=20.64
-xpark line vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cline line vss 14f
-.ends ctl_bit_replica
+* replica column driver, a copy of the column_io's cio_write_drive
+.subckt ctl_column_driver pulse data line vdd vss
+xmpa line_b pulse vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpb line_b data vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmna line_b pulse mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnb mid data vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpo line line_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmno line line_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmleak line vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends ctl_column_driver
 
 * copy of the column's sense inverter, the replica bitline's load and detector
 .subckt ctl_sense rbl sense vdd vss
@@ -252,7 +170,47 @@ xmp sense rbl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xmn sense rbl vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ctl_sense
 
-.subckt control clk ce_q we_q rrbl pc_b park wl_en wz_en wo_en wr_step wr_en sen vdd vss
+* write replica cell, a device copy of sram_cell written 1 over a fresh 0 in every write and then
+* 0 again, with copies of a row driver, a column driver and their lines
+* q is not a port of sram_cell, so these sizes must follow the cell's.
+.subckt ctl_write_replica wwl_en pulse clear written cleared vdd vss
+xrow wwl_en wwl vdd vss ctl_row_driver
+xwo pulse vdd wo vdd vss ctl_column_driver
+xwz clear vdd wz vdd vss ctl_column_driver
+
+* the other 31 write selects of a row, 15 ma1 and 15 ma0 of a column, and the wires, from the
+* array extraction
+xwwl_gates vss wwl vss vss sky130_fd_pr__nfet_01v8_lvt w=31 l=0.5 ad=4.5 as=4.5 pd=33 ps=33
+cwwl wwl vss 30f
+xwo_gates vss wo vss vss sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.5 ad=0.9 as=0.9 pd=14 ps=14
+cwo wo vss 14f
+xwz_gates vss wz vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 ad=2.2 as=2.2 pd=32 ps=32
+cwz wz vss 14f
+
+* the cell
+xmp0 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+xmp1 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+xma0 q wz a0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.27 as=0.14 pd=2.54 ps=1.28
+xma1 qb wo a1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1134 as=0.0588 pd=1.38 ps=0.7
+xmr0 a0 wwl vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.14 as=0.145 pd=1.28 ps=1.29
+xmr1 a1 wwl vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.14 as=0.145 pd=1.28 ps=1.29
+xmf vss q a0 a0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0588 as=0.0588 pd=0.7 ps=0.7
+xdwell vss a0 sky130_fd_pr__model__parasitic__diode_pd2nw area=1.87 perim=5.48
+xmrd vss qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.1218 pd=1.12 ps=1.13
+* internal wiring of a drawn cell
+cq q vss 1.5f
+cqb qb vss 1.5f
+
+* written once q is above about 0.65 vdd, cleared once it is below about 0.3 vdd
+* The high trip is for guard: the real cells of a slow write are still rising when the pulse ends.
+xhp high_b q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhn high_b q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhi high_b written vdd vss ctl_inv
+xlp cleared q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xln cleared q vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends ctl_write_replica
+
+.subckt control clk ce_q we_q rrbl pc_b rwl_en wwl_en wpulse sen vdd vss
 
 * clock edge pulse
 * the pulse starts about 0.45 ns after clk at tt, once ce_q and we_q have settled
@@ -279,7 +237,7 @@ xrd2 read_run_1 read_wl_on vdd vss ctl_inv_wide
 xrpre rrbl pc_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrsense rrbl replica_sense vdd vss ctl_sense
 
-* detector, enabled only in reads because the replica also discharges in every write
+* detector, enabled only in reads
 xrdet rrbl read_run_b detect vdd vss ctl_detect_read
 xrdet1 detect detect_b vdd vss ctl_inv_wide
 
@@ -289,77 +247,53 @@ xrdet1 detect detect_b vdd vss ctl_inv_wide
 xrd3 detect detect_late_2 vdd vss ctl_delay_short
 xrd5 detect_late_2 detect_late_b vdd vss ctl_inv
 
-* precharge only after wl has fallen and the latches have closed
+* precharge only after rwl has fallen and the latches have closed
 xrd8 detect read_end_1 vdd vss ctl_delay
 xrd9 read_end_1 read_end vdd vss ctl_delay_short
 xrd10 read_end read_end_b vdd vss ctl_inv
 
-* write step 1
-xwlat1 set_write write_run write_run_b vdd vss ctl_nor2
-xwlat2 write_end write_run_b write_run vdd vss ctl_nor2
-
-* wo waits for the bitlines to reach the complement, timed, not tracked
-xwd1 write_run write_wl_on vdd vss ctl_delay_short
-xwd2 write_wl_on write_wl_on_b vdd vss ctl_inv
-
-* wo ends once its replica cell has flipped
-* the flag is latched so that it holds while the line falls again, and it is cleared only after write_wl_on
-xwor wo_en write_wl_on_b wo_low wo_written_b wo_flipped vdd vss ctl_wo_replica
-xwol1 wo_flipped wo_risen wo_risen_b vdd vss ctl_nor2
-xwol2 write_wl_on_b wo_risen_b wo_risen vdd vss ctl_nor2
-
-* swap after the wo replica is low
-xswap wo_risen wo_low wr_step vdd vss ctl_step_drive
-
-* step 2 once both replica bitlines are under way
-xblu wr_step vdd vss bit_up vdd vss ctl_bit_replica
-xbld wr_step vss vdd bit_down vdd vss ctl_bit_replica
-xblu1 bit_up up_seen_b vdd vss ctl_detect_rise
-xblu2 up_seen_b up_seen vdd vss ctl_inv_wide
-xbld1 bit_down down_seen vdd vss ctl_detect_fast
-xbld2 down_seen down_seen_b vdd vss ctl_inv
-xswapped up_seen_b down_seen_b swapped vdd vss ctl_nor2
-xswapped1 swapped swapped_b vdd vss ctl_inv
-
-* wz ends once its replica has risen, cleared only after swapped
-xwzr wz_en wz_low vdd vss ctl_wz_replica
-xwzl wz_low wz_low_b vdd vss ctl_inv
-xwzl1 wz_low_b wz_risen wz_risen_b vdd vss ctl_nor2
-xwzl2 swapped_b wz_risen_b wz_risen vdd vss ctl_nor2
-
-* release after the wz replica is low
-xrel1 wz_risen wz_low release_b vdd vss ctl_nand2
-xrel2 release_b release vdd vss ctl_inv
-xwd8 release write_wl_off vdd vss ctl_delay
-xwd9 write_wl_off write_end vdd vss ctl_delay_short
-xwd10 write_wl_off write_wl_off_b vdd vss ctl_inv
-xwd11 write_end write_end_b vdd vss ctl_inv
-
-* precharge off
-xpcr read_run read_end_b pc_read_b vdd vss ctl_nand2
-xpcw write_run write_end_b pc_write_b vdd vss ctl_nand2
-xpc pc_read_b pc_write_b pc_b vdd vss ctl_nand2_drive
-
-* row enables
-* the detection ends wl_en at once; read_end_b holds it low while read_wl_on falls after
+* the detection ends rwl_en at once; read_end_b holds it low while read_wl_on falls after
 * read_run, which detect_b follows sooner
-xwlr read_wl_on detect_b read_end_b wl_read_b vdd vss ctl_nand3_read
-xwlw write_wl_on write_wl_off_b wl_write_b vdd vss ctl_nand2_wide
-xwl wl_read_b wl_write_b wl_en vdd vss ctl_nand2_enable
-* the replica cell ends wo in one gate, and the flag holds it off after
-xwo1 write_wl_on wo_risen_b wo_written_b wo_on_b vdd vss ctl_nand3
-xwo2 wo_on_b wo_en vdd vss ctl_enable_drive
-xwz1 wz_risen_b down_seen up_seen wz_on_b vdd vss ctl_nand3
-xwz2 wz_on_b wz_en vdd vss ctl_enable_drive
+xrwl1 read_wl_on detect_b read_end_b rwl_on_b vdd vss ctl_nand3_read
+xrwl2 rwl_on_b rwl_en vdd vss ctl_read_enable_drive
+
+* precharge is off in reads alone, since rwl stays low in writes
+xpcr read_run read_end_b pc_read_b vdd vss ctl_nand2
+xpc pc_read_b pc_b vdd vss ctl_drive
 
 * sense enable
 xsen1 detect detect_late_b sen_b vdd vss ctl_nand2_wide
 xsen2 sen_b sen vdd vss ctl_drive_wide
 
-* write drivers and park
-xwr1 write_run release_b drive_b vdd vss ctl_nand2
-xwr2 drive_b wr_en vdd vss ctl_drive
-xpk1 drive_b drive vdd vss ctl_inv
-xpk2 drive park vdd vss ctl_drive
+* write sequence
+xwlat1 set_write write_run write_run_b vdd vss ctl_nor2
+xwlat2 write_end write_run_b write_run vdd vss ctl_nor2
+
+* the replica is written with the word, then written 0 again while its wwl is still high
+xrep wwl_en wpulse clear_on written cleared vdd vss ctl_write_replica
+
+* written and cleared flags, latched so that they hold while the replica changes again
+xwfl1 written done done_b vdd vss ctl_nor2
+xwfl2 write_run_b done_b done vdd vss ctl_nor2
+xcset done cleared cleared_seen_b vdd vss ctl_nand2
+xcsi cleared_seen_b cleared_seen vdd vss ctl_inv
+xcfl1 cleared_seen back back_b vdd vss ctl_nor2
+xcfl2 write_run_b back_b back vdd vss ctl_nor2
+
+* wpulse and wwl_en rise together, so the column lines lead wwl at the cells by the row
+* driver's longer line; wpulse ends once the replica holds its 1
+xwp1 write_run done_b wpulse_b vdd vss ctl_nand2
+xwp2 wpulse_b wpulse vdd vss ctl_drive_wide
+
+* the replica's 0-write from done to back
+xclr1 done back_b clear_on_b vdd vss ctl_nand2
+xclr2 clear_on_b clear_on vdd vss ctl_inv
+
+* wwl falls after the replica's wz, and the write ends
+xwd8 back write_wl_off vdd vss ctl_delay_short
+xwd9 write_wl_off write_end vdd vss ctl_delay_short
+xwd10 write_wl_off write_wl_off_b vdd vss ctl_inv
+xwwl1 write_run write_wl_off_b wwl_on_b vdd vss ctl_nand2_wide
+xwwl2 wwl_on_b wwl_en vdd vss ctl_read_enable_drive
 
 .ends control

@@ -1,4 +1,4 @@
-* row_decoder: 4-to-16 row decoder with wl, wz and wo drivers
+* row_decoder: 4-to-16 row decoder with a read and a write wordline driver a row
 
 .subckt rdec_and2 a b y vdd vss
 * small nand, its only load is the output inverter
@@ -37,10 +37,10 @@ xmpb lb sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xmna lb en s vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmnb s sel vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* final stage, copied by the control block as its row line replica
-* wide pull-up for the timed rise of wl and wz
-* The pull-down of wl and wz stays narrow on purpose: a faster wl fall kicks the access nodes of the row
-* further below ground, and a faster wz fall leaves a written 0 further below ground.
+* final stage, copied by the control block as its write wordline replica
+* wide pull-up for the timed rise of rwl and wwl
+* The pull-down of wwl stays narrow on purpose: a faster fall kicks the access nodes of the row
+* further below ground.
 xmpo line lb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmno line lb vss vss sky130_fd_pr__nfet_01v8 w={pull_down} l=0.15 ad={0.29*pull_down} as={0.29*pull_down} pd={2*pull_down+0.58} ps={2*pull_down+0.58}
 
@@ -52,7 +52,7 @@ xmleak line vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.12
 
 .ends rdec_drv
 
-.subckt rdec_row plo phi wl_en wz_en wo_en wl wz wo vdd vss
+.subckt rdec_row plo phi rwl_en wwl_en rwl wwl vdd vss
 
 * row select
 * settles well before the enables, so minimum-ratio sizes suffice
@@ -60,19 +60,18 @@ xmpa selb plo vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xmpb selb phi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmna selb plo s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnb s phi vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* drives the sel inputs of three drivers, 18 um of gate
+* drives the sel inputs of two drivers, 12 um of gate
 xmps sel selb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmns sel selb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * line drivers
-xdwl sel wl_en wl vdd vss rdec_drv
-xdwz sel wz_en wz vdd vss rdec_drv
-* wo may fall fast, since its kick lands on the low qb of a new 1 and the swap waits for it
-xdwo sel wo_en wo vdd vss rdec_drv pull_down=4
+* rwl carries only the read selects, so its fall may be fast
+xdrwl sel rwl_en rwl vdd vss rdec_drv pull_down=4
+xdwwl sel wwl_en wwl vdd vss rdec_drv
 
 .ends rdec_row
 
-.subckt row_decoder a0 a1 a2 a3 wl_en wz_en wo_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wz0 wz1 wz2 wz3 wz4 wz5 wz6 wz7 wz8 wz9 wz10 wz11 wz12 wz13 wz14 wz15 wo0 wo1 wo2 wo3 wo4 wo5 wo6 wo7 wo8 wo9 wo10 wo11 wo12 wo13 wo14 wo15 vdd vss
+.subckt row_decoder a0 a1 a2 a3 rwl_en wwl_en rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdd vss
 
 * predecoders
 xplo a0 a1 plo0 plo1 plo2 plo3 vdd vss rdec_pre
@@ -81,21 +80,21 @@ xphi a2 a3 phi0 phi1 phi2 phi3 vdd vss rdec_pre
 * rows
 * the enables are not buffered here, to keep one stage off the enable to row line path.
 * each enable pin carries 16 driver nands, about 72 um of gate.
-xrow0 plo0 phi0 wl_en wz_en wo_en wl0 wz0 wo0 vdd vss rdec_row
-xrow1 plo1 phi0 wl_en wz_en wo_en wl1 wz1 wo1 vdd vss rdec_row
-xrow2 plo2 phi0 wl_en wz_en wo_en wl2 wz2 wo2 vdd vss rdec_row
-xrow3 plo3 phi0 wl_en wz_en wo_en wl3 wz3 wo3 vdd vss rdec_row
-xrow4 plo0 phi1 wl_en wz_en wo_en wl4 wz4 wo4 vdd vss rdec_row
-xrow5 plo1 phi1 wl_en wz_en wo_en wl5 wz5 wo5 vdd vss rdec_row
-xrow6 plo2 phi1 wl_en wz_en wo_en wl6 wz6 wo6 vdd vss rdec_row
-xrow7 plo3 phi1 wl_en wz_en wo_en wl7 wz7 wo7 vdd vss rdec_row
-xrow8 plo0 phi2 wl_en wz_en wo_en wl8 wz8 wo8 vdd vss rdec_row
-xrow9 plo1 phi2 wl_en wz_en wo_en wl9 wz9 wo9 vdd vss rdec_row
-xrow10 plo2 phi2 wl_en wz_en wo_en wl10 wz10 wo10 vdd vss rdec_row
-xrow11 plo3 phi2 wl_en wz_en wo_en wl11 wz11 wo11 vdd vss rdec_row
-xrow12 plo0 phi3 wl_en wz_en wo_en wl12 wz12 wo12 vdd vss rdec_row
-xrow13 plo1 phi3 wl_en wz_en wo_en wl13 wz13 wo13 vdd vss rdec_row
-xrow14 plo2 phi3 wl_en wz_en wo_en wl14 wz14 wo14 vdd vss rdec_row
-xrow15 plo3 phi3 wl_en wz_en wo_en wl15 wz15 wo15 vdd vss rdec_row
+xrow0 plo0 phi0 rwl_en wwl_en rwl0 wwl0 vdd vss rdec_row
+xrow1 plo1 phi0 rwl_en wwl_en rwl1 wwl1 vdd vss rdec_row
+xrow2 plo2 phi0 rwl_en wwl_en rwl2 wwl2 vdd vss rdec_row
+xrow3 plo3 phi0 rwl_en wwl_en rwl3 wwl3 vdd vss rdec_row
+xrow4 plo0 phi1 rwl_en wwl_en rwl4 wwl4 vdd vss rdec_row
+xrow5 plo1 phi1 rwl_en wwl_en rwl5 wwl5 vdd vss rdec_row
+xrow6 plo2 phi1 rwl_en wwl_en rwl6 wwl6 vdd vss rdec_row
+xrow7 plo3 phi1 rwl_en wwl_en rwl7 wwl7 vdd vss rdec_row
+xrow8 plo0 phi2 rwl_en wwl_en rwl8 wwl8 vdd vss rdec_row
+xrow9 plo1 phi2 rwl_en wwl_en rwl9 wwl9 vdd vss rdec_row
+xrow10 plo2 phi2 rwl_en wwl_en rwl10 wwl10 vdd vss rdec_row
+xrow11 plo3 phi2 rwl_en wwl_en rwl11 wwl11 vdd vss rdec_row
+xrow12 plo0 phi3 rwl_en wwl_en rwl12 wwl12 vdd vss rdec_row
+xrow13 plo1 phi3 rwl_en wwl_en rwl13 wwl13 vdd vss rdec_row
+xrow14 plo2 phi3 rwl_en wwl_en rwl14 wwl14 vdd vss rdec_row
+xrow15 plo3 phi3 rwl_en wwl_en rwl15 wwl15 vdd vss rdec_row
 
 .ends row_decoder
