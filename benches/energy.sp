@@ -137,7 +137,7 @@ cload15_zeros dout15_zeros 0 5f
 
 .control
 option num_threads=1 klu
-save v(clk) i(vsup_regs_ones) i(vsup_control_ones) i(vsup_decoder_ones) i(vsup_array_ones) i(vsup_columns_ones) v(dout0_ones) v(xones.sen) v(xones.wl5) v(xones.rbl0) v(xones.rbl1) v(xones.rbl2) v(xones.rbl3) v(xones.rbl4) v(xones.rbl5) v(xones.rbl6) v(xones.rbl7) v(xones.rbl8) v(xones.rbl9) v(xones.rbl10) v(xones.rbl11) v(xones.rbl12) v(xones.rbl13) v(xones.rbl14) v(xones.rbl15) i(vsup_regs_zeros) i(vsup_control_zeros) i(vsup_decoder_zeros) i(vsup_array_zeros) i(vsup_columns_zeros) v(dout0_zeros) v(xzeros.sen) v(xzeros.wl5) v(xzeros.rbl0) v(xzeros.rbl1) v(xzeros.rbl2) v(xzeros.rbl3) v(xzeros.rbl4) v(xzeros.rbl5) v(xzeros.rbl6) v(xzeros.rbl7) v(xzeros.rbl8) v(xzeros.rbl9) v(xzeros.rbl10) v(xzeros.rbl11) v(xzeros.rbl12) v(xzeros.rbl13) v(xzeros.rbl14) v(xzeros.rbl15)
+save v(clk) i(vsup_regs_ones) i(vsup_control_ones) i(vsup_decoder_ones) i(vsup_array_ones) i(vsup_columns_ones) v(dout0_ones) v(xones.sen) v(xones.rwl5) v(xones.rbl0) v(xones.rbl1) v(xones.rbl2) v(xones.rbl3) v(xones.rbl4) v(xones.rbl5) v(xones.rbl6) v(xones.rbl7) v(xones.rbl8) v(xones.rbl9) v(xones.rbl10) v(xones.rbl11) v(xones.rbl12) v(xones.rbl13) v(xones.rbl14) v(xones.rbl15) i(vsup_regs_zeros) i(vsup_control_zeros) i(vsup_decoder_zeros) i(vsup_array_zeros) i(vsup_columns_zeros) v(dout0_zeros) v(xzeros.sen) v(xzeros.rwl5) v(xzeros.rbl0) v(xzeros.rbl1) v(xzeros.rbl2) v(xzeros.rbl3) v(xzeros.rbl4) v(xzeros.rbl5) v(xzeros.rbl6) v(xzeros.rbl7) v(xzeros.rbl8) v(xzeros.rbl9) v(xzeros.rbl10) v(xzeros.rbl11) v(xzeros.rbl12) v(xzeros.rbl13) v(xzeros.rbl14) v(xzeros.rbl15)
 tran 100p 82.0n uic
 let half = vdd_v/2
 set half = "$&half"
@@ -153,7 +153,7 @@ meas tran charge_array_ones integ i(vsup_array_ones) from=51.000n to=71.000n
 meas tran charge_columns_ones integ i(vsup_columns_ones) from=51.000n to=71.000n
 meas tran dout_ones find v(dout0_ones) at=71.000n
 meas tran t_sen_ones when v(xones.sen)=$half fall=1 from=51.000n
-meas tran t_wl_ones when v(xones.wl5)=$half fall=1 from=51.000n
+meas tran t_wl_ones when v(xones.rwl5)=$half fall=1 from=51.000n
 * each figure starts failed, so a measure that ngspice could not make leaves it so
 let read_pj = 1e3
 let read_pj_regs = 1e3
@@ -190,7 +190,7 @@ meas tran charge_array_zeros integ i(vsup_array_zeros) from=51.000n to=71.000n
 meas tran charge_columns_zeros integ i(vsup_columns_zeros) from=51.000n to=71.000n
 meas tran dout_zeros find v(dout0_zeros) at=71.000n
 meas tran t_sen_zeros when v(xzeros.sen)=$half fall=1 from=51.000n
-meas tran t_wl_zeros when v(xzeros.wl5)=$half fall=1 from=51.000n
+meas tran t_wl_zeros when v(xzeros.rwl5)=$half fall=1 from=51.000n
 * each figure starts failed, so a measure that ngspice could not make leaves it so
 let read_pj = 1e3
 let read_pj_regs = 1e3

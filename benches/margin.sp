@@ -30,14 +30,14 @@ xffa2 addr2 ck ckb a2_q vdd 0 regs_dff
 xffa3 addr3 ck ckb a3_q vdd 0 regs_dff
 cck ck 0 1.6f
 cckb ckb 0 1.1f
-xctl clk ce_q we_q rrbl pc_b park wl_en wz_en wo_en wr_step wr_en sen vdd 0 control
+xctl clk ce_q we_q rrbl pc_b rwl_en wwl_en wpulse sen vdd 0 control
 
 * the decoder path of the read word: both predecoders and its row; the other rows'
 * nand inputs and enable gates stand as loads, and their lines are held at vss as
 * their drivers hold them in a read
 xplo a0_q a1_q plo0 plo1 plo2 plo3 vdd 0 rdec_pre
 xphi a2_q a3_q phi0 phi1 phi2 phi3 vdd 0 rdec_pre
-xrow plo1 phi1 wl_en wz_en wo_en wl wz wo vdd 0 rdec_row
+xrow plo1 phi1 rwl_en wwl_en rwl wwl vdd 0 rdec_row
 cplo0 plo0 0 10.4f
 cphi0 phi0 0 10.4f
 cplo1 plo1 0 7.8f
@@ -46,20 +46,19 @@ cplo2 plo2 0 10.4f
 cphi2 phi2 0 10.4f
 cplo3 plo3 0 10.4f
 cphi3 phi3 0 10.4f
-cwl_en wl_en 0 95.8f
-cwz_en wz_en 0 95.8f
-cwo_en wo_en 0 95.8f
+crwl_en rwl_en 0 95.8f
+cwwl_en wwl_en 0 95.8f
 
-xcol0 bl0 rbl0 pc_b park wr_step wr_en 0 sen dout0 vdd 0 column_io
+xcol0 rbl0 pc_b wpulse 0 sen dout0 wz0 wo0 vdd 0 column_io
 xload0 dout0 0 0 vdd vdd load0 sky130_fd_sc_hd__buf_2
 cload0 dout0 0 5f
-xcol1 bl1 rbl1 pc_b park wr_step wr_en 0 sen dout1 vdd 0 column_io
+xcol1 rbl1 pc_b wpulse 0 sen dout1 wz1 wo1 vdd 0 column_io
 xload1 dout1 0 0 vdd vdd load1 sky130_fd_sc_hd__buf_2
 cload1 dout1 0 5f
-xcol2 bl2 rbl2 pc_b park wr_step wr_en 0 sen dout2 vdd 0 column_io
+xcol2 rbl2 pc_b wpulse 0 sen dout2 wz2 wo2 vdd 0 column_io
 xload2 dout2 0 0 vdd vdd load2 sky130_fd_sc_hd__buf_2
 cload2 dout2 0 5f
-xcol3 bl3 rbl3 pc_b park wr_step wr_en 0 sen dout3 vdd 0 column_io
+xcol3 rbl3 pc_b wpulse 0 sen dout3 wz3 wo3 vdd 0 column_io
 xload3 dout3 0 0 vdd vdd load3 sky130_fd_sc_hd__buf_2
 cload3 dout3 0 5f
 
@@ -68,22 +67,29 @@ cload3 dout3 0 5f
 crrbl rrbl 0 20.8f
 
 * the other columns as loads, and the wires of the array and macro
-cwl wl 0 106.9f
-cwz wz 0 79.7f
-cwo wo 0 48.7f
-cbl0 bl0 0 13.7f
+crwl rwl 0 49.3f
+cwwl wwl 0 145.3f
+cwz0 wz0 0 14.0f
+cwo0 wo0 0 14.0f
 crbl0 rbl0 0 13.5f
-cbl1 bl1 0 13.7f
+crbl0_rwl rbl0 rwl 0.5f
+cwz1 wz1 0 14.0f
+cwo1 wo1 0 14.0f
 crbl1 rbl1 0 13.5f
-cbl2 bl2 0 13.7f
+crbl1_rwl rbl1 rwl 0.5f
+cwz2 wz2 0 14.0f
+cwo2 wo2 0 14.0f
 crbl2 rbl2 0 13.5f
-cbl3 bl3 0 13.7f
+crbl2_rwl rbl2 rwl 0.5f
+cwz3 wz3 0 14.0f
+cwo3 wo3 0 14.0f
 crbl3 rbl3 0 13.5f
-cwr_step wr_step 0 130.0f
-cwr_en wr_en 0 59.2f
+crbl3_rwl rbl3 rwl 0.5f
+* column 1 is drawn next to the replica column
+crbl1_rrbl rbl1 rrbl 2.58f
+cwpulse wpulse 0 58.0f
 csen sen 0 55.6f
 cpc_b pc_b 0 42.4f
-cpark park 0 31.6f
 
 * trip ramp on each read bitline, connected through 1e-3 ohm only after the read
 vforce force 0 pwl(0 0 7.0n 0 9.0n {vdd} 11.0n 0)
@@ -96,7 +102,8 @@ rforce3 force rbl3 1e12
 * keeps it, and settles the floating low and the access node to their leakage-held
 * levels; nodesets alone let the solver fall into a state with both nodes high
 .include $ROOT/benches/margin/stored_words.spice
-.ic v(xctl.read_run)=0 v(xctl.read_run_b)={vdd} v(xctl.write_run)=0 v(xctl.write_run_b)={vdd} v(xctl.wo_risen)=0 v(xctl.wo_risen_b)={vdd} v(xctl.wz_risen)=0 v(xctl.wz_risen_b)={vdd}
+.ic v(xctl.read_run)=0 v(xctl.read_run_b)={vdd} v(xctl.write_run)=0 v(xctl.write_run_b)={vdd} v(xctl.done)=0 v(xctl.done_b)={vdd} v(xctl.back)=0 v(xctl.back_b)={vdd} v(xctl.xrep.qb)={vdd}
+.nodeset v(xctl.xrep.q)=0 v(xctl.xrep.a0)=0 v(xctl.xrep.a1)=0
 * the flops hold what their inputs give, and the output latches hold 0
 .ic v(xffce.s)={0*vdd} v(xffwe.s)={1*vdd} v(xffa0.s)={0*vdd} v(xffa1.s)={1*vdd} v(xffa2.s)={0*vdd} v(xffa3.s)={1*vdd}
 .ic v(xcol0.latch)=0 v(xcol1.latch)=0 v(xcol2.latch)=0 v(xcol3.latch)=0
@@ -109,7 +116,7 @@ rforce3 force rbl3 1e12
 option num_threads=1 gmin=1e-15 itl1=200 gminsteps=20 srcsteps=20
 * no transient fallback for the operating point, so one that fails ends the run at once
 optran 1 1 1 0 10u 0
-save v(clk) v(force) v(sen) v(wl) v(rrbl) v(rbl0) v(xcol0.sense) v(dout0) v(xr5c0.q) v(xr5c0.qb) v(rbl1) v(xcol1.sense) v(dout1) v(xr5c1.q) v(xr5c1.qb) v(rbl2) v(xcol2.sense) v(dout2) v(xr5c2.q) v(xr5c2.qb) v(rbl3) v(xcol3.sense) v(dout3) v(xr5c3.q) v(xr5c3.qb)
+save v(clk) v(force) v(sen) v(rwl) v(rrbl) v(rbl0) v(xcol0.sense) v(dout0) v(xr5c0.q) v(xr5c0.qb) v(rbl1) v(xcol1.sense) v(dout1) v(xr5c1.q) v(xr5c1.qb) v(rbl2) v(xcol2.sense) v(dout2) v(xr5c2.q) v(xr5c2.qb) v(rbl3) v(xcol3.sense) v(dout3) v(xr5c3.q) v(xr5c3.qb)
 let half = vdd_v/2
 set half = "$&half"
 
@@ -134,9 +141,9 @@ meas tran qb2_hold find v(xr5c2.qb) at=1.0n
 meas tran q3_hold find v(xr5c3.q) at=1.0n
 meas tran qb3_hold find v(xr5c3.qb) at=1.0n
 meas tran t_sense when v(sen)=$half fall=1 from=1.0n to=7.0n
-* read timeline from the clock edge: wl and the replica bitline at half supply, sen falling
+* read timeline from the clock edge: rwl and the replica bitline at half supply, sen falling
 meas tran t_edge when v(clk)=$half rise=1 from=1.0n
-meas tran t_wl when v(wl)=$half rise=1 from=1.0n
+meas tran t_wl when v(rwl)=$half rise=1 from=1.0n
 meas tran t_replica when v(rrbl)=$half fall=1 from=1.0n
 let wl_ns = (t_wl - t_edge)*1e9
 let replica_ns = (t_replica - t_edge)*1e9

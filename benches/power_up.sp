@@ -92,7 +92,7 @@ cload15 dout15 0 5f
 
 .control
 option num_threads=1 klu
-save v(clk) v(xdut.wl0) v(xdut.wz0) v(xdut.wo0) v(xdut.wl1) v(xdut.wz1) v(xdut.wo1) v(xdut.wl2) v(xdut.wz2) v(xdut.wo2) v(xdut.wl3) v(xdut.wz3) v(xdut.wo3) v(xdut.wl4) v(xdut.wz4) v(xdut.wo4) v(xdut.wl5) v(xdut.wz5) v(xdut.wo5) v(xdut.wl6) v(xdut.wz6) v(xdut.wo6) v(xdut.wl7) v(xdut.wz7) v(xdut.wo7) v(xdut.wl8) v(xdut.wz8) v(xdut.wo8) v(xdut.wl9) v(xdut.wz9) v(xdut.wo9) v(xdut.wl10) v(xdut.wz10) v(xdut.wo10) v(xdut.wl11) v(xdut.wz11) v(xdut.wo11) v(xdut.wl12) v(xdut.wz12) v(xdut.wo12) v(xdut.wl13) v(xdut.wz13) v(xdut.wo13) v(xdut.wl14) v(xdut.wz14) v(xdut.wo14) v(xdut.wl15) v(xdut.wz15) v(xdut.wo15) v(xdut.wl_en) v(xdut.wz_en) v(xdut.wo_en) v(xdut.wr_en) v(xdut.sen) v(xdut.pc_b) v(xdut.park) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+save v(clk) v(xdut.rwl0) v(xdut.wwl0) v(xdut.wz0) v(xdut.wo0) v(xdut.rwl1) v(xdut.wwl1) v(xdut.wz1) v(xdut.wo1) v(xdut.rwl2) v(xdut.wwl2) v(xdut.wz2) v(xdut.wo2) v(xdut.rwl3) v(xdut.wwl3) v(xdut.wz3) v(xdut.wo3) v(xdut.rwl4) v(xdut.wwl4) v(xdut.wz4) v(xdut.wo4) v(xdut.rwl5) v(xdut.wwl5) v(xdut.wz5) v(xdut.wo5) v(xdut.rwl6) v(xdut.wwl6) v(xdut.wz6) v(xdut.wo6) v(xdut.rwl7) v(xdut.wwl7) v(xdut.wz7) v(xdut.wo7) v(xdut.rwl8) v(xdut.wwl8) v(xdut.wz8) v(xdut.wo8) v(xdut.rwl9) v(xdut.wwl9) v(xdut.wz9) v(xdut.wo9) v(xdut.rwl10) v(xdut.wwl10) v(xdut.wz10) v(xdut.wo10) v(xdut.rwl11) v(xdut.wwl11) v(xdut.wz11) v(xdut.wo11) v(xdut.rwl12) v(xdut.wwl12) v(xdut.wz12) v(xdut.wo12) v(xdut.rwl13) v(xdut.wwl13) v(xdut.wz13) v(xdut.wo13) v(xdut.rwl14) v(xdut.wwl14) v(xdut.wz14) v(xdut.wo14) v(xdut.rwl15) v(xdut.wwl15) v(xdut.wz15) v(xdut.wo15) v(xdut.rwl_en) v(xdut.wwl_en) v(xdut.wpulse) v(xdut.sen) v(xdut.pc_b) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 * every node starts at 0 V, as at power-up, so there is no operating point
 tran 1n 1032.0n uic
 let low_band = 0.1*vdd_v
@@ -101,13 +101,13 @@ let high_band = 0.9*vdd_v
 * every check line takes one off its count's start value, so a line that ngspice could
 * not evaluate is left standing as a failure
 
-* row lines through the ramp up to the first edge
+* row and column lines through the ramp up to the first edge
 let before = time lt 1011.900e-9
-let risen = 48
+let risen = 64
 let row_line_peak_v = 0
-foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach line wl wz wo
-    let peak = vecmax(v(xdut.{$line}{$r}) * before)
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach line rwl wwl wz wo
+    let peak = vecmax(v(xdut.{$line}{$k}) * before)
     let risen = risen - 1 + (peak gt low_band)
     let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)
   end
@@ -115,17 +115,15 @@ end
 let no_row_line_rise = 0
 let no_row_line_rise = risen eq 0
 
-* control idle once the supply is up: precharge on, bitlines parked, every enable low
+* control idle once the supply is up: precharge on, every enable and the write pulse low
 let settled = (time gt 1000.000e-9) * before
-let busy = 8
+let busy = 6
 let busy = busy - 1 + (vecmax(settled) lt 1)
-let busy = busy - 1 + (vecmax(v(xdut.wl_en) * settled) gt low_band)
-let busy = busy - 1 + (vecmax(v(xdut.wz_en) * settled) gt low_band)
-let busy = busy - 1 + (vecmax(v(xdut.wo_en) * settled) gt low_band)
-let busy = busy - 1 + (vecmax(v(xdut.wr_en) * settled) gt low_band)
+let busy = busy - 1 + (vecmax(v(xdut.rwl_en) * settled) gt low_band)
+let busy = busy - 1 + (vecmax(v(xdut.wwl_en) * settled) gt low_band)
+let busy = busy - 1 + (vecmax(v(xdut.wpulse) * settled) gt low_band)
 let busy = busy - 1 + (vecmax(v(xdut.sen) * settled) gt low_band)
 let busy = busy - 1 + (vecmax(v(xdut.pc_b) * settled) gt low_band)
-let busy = busy - 1 + (vecmin(v(xdut.park) + 10*(1 - settled)) lt high_band)
 let idle_at_start = 0
 let idle_at_start = busy eq 0
 

@@ -235,13 +235,19 @@ MARGIN_WORD = 5
 MARGIN_COLUMNS = ((0, 1), (1, 0), (0, 0), (1, 1))
 
 # wiring of each line in the drawn array, from its extraction (signoff extract), in fF
-ROW_WIRE_FF = {"wl": 30.1, "wz": 22.1, "wo": 24.7}
-COLUMN_WIRE_FF = {"bl": 13.7, "rbl": 13.5}
+ROW_WIRE_FF = {"rwl": 30.1, "wwl": 30.1}
+COLUMN_WIRE_FF = {"wz": 14.0, "wo": 14.0, "rbl": 13.5}
 REPLICA_WIRE_FF = 20.8
+# coupling of the data column next to the replica column to the replica bitline, and of every
+# read bitline to its row's rwl, which both switch in a read
+REPLICA_COUPLING_FF = 2.58
+RWL_COUPLING_FF = 0.5
+# the margin column drawn next to the replica column: the stored 1 over 0s, whose droop is worst
+NEXT_TO_REPLICA = 1
 
 # per-cell gate and wire loads standing for the columns left out, in fF
-CELL_LOAD_FF = {"wl": 6.4, "wz": 4.8, "wo": 2.0}
-COLUMN_IO_LOAD_FF = {"wr_step": 10.0, "wr_en": 4.1, "sen": 3.8, "pc_b": 2.7, "park": 1.8}
+CELL_LOAD_FF = {"rwl": 1.6, "wwl": 9.6}
+COLUMN_IO_LOAD_FF = {"wpulse": 4.0, "sen": 3.8, "pc_b": 2.7}
 # gate widths of the blocks left out of the margin bench, and the gate capacitance per um
 # (1.16 fF/um measured for a 0.15 um nfet and pfet pair at tt, rounded up for the Miller
 # charge of a switching drain)
@@ -259,13 +265,13 @@ def decoder_path(word: int) -> list[str]:
     out = [
         "xplo a0_q a1_q plo0 plo1 plo2 plo3 vdd 0 rdec_pre",
         "xphi a2_q a3_q phi0 phi1 phi2 phi3 vdd 0 rdec_pre",
-        f"xrow plo{lo} phi{hi} wl_en wz_en wo_en wl wz wo vdd 0 rdec_row",
+        f"xrow plo{lo} phi{hi} rwl_en wwl_en rwl wwl vdd 0 rdec_row",
     ]
     for k in range(4):
         for bank, chosen in (("plo", lo), ("phi", hi)):
             others = 4 - (k == chosen)
             out.append(f"c{bank}{k} {bank}{k} 0 {others * ROW_NAND_UM * GATE_FF_PER_UM:.1f}f")
-    for line in ("wl_en", "wz_en", "wo_en"):
+    for line in ("rwl_en", "wwl_en"):
         out.append(f"c{line} {line} 0 {8.0 + (WORDS - 1) * ROW_ENABLE_UM * GATE_FF_PER_UM:.1f}f")
     return out
 
@@ -280,9 +286,9 @@ def margin_checks(ramp0: float, ramp: float, sense=lambda c: f"xcol{c}.sense",
         for node in ("q", "qb"):
             out.append(f"meas tran {node}{c}_hold find v({storage(c, node)}) at={FIRST_EDGE_NS / 2:.1f}n")
     out.append(f"meas tran t_sense when v(sen)=$half fall=1 from={edge_ns(0) - 1:.1f}n to={ramp0:.1f}n")
-    out.append("* read timeline from the clock edge: wl and the replica bitline at half supply, sen falling")
+    out.append("* read timeline from the clock edge: rwl and the replica bitline at half supply, sen falling")
     out.append(f"meas tran t_edge when v(clk)=$half rise=1 from={edge_ns(0) - 1:.1f}n")
-    out.append(f"meas tran t_wl when v(wl)=$half rise=1 from={edge_ns(0) - 1:.1f}n")
+    out.append(f"meas tran t_wl when v(rwl)=$half rise=1 from={edge_ns(0) - 1:.1f}n")
     out.append(f"meas tran t_replica when v(rrbl)=$half fall=1 from={edge_ns(0) - 1:.1f}n")
     out.append("let wl_ns = (t_wl - t_edge)*1e9")
     out.append("let replica_ns = (t_replica - t_edge)*1e9")
@@ -320,12 +326,12 @@ def cell_columns(title: str, script: str, columns: int, word: int) -> str:
            f"* written by {script}, do not edit"]
     for c in range(columns):
         for r in range(WORDS):
-            lines = "wl wz wo" if r == word else "0 0 0"
-            out.append(f"xr{r}c{c} {lines} bl{c} rbl{c} vdd 0 sram_cell")
+            lines = "rwl wwl" if r == word else "0 0"
+            out.append(f"xr{r}c{c} {lines} wz{c} wo{c} rbl{c} vdd 0 sram_cell")
     out.append("* replica read column")
     for r in range(WORDS):
         for p in range(REPLICA_PORTS):
-            line = "wl" if r == word else "0"
+            line = "rwl" if r == word else "0"
             out.append(f"xr{r}p{p} {line} rrbl vdd 0 sram_replica")
     return "\n".join(out) + "\n"
 
@@ -343,7 +349,7 @@ def margin_words() -> str:
             cell = f"xr{r}c{c}"
             high, low = ("q", "qb") if value else ("qb", "q")
             out.append(f".ic v({cell}.{high})={{vdd}}")
-            out.append(f".nodeset v({cell}.{low})=0 v({cell}.a)=0")
+            out.append(f".nodeset v({cell}.{low})=0 v({cell}.a0)=0 v({cell}.a1)=0")
     return "\n".join(out) + "\n"
 
 
@@ -367,7 +373,7 @@ def margin_deck() -> str:
         out.append(f"xff{name} {pin} ck ckb {name}_q vdd 0 regs_dff")
     out.append(f"cck ck 0 {CLOCK_GATE_CK_UM * GATE_FF_PER_UM:.1f}f")
     out.append(f"cckb ckb 0 {CLOCK_GATE_CKB_UM * GATE_FF_PER_UM:.1f}f")
-    out.append("xctl clk ce_q we_q rrbl pc_b park wl_en wz_en wo_en wr_step wr_en sen vdd 0 control")
+    out.append("xctl clk ce_q we_q rrbl pc_b rwl_en wwl_en wpulse sen vdd 0 control")
     out.append("")
     out.append("* the decoder path of the read word: both predecoders and its row; the other rows'")
     out.append("* nand inputs and enable gates stand as loads, and their lines are held at vss as")
@@ -375,7 +381,7 @@ def margin_deck() -> str:
     out.extend(decoder_path(MARGIN_WORD))
     out.append("")
     for c in range(ncols):
-        out.append(f"xcol{c} bl{c} rbl{c} pc_b park wr_step wr_en 0 sen dout{c} vdd 0 column_io")
+        out.append(f"xcol{c} rbl{c} pc_b wpulse 0 sen dout{c} wz{c} wo{c} vdd 0 column_io")
         out.append(f"xload{c} dout{c} 0 0 vdd vdd load{c} sky130_fd_sc_hd__buf_2")
         out.append(f"cload{c} dout{c} 0 5f")
     out.append("")
@@ -388,8 +394,11 @@ def margin_deck() -> str:
     for line, load in CELL_LOAD_FF.items():
         out.append(f"c{line} {line} 0 {left_out * load + ROW_WIRE_FF[line]:.1f}f")
     for c in range(ncols):
-        out.append(f"cbl{c} bl{c} 0 {COLUMN_WIRE_FF['bl']}f")
-        out.append(f"crbl{c} rbl{c} 0 {COLUMN_WIRE_FF['rbl']}f")
+        for line in ("wz", "wo", "rbl"):
+            out.append(f"c{line}{c} {line}{c} 0 {COLUMN_WIRE_FF[line]}f")
+        out.append(f"crbl{c}_rwl rbl{c} rwl {RWL_COUPLING_FF}f")
+    out.append(f"* column {NEXT_TO_REPLICA} is drawn next to the replica column")
+    out.append(f"crbl{NEXT_TO_REPLICA}_rrbl rbl{NEXT_TO_REPLICA} rrbl {REPLICA_COUPLING_FF}f")
     for line, load in COLUMN_IO_LOAD_FF.items():
         out.append(f"c{line} {line} 0 {left_out * load + 10.0:.1f}f")
     out.append("")
@@ -419,7 +428,7 @@ def margin_deck() -> str:
     out.append("option num_threads=1 gmin=1e-15 itl1=200 gminsteps=20 srcsteps=20")
     out.append("* no transient fallback for the operating point, so one that fails ends the run at once")
     out.append("optran 1 1 1 0 10u 0")
-    out.append("save v(clk) v(force) v(sen) v(wl) v(rrbl) " + " ".join(
+    out.append("save v(clk) v(force) v(sen) v(rwl) v(rrbl) " + " ".join(
         f"v(rbl{c}) v(xcol{c}.sense) v(dout{c}) v(xr{MARGIN_WORD}c{c}.q) v(xr{MARGIN_WORD}c{c}.qb)" for c in range(ncols)))
     out.append("let half = vdd_v/2")
     out.append('set half = "$&half"')

@@ -101,7 +101,7 @@ def energy_deck() -> str:
     saves = ["v(clk)"]
     for rest in rests:
         saves += [f"i(vsup_{block}_{rest})" for block in blocks]
-        saves += [f"v(dout0_{rest})", f"v(x{rest}.sen)", f"v(x{rest}.wl{ENERGY_WORD})"]
+        saves += [f"v(dout0_{rest})", f"v(x{rest}.sen)", f"v(x{rest}.rwl{ENERGY_WORD})"]
         saves += [f"v(x{rest}.rbl{b})" for b in range(BITS)]
     out.append("save " + " ".join(saves))
     out.append(f"tran 100p {edge_ns(len(seq)):.1f}n uic")
@@ -120,7 +120,7 @@ def energy_deck() -> str:
             out.append(f"meas tran charge_{block}_{rest} integ i(vsup_{block}_{rest}) from={t0:.3f}n to={t1:.3f}n")
         out.append(f"meas tran dout_{rest} find v(dout0_{rest}) at={t1:.3f}n")
         out.append(f"meas tran t_sen_{rest} when v(x{rest}.sen)=$half fall=1 from={t0:.3f}n")
-        out.append(f"meas tran t_wl_{rest} when v(x{rest}.wl{ENERGY_WORD})=$half fall=1 from={t0:.3f}n")
+        out.append(f"meas tran t_wl_{rest} when v(x{rest}.rwl{ENERGY_WORD})=$half fall=1 from={t0:.3f}n")
         out.append("* each figure starts failed, so a measure that ngspice could not make leaves it so")
         for name in ["read_pj"] + [f"read_pj_{block}" for block in blocks] + ["rbl_min_v", "sen_fall_ns", "wl_fall_ns"]:
             out.append(f"let {name} = 1e3")
@@ -163,8 +163,8 @@ def power_up_deck() -> str:
         points += [f"{rise:.3f}n 0", f"{rise + 0.1:.3f}n {{vdd}}",
                    f"{rise + PERIOD_NS / 2:.3f}n {{vdd}}", f"{rise + PERIOD_NS / 2 + 0.1:.3f}n 0"]
     clock = "pwl(" + " ".join(points) + ")"
-    lines = [f"xdut.{line}{r}" for r in range(WORDS) for line in ("wl", "wz", "wo")]
-    idle_low = ["wl_en", "wz_en", "wo_en", "wr_en", "sen", "pc_b"]
+    lines = [f"xdut.{line}{k}" for k in range(WORDS) for line in ("rwl", "wwl", "wz", "wo")]
+    idle_low = ["rwl_en", "wwl_en", "wpulse", "sen", "pc_b"]
 
     out = []
     out.append("power_up: supply ramp from 0 V with the clock stopped low, then the first write and read")
@@ -184,7 +184,7 @@ def power_up_deck() -> str:
     out.append(".control")
     out.append("option num_threads=1 klu")
     out.append("save v(clk) " + " ".join(f"v({node})" for node in lines)
-               + " " + " ".join(f"v(xdut.{node})" for node in idle_low + ["park"])
+               + " " + " ".join(f"v(xdut.{node})" for node in idle_low)
                + " " + " ".join(f"v(dout{b})" for b in range(BITS)))
     out.append("* every node starts at 0 V, as at power-up, so there is no operating point")
     out.append(f"tran 1n {stop:.1f}n uic")
@@ -194,13 +194,13 @@ def power_up_deck() -> str:
     out.append("* every check line takes one off its count's start value, so a line that ngspice could")
     out.append("* not evaluate is left standing as a failure")
     out.append("")
-    out.append("* row lines through the ramp up to the first edge")
+    out.append("* row and column lines through the ramp up to the first edge")
     out.append(f"let before = time lt {first_edge - 0.1:.3f}e-9")
     out.append(f"let risen = {len(lines)}")
     out.append("let row_line_peak_v = 0")
-    out.append("foreach r " + " ".join(str(r) for r in range(WORDS)))
-    out.append("  foreach line wl wz wo")
-    out.append("    let peak = vecmax(v(xdut.{$line}{$r}) * before)")
+    out.append("foreach k " + " ".join(str(k) for k in range(WORDS)))
+    out.append("  foreach line rwl wwl wz wo")
+    out.append("    let peak = vecmax(v(xdut.{$line}{$k}) * before)")
     out.append("    let risen = risen - 1 + (peak gt low_band)")
     out.append("    let row_line_peak_v = row_line_peak_v + (peak - row_line_peak_v)*(peak gt row_line_peak_v)")
     out.append("  end")
@@ -208,13 +208,12 @@ def power_up_deck() -> str:
     out.append("let no_row_line_rise = 0")
     out.append("let no_row_line_rise = risen eq 0")
     out.append("")
-    out.append("* control idle once the supply is up: precharge on, bitlines parked, every enable low")
+    out.append("* control idle once the supply is up: precharge on, every enable and the write pulse low")
     out.append(f"let settled = (time gt {POWER_UP_RAMP_NS:.3f}e-9) * before")
-    out.append(f"let busy = {len(idle_low) + 2}")
+    out.append(f"let busy = {len(idle_low) + 1}")
     out.append("let busy = busy - 1 + (vecmax(settled) lt 1)")
     for node in idle_low:
         out.append(f"let busy = busy - 1 + (vecmax(v(xdut.{node}) * settled) gt low_band)")
-    out.append("let busy = busy - 1 + (vecmin(v(xdut.park) + 10*(1 - settled)) lt high_band)")
     out.append("let idle_at_start = 0")
     out.append("let idle_at_start = busy eq 0")
     out.append("")

@@ -20,7 +20,7 @@ def test_array_has_one_instance_per_cell():
     assert len(cells) == 256
     assert {(int(r), int(c)) for _, r, c, _ in cells} == {(r, c) for r in range(16) for c in range(16)}
     for _, r, c, pins in cells:
-        assert pins.split() == [f"wl{r}", f"wz{r}", f"wo{r}", f"bl{c}", f"rbl{c}", "vdd", "vss"]
+        assert pins.split() == [f"rwl{r}", f"wwl{r}", f"wz{c}", f"wo{c}", f"rbl{c}", "vdd", "vss"]
     assert not re.search(r"\bm\s*=", text, re.I)
 
 

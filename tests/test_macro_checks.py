@@ -71,7 +71,7 @@ def synthetic_waves(seq, access_ns=2.0, write_ns=1.2, wrong_read=None, glitch=No
     dout = [Waveform(0.0) for _ in range(mp.BITS)]
     stored = dict(start)
     for w in mp.written_words(seq):
-        waves[f"xdut.wl{w}"] = Waveform(0.0)
+        waves[f"xdut.wwl{w}"] = Waveform(0.0)
         for b in range(mp.BITS):
             value = (start[w] >> b) & 1
             waves[mp.array_node("xdut", w, b, "q")] = Waveform(VDD * value)
@@ -79,8 +79,9 @@ def synthetic_waves(seq, access_ns=2.0, write_ns=1.2, wrong_read=None, glitch=No
 
     k_line, word_line, bit_line = mp.timeline_read(seq)
     edge = mp.edge_ns(k_line)
-    waves.setdefault(f"xdut.wl{word_line}", Waveform(0.0)).move(edge + TIMELINE_WL_NS - EDGE_NS / 2, EDGE_NS, VDD)
-    waves[f"xdut.wl{word_line}"].move(edge + 3.0, EDGE_NS, 0.0)
+    waves[f"xdut.rwl{word_line}"] = Waveform(0.0)
+    waves[f"xdut.rwl{word_line}"].move(edge + TIMELINE_WL_NS - EDGE_NS / 2, EDGE_NS, VDD)
+    waves[f"xdut.rwl{word_line}"].move(edge + 3.0, EDGE_NS, 0.0)
     waves["xdut.rrbl"] = Waveform(VDD)
     waves["xdut.rrbl"].move(edge + TIMELINE_REPLICA_NS - EDGE_NS / 2, EDGE_NS, 0.0)
     waves["xdut.rrbl"].move(edge + 4.0, EDGE_NS, VDD)
@@ -104,7 +105,7 @@ def synthetic_waves(seq, access_ns=2.0, write_ns=1.2, wrong_read=None, glitch=No
             for b in range(mp.BITS):
                 dout[b].move(edge + delay - EDGE_NS / 2, EDGE_NS, VDD * ((shown >> b) & 1))
         elif kind == "write":
-            line = waves[f"xdut.wl{word}"]
+            line = waves[f"xdut.wwl{word}"]
             if dead_wordline != k:
                 line.move(edge + WL_DELAY_NS - EDGE_NS / 2, EDGE_NS, VDD)
                 line.move(edge + WL_DELAY_NS + 2.0, EDGE_NS, 0.0)
@@ -277,7 +278,7 @@ def test_read_that_never_moves_dout_is_an_error_and_as_slow_as_its_cycle():
 def test_bench_that_timed_nothing_does_not_pass():
     waves = synthetic_waves(SEQ)
     for name, wave in waves.items():
-        if name.startswith(("clk", "dout", "xdut.wl", "xdut.xarr")):
+        if name.startswith(("clk", "dout", "xdut.wwl", "xdut.rwl", "xdut.xarr")):
             wave.points = wave.points[:1]
     result = figures(SEQ, waves)
     assert result["reads_timed"] == 0 and result["writes_timed"] == 0
@@ -321,7 +322,7 @@ def test_missing_pattern_fails(tmp_path):
     assert run_check(tmp_path / "absent.vec", waves_file).returncode != 0
 
 
-@pytest.mark.parametrize("drop", ["dout9", "clk", "vdd", "xdut.wl3", mp.array_node("xdut", 3, 7, "qb"), "xdut.sen"])
+@pytest.mark.parametrize("drop", ["dout9", "clk", "vdd", "xdut.wwl3", mp.array_node("xdut", 3, 7, "qb"), "xdut.sen"])
 def test_missing_column_fails(tmp_path, drop):
     seq = mp.read_cycles(SHORT)
     waves_file = write_waves(tmp_path / "waves.txt", seq, synthetic_waves(seq), drop=drop)

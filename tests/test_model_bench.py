@@ -68,7 +68,7 @@ def bit(word, index):
 
 def read_deck(dout_at, still=()):
     """Word 5 read with each dout ramp starting at dout_at[bit] ns, bits in still never moving."""
-    sources = [ramps("wl_en", 0, [(WL_EN_AT, VDD)]), ramps("wl5", 0, [(WL5_AT, VDD)]),
+    sources = [ramps("rwl_en", 0, [(WL_EN_AT, VDD)]), ramps("rwl5", 0, [(WL5_AT, VDD)]),
                ramps("sen", 0, [(SEN_AT, VDD)])]
     for index in range(BITS):
         value = bit(run.READ_DATA, index)
@@ -222,12 +222,13 @@ def test_storage_puts_word_5_on_its_cells():
             value = bit(data, index)
             assert levels[f"xarr.xr{word}c{index}_q"] == f"{value}*vdd"
             assert levels[f"xarr.xr{word}c{index}_qb"] == f"{1 - value}*vdd"
-            assert levels[f"xarr.xr{word}c{index}_a"] == "0"
+            assert levels[f"xarr.xr{word}c{index}_a0"] == "0"
+            assert levels[f"xarr.xr{word}c{index}_a1"] == "0"
 
-    # the cells named by row and column sit on wordline 5 and on the bitline of their bit
+    # the cells named by row and column sit on read wordline 5 and on the column lines of their bit
     array = (ROOT / "spice" / "sram_array.spice").read_text()
     for index in range(BITS):
-        assert re.search(rf"^xr5c{index} wl5 wz5 wo5 bl{index} rbl{index} ", array, re.M)
+        assert re.search(rf"^xr5c{index} rwl5 wwl5 wz{index} wo{index} rbl{index} ", array, re.M)
 
 
 @pytest.fixture

@@ -26,7 +26,8 @@ xdut clk ce we second first second first
 + second first second first first second first second second first second first first second first second
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd 0 sram16x16
 .ic v(xdut.xctl.read_run)=0 v(xdut.xctl.read_run_b)={vdd} v(xdut.xctl.write_run)=0 v(xdut.xctl.write_run_b)={vdd}
-.ic v(xdut.xctl.wo_risen)=0 v(xdut.xctl.wo_risen_b)={vdd} v(xdut.xctl.wz_risen)=0 v(xdut.xctl.wz_risen_b)={vdd}
+.ic v(xdut.xctl.done)=0 v(xdut.xctl.done_b)={vdd} v(xdut.xctl.back)=0 v(xdut.xctl.back_b)={vdd} v(xdut.xctl.xrep.qb)={vdd}
+.nodeset v(xdut.xctl.xrep.q)=0 v(xdut.xctl.xrep.a0)=0 v(xdut.xctl.xrep.a1)=0
 .include loads.spice
 
 .control

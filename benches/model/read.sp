@@ -18,38 +18,36 @@ va2 a2 0 {vdd}
 va3 a3 0 0
 vdin din 0 0
 
-xctl clk ce_q we_q rrbl pc_b park wl_en wz_en wo_en wr_step wr_en sen vdd 0 control
+xctl clk ce_q we_q rrbl pc_b rwl_en wwl_en wpulse sen vdd 0 control
 .ic v(xctl.read_run)=0 v(xctl.read_run_b)={vdd} v(xctl.write_run)=0 v(xctl.write_run_b)={vdd}
-xdec a0 a1 a2 a3 wl_en wz_en wo_en
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ wz0 wz1 wz2 wz3 wz4 wz5 wz6 wz7 wz8 wz9 wz10 wz11 wz12 wz13 wz14 wz15
-+ wo0 wo1 wo2 wo3 wo4 wo5 wo6 wo7 wo8 wo9 wo10 wo11 wo12 wo13 wo14 wo15 vdd 0 row_decoder
-xarr wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+.ic v(xctl.done)=0 v(xctl.done_b)={vdd} v(xctl.back)=0 v(xctl.back_b)={vdd} v(xctl.xrep.qb)={vdd}
+.nodeset v(xctl.xrep.q)=0 v(xctl.xrep.a0)=0 v(xctl.xrep.a1)=0
+xdec a0 a1 a2 a3 rwl_en wwl_en
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdd 0 row_decoder
+xarr rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + wz0 wz1 wz2 wz3 wz4 wz5 wz6 wz7 wz8 wz9 wz10 wz11 wz12 wz13 wz14 wz15
 + wo0 wo1 wo2 wo3 wo4 wo5 wo6 wo7 wo8 wo9 wo10 wo11 wo12 wo13 wo14 wo15
-+ bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rrbl vdd 0 sram_array
 .include columns.spice
 
 * wire loads of the lines across the columns, as in the macro
 cw_pc_b pc_b 0 10f
-cw_park park 0 10f
-cw_wr_step wr_step 0 10f
-cw_wr_en wr_en 0 10f
+cw_wpulse wpulse 0 10f
 cw_sen sen 0 10f
-cw_wl_en wl_en 0 8f
-cw_wz_en wz_en 0 8f
-cw_wo_en wo_en 0 8f
+cw_rwl_en rwl_en 0 8f
+cw_wwl_en wwl_en 0 8f
 
 .control
 option num_threads=1 klu itl1=200 gminsteps=20 srcsteps=20
-save v(wl_en) v(wl5) v(sen) v(rrbl) v(rbl0) v(rbl1) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+save v(rwl_en) v(rwl5) v(sen) v(rrbl) v(rbl0) v(rbl1) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 tran 50p 15n
 let half = vdd_v/2
 set half = "$&half"
-meas tran t_enable when v(wl_en)=$half rise=1
-meas tran t_wl when v(wl5)=$half rise=1
+meas tran t_enable when v(rwl_en)=$half rise=1
+meas tran t_wl when v(rwl5)=$half rise=1
 meas tran t_sense when v(sen)=$half rise=1
 
 * every latch starts at the complement of word 5, so every dout must cross once
@@ -72,7 +70,7 @@ let wordline_ns = (t_wl - t_enable)*1e9
 let replica_ns = (t_sense - t_wl)*1e9
 let output_ns = (t_last - t_sense)*1e9 + 1e3*(crossed ne 16)
 print wordline_ns replica_ns output_ns crossed
-wrdata read_waves.txt v(wl5) v(rrbl) v(rbl0) v(rbl1) v(sen)
+wrdata read_waves.txt v(rwl5) v(rrbl) v(rbl0) v(rbl1) v(sen)
 .endc
 
 .end

@@ -35,7 +35,7 @@ def storage(prefix: str) -> str:
         for bit in range(BITS):
             value = (stored(word) >> bit) & 1
             cell = f"{prefix}xr{word}c{bit}"
-            lines.append(f".ic v({cell}_q)={{{value}*vdd}} v({cell}_qb)={{{1 - value}*vdd}} v({cell}_a)=0")
+            lines.append(f".ic v({cell}_q)={{{value}*vdd}} v({cell}_qb)={{{1 - value}*vdd}} v({cell}_a0)=0 v({cell}_a1)=0")
     return "\n".join(lines) + "\n"
 
 
@@ -51,7 +51,7 @@ def columns() -> str:
     """The 16 columns on the array's bitlines, each latch holding the complement of the word read."""
     lines = []
     for bit in range(BITS):
-        lines.append(f"xcol{bit} bl{bit} rbl{bit} pc_b park wr_step wr_en din sen dout{bit} vdd 0 column_io")
+        lines.append(f"xcol{bit} rbl{bit} pc_b wpulse din sen dout{bit} wz{bit} wo{bit} vdd 0 column_io")
         value = (READ_DATA >> bit) & 1
         lines.append(f".ic v(xcol{bit}.latch)={{{1 - value}*vdd}} v(rbl{bit})={{vdd}}")
     return "\n".join(lines) + "\n" + loads()

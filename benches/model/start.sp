@@ -21,16 +21,17 @@ vdin din 0 0
 * registers, control and the row decoder as its load
 xregs clk ce we up down up down din din din din din din din din din din din din din din din din
 + ce_q we_q a0_q a1_q a2_q a3_q d0_q d1_q d2_q d3_q d4_q d5_q d6_q d7_q d8_q d9_q d10_q d11_q d12_q d13_q d14_q d15_q vdd 0 input_regs
-xctl clk ce_q we_q rrbl pc_b park wl_en wz_en wo_en wr_step wr_en sen vdd 0 control
+xctl clk ce_q we_q rrbl pc_b rwl_en wwl_en wpulse sen vdd 0 control
 .ic v(xctl.read_run)=0 v(xctl.read_run_b)={vdd} v(xctl.write_run)=0 v(xctl.write_run_b)={vdd}
-xdec a0_q a1_q a2_q a3_q wl_en wz_en wo_en
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ wz0 wz1 wz2 wz3 wz4 wz5 wz6 wz7 wz8 wz9 wz10 wz11 wz12 wz13 wz14 wz15
-+ wo0 wo1 wo2 wo3 wo4 wo5 wo6 wo7 wo8 wo9 wo10 wo11 wo12 wo13 wo14 wo15 vdd 0 row_decoder
+.ic v(xctl.done)=0 v(xctl.done_b)={vdd} v(xctl.back)=0 v(xctl.back_b)={vdd} v(xctl.xrep.qb)={vdd}
+.nodeset v(xctl.xrep.q)=0 v(xctl.xrep.a0)=0 v(xctl.xrep.a1)=0
+xdec a0_q a1_q a2_q a3_q rwl_en wwl_en
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdd 0 row_decoder
 
 .control
 option num_threads=1 klu itl1=200 gminsteps=20 srcsteps=20
-save v(clk) v(ce_q) v(a0_q) v(a1_q) v(a2_q) v(a3_q) v(wl_en)
+save v(clk) v(ce_q) v(a0_q) v(a1_q) v(a2_q) v(a3_q) v(rwl_en)
 tran 20p 15n
 let half = vdd_v/2
 set half = "$&half"
@@ -40,7 +41,7 @@ meas tran t_a0 when v(a0_q)=$half rise=1 from=10n
 meas tran t_a1 when v(a1_q)=$half fall=1 from=10n
 meas tran t_a2 when v(a2_q)=$half rise=1 from=10n
 meas tran t_a3 when v(a3_q)=$half fall=1 from=10n
-meas tran t_enable when v(wl_en)=$half rise=1 from=10n
+meas tran t_enable when v(rwl_en)=$half rise=1 from=10n
 let t_q = t_ce
 if t_a0 gt t_q
   let t_q = t_a0
