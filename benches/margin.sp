@@ -91,6 +91,10 @@ cwpulse wpulse 0 58.0f
 csen sen 0 55.6f
 cpc_b pc_b 0 42.4f
 
+* setup probes: columns of their own whose bitlines fall at set times before their
+* common sen falls, sen driven as the control drives it
+.include $ROOT/benches/margin/probes.spice
+
 * trip ramp on each read bitline, connected through 1e-3 ohm only after the read
 vforce force 0 pwl(0 0 7.0n 0 9.0n {vdd} 11.0n 0)
 rforce0 force rbl0 1e12
@@ -116,19 +120,93 @@ rforce3 force rbl3 1e12
 option num_threads=1 gmin=1e-15 itl1=200 gminsteps=20 srcsteps=20
 * no transient fallback for the operating point, so one that fails ends the run at once
 optran 1 1 1 0 10u 0
-save v(clk) v(force) v(sen) v(rwl) v(rrbl) v(rbl0) v(xcol0.sense) v(dout0) v(xr5c0.q) v(xr5c0.qb) v(rbl1) v(xcol1.sense) v(dout1) v(xr5c1.q) v(xr5c1.qb) v(rbl2) v(xcol2.sense) v(dout2) v(xr5c2.q) v(xr5c2.qb) v(rbl3) v(xcol3.sense) v(dout3) v(xr5c3.q) v(xr5c3.qb)
+save v(clk) v(force) v(sen) v(rwl) v(rrbl) v(sen_p) v(rbl_p0) v(dout_p0) v(xprobe0.sense) v(rbl_p1) v(dout_p1) v(xprobe1.sense) v(rbl_p2) v(dout_p2) v(xprobe2.sense) v(rbl_p3) v(dout_p3) v(xprobe3.sense) v(rbl_p4) v(dout_p4) v(xprobe4.sense) v(rbl_p5) v(dout_p5) v(xprobe5.sense) v(rbl_p6) v(dout_p6) v(xprobe6.sense) v(rbl_p7) v(dout_p7) v(xprobe7.sense) v(rbl0) v(xcol0.sense) v(dout0) v(xr5c0.q) v(xr5c0.qb) v(rbl1) v(xcol1.sense) v(dout1) v(xr5c1.q) v(xr5c1.qb) v(rbl2) v(xcol2.sense) v(dout2) v(xr5c2.q) v(xr5c2.qb) v(rbl3) v(xcol3.sense) v(dout3) v(xr5c3.q) v(xr5c3.qb)
 let half = vdd_v/2
 set half = "$&half"
+set vdd_s = "$&vdd_v"
 
-* the read, then the trip ramp up and down with the bitlines forced
+* the read, then the trip ramp up and down with the bitlines forced, then the setup search
 stop when time > 7.0n
-tran 200p 11.0n
+tran 200p 15.0n
 alter rforce0 resistance = 1e-3
 alter rforce1 resistance = 1e-3
 alter rforce2 resistance = 1e-3
 alter rforce3 resistance = 1e-3
+* each probe's trip from its own ramp, and the stored-0 bitline's slope around their mean
+let trip_p = vector(8)
+foreach k 0 1 2 3 4 5 6 7
+  meas tran tp_up when v(xprobe{$k}.sense)=$half fall=1 from=2.3n to=4.1n
+  meas tran tp_down when v(xprobe{$k}.sense)=$half rise=1 from=4.1n to=6.0n
+  meas tran tripp_up find v(rbl_p$k) at=tp_up
+  meas tran tripp_down find v(rbl_p$k) at=tp_down
+  let trip_p[$k] = (tripp_up + tripp_down)/2
+end
+let above = mean(trip_p) + 0.1
+let below = above - 0.2
+set above = "$&above"
+set below = "$&below"
+meas tran t_above when v(rbl0)=$above fall=1 from=2.0n to=6.0n
+meas tran t_below when v(rbl0)=$below fall=1 from=2.0n to=6.0n
+let slope = 0.2/(t_below - t_above)
+* the probes' sen falls this long after its source
+meas tran t_reset when v(sen_p)=$half fall=1 from=6.00n
+let sen_delay = t_reset - 6.725e-9
+let lo = 0
+let hi = 0.8e-9
+let setup_found = 0
+let offset = vector(8)
+
+* window 0
+let step = (hi - lo)/8
+foreach k 0 1 2 3 4 5 6 7
+  let offset[$k] = lo + ($k + 1)*step
+  let t_start = 9.425e-9 + sen_delay - offset[$k] - (vdd_v - trip_p[$k])/slope
+  let t_low = t_start + vdd_v/slope
+  set t_start = "$&t_start"
+  set t_low = "$&t_low"
+  alter @vprobe{$k}[pwl] = [ 0 $vdd_s $t_start $vdd_s $t_low 0 10.20n 0 10.30n $vdd_s ]
+end
+delete all
+stop when time > 11.50n
+resume
+let edge = hi
+foreach k 0 1 2 3 4 5 6 7
+  * a failed measure keeps its old value, so each level starts undecided
+  let latched = $half
+  meas tran latched find v(dout_p$k) at=10.00n
+  let got = latched lt $half
+  let edge = edge + (offset[$k] - edge)*got*(offset[$k] lt edge)
+  let setup_found = setup_found + got*($k eq 7)
+end
+let hi = edge
+let lo = hi - step
+let lo = lo*(lo gt 0)
+
+* window 1
+let step = (hi - lo)/9
+foreach k 0 1 2 3 4 5 6 7
+  let offset[$k] = lo + ($k + 1)*step
+  let t_start = 13.925e-9 + sen_delay - offset[$k] - (vdd_v - trip_p[$k])/slope
+  let t_low = t_start + vdd_v/slope
+  set t_start = "$&t_start"
+  set t_low = "$&t_low"
+  alter @vprobe{$k}[pwl] = [ 0 $vdd_s $t_start $vdd_s $t_low 0 14.70n 0 14.80n $vdd_s ]
+end
 delete all
 resume
+let edge = hi
+foreach k 0 1 2 3 4 5 6 7
+  * a failed measure keeps its old value, so each level starts undecided
+  let latched = $half
+  meas tran latched find v(dout_p$k) at=14.50n
+  let got = latched lt $half
+  let edge = edge + (offset[$k] - edge)*got*(offset[$k] lt edge)
+end
+let hi = edge
+let lo = hi - step
+let lo = lo*(lo gt 0)
+
+let setup = hi
 
 * the read cell's hold state before the first clock edge; a cell that the operating
 * point left without its stored value voids the margin
@@ -149,7 +227,13 @@ let wl_ns = (t_wl - t_edge)*1e9
 let replica_ns = (t_replica - t_edge)*1e9
 let sense_ns = (t_sense - t_edge)*1e9
 print wl_ns replica_ns sense_ns
-meas tran rbl0_at find v(rbl0) at=t_sense
+* the latch decides before sen falls, so each margin is taken at its capture instant, sen's
+* fall less the setup of the sense inverter and latch
+let t_capture = t_sense - setup
+let capture_ns = (t_capture - t_edge)*1e9
+let setup_ns = setup*1e9
+print capture_ns setup_ns
+meas tran rbl0_at find v(rbl0) at=t_capture
 meas tran dout0_end find v(dout0) at=6.5n
 meas tran t0_up when v(xcol0.sense)=$half fall=1 from=7.2n to=9.0n
 meas tran t0_down when v(xcol0.sense)=$half rise=1 from=9.0n to=11.0n
@@ -157,7 +241,7 @@ meas tran trip0_up find v(force) at=t0_up
 meas tran trip0_down find v(force) at=t0_down
 * the two ramp directions cancel the inverter delay
 let trip0 = (trip0_up + trip0_down)/2
-meas tran rbl1_at find v(rbl1) at=t_sense
+meas tran rbl1_at find v(rbl1) at=t_capture
 meas tran dout1_end find v(dout1) at=6.5n
 meas tran t1_up when v(xcol1.sense)=$half fall=1 from=7.2n to=9.0n
 meas tran t1_down when v(xcol1.sense)=$half rise=1 from=9.0n to=11.0n
@@ -165,7 +249,7 @@ meas tran trip1_up find v(force) at=t1_up
 meas tran trip1_down find v(force) at=t1_down
 * the two ramp directions cancel the inverter delay
 let trip1 = (trip1_up + trip1_down)/2
-meas tran rbl2_at find v(rbl2) at=t_sense
+meas tran rbl2_at find v(rbl2) at=t_capture
 meas tran dout2_end find v(dout2) at=6.5n
 meas tran t2_up when v(xcol2.sense)=$half fall=1 from=7.2n to=9.0n
 meas tran t2_down when v(xcol2.sense)=$half rise=1 from=9.0n to=11.0n
@@ -173,7 +257,7 @@ meas tran trip2_up find v(force) at=t2_up
 meas tran trip2_down find v(force) at=t2_down
 * the two ramp directions cancel the inverter delay
 let trip2 = (trip2_up + trip2_down)/2
-meas tran rbl3_at find v(rbl3) at=t_sense
+meas tran rbl3_at find v(rbl3) at=t_capture
 meas tran dout3_end find v(dout3) at=6.5n
 meas tran t3_up when v(xcol3.sense)=$half fall=1 from=7.2n to=9.0n
 meas tran t3_down when v(xcol3.sense)=$half rise=1 from=9.0n to=11.0n
@@ -186,28 +270,28 @@ let trip3 = (trip3_up + trip3_down)/2
 let margin0_mv = -1e4
 let lost = 1
 let lost = (qb0_hold - q0_hold) lt $half
-let margin0_mv = (trip0 - rbl0_at)*1000 - 1e4*(dout0_end gt $half) - 1e4*lost
+let margin0_mv = (trip0 - rbl0_at)*1000 - 1e4*(dout0_end gt $half) - 1e4*lost - 1e4*(1 - setup_found)
 print margin0_mv
 * column 1: stored 1, the other cells at 0, a wrong dout voids the margin
 * the figure starts failed, so a measure that ngspice could not make leaves it so
 let margin1_mv = -1e4
 let lost = 1
 let lost = (q1_hold - qb1_hold) lt $half
-let margin1_mv = (rbl1_at - trip1)*1000 - 1e4*(dout1_end lt $half) - 1e4*lost
+let margin1_mv = (rbl1_at - trip1)*1000 - 1e4*(dout1_end lt $half) - 1e4*lost - 1e4*(1 - setup_found)
 print margin1_mv
 * column 2: stored 0, the other cells at 0, a wrong dout voids the margin
 * the figure starts failed, so a measure that ngspice could not make leaves it so
 let margin0_mv = -1e4
 let lost = 1
 let lost = (qb2_hold - q2_hold) lt $half
-let margin0_mv = (trip2 - rbl2_at)*1000 - 1e4*(dout2_end gt $half) - 1e4*lost
+let margin0_mv = (trip2 - rbl2_at)*1000 - 1e4*(dout2_end gt $half) - 1e4*lost - 1e4*(1 - setup_found)
 print margin0_mv
 * column 3: stored 1, the other cells at 1, a wrong dout voids the margin
 * the figure starts failed, so a measure that ngspice could not make leaves it so
 let margin1_mv = -1e4
 let lost = 1
 let lost = (q3_hold - qb3_hold) lt $half
-let margin1_mv = (rbl3_at - trip3)*1000 - 1e4*(dout3_end lt $half) - 1e4*lost
+let margin1_mv = (rbl3_at - trip3)*1000 - 1e4*(dout3_end lt $half) - 1e4*lost - 1e4*(1 - setup_found)
 print margin1_mv
 .endc
 

@@ -230,6 +230,7 @@ def standby_deck() -> str:
 
 
 MARGIN_WORD = 5
+MARGIN_RAMP_START_NS = 5.0
 
 # columns with cells in the margin bench: (stored bit of the read word, the other 15)
 MARGIN_COLUMNS = ((0, 1), (1, 0), (0, 0), (1, 1))
@@ -278,7 +279,8 @@ def decoder_path(word: int) -> list[str]:
 
 def margin_checks(ramp0: float, ramp: float, sense=lambda c: f"xcol{c}.sense",
                   storage=lambda c, node: f"xr{MARGIN_WORD}c{c}.{node}") -> list[str]:
-    """Control lines that take each column's trip from the forced ramp and its margin at sen."""
+    """Control lines that take each column's trip from the forced ramp and its margin at the
+    capture instant, sen's fall less the vector setup, which the lines before them must set."""
     out = []
     out.append("* the read cell's hold state before the first clock edge; a cell that the operating")
     out.append("* point left without its stored value voids the margin")
@@ -294,8 +296,14 @@ def margin_checks(ramp0: float, ramp: float, sense=lambda c: f"xcol{c}.sense",
     out.append("let replica_ns = (t_replica - t_edge)*1e9")
     out.append("let sense_ns = (t_sense - t_edge)*1e9")
     out.append("print wl_ns replica_ns sense_ns")
+    out.append("* the latch decides before sen falls, so each margin is taken at its capture instant, sen's")
+    out.append("* fall less the setup of the sense inverter and latch")
+    out.append("let t_capture = t_sense - setup")
+    out.append("let capture_ns = (t_capture - t_edge)*1e9")
+    out.append("let setup_ns = setup*1e9")
+    out.append("print capture_ns setup_ns")
     for c, (bit, _) in enumerate(MARGIN_COLUMNS):
-        out.append(f"meas tran rbl{c}_at find v(rbl{c}) at=t_sense")
+        out.append(f"meas tran rbl{c}_at find v(rbl{c}) at=t_capture")
         out.append(f"meas tran dout{c}_end find v(dout{c}) at={ramp0 - 0.5:.1f}n")
         out.append(f"meas tran t{c}_up when v({sense(c)})=$half fall=1 from={ramp0 + 0.2:.1f}n to={ramp0 + ramp:.1f}n")
         out.append(f"meas tran t{c}_down when v({sense(c)})=$half rise=1 from={ramp0 + ramp:.1f}n to={ramp0 + 2 * ramp:.1f}n")
@@ -310,13 +318,136 @@ def margin_checks(ramp0: float, ramp: float, sense=lambda c: f"xcol{c}.sense",
         if bit:
             out.append("let lost = 1")
             out.append(f"let lost = (q{c}_hold - qb{c}_hold) lt $half")
-            out.append(f"let margin1_mv = (rbl{c}_at - trip{c})*1000 - 1e4*(dout{c}_end lt $half) - 1e4*lost")
+            out.append(f"let margin1_mv = (rbl{c}_at - trip{c})*1000 - 1e4*(dout{c}_end lt $half) - 1e4*lost"
+                       " - 1e4*(1 - setup_found)")
             out.append("print margin1_mv")
         else:
             out.append("let lost = 1")
             out.append(f"let lost = (qb{c}_hold - q{c}_hold) lt $half")
-            out.append(f"let margin0_mv = (trip{c} - rbl{c}_at)*1000 - 1e4*(dout{c}_end gt $half) - 1e4*lost")
+            out.append(f"let margin0_mv = (trip{c} - rbl{c}_at)*1000 - 1e4*(dout{c}_end gt $half) - 1e4*lost"
+                       " - 1e4*(1 - setup_found)")
             out.append("print margin0_mv")
+    return out
+
+
+# setup search: probe columns side by side, each with its bitline crossing its trip at its own
+# offset before their common sen falls; a first window spreads the offsets up to the widest,
+# which must latch, and each later one spreads them over the step in which the last found the edge
+SETUP_PROBES = 8
+SETUP_WIDEST_NS = 0.8
+SETUP_WINDOW_NS = 4.5
+SETUP_WINDOWS = 2
+# in each window, from its start: the reset pulse of sen, the stop that sets the trial up, the
+# trial pulse, the sample of dout and the bitlines' return
+RESET_PULSE_NS = (0.3, 0.7)
+TRIAL_SET_NS = 1.0
+TRIAL_PULSE_NS = (3.0, 3.4)
+TRIAL_SAMPLE_NS = 4.0
+TRIAL_RETURN_NS = 4.2
+PROBE_RBL_FF = 20.0
+
+
+def probe_sen_pwl(first: float) -> str:
+    points = ["0 0"]
+    for w in range(SETUP_WINDOWS):
+        start = first + w * SETUP_WINDOW_NS
+        for rise, fall in (RESET_PULSE_NS, TRIAL_PULSE_NS):
+            points += [f"{start + rise:.2f}n 0", f"{start + rise + 0.05:.2f}n {{vdd}}",
+                       f"{start + fall:.2f}n {{vdd}}", f"{start + fall + 0.05:.2f}n 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+# each probe's own trip ramp, during the read, from the read's clock edge
+PROBE_RAMP_NS = (0.2, 2.1, 4.0)
+
+
+def probe_columns(read: float, first: float) -> str:
+    """The probes, their bitline sources (through their own trip ramp during the read, then set
+    by the search) and their common sen, loaded as by the 16 columns."""
+    down, up, back = (read + t for t in PROBE_RAMP_NS)
+    out = ["* setup probes of the margin bench", "* written by scripts/gen_benches.py, do not edit",
+           f"vsen_p sen_p_src 0 {probe_sen_pwl(first)}",
+           "xisen_p sen_p_src 0 0 vdd vdd sen_p_b sky130_fd_sc_hd__inv_2",
+           "xdsen_p sen_p_b sen_p vdd 0 ctl_drive_wide",
+           f"csen_p sen_p 0 {(BITS - SETUP_PROBES) * COLUMN_IO_LOAD_FF['sen'] + 10.0:.1f}f"]
+    ramp_pwl = (f"pwl(0 {{vdd}} {down - 0.1:.1f}n {{vdd}} {down:.1f}n 0 {up:.1f}n {{vdd}} "
+                f"{back:.1f}n 0 {back + 0.1:.1f}n {{vdd}})")
+    for k in range(SETUP_PROBES):
+        out += [f"vprobe{k} rbl_p{k}_src 0 {ramp_pwl}",
+                f"rprobe{k} rbl_p{k}_src rbl_p{k} 1k",
+                f"crbl_p{k} rbl_p{k} 0 {PROBE_RBL_FF}f",
+                f"xprobe{k} rbl_p{k} vdd 0 0 sen_p dout_p{k} wz_p{k} wo_p{k} vdd 0 column_io",
+                f"xload_p{k} dout_p{k} 0 0 vdd vdd load_p{k} sky130_fd_sc_hd__buf_2",
+                f"cload_p{k} dout_p{k} 0 5f"]
+    return "\n".join(out) + "\n"
+
+
+def setup_search(read: float, first: float, slope_column: int) -> list[str]:
+    """Control lines run from a stop before the first window's trial: each probe's trip from its
+    own ramp, then ramps of the stored-0 bitline's slope through the windows. They set setup,
+    the shortest offset that latched, and setup_found, and end with the transient run out."""
+    probes = " ".join(str(k) for k in range(SETUP_PROBES))
+    last = SETUP_PROBES - 1
+    c = slope_column
+    out = []
+    down, up, back = (read + t for t in PROBE_RAMP_NS)
+    out.append("* each probe's trip from its own ramp, and the stored-0 bitline's slope around their mean")
+    out.append(f"let trip_p = vector({SETUP_PROBES})")
+    out.append(f"foreach k {probes}")
+    out.append(f"  meas tran tp_up when v(xprobe{{$k}}.sense)=$half fall=1 from={down + 0.1:.1f}n to={up:.1f}n")
+    out.append(f"  meas tran tp_down when v(xprobe{{$k}}.sense)=$half rise=1 from={up:.1f}n to={back:.1f}n")
+    out.append("  meas tran tripp_up find v(rbl_p$k) at=tp_up")
+    out.append("  meas tran tripp_down find v(rbl_p$k) at=tp_down")
+    out.append("  let trip_p[$k] = (tripp_up + tripp_down)/2")
+    out.append("end")
+    out.append("let above = mean(trip_p) + 0.1")
+    out.append("let below = above - 0.2")
+    out.append('set above = "$&above"')
+    out.append('set below = "$&below"')
+    out.append(f"meas tran t_above when v(rbl{c})=$above fall=1 from={read:.1f}n to={first:.1f}n")
+    out.append(f"meas tran t_below when v(rbl{c})=$below fall=1 from={read:.1f}n to={first:.1f}n")
+    out.append("let slope = 0.2/(t_below - t_above)")
+    out.append("* the probes' sen falls this long after its source")
+    out.append(f"meas tran t_reset when v(sen_p)=$half fall=1 from={first:.2f}n")
+    out.append(f"let sen_delay = t_reset - {first + RESET_PULSE_NS[1] + 0.025:.3f}e-9")
+    out.append("let lo = 0")
+    out.append(f"let hi = {SETUP_WIDEST_NS}e-9")
+    out.append("let setup_found = 0")
+    out.append(f"let offset = vector({SETUP_PROBES})")
+    for w in range(SETUP_WINDOWS):
+        start = first + w * SETUP_WINDOW_NS
+        out.append("")
+        out.append(f"* window {w}")
+        out.append("let step = (hi - lo)/" + (f"{SETUP_PROBES}" if w == 0 else f"{SETUP_PROBES + 1}"))
+        out.append(f"foreach k {probes}")
+        out.append("  let offset[$k] = lo + ($k + 1)*step")
+        out.append(f"  let t_start = {start + TRIAL_PULSE_NS[1] + 0.025:.3f}e-9 + sen_delay - offset[$k]"
+                   " - (vdd_v - trip_p[$k])/slope")
+        out.append("  let t_low = t_start + vdd_v/slope")
+        out.append('  set t_start = "$&t_start"')
+        out.append('  set t_low = "$&t_low"')
+        out.append(f"  alter @vprobe{{$k}}[pwl] = [ 0 $vdd_s $t_start $vdd_s $t_low 0 {start + TRIAL_RETURN_NS:.2f}n 0 "
+                   f"{start + TRIAL_RETURN_NS + 0.1:.2f}n $vdd_s ]")
+        out.append("end")
+        out.append("delete all")
+        if w + 1 < SETUP_WINDOWS:
+            out.append(f"stop when time > {start + SETUP_WINDOW_NS + TRIAL_SET_NS:.2f}n")
+        out.append("resume")
+        out.append("let edge = hi")
+        out.append(f"foreach k {probes}")
+        out.append("  * a failed measure keeps its old value, so each level starts undecided")
+        out.append("  let latched = $half")
+        out.append(f"  meas tran latched find v(dout_p$k) at={start + TRIAL_SAMPLE_NS:.2f}n")
+        out.append("  let got = latched lt $half")
+        out.append("  let edge = edge + (offset[$k] - edge)*got*(offset[$k] lt edge)")
+        if w == 0:
+            out.append(f"  let setup_found = setup_found + got*($k eq {last})")
+        out.append("end")
+        out.append("let hi = edge")
+        out.append("let lo = hi - step")
+        out.append("let lo = lo*(lo gt 0)")
+    out.append("")
+    out.append("let setup = hi")
     return out
 
 
@@ -338,6 +469,11 @@ def cell_columns(title: str, script: str, columns: int, word: int) -> str:
 
 def margin_columns() -> str:
     return cell_columns("margin", "scripts/gen_benches.py", len(MARGIN_COLUMNS), MARGIN_WORD)
+
+
+def margin_probes() -> str:
+    ramp0 = edge_ns(0) + MARGIN_RAMP_START_NS
+    return probe_columns(edge_ns(0), ramp0 - TRIAL_SET_NS)
 
 
 def margin_words() -> str:
@@ -402,9 +538,13 @@ def margin_deck() -> str:
     for line, load in COLUMN_IO_LOAD_FF.items():
         out.append(f"c{line} {line} 0 {left_out * load + 10.0:.1f}f")
     out.append("")
-    out.append("* trip ramp on each read bitline, connected through 1e-3 ohm only after the read")
-    ramp0 = edge_ns(0) + 5.0
+    ramp0 = edge_ns(0) + MARGIN_RAMP_START_NS
     ramp = 2.0
+    out.append("* setup probes: columns of their own whose bitlines fall at set times before their")
+    out.append("* common sen falls, sen driven as the control drives it")
+    out.append(".include $ROOT/benches/margin/probes.spice")
+    out.append("")
+    out.append("* trip ramp on each read bitline, connected through 1e-3 ohm only after the read")
     out.append(f"vforce force 0 pwl(0 0 {ramp0:.1f}n 0 {ramp0 + ramp:.1f}n {{vdd}} {ramp0 + 2 * ramp:.1f}n 0)")
     for c in range(ncols):
         out.append(f"rforce{c} force rbl{c} 1e12")
@@ -428,18 +568,20 @@ def margin_deck() -> str:
     out.append("option num_threads=1 gmin=1e-15 itl1=200 gminsteps=20 srcsteps=20")
     out.append("* no transient fallback for the operating point, so one that fails ends the run at once")
     out.append("optran 1 1 1 0 10u 0")
-    out.append("save v(clk) v(force) v(sen) v(rwl) v(rrbl) " + " ".join(
+    probe_saves = " ".join(f"v(rbl_p{k}) v(dout_p{k}) v(xprobe{k}.sense)" for k in range(SETUP_PROBES))
+    out.append("save v(clk) v(force) v(sen) v(rwl) v(rrbl) v(sen_p) " + probe_saves + " " + " ".join(
         f"v(rbl{c}) v(xcol{c}.sense) v(dout{c}) v(xr{MARGIN_WORD}c{c}.q) v(xr{MARGIN_WORD}c{c}.qb)" for c in range(ncols)))
     out.append("let half = vdd_v/2")
     out.append('set half = "$&half"')
+    out.append('set vdd_s = "$&vdd_v"')
     out.append("")
-    out.append("* the read, then the trip ramp up and down with the bitlines forced")
+    out.append("* the read, then the trip ramp up and down with the bitlines forced, then the setup search")
+    end = ramp0 - TRIAL_SET_NS + SETUP_WINDOWS * SETUP_WINDOW_NS
     out.append(f"stop when time > {ramp0:.1f}n")
-    out.append(f"tran 200p {ramp0 + 2 * ramp:.1f}n")
+    out.append(f"tran 200p {end:.1f}n")
     for c in range(ncols):
         out.append(f"alter rforce{c} resistance = 1e-3")
-    out.append("delete all")
-    out.append("resume")
+    out.extend(setup_search(edge_ns(0), ramp0 - TRIAL_SET_NS, slope_column=0))
     out.append("")
     out.extend(margin_checks(ramp0, ramp))
     out.append(".endc")
@@ -535,6 +677,7 @@ def main() -> None:
     (folder / "margin").mkdir(exist_ok=True)
     (folder / "margin" / "columns.spice").write_text(margin_columns())
     (folder / "margin" / "stored_words.spice").write_text(margin_words())
+    (folder / "margin" / "probes.spice").write_text(margin_probes())
     (folder / "retention.sp").write_text(retention_deck())
 
 

@@ -29,7 +29,8 @@ def test_benches_are_current(tmp_path):
         subprocess.run([sys.executable, script, "--folder", str(tmp_path)], cwd=ROOT, check=True)
     written = sorted(str(p.relative_to(tmp_path)) for p in tmp_path.rglob("*") if p.is_file())
     assert written == ["energy.sp", "energy/split_macro.spice", "energy/stored_words.spice", "macro.sp",
-                       "macro/hold_state.spice", "margin.sp", "margin/columns.spice", "margin/stored_words.spice",
+                       "macro/hold_state.spice", "margin.sp", "margin/columns.spice", "margin/probes.spice",
+                       "margin/stored_words.spice",
                        "power_up.sp", "retention.sp", "standby.sp", "standby/stored_words.spice"]
     for name in written:
         assert (tmp_path / name).read_text() == (ROOT / "benches" / name).read_text(), name
