@@ -374,7 +374,7 @@ def probe_columns(read: float, first: float) -> str:
                 f"{back:.1f}n 0 {back + 0.1:.1f}n {{vdd}})")
     for k in range(SETUP_PROBES):
         out += [f"vprobe{k} rbl_p{k}_src 0 {ramp_pwl}",
-                f"rprobe{k} rbl_p{k}_src rbl_p{k} 1k",
+                f"rprobe{k} rbl_p{k}_src rbl_p{k} 100",
                 f"crbl_p{k} rbl_p{k} 0 {PROBE_RBL_FF}f",
                 f"xprobe{k} rbl_p{k} vdd 0 0 sen_p dout_p{k} wz_p{k} wo_p{k} vdd 0 column_io",
                 f"xload_p{k} dout_p{k} 0 0 vdd vdd load_p{k} sky130_fd_sc_hd__buf_2",

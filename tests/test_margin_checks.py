@@ -25,17 +25,19 @@ def crossing(level, rising):
     return RAMP0 + RAMP + RAMP * (1 - level / VDD)
 
 
-def synthetic_deck(trips, bitlines, delay_ns=0.2, douts=None, drop=None, held=None):
+def synthetic_deck(trips, bitlines, delay_ns=0.2, douts=None, drop=None, held=None, setup_ns=0.0,
+                   setup_found=1, start=None):
     douts = douts or [bit for bit, _ in gb.MARGIN_COLUMNS]
     held = held or [bit for bit, _ in gb.MARGIN_COLUMNS]
     out = ["synthetic margin waveforms", f".param vdd={VDD}", ".csparam vdd_v={vdd}"]
     out.append(f"vforce force 0 pwl(0 0 {RAMP0}n 0 {RAMP0 + RAMP}n {VDD} {RAMP0 + 2 * RAMP}n 0)")
     out.append(f"vsen sen 0 pwl(0 0 {SENSE_FALL_NS - 1}n 0 {SENSE_FALL_NS - 0.95}n {VDD} "
                f"{SENSE_FALL_NS - 0.05}n {VDD} {SENSE_FALL_NS + 0.05}n 0)")
+    start = start or bitlines
     for c, (trip, bitline) in enumerate(zip(trips, bitlines)):
-        # rbl holds its planted level at sense time and is forced later
+        # rbl reaches start at sen's fall less 0.5 ns, bitline at sen's fall, and is forced later
         out.append(f"vrbl{c} rbl{c} 0 pwl(0 {VDD} {SENSE_FALL_NS - 1.5}n {VDD} {SENSE_FALL_NS - 0.5}n "
-                   f"{bitline} {RAMP0 - 0.1}n {bitline})")
+                   f"{start[c]} {SENSE_FALL_NS}n {bitline} {RAMP0 - 0.1}n {bitline})")
         up = crossing(trip, True) + delay_ns
         down = crossing(trip, False) + delay_ns
         if drop != f"sense{c}":
@@ -48,6 +50,8 @@ def synthetic_deck(trips, bitlines, delay_ns=0.2, douts=None, drop=None, held=No
     out.append(f"tran 5p {RAMP0 + 2 * RAMP}n")
     out.append("let half = vdd_v/2")
     out.append('set half = "$&half"')
+    out.append(f"let setup = {setup_ns}e-9")
+    out.append(f"let setup_found = {setup_found}")
     out.extend(gb.margin_checks(RAMP0, RAMP, sense=lambda c: f"sense{c}",
                                 storage=lambda c, node: f"{node}{c}"))
     out.append(".endc")
@@ -102,3 +106,19 @@ def test_missing_sense_node_gives_no_margin(tmp_path):
     found, run = margins(synthetic_deck(TRIPS, BITLINES, drop="sense2"), tmp_path)
     assert re.search(r"^Error", run.stdout + run.stderr, re.M)
     assert len(found) < len(gb.MARGIN_COLUMNS) or found[2][1] < 150
+
+
+def test_margin_is_taken_at_the_capture_instant(tmp_path):
+    # each bitline moves from its planted level at sen's fall less 0.5 ns to 0.4 V further at
+    # sen's fall, so a setup of 0.25 ns finds it halfway
+    moved = [level + 0.4 if bit else level - 0.4 for (bit, _), level in zip(gb.MARGIN_COLUMNS, BITLINES)]
+    found, _ = margins(synthetic_deck(TRIPS, moved, setup_ns=0.25, start=BITLINES), tmp_path)
+    halfway = [(a + b) / 2 for a, b in zip(BITLINES, moved)]
+    for (name, value), (bit, _), trip, level in zip(found, gb.MARGIN_COLUMNS, TRIPS, halfway):
+        assert value == pytest.approx(1000 * ((level - trip) if bit else (trip - level)), abs=5), name
+
+
+def test_margin_without_a_setup_is_void(tmp_path):
+    found, _ = margins(synthetic_deck(TRIPS, BITLINES, setup_found=0), tmp_path)
+    assert len(found) == len(gb.MARGIN_COLUMNS)
+    assert all(value < 0 for _, value in found)
