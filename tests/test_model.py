@@ -105,3 +105,34 @@ def test_missing_include_fails_to_compile(tmp_path):
     assert compiled.returncode != 0
     assert "sram16x16_timing.svh" in compiled.stdout + compiled.stderr
     assert not build.exists()
+
+
+# write time and shortest cycle
+
+def cycle_run(tmp_path, period_ns):
+    compiled, build = compile_bench(tmp_path, CASES / "model" / "tb_cycle.sv")
+    assert compiled.returncode == 0, compiled.stderr
+    return run(build, f"+period={period_ns}")
+
+
+def test_word_is_stored_one_write_time_after_the_edge(tmp_path):
+    out = cycle_run(tmp_path, 10.0)
+    assert re.search(r"^before (\S+)$", out, re.M)[1] == "xxxx"
+    assert re.search(r"^after (\S+)$", out, re.M)[1] == "1234"
+    assert re.search(r"^end (\S+)$", out, re.M)[1] == "1234"
+    assert "shorter than" not in out
+
+
+@pytest.mark.parametrize("period_ns", [4.0, 1.0])
+def test_cycle_shorter_than_the_sequence_is_reported_and_spoils_the_access(tmp_path, period_ns):
+    out = cycle_run(tmp_path, period_ns)
+    report = re.search(r"^sram16x16: cycle of (\S+) ns at (\S+) is shorter than (\S+) ns$", out, re.M)
+    assert report is not None, out
+    assert float(report[1]) == pytest.approx(period_ns) and float(report[3]) == pytest.approx(4.25)
+    assert re.search(r"^end (\S+)$", out, re.M)[1] == "xxxx"
+
+
+def test_cycle_just_longer_than_the_sequence_passes(tmp_path):
+    out = cycle_run(tmp_path, 4.5)
+    assert "shorter than" not in out
+    assert re.search(r"^end (\S+)$", out, re.M)[1] == "1234"

@@ -35,6 +35,12 @@ option num_threads=1 klu gmin=1e-15 itl1=200 gminsteps=20 srcsteps=20
 optran 1 1 1 0 10u 0
 save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
++ v(xdut.xctl.write_run) v(xdut.xctl.read_run) v(xdut.pc_b)
+foreach word 10 5
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    save v(xdut.xarr.xr{$word}c{$bit}_q) v(xdut.xarr.xr{$word}c{$bit}_qb)
+  end
+end
 tran 100p 50n
 let half = vdd_v/2
 set half = "$&half"
@@ -76,9 +82,47 @@ foreach data 23130 42405
   let edge = edge + 2
 end
 
+* each write: from its edge to the last storage node of the word in its band, and to the end
+* of the write sequence; each read: from its edge to the precharge back on
+let write = 0
+let cycle = 0
+let edge = 2
+foreach word 10 5
+  let t_clk = 0
+  meas tran t_clk when v(clk)=$half rise=$&edge
+  let window = t_clk + 9e-9
+  let t_idle = window
+  meas tran t_idle when v(xdut.xctl.write_run)=$half fall=1 from=$&t_clk to=$&window
+  let cycle = cycle + (t_idle - t_clk - cycle)*(t_idle - t_clk gt cycle)
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let t_up = window
+    let t_down = window
+    meas tran t_up when v(xdut.xarr.xr{$word}c{$bit}_q)=$&high_band cross=last from=$&t_clk to=$&window
+    meas tran t_down when v(xdut.xarr.xr{$word}c{$bit}_q)=$&low_band cross=last from=$&t_clk to=$&window
+    let t_q = t_up*(t_up lt window) + t_down*(t_up ge window)
+    let t_up = window
+    let t_down = window
+    meas tran t_up when v(xdut.xarr.xr{$word}c{$bit}_qb)=$&high_band cross=last from=$&t_clk to=$&window
+    meas tran t_down when v(xdut.xarr.xr{$word}c{$bit}_qb)=$&low_band cross=last from=$&t_clk to=$&window
+    let t_qb = t_up*(t_up lt window) + t_down*(t_up ge window)
+    let t_last = t_q + (t_qb - t_q)*(t_qb gt t_q)
+    let write = write + (t_last - t_clk - write)*(t_last - t_clk gt write)
+  end
+  let t_clk = 0
+  let edge = edge + 1
+  meas tran t_clk when v(clk)=$half rise=$&edge
+  let window = t_clk + 9e-9
+  let t_idle = window
+  meas tran t_idle when v(xdut.pc_b)=$half fall=1 from=$&t_clk to=$&window
+  let cycle = cycle + (t_idle - t_clk - cycle)*(t_idle - t_clk gt cycle)
+  let edge = edge + 1
+end
+let write_ns = write*1e9
+let cycle_ns = cycle*1e9
+
 * 5a5a into word 10, then a5a5 into word 5, so the second read moves every bit
 let transistor_access_ns = access*1e9 + 1e3*(failed gt 0)
-print transistor_access_ns failed
+print transistor_access_ns failed write_ns cycle_ns
 .endc
 
 .end

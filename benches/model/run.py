@@ -108,6 +108,12 @@ def main() -> None:
     replica = need(read, "replica_ns", "read.sp")
     output = need(read, "output_ns", "read.sp")
 
+    # the whole macro on transistors, which also gives the write and the shortest cycle
+    macro = simulate(folder, "macro_read.sp")
+    transistor_access = need(macro, "transistor_access_ns", "macro_read.sp")
+    write = need(macro, "write_ns", "macro_read.sp")
+    cycle = need(macro, "cycle_ns", "macro_read.sp")
+
     # the model's include for this corner
     timing = folder / "timing" / corner
     timing.mkdir(parents=True, exist_ok=True)
@@ -119,7 +125,9 @@ def main() -> None:
         f"localparam real REPLICA_NS = {replica:.3f};\n"
         f"localparam real OUTPUT_NS = {output:.3f};\n"
         f"localparam real SETUP_NS = {setup:.3f};\n"
-        f"localparam real HOLD_NS = {hold:.3f};\n")
+        f"localparam real HOLD_NS = {hold:.3f};\n"
+        f"localparam real WRITE_NS = {write:.3f};\n"
+        f"localparam real CYCLE_NS = {cycle:.3f};\n")
 
     # the model in Icarus, reading the same two words as the transistors
     build = folder / "model_read.vvp"
@@ -136,9 +144,6 @@ def main() -> None:
         sys.exit("model: the model's read bench failed or printed no access_ns")
     model_access = model_figures["access_ns"]
 
-    # the whole macro on transistors
-    transistor_access = need(simulate(folder, "macro_read.sp"), "transistor_access_ns", "macro_read.sp")
-
     print(f"clock_to_q_ns = {clock_to_q:.4f}")
     print(f"start_ns = {start:.4f}")
     print(f"wordline_ns = {wordline:.4f}")
@@ -146,6 +151,8 @@ def main() -> None:
     print(f"output_ns = {output:.4f}")
     print(f"setup_ns = {setup:.4f}")
     print(f"hold_ns = {hold:.4f}")
+    print(f"write_ns = {write:.4f}")
+    print(f"cycle_ns = {cycle:.4f}")
     print(f"transistor_access_ns = {transistor_access:.4f}")
     print(f"access_error_pct = {abs(model_access - transistor_access) / transistor_access * 100:.2f}")
 

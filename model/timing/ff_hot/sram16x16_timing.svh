@@ -6,3 +6,5 @@ localparam real REPLICA_NS = 0.289;
 localparam real OUTPUT_NS = 0.134;
 localparam real SETUP_NS = 0.094;
 localparam real HOLD_NS = 0.000;
+localparam real WRITE_NS = 0.000;
+localparam real CYCLE_NS = 0.000;

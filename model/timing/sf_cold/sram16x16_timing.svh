@@ -6,3 +6,5 @@ localparam real REPLICA_NS = 0.497;
 localparam real OUTPUT_NS = 0.218;
 localparam real SETUP_NS = 0.125;
 localparam real HOLD_NS = -0.062;
+localparam real WRITE_NS = 0.000;
+localparam real CYCLE_NS = 0.000;

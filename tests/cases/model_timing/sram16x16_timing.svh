@@ -6,3 +6,5 @@ localparam real REPLICA_NS = 1.125;
 localparam real OUTPUT_NS = 0.500;
 localparam real SETUP_NS = 0.200;
 localparam real HOLD_NS = 0.100;
+localparam real WRITE_NS = 1.375;
+localparam real CYCLE_NS = 4.250;
