@@ -3,10 +3,10 @@ Bit cell
 
 The macro's cell is the single-ended loadless 6T cell of the paper "A Single-ended 28 nm CMOS
 6T SRAM Design with Read-assist Path and PDP Reduction Circuitry" (section 2.1), with its read
-moved to a separate two-device read port. The storage pair has no pull-down, so a stored 0 is
-held only by the balance of subthreshold currents, and the PMOS foot keeps that balance. The
-6T cell failed the first gate in three sizing attempts, and the read-port cell passes it with
-a wide margin. The netlist is ``spice/sram_cell.spice``.
+moved to a separate two-device read port and each storage node given an access node of its own.
+The storage pair has no pull-down, so a stored 0 is held only by the balance of subthreshold
+currents, and the PMOS foot keeps that balance. Reads and writes have their own wordlines, and
+a word is written in one step on column write lines. The netlist is ``spice/sram_cell.spice``.
 
 Devices
 -------
@@ -16,50 +16,54 @@ Device      Type                W/L (um)       Gate    Drain, source        Role
 ==========  ==================  =============  ======  ===================  ==========================================
 mp0         pfet_01v8           0.42 / 0.5     qb      q, vdd               storage pull-up
 mp1         pfet_01v8           0.42 / 0.5     q       qb, vdd              storage pull-up
-ma0         nfet_01v8_lvt       1.0 / 0.5      wz      q, a                 write access, pulls q low
-ma1         nfet_01v8_lvt       0.42 / 0.5     wo      qb, a                write access, pulls qb low
-mr          nfet_01v8_lvt       1.0 / 0.5      wl      bl, a                row access to the write bitline
-mf          pfet_01v8_lvt       0.42 / 0.35    q       vss, a (body a)      foot, in its own n-well tied to a
+ma0         nfet_01v8_lvt       1.0 / 0.5      wz      q, a0                write access, pulls q low to write 0
+ma1         nfet_01v8_lvt       0.42 / 0.5     wo      qb, a1               write access, pulls qb low to write 1
+mr0         nfet_01v8_lvt       1.0 / 0.5      wwl     a0, vss              row select of q's write path
+mr1         nfet_01v8_lvt       1.0 / 0.5      wwl     a1, vss              row select of qb's write path
+mf          pfet_01v8_lvt       0.42 / 0.35    q       vss, a0 (body a0)    foot, in its own n-well tied to a0
 mrd         nfet_01v8           0.84 / 0.15    qb      x, vss               read driver
-mra         nfet_01v8           0.84 / 0.15    wl      rbl, x               read select of the addressed row
+mra         nfet_01v8           0.84 / 0.15    rwl     rbl, x               read select of the addressed row
 ==========  ==================  =============  ======  ===================  ==========================================
+
+Ports are ``rwl wwl wz wo rbl vdd vss``. rwl and wwl run along the rows, and wz, wo and the
+precharged read bitline rbl along the columns.
 
 The read port has the standard threshold because mrd's gate is the floating low of a stored 1
 (see below). Against low-threshold devices the stack gives 14% less read current with qb at
-vdd, and 3.3 times less with qb at 0.8 V (fs, 0 C, 1.98 V, both devices 0.84/0.15 um). The
-netlist holds the devices alone, as LVS requires. The wiring comes from the extracted layout
-(``doc/layout.rst``). The foot's n-well junction, which Magic does not extract as a device, is
-left out, because its leakage at a reverse bias of a few tens of millivolts is far below the
-currents that hold the cell.
+vdd, and 3.3 times less with qb at 0.8 V (fs, 0 C, 1.98 V, both devices 0.84/0.15 um).
 
-Ports are ``wl wz wo bl rbl vdd vss``. wl selects the row for both reads and writes, wz and wo
-are the two write steps, bl is the write bitline and rbl the precharged read bitline.
+The foot's n-well carries a junction to the substrate on a0, which a device netlist does not
+show and which Magic does not extract as a device. The cell's netlist holds it as the kit's
+diode from p-substrate to n-well (xdwell) with the drawn well's area and perimeter, so every
+bench that simulates the schematic cell has it. LVS compares the drawing with the same netlist
+less that diode (see the array layout record). The wiring comes from the extracted layout.
 
 Operation
 ---------
 
-Read. rbl is precharged to vdd, bl stays parked low and wl rises with wz and wo low. If q is 0,
-qb is high and the mrd and mra stack discharges rbl. If q is 1 the stack is off and rbl stays
-high, apart from the droop that a floating low on qb allows. The read current never passes
-through a storage node, and the cells of the other rows hold their mra off, so a column of 0s
-cannot hold rbl up. The read is timed by the replica read column at the far end of the rows,
-whose ports (``spice/sram_replica.spice``) copy the read port with mrd's gate on vdd, two to a
-row on the row's own wl.
+Read. rbl is precharged to vdd and rwl rises, while wwl, wz and wo stay low. If q is 0, qb is
+high and the mrd and mra stack discharges rbl. If q is 1 the stack is off and rbl stays high,
+apart from the droop that a floating low on qb allows. The read current never passes through a
+storage node, and the cells of the other rows hold their mra off. The read is timed by the
+replica read column at the far end of the rows, whose ports (``spice/sram_replica.spice``) copy
+the read port with mrd's gate on vdd, two to a row on the row's own rwl.
 
-Write. Both steps take place while wl is high. In step 1 wo rises with every bitline driven to
-the complement of its data bit, so the columns that write 1 pull qb low through mr and ma1. wo
-falls once a replica cell in the control, written 1 over a held 0 through the wo replica line,
-has raised its q past mid-supply, because a new 1 whose q is still low when wo falls has mp1
-on, which recharges qb out of its band. When the wo replica line has fallen below about 0.3 vdd
-the write drivers swap to the true data, and once
-both bit replicas are under way wz rises, so the columns that write 0 pull q low through mr and
-ma0.
-Because the last step writes the true data through q, every 0 is written last and no later
-step disturbs it. park comes on while wl is still high, which clears a, and then wl falls.
+Write. The addressed row's wwl rises, and each column raises wz to write 0 or wo to write 1,
+from its registered data bit and a write pulse of the control. The chosen node falls through
+its access device and mr0 or mr1 in series, and the other node rises through its storage
+pfet. The pulse ends once a write replica cell in the control, a device copy of the cell with
+copies of a row driver, a column driver and their loads, holds a 1 written over a fresh 0. The
+replica is then written 0 again through its own ma0 and mr0, so that it starts every write
+from the same level below vss as the slowest real cell, and wwl falls after the column lines.
 
-Hold. Every row line is low and every bitline is parked low. With q at 0 the foot conducts and
-sinks the leakage of ma1 from the high qb into a. With q at 1 the foot is off and the leakage
-of mr into the parked bitline holds a, and so qb, low.
+Half-select. In every write, every cell of the other rows sees its column's wz or wo pulse
+with its wwl low. Its access node is then isolated from vss, so the pulse couples through the
+access device's gate into the low storage node for the length of the pulse and decays after.
+Because q and qb have access nodes of their own, no charge passes from the high node to the
+low one through a shared access node.
+
+Hold. Every row and column line is low. a0 is held by mr0 and, when q is 0, by the foot, and
+a1 by mr1. With q at 0 the foot conducts and sinks the leakage of ma0 into a0.
 
 Floating lows
 -------------
@@ -178,22 +182,34 @@ Changes from the original cell
 ------------------------------
 
 - Read port. The read moves from mr and the foot in series to a separate stack, mrd gated by qb
-  and mra gated by wl, on its own bitline rbl. The 6T read path failed the first gate (see
-  above). The plan's 7T port with a row read-ground line was not used, because with a column of
-  0s every unselected cell's mrd pulls rbl up from its high read-ground line and the bitline
-  stalls near 0.8 to 0.9 V at 1.62 V. With mrd's source on vss and the row select in series,
-  unselected cells are off.
-- Write order. wo writes the complement first and wz the true data last. With wz first, the
-  bitline swing of step 2 lifts a, and through the foot's coupling the 0 just written, while
-  wo ties qb to a and mp0 can charge q.
-- Row lines. wz and wo are row lines, not column lines, so a half-selected cell never shares
-  the charge of a with its stored 0.
-- Parked bitline. bl is parked low between accesses, because a cell storing 1 has no other
-  path that holds a low.
-- Foot well. The foot has its own n-well tied to a, so its threshold does not rise with body
-  bias in hold.
+  and mra gated by rwl, on its own bitline rbl. The 6T read path failed the first gate (see
+  above). A 7T port with a row read-ground line was not used, because with a column of 0s every
+  unselected cell's mrd pulls rbl up from its high read-ground line and the bitline stalls near
+  0.8 to 0.9 V at 1.62 V. With mrd's source on vss and the row select in series, unselected
+  cells are off.
+- Column write lines and a one-step write. The second revision wrote a word in two steps on
+  row lines wz and wo through a shared access node and a write bitline, with a swap of the
+  bitlines between the steps. A 1 written over a fresh 0 takes 0.90 ns and a 0 over a fresh 1
+  0.68 ns from wl at 50% to the last storage node in its band at ss_cold, with ideal drives, so
+  two flips in sequence cannot meet 1.5 ns (2.95 ns was measured on the extracted array). With
+  wz and wo on the columns, driven from the data, one step writes every bit at once.
+- Split access node. With column lines and one shared access node, every write pumps the
+  unselected cells of its column: the node charges from the high storage node through one
+  access device and dumps into the low one through the other. A stored 0's q reached 0.91 V
+  after 10 writes and 1.10 V after 100 at ss, 0 C, 1.98 V, and a stored 1's qb jumped to 0.9 V
+  at the first wo pulse. With a0 for q and a1 for qb, each with its own row device to vss, the
+  lows stayed at 0.07 to 0.31 V after 100 writes, with peaks of 0.6 to 0.96 V during each pulse
+  from the access gate's own coupling, and the write took 1.06 ns at ss_cold. These figures are
+  from probe decks of the landed devices with ideal enables, made before this revision.
+- Read and write wordlines. wwl carries only the 32 write selects of a row and rwl only the 16
+  read selects, so a read no longer charges the write-only gates (0.18 pJ of every read).
+- No parked bitline. mr0 and mr1 reach vss directly, so nothing is parked between accesses.
+- Foot well. The foot has its own n-well tied to a0, so its threshold does not rise with body
+  bias in hold. The well is drawn at the least perimeter the rules allow, because its junction
+  on a0 shares q's charge when a stored 1 sees a wz pulse after a long idle.
 - Storage pair length. mp0 and mp1 are 0.5 um long, which cuts their off current at sf,
   1.98 V and 70 C from 12.5 pA to 1.28 pA against 0.15 um (``benches/unit/foot_ratio.sp``), and
-  minimum width, because their GIDL scales with width.
+  minimum width, because their GIDL scales with width. At L = 0.35 um they save 0.12 ns of write
+  but lift the floating lows by 0.1 to 0.3 V, and at 0.15 um the cell loses data within 1 us.
 - No wordline boost. The paper's boost and its voltage detector are left out, as the
   specification requires.
