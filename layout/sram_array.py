@@ -18,15 +18,61 @@ LAYERS = {
 TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
 
-# cell pitch, with every other row mirrored
-WIDTH = 6.4
-HEIGHT = 4.32
-REPLICA_WIDTH = 2.9
+# device sizes, width and length in um, as in spice/sram_cell.spice
+SIZES = {
+    "mp0": (0.42, 0.5),
+    "mp1": (0.42, 0.5),
+    "ma0": (1.0, 0.5),
+    "ma1": (0.42, 0.5),
+    "mr0": (1.0, 0.5),
+    "mr1": (1.0, 0.5),
+    "mf": (0.42, 0.35),
+    "mrd": (0.84, 0.15),
+    "mra": (0.84, 0.15),
+}
 
-# horizontal bands, from the shared vss edge (y = 0) up; the row tracks are spread over the cell
-# because at their least spacing each row line coupled about 12 fF into its neighbour
-ROW_TRACKS = {"wl": 0.885, "wz": 1.885, "wo": 2.885}
-BITLINE_VIA = 0.43
+# rules of the kit that set the drawing
+CONTACT = 0.17
+CONTACT_TO_GATE = 0.055
+DIFF_AROUND_CONTACT = 0.04
+ENDCAP = 0.13
+POLY_CONTACT_TO_DIFF = 0.19
+DIFF_SPACE = 0.27
+WELL_AROUND_DIFF = 0.18
+NDIFF_TO_WELL = 0.34
+WELL_SPACE = 1.27
+WELL_WIDTH = 0.84
+CONTACTED_END = DIFF_AROUND_CONTACT + CONTACT + CONTACT_TO_GATE
+CONTACTED_MIDDLE = 2 * CONTACT_TO_GATE + CONTACT
+FIRST_GATE = CONTACT / 2 + CONTACT_TO_GATE
+POLY_PAD_OFFSET = POLY_CONTACT_TO_DIFF + CONTACT / 2
+# a poly contact keeps further from p-diffusion, and a butted n-tap from a pfet's gate
+PDIFF_PAD_OFFSET = 0.235 + CONTACT / 2
+TAP_TO_PFET_GATE = 0.3
+
+# vss rail, widened because a row's read currents return through it
+VSS_RAIL = 0.2
+VDD_RAIL = 0.115
+# lowest centres of a contact's and of a via's metal-1 pad clear of the vss rail
+ABOVE_RAIL = VSS_RAIL + 0.14 + 0.115
+VIA_ABOVE_RAIL = VSS_RAIL + 0.14 + 0.16
+
+# uncontacted diffusion between two gates in series: a1, and x of the read port
+A1_GAP = 0.3
+X_GAP = 0.3
+
+# the foot's well keeps off the vss edge so that it keeps the well spacing to the mirrored row's
+FOOT_LEFT = 0.17
+FOOT_BOTTOM = WELL_SPACE / 2
+
+# vss straps on metal 3, over the foot of every fourth column
+STRAP_X = 1.0
+STRAP_EVERY = 4
+SHIELD_GAP = 1.2
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
 
 
 def replica_ports():
@@ -34,6 +80,14 @@ def replica_ports():
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module.REPLICA_PORTS
+
+
+def width(device):
+    return SIZES[device][0]
+
+
+def length(device):
+    return SIZES[device][1]
 
 
 class Drawing:
@@ -52,19 +106,22 @@ class Drawing:
         self.cell.shapes(self.layout.layer(*PIN[metal])).insert(pin)
 
     # contacts, centred on (x, y)
-    def licon(self, x, y, li=True):
+    def licon(self, x, y, li="x"):
         self.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-        if li:
+        if li == "x":
             self.box("li", x - 0.165, y - 0.085, x + 0.165, y + 0.085)
+        elif li == "y":
+            self.box("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
 
-    def poly_contact(self, x, y):
+    def poly_contact(self, x, y, li="x"):
         self.box("poly", x - 0.165, y - 0.135, x + 0.165, y + 0.135)
         self.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-        self.licon(x, y)
+        self.licon(x, y, li)
 
-    def mcon(self, x, y):
+    def mcon(self, x, y, li=True):
         self.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-        self.box("li", x - 0.165, y - 0.085, x + 0.165, y + 0.085)
+        if li:
+            self.box("li", x - 0.165, y - 0.085, x + 0.165, y + 0.085)
         self.box("met1", x - 0.145, y - 0.115, x + 0.145, y + 0.115)
 
     def via(self, x, y):
@@ -77,22 +134,24 @@ class Drawing:
         self.box("met2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
         self.box("met3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
 
-    def bitline_stack(self, x):
-        # the diffusion contact on the shared edge is jogged up in li past the vss rail
-        self.box("li", x - 0.165, -0.095, x + 0.165, BITLINE_VIA + 0.085)
-        self.mcon(x, BITLINE_VIA)
-        self.via(x, BITLINE_VIA)
-        self.via2(x, BITLINE_VIA)
-        self.box("met3", x - 0.165, 0, x + 0.165, HEIGHT)
+    def column_stack(self, x, y, top):
+        """From metal 1 at (x, y) up to a metal-3 column line."""
+        self.via(x, y)
+        self.via2(x, y)
+        self.box("met3", x - 0.15, 0, x + 0.15, top)
 
-    def row_stack(self, x, y_contact, track):
-        self.box("li", x - 0.165, min(y_contact, ROW_TRACKS[track]) - 0.095, x + 0.165, max(y_contact, ROW_TRACKS[track]) + 0.095)
-        self.mcon(x, ROW_TRACKS[track])
-        self.via(x, ROW_TRACKS[track])
+    def li_line(self, x0, y0, x1, y1):
+        """An li path 0.17 wide through two points, horizontal then vertical."""
+        self.box("li", min(x0, x1) - 0.085, y0 - 0.085, max(x0, x1) + 0.085, y0 + 0.085)
+        self.box("li", x1 - 0.085, min(y0, y1) - 0.085, x1 + 0.085, max(y0, y1) + 0.085)
 
-    def rails(self, width):
-        self.box("met1", 0, -0.115, width, 0.115)
-        self.box("met1", 0, HEIGHT - 0.115, width, HEIGHT + 0.115)
+    def met1_line(self, x0, y0, x1, y1):
+        self.box("met1", min(x0, x1) - 0.07, y0 - 0.07, max(x0, x1) + 0.07, y0 + 0.07)
+        self.box("met1", x1 - 0.07, min(y0, y1) - 0.07, x1 + 0.07, max(y0, y1) + 0.07)
+
+    def rails(self, right, height):
+        self.box("met1", 0, -VSS_RAIL, right, VSS_RAIL)
+        self.box("met1", 0, height - VDD_RAIL, right, height + VDD_RAIL)
 
     def ptap(self, x):
         self.box("tap", x - 0.205, -0.145, x + 0.205, 0.145)
@@ -107,197 +166,357 @@ class Drawing:
         return self.cell
 
 
-def read_port(d, x0):
-    """mrd and mra as one strip from the shared rbl contact up to vss; the replica draws the same."""
-    x1 = x0 + 0.84
-    d.box("diff", x0, -0.145, x1, 0.935)
-    d.box("nsdm", x0 - 0.125, -0.27, x1 + 0.125, 1.06)
-    d.box("poly", x0 - 0.13, 0.14, x1 + 0.13, 0.29)
-    d.box("poly", x0 - 0.13, 0.50, x1 + 0.13, 0.65)
-    d.licon(x0 + 0.42, 0, li=False)
-    d.bitline_stack(x0 + 0.42)
+class Plan:
+    """Every place in the cell, from the device sizes."""
 
-    # vss on top of the stack, taken down to the rail beside the strip
-    d.licon(x1 - 0.125, 0.79)
-    d.box("li", x1 - 0.29, 0.695, x1 + 0.24, 0.885)
-    d.box("li", x1 + 0.07, -0.095, x1 + 0.24, 0.885)
-    d.mcon(x1 + 0.155, 0)
+    def __init__(self):
+        # foot, channel along x: drain (vss), gate (q), source (a0), then the butted n-tap
+        self.foot_diff_x0 = FOOT_LEFT + WELL_AROUND_DIFF
+        self.foot_gate_x0 = self.foot_diff_x0 + CONTACTED_END
+        self.foot_gate_x1 = self.foot_gate_x0 + length("mf")
+        self.foot_source_x = self.foot_gate_x1 + CONTACT_TO_GATE + CONTACT / 2
+        self.foot_diff_x1 = max(self.foot_source_x + CONTACT / 2 + DIFF_AROUND_CONTACT, self.foot_gate_x1 + TAP_TO_PFET_GATE)
+        self.foot_tap_x = max(self.foot_source_x + 2 * CONTACT, self.foot_diff_x1 + CONTACT / 2 + DIFF_AROUND_CONTACT)
+        self.foot_tap_x1 = self.foot_tap_x + CONTACT / 2 + DIFF_AROUND_CONTACT
+        self.foot_right = self.foot_tap_x1 + WELL_AROUND_DIFF
+        self.foot_diff_y0 = FOOT_BOTTOM + WELL_AROUND_DIFF
+        self.foot_diff_y1 = self.foot_diff_y0 + width("mf")
+        self.foot_top = max(self.foot_diff_y1 + WELL_AROUND_DIFF, FOOT_BOTTOM + WELL_WIDTH)
+        self.foot_drain_x = self.foot_diff_x0 + DIFF_AROUND_CONTACT + CONTACT / 2
+        self.foot_y = (self.foot_diff_y0 + self.foot_diff_y1) / 2
+        self.foot_gate_contact_y = self.foot_diff_y1 + PDIFF_PAD_OFFSET
+
+        # strip a: vss, mr0 (wwl), a0, ma0 (wz), q
+        self.a_x0 = self.foot_right + NDIFF_TO_WELL
+        self.a_x1 = self.a_x0 + max(width("mr0"), width("ma0"))
+        self.mr0_y0 = FIRST_GATE
+        self.mr0_y1 = self.mr0_y0 + length("mr0")
+        self.a0_y = self.mr0_y1 + CONTACT_TO_GATE + CONTACT / 2
+        self.ma0_y0 = self.mr0_y1 + CONTACTED_MIDDLE
+        self.ma0_y1 = self.ma0_y0 + length("ma0")
+        self.q_y = self.ma0_y1 + CONTACT_TO_GATE + CONTACT / 2
+        self.a_top = self.q_y + CONTACT / 2 + DIFF_AROUND_CONTACT
+
+        # strip b: vss, mr1 (wwl), a1 without a contact, ma1 (wo), qb; ma1 is on the right edge
+        self.b_x0 = self.a_x1 + DIFF_SPACE
+        self.b_x1 = self.b_x0 + max(width("mr1"), width("ma1"))
+        self.mr1_y0 = FIRST_GATE
+        self.mr1_y1 = self.mr1_y0 + length("mr1")
+        self.ma1_y0 = self.mr1_y1 + A1_GAP
+        self.ma1_y1 = self.ma1_y0 + length("ma1")
+        self.b_step = self.mr1_y1 + A1_GAP / 2
+        self.qb_y = self.ma1_y1 + CONTACT_TO_GATE + CONTACT / 2
+        self.b_top = self.qb_y + CONTACT / 2 + DIFF_AROUND_CONTACT
+
+        # strip c, the read port: rbl (shared with the mirrored row), mra (rwl), x, mrd (qb), vss
+        # rwl is contacted left of it, beyond the end of the wwl gate, and qb right of it
+        self.rwl_contact_x = self.b_x1 + ENDCAP + 0.21 + 0.165
+        self.c_x0 = self.rwl_contact_x + CONTACT / 2 + POLY_CONTACT_TO_DIFF
+        self.c_x1 = self.c_x0 + max(width("mra"), width("mrd"))
+        self.mra_y0 = FIRST_GATE
+        self.mra_y1 = self.mra_y0 + length("mra")
+        self.mrd_y0 = self.mra_y1 + X_GAP
+        self.mrd_y1 = self.mrd_y0 + length("mrd")
+        self.c_vss_y = self.mrd_y1 + CONTACT_TO_GATE + CONTACT / 2
+        self.c_top = self.c_vss_y + CONTACT / 2 + DIFF_AROUND_CONTACT
+        self.rwl_contact_y = max(FIRST_GATE + 0.1, 0.105 + 0.135)
+        self.qb_contact_x = self.c_x1 + POLY_PAD_OFFSET
+
+        # pitch: the next column's foot keeps its spacing from the read port and its contact
+        self.width = max(self.c_x1 + NDIFF_TO_WELL - FOOT_LEFT,
+                         self.qb_contact_x + PDIFF_PAD_OFFSET - self.foot_diff_x0,
+                         self.qb_contact_x + 0.085 + 0.17 - (self.foot_drain_x - 0.085))
+
+        # storage pair in the vdd well, which keeps the well spacing from the foot's
+        self.vdd_well_y0 = self.foot_top + WELL_SPACE
+        pair = CONTACT / 2 + CONTACT_TO_GATE + max(length("mp0"), length("mp1")) + CONTACTED_END
+        self.height = self.vdd_well_y0 + WELL_AROUND_DIFF + pair
+        self.mp_gate_y0 = self.height - CONTACT / 2 - CONTACT_TO_GATE
+        self.mp_drain_y = self.mp_gate_y0 - max(length("mp0"), length("mp1")) - CONTACT_TO_GATE - CONTACT / 2
+
+        # row lines above the strips, column lines spread over the cell
+        self.rwl_y = max(self.b_top, self.a_top) + 0.35
+        self.wwl_y = self.rwl_y + 0.55
+        self.wz_contact_x = self.a_x1 + POLY_PAD_OFFSET
+        self.wo_contact_x = self.b_x1 + POLY_PAD_OFFSET
+        self.wz_x = self.wz_contact_x
+        self.wo_x = self.b_x1 - 0.2
+        self.rbl_x = self.c_x0 + 0.25
+
+
+PLAN = Plan()
+
+
+def read_port(d, p, c_x0, qb_to_vdd=False):
+    """mra and mrd as one strip from the shared rbl contact up to vss; the replica draws the same."""
+    shift = c_x0 - p.c_x0
+    c_x1 = p.c_x1 + shift
+    centre = (c_x0 + c_x1) / 2
+    d.box("diff", c_x0, -FIRST_GATE, c_x1, p.c_top)
+    d.box("nsdm", c_x0 - 0.125, -0.27, c_x1 + 0.125, p.c_top + 0.125)
+    d.box("poly", c_x0 - ENDCAP, p.mra_y0, c_x1 + ENDCAP, p.mra_y1)
+    d.box("poly", c_x0 - ENDCAP, p.mrd_y0, c_x1 + ENDCAP, p.mrd_y1)
+
+    # rbl: the shared contact, taken up in li to its column line
+    d.licon(centre, 0)
+    rbl_x = p.rbl_x + shift
+    d.li_line(centre, 0, rbl_x, VIA_ABOVE_RAIL)
+    d.mcon(rbl_x, VIA_ABOVE_RAIL)
+    d.column_stack(rbl_x, VIA_ABOVE_RAIL, p.height)
+
+    # vss on top of the strip, down to the rail in metal 1 over its right side
+    d.licon(centre, p.c_vss_y)
+    vss_x = c_x1 - 0.115
+    d.box("li", centre - 0.165, p.c_vss_y - 0.085, vss_x + 0.085, p.c_vss_y + 0.085)
+    d.mcon(vss_x, p.c_vss_y, li=False)
+    d.box("met1", vss_x - 0.145, 0, vss_x + 0.145, p.c_vss_y)
+
+    # rwl, contacted left beyond the end of the wwl gate
+    rwl_x = p.rwl_contact_x + shift
+    d.box("poly", rwl_x, p.mra_y0, c_x0, p.mra_y1)
+    d.poly_contact(rwl_x, p.rwl_contact_y)
+    d.box("npc", rwl_x - 0.185, -0.01, rwl_x + 0.185, p.rwl_contact_y)
+    d.box("li", rwl_x - 0.085, p.rwl_contact_y, rwl_x + 0.085, ABOVE_RAIL + 0.05)
+    d.mcon(rwl_x, ABOVE_RAIL + 0.05, li=False)
+    d.box("li", rwl_x - 0.085, ABOVE_RAIL - 0.035, rwl_x + 0.085, ABOVE_RAIL + 0.135)
+    d.box("met1", rwl_x - 0.07, ABOVE_RAIL, rwl_x + 0.07, p.rwl_y)
+    d.via(rwl_x, p.rwl_y)
+
+    # qb, contacted right
+    qb_x = p.qb_contact_x + shift
+    qb_y = (p.mrd_y0 + p.mrd_y1) / 2
+    d.box("poly", c_x1, p.mrd_y0, qb_x, p.mrd_y1)
+    d.poly_contact(qb_x, qb_y, li="y")
+    return qb_x, qb_y
 
 
 def draw_cell(layout):
+    p = PLAN
     d = Drawing(layout, "sram_cell")
-    d.rails(WIDTH)
-    for track, y in ROW_TRACKS.items():
-        d.box("met2", 0, y - 0.13, WIDTH, y + 0.13)
-    # the low-threshold implant stops short of the read port, which has the standard threshold
-    d.box("lvtn", 0, -0.4, 4.85, 2.2)
-    d.ptap(0.585)
+    w, h = p.width, p.height
+    d.rails(w, h)
+    d.box("met2", 0, p.rwl_y - 0.13, w, p.rwl_y + 0.13)
+    d.box("met2", 0, p.wwl_y - 0.13, w, p.wwl_y + 0.13)
+    d.ptap(p.foot_gate_x1 + 0.1)
 
-    # foot, in its own n-well tied to a
-    d.box("nwell", 0.2, 0.655, 1.66, 1.935)
-    d.box("tap", 0.38, 0.855, 0.79, 1.105)
-    d.box("nsdm", 0.255, 0.73, 0.915, 1.23)
-    d.licon(0.585, 0.98)
-    d.box("diff", 1.06, 0.835, 1.48, 1.755)
-    d.box("psdm", 0.935, 0.71, 1.605, 1.88)
-    d.box("poly", 0.93, 1.12, 1.965, 1.47)
-    d.licon(1.27, 0.98)
-    d.licon(1.27, 1.61)
-    d.mcon(1.27, 1.61)
-    d.box("met1", 1.125, -0.115, 1.415, 1.725)
-    d.poly_contact(1.80, 1.34)
+    # low threshold over the foot, strip a and strip b, clear of the read port and the pair
+    d.box("lvtn", p.foot_gate_x0 - 0.18, -0.2, p.b_x1 + 0.18, max(p.ma0_y1, p.ma1_y1) + 0.18)
 
-    # mr and ma0: bl, wl, a, wz, q
-    d.box("diff", 2.32, -0.145, 3.32, 1.705)
-    d.box("nsdm", 2.195, -0.27, 6.135, 1.9)
-    d.box("poly", 2.19, 0.14, 3.45, 0.64)
-    d.box("poly", 2.19, 0.92, 3.76, 1.42)
-    d.licon(2.82, 0, li=False)
-    d.bitline_stack(2.82)
-    d.licon(2.82, 0.78)
-    d.licon(2.525, 1.56)
-    d.poly_contact(3.595, 1.20)
-    d.row_stack(3.595, 1.20, "wz")
+    # foot in its own n-well, tied to a0 by a butted tap
+    d.box("nwell", FOOT_LEFT, FOOT_BOTTOM, p.foot_right, p.foot_top)
+    d.box("diff", p.foot_diff_x0, p.foot_diff_y0, p.foot_diff_x1, p.foot_diff_y1)
+    d.box("psdm", p.foot_diff_x0 - 0.125, p.foot_diff_y0 - 0.125, p.foot_diff_x1, p.foot_diff_y1 + 0.125)
+    d.box("tap", p.foot_diff_x1, p.foot_diff_y0, p.foot_tap_x1, p.foot_diff_y1)
+    d.box("nsdm", p.foot_diff_x1, p.foot_diff_y0 - 0.125, p.a_x0 - 0.125, p.foot_diff_y1 + 0.125)
+    d.box("poly", p.foot_gate_x0, p.foot_diff_y0 - ENDCAP, p.foot_gate_x1, p.foot_gate_contact_y + 0.135)
+    d.licon(p.foot_drain_x, p.foot_y, li=None)
+    d.licon(p.foot_source_x, p.foot_y, li=None)
+    d.licon(p.foot_tap_x, p.foot_y, li=None)
+    foot_gate_x = (p.foot_gate_x0 + p.foot_gate_x1) / 2
+    d.poly_contact(foot_gate_x, p.foot_gate_contact_y)
 
-    # ma1: a, wo, qb
-    d.box("diff", 4.10, 0.705, 4.52, 1.775)
-    d.box("poly", 3.97, 0.99, 4.65, 1.49)
-    d.box("poly", 4.65, 1.01, 5.755, 1.49)
-    d.licon(4.31, 0.85)
-    d.licon(4.31, 1.63)
+    # foot drain down to the rail
+    d.box("li", p.foot_drain_x - 0.085, -0.085, p.foot_drain_x + 0.085, p.foot_y + 0.165)
+    d.mcon(p.foot_drain_x, 0, li=False)
 
-    # wl runs under ma1 from mr to mra
-    d.box("poly", 3.45, 0.14, 4.415, 0.535)
-    d.box("poly", 4.415, 0.14, 5.17, 0.29)
-    d.poly_contact(4.25, 0.40)
-    d.mcon(4.25, 0.40)
-    d.box("met1", 4.09, 0.285, 4.41, 1.045)
-    d.via(4.25, ROW_TRACKS["wl"])
+    # strip a
+    a_centre = (p.a_x0 + p.a_x1) / 2
+    d.box("diff", p.a_x0, -FIRST_GATE, p.a_x0 + width("mr0"), p.a0_y)
+    d.box("diff", p.a_x0, p.a0_y, p.a_x0 + width("ma0"), p.a_top)
+    d.box("nsdm", p.a_x0 - 0.125, -0.27, p.b_x1 + 0.125, max(p.a_top, p.b_top) + 0.125)
+    d.licon(a_centre, 0)
+    d.mcon(a_centre, 0)
+    d.licon(a_centre, p.a0_y)
+    d.licon(a_centre, p.q_y)
 
-    # mrd and mra, qb taken to the gate from the left
-    read_port(d, 5.17)
-    d.poly_contact(4.815, 0.635)
-    d.box("poly", 4.65, 0.50, 5.17, 0.65)
-    d.box("npc", 4.3, 0.315, 5.0, 0.585)
+    # strip b
+    b_centre = (p.b_x0 + p.b_x1) / 2
+    ma1_x0 = p.b_x1 - width("ma1")
+    d.box("diff", p.b_x1 - width("mr1"), -FIRST_GATE, p.b_x1, p.b_step)
+    d.box("diff", ma1_x0, p.b_step, p.b_x1, p.b_top)
+    d.licon(b_centre, 0)
+    d.mcon(b_centre, 0)
+    qb_top_x = (ma1_x0 + p.b_x1) / 2
+    d.licon(qb_top_x, p.qb_y)
 
-    # wo contact over the read port
-    d.poly_contact(5.59, 1.22)
-    d.row_stack(5.59, 1.22, "wo")
+    # wwl gates of mr0 and mr1 as one bar, contacted left of strip a
+    wwl_contact_x = p.a_x0 - POLY_PAD_OFFSET
+    wwl_contact_y = ABOVE_RAIL + 0.05
+    d.box("poly", wwl_contact_x, p.mr0_y0, p.a_x1 + 0.01, p.mr0_y1)
+    d.box("poly", p.a_x1, p.mr1_y0, p.b_x1 + ENDCAP, p.mr1_y1)
+    d.poly_contact(wwl_contact_x, wwl_contact_y)
+    d.mcon(wwl_contact_x, wwl_contact_y, li=False)
+    d.box("met1", wwl_contact_x - 0.07, wwl_contact_y, wwl_contact_x + 0.07, p.wwl_y)
+    d.via(wwl_contact_x, p.wwl_y)
 
-    # a: tap, foot, mr and ma1
-    d.box("li", 0.42, 0.895, 2.985, 1.065)
-    d.box("li", 2.655, 0.695, 2.985, 1.065)
-    d.box("li", 2.655, 0.72, 4.475, 0.935)
+    # wz gate of ma0, contacted right of strip a
+    wz_y = (p.ma0_y0 + p.ma0_y1) / 2
+    d.box("poly", p.a_x0 - ENDCAP, p.ma0_y0, p.wz_contact_x, p.ma0_y1)
+    d.poly_contact(p.wz_contact_x, wz_y)
+    d.mcon(p.wz_contact_x, wz_y)
+    d.column_stack(p.wz_x, wz_y, p.height)
 
-    # q: mr and ma0, foot gate, mp0 drain; qb: ma1, mrd gate, mp1 drain
-    d.box("li", 1.635, 1.255, 2.69, 1.645)
-    d.box("li", 2.365, 1.255, 2.695, 3.635)
-    d.box("li", 4.65, 0.545, 4.98, 3.635)
-    d.box("li", 4.145, 1.535, 4.98, 1.725)
+    # wo gate of ma1, contacted right of strip b and taken back over it to the column line
+    wo_y = (p.ma1_y0 + p.ma1_y1) / 2
+    d.box("poly", ma1_x0 - ENDCAP, p.ma1_y0, p.wo_contact_x, p.ma1_y1)
+    d.poly_contact(p.wo_contact_x, wo_y)
+    d.box("li", p.wo_x - 0.165, wo_y - 0.085, p.wo_contact_x, wo_y + 0.085)
+    d.mcon(p.wo_x, wo_y)
+    d.column_stack(p.wo_x, wo_y, p.height)
 
-    # storage pair in the shared vdd well
-    d.box("nwell", 0, HEIGHT - 1.105, WIDTH, HEIGHT + 1.105)
-    d.box("psdm", 2.195, HEIGHT - 1.05, 5.145, HEIGHT + 1.05)
-    for x in (2.32, 4.60):
-        d.box("diff", x, HEIGHT - 0.925, x + 0.42, HEIGHT + 0.145)
-        d.licon(x + 0.21, HEIGHT - 0.78)
-        d.licon(x + 0.21, HEIGHT)
-        d.mcon(x + 0.21, HEIGHT)
-    d.box("tap", 0.38, HEIGHT - 0.145, 0.79, HEIGHT + 0.145)
-    d.box("nsdm", 0.255, HEIGHT - 0.27, 0.915, HEIGHT + 0.27)
-    d.licon(0.585, HEIGHT)
-    d.mcon(0.585, HEIGHT)
+    qb_x, qb_y = read_port(d, p, p.c_x0)
 
-    # mp0 gate to qb through li, mp1 gate to q through met1
-    d.box("poly", 2.19, HEIGHT - 0.64, 3.75, HEIGHT - 0.14)
-    d.poly_contact(3.585, HEIGHT - 0.39)
-    d.box("li", 3.42, HEIGHT - 0.875, 3.75, HEIGHT - 0.3)
-    d.box("li", 3.42, HEIGHT - 0.875, 4.98, HEIGHT - 0.685)
-    d.box("poly", 4.47, HEIGHT - 0.64, 5.51, HEIGHT - 0.14)
-    d.poly_contact(5.345, HEIGHT - 0.39)
-    d.mcon(5.345, HEIGHT - 0.39)
-    d.mcon(2.53, HEIGHT - 0.78)
-    d.box("met1", 2.385, HEIGHT - 0.505, 5.49, HEIGHT - 0.275)
-    d.box("met1", 2.385, HEIGHT - 0.895, 2.675, HEIGHT - 0.275)
+    # a0: foot source, its well tap and strip a
+    d.box("li", p.foot_source_x - 0.165, p.foot_y - 0.085, a_centre + 0.165, p.foot_y + 0.085)
+    d.box("li", a_centre - 0.165, p.a0_y - 0.085, a_centre + 0.165, p.foot_y + 0.085)
 
-    d.label("met2", "wl", 0.2, ROW_TRACKS["wl"])
-    d.label("met2", "wz", 0.2, ROW_TRACKS["wz"])
-    d.label("met2", "wo", 0.2, ROW_TRACKS["wo"])
-    d.label("met3", "bl", 2.82, 2.0)
-    d.label("met3", "rbl", 5.59, 2.0)
-    d.label("met1", "vdd", 0.2, HEIGHT)
+    # q: foot gate, strip a, mp0 drain, and mp1 gate through metal 1
+    d.box("li", foot_gate_x - 0.165, min(p.q_y, p.foot_gate_contact_y) - 0.085, a_centre + 0.165,
+          max(p.q_y, p.foot_gate_contact_y) + 0.085)
+    d.box("li", a_centre - 0.085, p.q_y, a_centre + 0.085, p.mp_drain_y)
+
+    # qb: strip b, mrd gate, mp1 drain, and mp0 gate
+    qb_turn = snap((p.b_top + p.mp_drain_y) / 2)
+    d.li_line(qb_x, qb_y, qb_x, qb_turn)
+    d.box("li", qb_top_x - 0.085, qb_turn - 0.085, qb_x + 0.085, qb_turn + 0.085)
+    d.box("li", qb_top_x - 0.085, p.qb_y, qb_top_x + 0.085, p.mp_drain_y)
+
+    # storage pair in the shared vdd well, mp0 over strip a and mp1 over strip b
+    h = p.height
+    d.box("nwell", 0, p.vdd_well_y0, w, 2 * h - p.vdd_well_y0)
+    mp_x = {"mp0": a_centre, "mp1": qb_top_x}
+    diff_y0 = p.mp_drain_y - CONTACT / 2 - DIFF_AROUND_CONTACT
+    for device, x in mp_x.items():
+        half = width(device) / 2
+        d.box("diff", x - half, diff_y0, x + half, h + FIRST_GATE)
+        d.box("psdm", x - half - 0.125, diff_y0 - 0.125, x + half + 0.125, h + FIRST_GATE + 0.125)
+        d.licon(x, p.mp_drain_y)
+        d.licon(x, h)
+        d.mcon(x, h)
+    tap_x = FOOT_LEFT + 0.415
+    d.box("tap", tap_x - 0.205, h - 0.145, tap_x + 0.205, h + 0.145)
+    d.box("nsdm", tap_x - 0.33, h - 0.27, tap_x + 0.33, h + 0.27)
+    d.licon(tap_x, h)
+    d.mcon(tap_x, h)
+
+    # mp0 gate (qb) contacted right of mp0, through li from mp1's drain
+    gate_y = p.mp_gate_y0 - max(length("mp0"), length("mp1")) / 2
+    mp0_contact_x = a_centre + width("mp0") / 2 + PDIFF_PAD_OFFSET
+    d.box("poly", a_centre - width("mp0") / 2 - ENDCAP, p.mp_gate_y0 - length("mp0"), mp0_contact_x, p.mp_gate_y0)
+    d.poly_contact(mp0_contact_x, gate_y)
+    d.li_line(qb_top_x, p.mp_drain_y, mp0_contact_x, gate_y)
+
+    # mp1 gate (q) contacted right of mp1, through a metal-1 jumper from mp0's drain
+    mp1_contact_x = qb_top_x + width("mp1") / 2 + PDIFF_PAD_OFFSET
+    d.box("poly", qb_top_x - width("mp1") / 2 - ENDCAP, p.mp_gate_y0 - length("mp1"), mp1_contact_x, p.mp_gate_y0)
+    d.poly_contact(mp1_contact_x, gate_y)
+    d.mcon(mp1_contact_x, gate_y, li=False)
+    d.mcon(a_centre, p.mp_drain_y, li=False)
+    d.met1_line(mp1_contact_x, gate_y, a_centre, p.mp_drain_y)
+
+    d.label("met2", "rwl", 0.2, p.rwl_y)
+    d.label("met2", "wwl", 0.2, p.wwl_y)
+    d.label("met3", "wz", p.wz_x, 0.3)
+    d.label("met3", "wo", p.wo_x, 0.3)
+    d.label("met3", "rbl", p.rbl_x, 0.3)
+    d.label("met1", "vdd", 0.2, h)
     d.label("met1", "vss", 0.2, 0)
     return d.finish()
+
+
+def replica_width():
+    p = PLAN
+    return p.qb_contact_x - p.rwl_contact_x + 2 * 0.8
 
 
 def draw_replica(layout):
+    p = PLAN
     d = Drawing(layout, "sram_replica")
-    d.rails(REPLICA_WIDTH)
-    d.box("met2", 0, ROW_TRACKS["wl"] - 0.13, REPLICA_WIDTH, ROW_TRACKS["wl"] + 0.13)
-    read_port(d, 0.9)
+    w, h = replica_width(), p.height
+    d.rails(w, h)
+    d.box("met2", 0, p.rwl_y - 0.13, w, p.rwl_y + 0.13)
+    c_x0 = p.c_x0 - p.rwl_contact_x + 0.8
+    qb_x, qb_y = read_port(d, p, c_x0)
 
-    # wl from the left, the driver gate to vdd on the right
-    d.box("poly", 0.25, 0.14, 0.9, 0.29)
-    d.poly_contact(0.415, 0.275)
-    d.row_stack(0.415, 0.275, "wl")
-    d.box("npc", 0.23, 0, 0.6, 0.46)
-    d.box("poly", 1.87, 0.50, 2.55, 0.65)
-    d.poly_contact(2.385, 0.61)
-    d.mcon(2.385, 0.61)
-    d.box("met1", 2.24, 0.495, 2.53, HEIGHT)
-    d.ptap(2.505)
+    # the driver's gate on vdd stands for the high qb of a stored 0
+    d.box("li", qb_x - 0.085, qb_y, qb_x + 0.085, h + 0.085)
+    d.mcon(qb_x, h, li=False)
+    d.ptap(0.2)
 
-    d.label("met2", "wl", 0.2, ROW_TRACKS["wl"])
-    d.label("met3", "rbl", 1.32, 2.0)
-    d.label("met1", "vdd", 0.2, HEIGHT)
+    rbl_x = p.rbl_x + c_x0 - p.c_x0
+    d.label("met2", "rwl", 0.2, p.rwl_y)
+    d.label("met3", "rbl", rbl_x, 0.3)
+    d.label("met1", "vdd", 0.2, h)
     d.label("met1", "vss", 0.2, 0)
     return d.finish()
 
 
+def strap(d, x, top):
+    """A vss strap in metal 3, on every vss rail."""
+    for edge in range(0, top + 1, 2):
+        d.via(x, edge * PLAN.height)
+        d.via2(x, edge * PLAN.height)
+
+
 def draw_array(layout, cell, replica, ports, rows=16, columns=16):
+    p = PLAN
     d = Drawing(layout, "sram_array")
     top = d.cell
+    h = p.height
+    first = columns * p.width + SHIELD_GAP
     for row in range(rows):
         # odd rows are mirrored, so rows pair on the vdd edge and on the vss edge
-        turn = db.DTrans(db.DTrans.M0, db.DVector(0, (row + 1) * HEIGHT)) if row % 2 else db.DTrans(0, row * HEIGHT)
+        turn = db.DTrans(db.DTrans.M0, db.DVector(0, (row + 1) * h)) if row % 2 else db.DTrans(0, row * h)
         for column in range(columns):
-            top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(column * WIDTH, 0) * turn))
+            top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(column * p.width, 0) * turn))
         for port in range(ports):
-            place = columns * WIDTH + port * REPLICA_WIDTH
+            place = first + port * replica_width()
             top.insert(db.DCellInstArray(replica.cell_index(), db.DTrans(place, 0) * turn))
-    right = columns * WIDTH + ports * REPLICA_WIDTH
+    right = first + ports * replica_width()
 
-    # vss rails meet a met3 strap on the left, vdd rails one on the right
+    # rails and rwl across the shield gap
+    for edge in range(rows + 1):
+        half = VSS_RAIL if edge % 2 == 0 else VDD_RAIL
+        d.box("met1", columns * p.width, edge * h - half, first, edge * h + half)
+    for row in range(rows):
+        y = (row + 1) * h - p.rwl_y if row % 2 else row * h + p.rwl_y
+        d.box("met2", columns * p.width, y - 0.13, first, y + 0.13)
+
+    # vss straps: left of column 0, over every fourth column, and the shield between the data
+    # columns and the replica column
+    straps = [-0.75] + [column * p.width + STRAP_X for column in range(STRAP_EVERY, columns, STRAP_EVERY)]
+    straps.append(columns * p.width + SHIELD_GAP / 2)
+    for x in straps:
+        strap(d, x, rows)
+        d.box("met3", x - 0.2, -0.185, x + 0.2, rows * h + 0.185)
     for edge in range(0, rows + 1, 2):
-        y = edge * HEIGHT
-        d.box("met1", -1.0, y - 0.115, 0, y + 0.115)
-        d.via(-0.75, y)
-        d.via2(-0.75, y)
-    d.box("met3", -0.915, -0.165, -0.585, rows * HEIGHT + 0.165)
+        d.box("met1", -1.0, edge * h - VSS_RAIL, 0, edge * h + VSS_RAIL)
+
+    # vdd rails meet a strap right of the replica column
     for edge in range(1, rows, 2):
-        y = edge * HEIGHT
-        d.box("met1", right, y - 0.115, right + 1.0, y + 0.115)
+        y = edge * h
+        d.box("met1", right, y - VDD_RAIL, right + 1.0, y + VDD_RAIL)
         d.via(right + 0.75, y)
         d.via2(right + 0.75, y)
-    d.box("met3", right + 0.585, HEIGHT - 0.165, right + 0.915, (rows - 1) * HEIGHT + 0.165)
+    d.box("met3", right + 0.55, h - 0.185, right + 0.95, (rows - 1) * h + 0.185)
 
     # the replica read bitlines join below the array
-    first = columns * WIDTH + 1.32
-    last = first + (ports - 1) * REPLICA_WIDTH
-    for port in range(ports):
-        d.box("met3", first + port * REPLICA_WIDTH - 0.165, -1.2, first + port * REPLICA_WIDTH + 0.165, 0)
-    d.box("met3", first - 0.165, -1.2, last + 0.165, -0.8)
+    rbl_x = p.rbl_x + (p.c_x0 - p.rwl_contact_x + 0.8) - p.c_x0
+    ends = [first + port * replica_width() + rbl_x for port in range(ports)]
+    for x in ends:
+        d.box("met3", x - 0.15, -1.2, x + 0.15, 0)
+    d.box("met3", ends[0] - 0.15, -1.2, ends[-1] + 0.15, -0.8)
 
     for row in range(rows):
-        for track, y in ROW_TRACKS.items():
-            at = (row + 1) * HEIGHT - y if row % 2 else row * HEIGHT + y
-            d.label("met2", f"{track}{row}", 0.2, at)
+        for name, y in (("rwl", p.rwl_y), ("wwl", p.wwl_y)):
+            at = (row + 1) * h - y if row % 2 else row * h + y
+            d.label("met2", f"{name}{row}", 0.2, at)
     for column in range(columns):
-        d.label("met3", f"bl{column}", column * WIDTH + 2.82, 0.1)
-        d.label("met3", f"rbl{column}", column * WIDTH + 5.59, 0.1)
-    d.label("met3", "rrbl", first, -1.0)
+        for name, x in (("wz", p.wz_x), ("wo", p.wo_x), ("rbl", p.rbl_x)):
+            d.label("met3", f"{name}{column}", column * p.width + x, 0.3)
+    d.label("met3", "rrbl", ends[0], -1.0)
     d.label("met3", "vss", -0.75, 0.3)
-    d.label("met3", "vdd", right + 0.75, HEIGHT + 0.3)
+    d.label("met3", "vdd", right + 0.75, h + 0.3)
     return d.finish()
 
 
