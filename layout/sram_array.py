@@ -9,6 +9,10 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parents[1]
 
+# Magic has no device for a well's junction to the substrate, so LVS compares the drawing with the
+# cell's netlist less this junction, which the simulated netlists keep.
+JUNCTION = "sky130_fd_pr__model__parasitic__diode_pd2nw"
+
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
@@ -176,14 +180,15 @@ class Plan:
         self.foot_gate_x1 = self.foot_gate_x0 + length("mf")
         self.foot_source_x = self.foot_gate_x1 + CONTACT_TO_GATE + CONTACT / 2
         self.foot_diff_x1 = max(self.foot_source_x + CONTACT / 2 + DIFF_AROUND_CONTACT, self.foot_gate_x1 + TAP_TO_PFET_GATE)
-        self.foot_tap_x = max(self.foot_source_x + 2 * CONTACT, self.foot_diff_x1 + CONTACT / 2 + DIFF_AROUND_CONTACT)
-        self.foot_tap_x1 = self.foot_tap_x + CONTACT / 2 + DIFF_AROUND_CONTACT
+        # a butted tap is at least 0.29 long, its contact 0.06 from the butting edge
+        self.foot_tap_x = max(self.foot_source_x + 2 * CONTACT, self.foot_diff_x1 + 0.06 + CONTACT / 2)
+        self.foot_tap_x1 = max(self.foot_tap_x + CONTACT / 2 + DIFF_AROUND_CONTACT, self.foot_diff_x1 + 0.29)
         self.foot_right = self.foot_tap_x1 + WELL_AROUND_DIFF
         self.foot_diff_y0 = FOOT_BOTTOM + WELL_AROUND_DIFF
         self.foot_diff_y1 = self.foot_diff_y0 + width("mf")
+        self.foot_y = (self.foot_diff_y0 + self.foot_diff_y1) / 2
         self.foot_top = max(self.foot_diff_y1 + WELL_AROUND_DIFF, FOOT_BOTTOM + WELL_WIDTH)
         self.foot_drain_x = self.foot_diff_x0 + DIFF_AROUND_CONTACT + CONTACT / 2
-        self.foot_y = (self.foot_diff_y0 + self.foot_diff_y1) / 2
         self.foot_gate_contact_y = self.foot_diff_y1 + PDIFF_PAD_OFFSET
 
         # strip a: vss, mr0 (wwl), a0, ma0 (wz), q
@@ -520,10 +525,23 @@ def draw_array(layout, cell, replica, ports, rows=16, columns=16):
     return d.finish()
 
 
+def lvs_view(source):
+    """The netlist that LVS holds the drawing to: the cell's own, less the well's junction."""
+    kept = []
+    for line in source.read_text().splitlines():
+        if line.startswith("+") and kept and kept[-1] is None:
+            continue
+        kept.append(None if JUNCTION in line.lower().split() else line)
+    return "\n".join(line for line in kept if line is not None) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-o", "--output", default=str(ROOT / "build" / "sram_array.gds"))
     args = parser.parse_args()
+    lvs = Path(args.output).parent / "lvs" / "sram_cell.spice"
+    lvs.parent.mkdir(parents=True, exist_ok=True)
+    lvs.write_text(lvs_view(ROOT / "spice" / "sram_cell.spice"))
     layout = db.Layout()
     layout.dbu = 0.001
     cell = draw_cell(layout)

@@ -22,7 +22,7 @@ xmr1 a1 wwl vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.14 as=0.145 pd=1.
 * foot, source and body on a0 in its own n-well
 xmf vss q a0 a0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0588 as=0.0588 pd=0.7 ps=0.7
 * junction of the foot's well to the substrate, drawn area and perimeter
-xdwell vss a0 sky130_fd_pr__model__parasitic__diode_pd2nw area=1.87 perim=5.48
+xdwell vss a0 sky130_fd_pr__model__parasitic__diode_pd2nw area=1.3272 perim=4.84
 
 * read port
 * the stack discharges rbl only in the addressed row, so unselected cells never fight it
