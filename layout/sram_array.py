@@ -40,6 +40,8 @@ CONTACT = 0.17
 CONTACT_TO_GATE = 0.055
 DIFF_AROUND_CONTACT = 0.04
 ENDCAP = 0.13
+POLY_SPACE = 0.21
+LI_SPACE = 0.17
 POLY_CONTACT_TO_DIFF = 0.19
 DIFF_SPACE = 0.27
 WELL_AROUND_DIFF = 0.18
@@ -53,6 +55,9 @@ POLY_PAD_OFFSET = POLY_CONTACT_TO_DIFF + CONTACT / 2
 # a poly contact keeps further from p-diffusion, and a butted n-tap from a pfet's gate
 PDIFF_PAD_OFFSET = 0.235 + CONTACT / 2
 TAP_TO_PFET_GATE = 0.3
+# half sizes of a poly contact's pad
+PAD_X = 0.165
+PAD_Y = 0.135
 
 # vss rail, widened because a row's read currents return through it
 VSS_RAIL = 0.2
@@ -69,10 +74,14 @@ X_GAP = 0.3
 FOOT_LEFT = 0.17
 FOOT_BOTTOM = WELL_SPACE / 2
 
-# vss straps on metal 3, over the foot of every fourth column
-STRAP_X = 1.0
+# vss straps on metal 3 midway between a column's rbl and the next column's wz, on every fourth
+# column and as the shield between the data columns and the replica column
+STRAP_X = 1.55
 STRAP_EVERY = 4
-SHIELD_GAP = 1.2
+SHIELD_X = 1.45
+SHIELD_GAP = 2.2
+REPLICA_MARGIN = 0.8
+ROW_LINE = 0.1
 
 
 def snap(value):
@@ -118,7 +127,7 @@ class Drawing:
             self.box("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
 
     def poly_contact(self, x, y, li="x"):
-        self.box("poly", x - 0.165, y - 0.135, x + 0.165, y + 0.135)
+        self.box("poly", x - PAD_X, y - PAD_Y, x + PAD_X, y + PAD_Y)
         self.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
         self.licon(x, y, li)
 
@@ -215,7 +224,7 @@ class Plan:
 
         # strip c, the read port: rbl (shared with the mirrored row), mra (rwl), x, mrd (qb), vss
         # rwl is contacted left of it, beyond the end of the wwl gate, and qb right of it
-        self.rwl_contact_x = self.b_x1 + ENDCAP + 0.21 + 0.165
+        self.rwl_contact_x = self.b_x1 + ENDCAP + POLY_SPACE + PAD_X
         self.c_x0 = self.rwl_contact_x + CONTACT / 2 + POLY_CONTACT_TO_DIFF
         self.c_x1 = self.c_x0 + max(width("mra"), width("mrd"))
         self.mra_y0 = FIRST_GATE
@@ -224,13 +233,13 @@ class Plan:
         self.mrd_y1 = self.mrd_y0 + length("mrd")
         self.c_vss_y = self.mrd_y1 + CONTACT_TO_GATE + CONTACT / 2
         self.c_top = self.c_vss_y + CONTACT / 2 + DIFF_AROUND_CONTACT
-        self.rwl_contact_y = max(FIRST_GATE + 0.1, 0.105 + 0.135)
+        self.rwl_contact_y = POLY_SPACE / 2 + PAD_Y
         self.qb_contact_x = self.c_x1 + POLY_PAD_OFFSET
 
         # pitch: the next column's foot keeps its spacing from the read port and its contact
         self.width = max(self.c_x1 + NDIFF_TO_WELL - FOOT_LEFT,
                          self.qb_contact_x + PDIFF_PAD_OFFSET - self.foot_diff_x0,
-                         self.qb_contact_x + 0.085 + 0.17 - (self.foot_drain_x - 0.085))
+                         self.qb_contact_x + CONTACT + LI_SPACE - self.foot_drain_x)
 
         # storage pair in the vdd well, which keeps the well spacing from the foot's
         self.vdd_well_y0 = self.foot_top + WELL_SPACE
@@ -239,20 +248,22 @@ class Plan:
         self.mp_gate_y0 = self.height - CONTACT / 2 - CONTACT_TO_GATE
         self.mp_drain_y = self.mp_gate_y0 - max(length("mp0"), length("mp1")) - CONTACT_TO_GATE - CONTACT / 2
 
-        # row lines above the strips, column lines spread over the cell
-        self.rwl_y = max(self.b_top, self.a_top) + 0.35
-        self.wwl_y = self.rwl_y + 0.55
+        # column lines spread over the cell; rwl just above their contacts, wwl far from rwl
         self.wz_contact_x = self.a_x1 + POLY_PAD_OFFSET
         self.wo_contact_x = self.b_x1 + POLY_PAD_OFFSET
         self.wz_x = self.wz_contact_x
         self.wo_x = self.b_x1 - 0.2
-        self.rbl_x = self.c_x0 + 0.25
+        self.rbl_x = self.c_x1 - 0.16
+        self.wz_y = (self.ma0_y0 + self.ma0_y1) / 2
+        self.wo_y = (self.ma1_y0 + self.ma1_y1) / 2
+        self.rwl_y = max(self.wz_y, self.wo_y) + 0.185 + 0.14 + 0.13
+        self.wwl_y = self.height - VDD_RAIL - 0.14 - 0.16
 
 
 PLAN = Plan()
 
 
-def read_port(d, p, c_x0, qb_to_vdd=False):
+def read_port(d, p, c_x0):
     """mra and mrd as one strip from the shared rbl contact up to vss; the replica draws the same."""
     shift = c_x0 - p.c_x0
     c_x1 = p.c_x1 + shift
@@ -269,10 +280,10 @@ def read_port(d, p, c_x0, qb_to_vdd=False):
     d.mcon(rbl_x, VIA_ABOVE_RAIL)
     d.column_stack(rbl_x, VIA_ABOVE_RAIL, p.height)
 
-    # vss on top of the strip, down to the rail in metal 1 over its right side
+    # vss on top of the strip, down to the rail in metal 1 over its left side
     d.licon(centre, p.c_vss_y)
-    vss_x = c_x1 - 0.115
-    d.box("li", centre - 0.165, p.c_vss_y - 0.085, vss_x + 0.085, p.c_vss_y + 0.085)
+    vss_x = c_x0 + 0.17
+    d.box("li", vss_x - 0.085, p.c_vss_y - 0.085, centre + 0.165, p.c_vss_y + 0.085)
     d.mcon(vss_x, p.c_vss_y, li=False)
     d.box("met1", vss_x - 0.145, 0, vss_x + 0.145, p.c_vss_y)
 
@@ -281,9 +292,8 @@ def read_port(d, p, c_x0, qb_to_vdd=False):
     d.box("poly", rwl_x, p.mra_y0, c_x0, p.mra_y1)
     d.poly_contact(rwl_x, p.rwl_contact_y)
     d.box("npc", rwl_x - 0.185, -0.01, rwl_x + 0.185, p.rwl_contact_y)
-    d.box("li", rwl_x - 0.085, p.rwl_contact_y, rwl_x + 0.085, ABOVE_RAIL + 0.05)
-    d.mcon(rwl_x, ABOVE_RAIL + 0.05, li=False)
-    d.box("li", rwl_x - 0.085, ABOVE_RAIL - 0.035, rwl_x + 0.085, ABOVE_RAIL + 0.135)
+    d.box("li", rwl_x - 0.085, p.rwl_contact_y, rwl_x + 0.085, ABOVE_RAIL + 0.085)
+    d.mcon(rwl_x, ABOVE_RAIL, li=False)
     d.box("met1", rwl_x - 0.07, ABOVE_RAIL, rwl_x + 0.07, p.rwl_y)
     d.via(rwl_x, p.rwl_y)
 
@@ -300,8 +310,9 @@ def draw_cell(layout):
     d = Drawing(layout, "sram_cell")
     w, h = p.width, p.height
     d.rails(w, h)
-    d.box("met2", 0, p.rwl_y - 0.13, w, p.rwl_y + 0.13)
-    d.box("met2", 0, p.wwl_y - 0.13, w, p.wwl_y + 0.13)
+    d.box("met2", 0, p.rwl_y - ROW_LINE, w, p.rwl_y + ROW_LINE)
+    d.box("met2", 0, p.wwl_y - ROW_LINE, w, p.wwl_y + ROW_LINE)
+    # substrate tap under the foot
     d.ptap(p.foot_gate_x1 + 0.1)
 
     # low threshold over the foot, strip a and strip b, clear of the read port and the pair
@@ -346,7 +357,7 @@ def draw_cell(layout):
 
     # wwl gates of mr0 and mr1 as one bar, contacted left of strip a
     wwl_contact_x = p.a_x0 - POLY_PAD_OFFSET
-    wwl_contact_y = ABOVE_RAIL + 0.05
+    wwl_contact_y = ABOVE_RAIL
     d.box("poly", wwl_contact_x, p.mr0_y0, p.a_x1 + 0.01, p.mr0_y1)
     d.box("poly", p.a_x1, p.mr1_y0, p.b_x1 + ENDCAP, p.mr1_y1)
     d.poly_contact(wwl_contact_x, wwl_contact_y)
@@ -355,14 +366,14 @@ def draw_cell(layout):
     d.via(wwl_contact_x, p.wwl_y)
 
     # wz gate of ma0, contacted right of strip a
-    wz_y = (p.ma0_y0 + p.ma0_y1) / 2
+    wz_y = p.wz_y
     d.box("poly", p.a_x0 - ENDCAP, p.ma0_y0, p.wz_contact_x, p.ma0_y1)
     d.poly_contact(p.wz_contact_x, wz_y)
     d.mcon(p.wz_contact_x, wz_y)
     d.column_stack(p.wz_x, wz_y, p.height)
 
     # wo gate of ma1, contacted right of strip b and taken back over it to the column line
-    wo_y = (p.ma1_y0 + p.ma1_y1) / 2
+    wo_y = p.wo_y
     d.box("poly", ma1_x0 - ENDCAP, p.ma1_y0, p.wo_contact_x, p.ma1_y1)
     d.poly_contact(p.wo_contact_x, wo_y)
     d.box("li", p.wo_x - 0.165, wo_y - 0.085, p.wo_contact_x, wo_y + 0.085)
@@ -431,7 +442,12 @@ def draw_cell(layout):
 
 def replica_width():
     p = PLAN
-    return p.qb_contact_x - p.rwl_contact_x + 2 * 0.8
+    return p.qb_contact_x - p.rwl_contact_x + 2 * REPLICA_MARGIN
+
+
+def replica_shift():
+    """From the cell's read port to the replica's."""
+    return REPLICA_MARGIN - PLAN.rwl_contact_x
 
 
 def draw_replica(layout):
@@ -439,18 +455,16 @@ def draw_replica(layout):
     d = Drawing(layout, "sram_replica")
     w, h = replica_width(), p.height
     d.rails(w, h)
-    d.box("met2", 0, p.rwl_y - 0.13, w, p.rwl_y + 0.13)
-    c_x0 = p.c_x0 - p.rwl_contact_x + 0.8
-    qb_x, qb_y = read_port(d, p, c_x0)
+    d.box("met2", 0, p.rwl_y - ROW_LINE, w, p.rwl_y + ROW_LINE)
+    qb_x, qb_y = read_port(d, p, p.c_x0 + replica_shift())
 
     # the driver's gate on vdd stands for the high qb of a stored 0
     d.box("li", qb_x - 0.085, qb_y, qb_x + 0.085, h + 0.085)
     d.mcon(qb_x, h, li=False)
     d.ptap(0.2)
 
-    rbl_x = p.rbl_x + c_x0 - p.c_x0
     d.label("met2", "rwl", 0.2, p.rwl_y)
-    d.label("met3", "rbl", rbl_x, 0.3)
+    d.label("met3", "rbl", p.rbl_x + replica_shift(), 0.3)
     d.label("met1", "vdd", 0.2, h)
     d.label("met1", "vss", 0.2, 0)
     return d.finish()
@@ -485,12 +499,12 @@ def draw_array(layout, cell, replica, ports, rows=16, columns=16):
         d.box("met1", columns * p.width, edge * h - half, first, edge * h + half)
     for row in range(rows):
         y = (row + 1) * h - p.rwl_y if row % 2 else row * h + p.rwl_y
-        d.box("met2", columns * p.width, y - 0.13, first, y + 0.13)
+        d.box("met2", columns * p.width, y - ROW_LINE, first, y + ROW_LINE)
 
     # vss straps: left of column 0, over every fourth column, and the shield between the data
     # columns and the replica column
     straps = [-0.75] + [column * p.width + STRAP_X for column in range(STRAP_EVERY, columns, STRAP_EVERY)]
-    straps.append(columns * p.width + SHIELD_GAP / 2)
+    straps.append(columns * p.width + SHIELD_X)
     for x in straps:
         strap(d, x, rows)
         d.box("met3", x - 0.2, -0.185, x + 0.2, rows * h + 0.185)
@@ -506,8 +520,7 @@ def draw_array(layout, cell, replica, ports, rows=16, columns=16):
     d.box("met3", right + 0.55, h - 0.185, right + 0.95, (rows - 1) * h + 0.185)
 
     # the replica read bitlines join below the array
-    rbl_x = p.rbl_x + (p.c_x0 - p.rwl_contact_x + 0.8) - p.c_x0
-    ends = [first + port * replica_width() + rbl_x for port in range(ports)]
+    ends = [first + port * replica_width() + p.rbl_x + replica_shift() for port in range(ports)]
     for x in ends:
         d.box("met3", x - 0.15, -1.2, x + 0.15, 0)
     d.box("met3", ends[0] - 0.15, -1.2, ends[-1] + 0.15, -0.8)
