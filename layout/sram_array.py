@@ -22,7 +22,7 @@ LAYERS = {
 TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
 
-# device sizes, width and length in um, as in spice/sram_cell.spice
+# device sizes, width and length in um
 SIZES = {
     "mp0": (0.42, 0.5),
     "mp1": (0.42, 0.5),
@@ -35,7 +35,7 @@ SIZES = {
     "mra": (0.84, 0.15),
 }
 
-# rules of the kit that set the drawing
+# kit rules
 CONTACT = 0.17
 CONTACT_TO_GATE = 0.055
 DIFF_AROUND_CONTACT = 0.04
@@ -52,30 +52,29 @@ CONTACTED_END = DIFF_AROUND_CONTACT + CONTACT + CONTACT_TO_GATE
 CONTACTED_MIDDLE = 2 * CONTACT_TO_GATE + CONTACT
 FIRST_GATE = CONTACT / 2 + CONTACT_TO_GATE
 POLY_PAD_OFFSET = POLY_CONTACT_TO_DIFF + CONTACT / 2
-# a poly contact keeps further from p-diffusion, and a butted n-tap from a pfet's gate
+# larger spacings near pfets
 PDIFF_PAD_OFFSET = 0.235 + CONTACT / 2
 TAP_TO_PFET_GATE = 0.3
-# half sizes of a poly contact's pad
+# poly contact pad, half sizes
 PAD_X = 0.165
 PAD_Y = 0.135
 
-# vss rail, widened because a row's read currents return through it
+# the vss rail is widened, because a row's read currents return through it
 VSS_RAIL = 0.2
 VDD_RAIL = 0.115
-# lowest centres of a contact's and of a via's metal-1 pad clear of the vss rail
+# lowest pad centres clear of the vss rail
 ABOVE_RAIL = VSS_RAIL + 0.14 + 0.115
 VIA_ABOVE_RAIL = VSS_RAIL + 0.14 + 0.16
 
-# uncontacted diffusion between two gates in series: a1, and x of the read port
+# uncontacted a1 and x
 A1_GAP = 0.3
 X_GAP = 0.3
 
-# the foot's well keeps off the vss edge so that it keeps the well spacing to the mirrored row's
+# foot well half a well spacing off the vss edge
 FOOT_LEFT = 0.17
 FOOT_BOTTOM = WELL_SPACE / 2
 
-# vss straps on metal 3 midway between a column's rbl and the next column's wz, on every fourth
-# column and as the shield between the data columns and the replica column
+# vss straps and the rrbl shield, midway between column lines
 STRAP_X = 1.55
 STRAP_EVERY = 4
 SHIELD_X = 1.45
@@ -183,13 +182,13 @@ class Plan:
     """Every place in the cell, from the device sizes."""
 
     def __init__(self):
-        # foot, channel along x: drain (vss), gate (q), source (a0), then the butted n-tap
+        # foot along the row, then its butted n-tap
         self.foot_diff_x0 = FOOT_LEFT + WELL_AROUND_DIFF
         self.foot_gate_x0 = self.foot_diff_x0 + CONTACTED_END
         self.foot_gate_x1 = self.foot_gate_x0 + length("mf")
         self.foot_source_x = self.foot_gate_x1 + CONTACT_TO_GATE + CONTACT / 2
         self.foot_diff_x1 = max(self.foot_source_x + CONTACT / 2 + DIFF_AROUND_CONTACT, self.foot_gate_x1 + TAP_TO_PFET_GATE)
-        # a butted tap is at least 0.29 long, its contact 0.06 from the butting edge
+        # butted tap at least 0.29 long, its contact 0.06 from the edge
         self.foot_tap_x = max(self.foot_source_x + 2 * CONTACT, self.foot_diff_x1 + 0.06 + CONTACT / 2)
         self.foot_tap_x1 = max(self.foot_tap_x + CONTACT / 2 + DIFF_AROUND_CONTACT, self.foot_diff_x1 + 0.29)
         self.foot_right = self.foot_tap_x1 + WELL_AROUND_DIFF
@@ -200,7 +199,7 @@ class Plan:
         self.foot_drain_x = self.foot_diff_x0 + DIFF_AROUND_CONTACT + CONTACT / 2
         self.foot_gate_contact_y = self.foot_diff_y1 + PDIFF_PAD_OFFSET
 
-        # strip a: vss, mr0 (wwl), a0, ma0 (wz), q
+        # strip a, mr0 then ma0
         self.a_x0 = self.foot_right + NDIFF_TO_WELL
         self.a_x1 = self.a_x0 + max(width("mr0"), width("ma0"))
         self.mr0_y0 = FIRST_GATE
@@ -211,7 +210,7 @@ class Plan:
         self.q_y = self.ma0_y1 + CONTACT_TO_GATE + CONTACT / 2
         self.a_top = self.q_y + CONTACT / 2 + DIFF_AROUND_CONTACT
 
-        # strip b: vss, mr1 (wwl), a1 without a contact, ma1 (wo), qb; ma1 is on the right edge
+        # strip b, mr1 then ma1 on its right edge
         self.b_x0 = self.a_x1 + DIFF_SPACE
         self.b_x1 = self.b_x0 + max(width("mr1"), width("ma1"))
         self.mr1_y0 = FIRST_GATE
@@ -222,8 +221,7 @@ class Plan:
         self.qb_y = self.ma1_y1 + CONTACT_TO_GATE + CONTACT / 2
         self.b_top = self.qb_y + CONTACT / 2 + DIFF_AROUND_CONTACT
 
-        # strip c, the read port: rbl (shared with the mirrored row), mra (rwl), x, mrd (qb), vss
-        # rwl is contacted left of it, beyond the end of the wwl gate, and qb right of it
+        # read port, mra then mrd, rwl contacted left and qb right
         self.rwl_contact_x = self.b_x1 + ENDCAP + POLY_SPACE + PAD_X
         self.c_x0 = self.rwl_contact_x + CONTACT / 2 + POLY_CONTACT_TO_DIFF
         self.c_x1 = self.c_x0 + max(width("mra"), width("mrd"))
@@ -236,19 +234,19 @@ class Plan:
         self.rwl_contact_y = POLY_SPACE / 2 + PAD_Y
         self.qb_contact_x = self.c_x1 + POLY_PAD_OFFSET
 
-        # pitch: the next column's foot keeps its spacing from the read port and its contact
+        # pitch, set by the next column's foot
         self.width = max(self.c_x1 + NDIFF_TO_WELL - FOOT_LEFT,
                          self.qb_contact_x + PDIFF_PAD_OFFSET - self.foot_diff_x0,
                          self.qb_contact_x + CONTACT + LI_SPACE - self.foot_drain_x)
 
-        # storage pair in the vdd well, which keeps the well spacing from the foot's
+        # storage pair, a well spacing above the foot
         self.vdd_well_y0 = self.foot_top + WELL_SPACE
         pair = CONTACT / 2 + CONTACT_TO_GATE + max(length("mp0"), length("mp1")) + CONTACTED_END
         self.height = self.vdd_well_y0 + WELL_AROUND_DIFF + pair
         self.mp_gate_y0 = self.height - CONTACT / 2 - CONTACT_TO_GATE
         self.mp_drain_y = self.mp_gate_y0 - max(length("mp0"), length("mp1")) - CONTACT_TO_GATE - CONTACT / 2
 
-        # column lines spread over the cell; rwl just above their contacts, wwl far from rwl
+        # rwl and wwl are kept far apart, because 0.55 um apart they coupled 10.6 fF
         self.wz_contact_x = self.a_x1 + POLY_PAD_OFFSET
         self.wo_contact_x = self.b_x1 + POLY_PAD_OFFSET
         self.wz_x = self.wz_contact_x
@@ -273,21 +271,21 @@ def read_port(d, p, c_x0):
     d.box("poly", c_x0 - ENDCAP, p.mra_y0, c_x1 + ENDCAP, p.mra_y1)
     d.box("poly", c_x0 - ENDCAP, p.mrd_y0, c_x1 + ENDCAP, p.mrd_y1)
 
-    # rbl: the shared contact, taken up in li to its column line
+    # rbl, shared with the mirrored row
     d.licon(centre, 0)
     rbl_x = p.rbl_x + shift
     d.li_line(centre, 0, rbl_x, VIA_ABOVE_RAIL)
     d.mcon(rbl_x, VIA_ABOVE_RAIL)
     d.column_stack(rbl_x, VIA_ABOVE_RAIL, p.height)
 
-    # vss on top of the strip, down to the rail in metal 1 over its left side
+    # top vss contact down to the rail
     d.licon(centre, p.c_vss_y)
     vss_x = c_x0 + 0.17
     d.box("li", vss_x - 0.085, p.c_vss_y - 0.085, centre + 0.165, p.c_vss_y + 0.085)
     d.mcon(vss_x, p.c_vss_y, li=False)
     d.box("met1", vss_x - 0.145, 0, vss_x + 0.145, p.c_vss_y)
 
-    # rwl, contacted left beyond the end of the wwl gate
+    # rwl contact
     rwl_x = p.rwl_contact_x + shift
     d.box("poly", rwl_x, p.mra_y0, c_x0, p.mra_y1)
     d.poly_contact(rwl_x, p.rwl_contact_y)
@@ -297,7 +295,7 @@ def read_port(d, p, c_x0):
     d.box("met1", rwl_x - 0.07, ABOVE_RAIL, rwl_x + 0.07, p.rwl_y)
     d.via(rwl_x, p.rwl_y)
 
-    # qb, contacted right
+    # qb contact
     qb_x = p.qb_contact_x + shift
     qb_y = (p.mrd_y0 + p.mrd_y1) / 2
     d.box("poly", c_x1, p.mrd_y0, qb_x, p.mrd_y1)
@@ -315,10 +313,10 @@ def draw_cell(layout):
     # substrate tap under the foot
     d.ptap(p.foot_gate_x1 + 0.1)
 
-    # low threshold over the foot, strip a and strip b, clear of the read port and the pair
+    # low-threshold implant
     d.box("lvtn", p.foot_gate_x0 - 0.18, -0.2, p.b_x1 + 0.18, max(p.ma0_y1, p.ma1_y1) + 0.18)
 
-    # foot in its own n-well, tied to a0 by a butted tap
+    # foot in its own well
     d.box("nwell", FOOT_LEFT, FOOT_BOTTOM, p.foot_right, p.foot_top)
     d.box("diff", p.foot_diff_x0, p.foot_diff_y0, p.foot_diff_x1, p.foot_diff_y1)
     d.box("psdm", p.foot_diff_x0 - 0.125, p.foot_diff_y0 - 0.125, p.foot_diff_x1, p.foot_diff_y1 + 0.125)
@@ -355,7 +353,7 @@ def draw_cell(layout):
     qb_top_x = (ma1_x0 + p.b_x1) / 2
     d.licon(qb_top_x, p.qb_y)
 
-    # wwl gates of mr0 and mr1 as one bar, contacted left of strip a
+    # wwl bar over mr0 and mr1
     wwl_contact_x = p.a_x0 - POLY_PAD_OFFSET
     wwl_contact_y = ABOVE_RAIL
     d.box("poly", wwl_contact_x, p.mr0_y0, p.a_x1 + 0.01, p.mr0_y1)
@@ -365,14 +363,14 @@ def draw_cell(layout):
     d.box("met1", wwl_contact_x - 0.07, wwl_contact_y, wwl_contact_x + 0.07, p.wwl_y)
     d.via(wwl_contact_x, p.wwl_y)
 
-    # wz gate of ma0, contacted right of strip a
+    # wz gate
     wz_y = p.wz_y
     d.box("poly", p.a_x0 - ENDCAP, p.ma0_y0, p.wz_contact_x, p.ma0_y1)
     d.poly_contact(p.wz_contact_x, wz_y)
     d.mcon(p.wz_contact_x, wz_y)
     d.column_stack(p.wz_x, wz_y, p.height)
 
-    # wo gate of ma1, contacted right of strip b and taken back over it to the column line
+    # wo gate
     wo_y = p.wo_y
     d.box("poly", ma1_x0 - ENDCAP, p.ma1_y0, p.wo_contact_x, p.ma1_y1)
     d.poly_contact(p.wo_contact_x, wo_y)
@@ -382,22 +380,22 @@ def draw_cell(layout):
 
     qb_x, qb_y = read_port(d, p, p.c_x0)
 
-    # a0: foot source, its well tap and strip a
+    # a0
     d.box("li", p.foot_source_x - 0.165, p.foot_y - 0.085, a_centre + 0.165, p.foot_y + 0.085)
     d.box("li", a_centre - 0.165, p.a0_y - 0.085, a_centre + 0.165, p.foot_y + 0.085)
 
-    # q: foot gate, strip a, mp0 drain, and mp1 gate through metal 1
+    # q
     d.box("li", foot_gate_x - 0.165, min(p.q_y, p.foot_gate_contact_y) - 0.085, a_centre + 0.165,
           max(p.q_y, p.foot_gate_contact_y) + 0.085)
     d.box("li", a_centre - 0.085, p.q_y, a_centre + 0.085, p.mp_drain_y)
 
-    # qb: strip b, mrd gate, mp1 drain, and mp0 gate
+    # qb
     qb_turn = snap((p.b_top + p.mp_drain_y) / 2)
     d.li_line(qb_x, qb_y, qb_x, qb_turn)
     d.box("li", qb_top_x - 0.085, qb_turn - 0.085, qb_x + 0.085, qb_turn + 0.085)
     d.box("li", qb_top_x - 0.085, p.qb_y, qb_top_x + 0.085, p.mp_drain_y)
 
-    # storage pair in the shared vdd well, mp0 over strip a and mp1 over strip b
+    # storage pair
     h = p.height
     d.box("nwell", 0, p.vdd_well_y0, w, 2 * h - p.vdd_well_y0)
     mp_x = {"mp0": a_centre, "mp1": qb_top_x}
@@ -415,14 +413,14 @@ def draw_cell(layout):
     d.licon(tap_x, h)
     d.mcon(tap_x, h)
 
-    # mp0 gate (qb) contacted right of mp0, through li from mp1's drain
+    # mp0 gate from qb in li
     gate_y = p.mp_gate_y0 - max(length("mp0"), length("mp1")) / 2
     mp0_contact_x = a_centre + width("mp0") / 2 + PDIFF_PAD_OFFSET
     d.box("poly", a_centre - width("mp0") / 2 - ENDCAP, p.mp_gate_y0 - length("mp0"), mp0_contact_x, p.mp_gate_y0)
     d.poly_contact(mp0_contact_x, gate_y)
     d.li_line(qb_top_x, p.mp_drain_y, mp0_contact_x, gate_y)
 
-    # mp1 gate (q) contacted right of mp1, through a metal-1 jumper from mp0's drain
+    # mp1 gate from q in metal 1
     mp1_contact_x = qb_top_x + width("mp1") / 2 + PDIFF_PAD_OFFSET
     d.box("poly", qb_top_x - width("mp1") / 2 - ENDCAP, p.mp_gate_y0 - length("mp1"), mp1_contact_x, p.mp_gate_y0)
     d.poly_contact(mp1_contact_x, gate_y)
@@ -458,7 +456,7 @@ def draw_replica(layout):
     d.box("met2", 0, p.rwl_y - ROW_LINE, w, p.rwl_y + ROW_LINE)
     qb_x, qb_y = read_port(d, p, p.c_x0 + replica_shift())
 
-    # the driver's gate on vdd stands for the high qb of a stored 0
+    # mrd gate on vdd, a stored 0
     d.box("li", qb_x - 0.085, qb_y, qb_x + 0.085, h + 0.085)
     d.mcon(qb_x, h, li=False)
     d.ptap(0.2)
@@ -484,7 +482,7 @@ def draw_array(layout, cell, replica, ports, rows=16, columns=16):
     h = p.height
     first = columns * p.width + SHIELD_GAP
     for row in range(rows):
-        # odd rows are mirrored, so rows pair on the vdd edge and on the vss edge
+        # odd rows mirrored
         turn = db.DTrans(db.DTrans.M0, db.DVector(0, (row + 1) * h)) if row % 2 else db.DTrans(0, row * h)
         for column in range(columns):
             top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(column * p.width, 0) * turn))
@@ -501,8 +499,7 @@ def draw_array(layout, cell, replica, ports, rows=16, columns=16):
         y = (row + 1) * h - p.rwl_y if row % 2 else row * h + p.rwl_y
         d.box("met2", columns * p.width, y - ROW_LINE, first, y + ROW_LINE)
 
-    # vss straps: left of column 0, over every fourth column, and the shield between the data
-    # columns and the replica column
+    # vss straps and the shield
     straps = [-0.75] + [column * p.width + STRAP_X for column in range(STRAP_EVERY, columns, STRAP_EVERY)]
     straps.append(columns * p.width + SHIELD_X)
     for x in straps:
@@ -511,7 +508,7 @@ def draw_array(layout, cell, replica, ports, rows=16, columns=16):
     for edge in range(0, rows + 1, 2):
         d.box("met1", -1.0, edge * h - VSS_RAIL, 0, edge * h + VSS_RAIL)
 
-    # vdd rails meet a strap right of the replica column
+    # vdd strap
     for edge in range(1, rows, 2):
         y = edge * h
         d.box("met1", right, y - VDD_RAIL, right + 1.0, y + VDD_RAIL)
@@ -519,7 +516,7 @@ def draw_array(layout, cell, replica, ports, rows=16, columns=16):
         d.via2(right + 0.75, y)
     d.box("met3", right + 0.55, h - 0.185, right + 0.95, (rows - 1) * h + 0.185)
 
-    # the replica read bitlines join below the array
+    # replica bitlines joined below
     ends = [first + port * replica_width() + p.rbl_x + replica_shift() for port in range(ports)]
     for x in ends:
         d.box("met3", x - 0.15, -1.2, x + 0.15, 0)
