@@ -33,10 +33,10 @@ xcol rbl pc_b idle_low idle_low sen dout wz wo vdd 0 column_io
 xload dout 0 0 vdd vdd load sky130_fd_sc_hd__buf_2
 
 * the other 15 read selects on the row line, and the wires as extracted from the drawn array
-cwl rwl0 0 50f
-cwz wz 0 14f
-cwo wo 0 14f
-crbl rbl 0 13.5f
+cwl rwl0 0 40f
+cwz wz 0 16.7f
+cwo wo 0 17.6f
+crbl rbl 0 12.8f
 
 * sense inverter copy for the trip sweep
 vtrip trip_in 0 0

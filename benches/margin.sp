@@ -64,29 +64,29 @@ cload3 dout3 0 5f
 
 * columns with cells, and the replica read column
 .include $ROOT/benches/margin/columns.spice
-crrbl rrbl 0 20.8f
+crrbl rrbl 0 20.4f
 
 * the other columns as loads, and the wires of the array and macro
-crwl rwl 0 49.3f
-cwwl wwl 0 145.3f
-cwz0 wz0 0 14.0f
-cwo0 wo0 0 14.0f
-crbl0 rbl0 0 13.5f
-crbl0_rwl rbl0 rwl 0.5f
-cwz1 wz1 0 14.0f
-cwo1 wo1 0 14.0f
-crbl1 rbl1 0 13.5f
-crbl1_rwl rbl1 rwl 0.5f
-cwz2 wz2 0 14.0f
-cwo2 wo2 0 14.0f
-crbl2 rbl2 0 13.5f
-crbl2_rwl rbl2 rwl 0.5f
-cwz3 wz3 0 14.0f
-cwo3 wo3 0 14.0f
-crbl3 rbl3 0 13.5f
-crbl3_rwl rbl3 rwl 0.5f
+crwl rwl 0 41.5f
+cwwl wwl 0 145.2f
+cwz0 wz0 0 16.7f
+cwo0 wo0 0 17.6f
+crbl0 rbl0 0 12.8f
+crbl0_rwl rbl0 rwl 0.105f
+cwz1 wz1 0 16.7f
+cwo1 wo1 0 17.6f
+crbl1 rbl1 0 12.8f
+crbl1_rwl rbl1 rwl 0.105f
+cwz2 wz2 0 16.7f
+cwo2 wo2 0 17.6f
+crbl2 rbl2 0 12.8f
+crbl2_rwl rbl2 rwl 0.105f
+cwz3 wz3 0 16.7f
+cwo3 wo3 0 17.6f
+crbl3 rbl3 0 12.8f
+crbl3_rwl rbl3 rwl 0.105f
 * column 1 is drawn next to the replica column
-crbl1_rrbl rbl1 rrbl 2.58f
+crbl1_rrbl rbl1 rrbl 0.077f
 cwpulse wpulse 0 58.0f
 csen sen 0 55.6f
 cpc_b pc_b 0 42.4f

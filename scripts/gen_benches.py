@@ -236,13 +236,13 @@ MARGIN_RAMP_START_NS = 5.0
 MARGIN_COLUMNS = ((0, 1), (1, 0), (0, 0), (1, 1))
 
 # wiring of each line in the drawn array, from its extraction (signoff extract), in fF
-ROW_WIRE_FF = {"rwl": 30.1, "wwl": 30.1}
-COLUMN_WIRE_FF = {"wz": 14.0, "wo": 14.0, "rbl": 13.5}
-REPLICA_WIRE_FF = 20.8
+ROW_WIRE_FF = {"rwl": 22.3, "wwl": 30.0}
+COLUMN_WIRE_FF = {"wz": 16.7, "wo": 17.6, "rbl": 12.8}
+REPLICA_WIRE_FF = 20.4
 # coupling of the data column next to the replica column to the replica bitline, and of every
-# read bitline to its row's rwl, which both switch in a read
-REPLICA_COUPLING_FF = 2.58
-RWL_COUPLING_FF = 0.5
+# read bitline to the read row's rwl, which both switch in a read
+REPLICA_COUPLING_FF = 0.077
+RWL_COUPLING_FF = 0.105
 # the margin column drawn next to the replica column: the stored 1 over 0s, whose droop is worst
 NEXT_TO_REPLICA = 1
 
