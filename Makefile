@@ -10,7 +10,7 @@ GENERATED := spice/sram_array.spice benches/macro.sp benches/standby.sp benches/
 	benches/retention.sp benches/energy.sp benches/power_up.sp benches/write_mismatch.sp \
 	$(BENCH_INCLUDES)
 
-.PHONY: all generate layout macro signoff check clean floating-lows crossings model-timing plots
+.PHONY: all generate layout extract macro signoff check clean floating-lows crossings model-timing plots
 
 all: macro
 
@@ -27,8 +27,16 @@ benches/macro.sp benches/standby.sp benches/margin.sp benches/retention.sp bench
 
 layout: build/sram_array.gds
 
-build/sram_array.gds: layout/sram_array.py scripts/gen_array.py
+build/sram_array.gds: layout/sram_array.py scripts/gen_array.py spice/sram_cell.spice
 	$(PYTHON) layout/sram_array.py -o $@
+
+# the extracted array with each foot well's junction, which Magic does not extract, for the
+# macro's benches
+extract: build/sram_array_wells.spice
+
+build/sram_array_wells.spice: build/sram_array.gds scripts/well_junctions.py spice/sram_cell.spice
+	signoff extract signoff/sram_array.toml sram_array
+	$(PYTHON) scripts/well_junctions.py build/extracted/sram_array.spice -o $@
 
 # the energy bench copies the macro's netlist with its supply split by block
 benches/energy.sp benches/power_up.sp benches/energy/split_macro.spice benches/energy/stored_words.spice &: \
@@ -41,10 +49,10 @@ benches/write_mismatch.sp benches/write_mismatch/columns.spice benches/write_mis
 	$(PYTHON) scripts/gen_write_mismatch.py -o benches/write_mismatch.sp
 
 # the whole macro writes and reads its pattern at the typical corner, on the extracted array
-macro: generate layout
+macro: generate extract
 	signoff sim $(CONFIG) macro --corner tt
 
-signoff: generate layout
+signoff: generate extract
 	signoff run $(CONFIG)
 
 $(VENV)/bin/pytest:
@@ -75,7 +83,7 @@ crossings:
 TIMING_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 model-timing: $(addprefix model-timing-,$(TIMING_CORNERS))
 
-model-timing-%: generate layout
+model-timing-%: generate extract
 	mkdir -p build/model model/timing/$*
 	signoff sim $(CONFIG) model --corner $* --out build/model/$* > build/model/$*.log 2>&1 || { cat build/model/$*.log; exit 1; }
 	cp build/model/$*/spec/model/$*/timing/$*/sram16x16_timing.svh model/timing/$*/
