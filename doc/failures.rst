@@ -649,3 +649,63 @@ reads together (24). A bit that the first read moved wrongly could then make up 
 the second read failed to move, and the read still counted as good. Its known-answer test found
 this on a synthetic waveform. The check now compares every dout with its expected level at the
 end of each read and times only the bits that the read must move, so either fault fails the run.
+
+Write on row lines, and the change to column write lines
+--------------------------------------------------------
+
+The second revision's write stayed at 2.95 ns at ss_cold on the extracted array after nine
+recorded attempts, against 1.5 ns. With wz and wo on the rows a word needs two cell flips in
+sequence, 0.90 ns for a 1 over a fresh 0 and 0.68 ns for a 0 over a fresh 1 at ss_cold with
+ideal drives, so no tuning of the drivers or the sequencer could meet the limit. The array was
+reorganised: wz and wo became column lines driven from the data, so every bit of a word flips
+in one step, and each storage node got an access node of its own (a0, a1), because with one
+shared node every write pumped the low nodes of the unselected cells of its column up to about
+1 V. Reads and writes got separate wordlines. The first cut of the whole macro on the
+schematic array wrote in 0.51 ns at tt and 0.80 ns at ss_cold (``macro``, schematic, no wire
+loads).
+
+Write replica at power-up
+-------------------------
+
+In the power_up bench (schematic array, tt), the first read after the first write returned
+every bit 0. The write replica cell powered up holding 1, so the write pulse ended as soon as
+it began and the word was never written, while the replica was then cleared and the next write
+would have been right. The sequencer now arms the replica's detector only once it has seen the
+replica at 0 in the same write, and a write that finds the replica at 1 first writes it 0.
+
+Margin bench time with a setup search in sequence
+-------------------------------------------------
+
+The capture instant of the margins was first found by a bisection of eight steps on one probe
+column, each step a window of its own after the read. A margin run then took 59 s against 17 s
+(tt, schematic, a loaded machine), because every window is simulated with the whole slice of
+the macro. The search now uses eight probe columns side by side in two windows, the first
+during the trip ramp of the real columns, and takes 29 s on the same machine.
+
+Probe bitline lag
+-----------------
+
+The first probe columns drove their bitlines from their sources through 1 kohm into 20 fF, so
+each bitline lagged its source by about 20 ps and every trial offset was 20 ps shorter than
+set. The known-answer test of the search would have absorbed that into its tolerance. The
+resistor is now 100 ohm, a lag of 2 ps.
+
+First drawing of the nine-device cell
+-------------------------------------
+
+Magic refused butted taps that KLayout's deck passed: a butted n-tap must keep 0.3 um from a
+pfet gate and a poly contact 0.235 um from p-diffusion, and a tap contact placed diagonally
+broke the tap's length (0.29 um) and overlap (0.12 um). The taps now sit in line with those
+spacings. The npc of the rwl contacts of two mirrored rows came 0.11 um apart across the vss
+edge, and now reaches the edge and merges. An li coordinate taken as an average fell off the
+5 nm grid, and such values are now snapped.
+
+Well junction and LVS
+---------------------
+
+With the foot well's junction (the kit's diode from p-substrate to n-well) in the netlist that
+LVS matches, LVS failed, because Magic has no device for a well's junction, and the
+extraction lost its inner net names, so the macro's benches could not reach the storage nodes.
+LVS now matches the drawing against the cell's netlist less that one line, written by the
+layout script, and the macro's benches simulate the extraction with one junction a cell added
+by ``scripts/well_junctions.py`` (``make extract``).
