@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Write errors, write time, qb at the start of step 2 and the handshake margins of the
-write_mismatch bench, from the waveforms that its deck wrote with wrdata."""
+"""Write errors, write time, the fresh lows at wordline rise and the release and wordline fall
+margins of the write_mismatch bench, from the waveforms that its deck wrote with wrdata."""
 
 import argparse
 import math
@@ -10,187 +10,150 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import gen_benches as gb  # noqa: E402
-from check_pattern import WaveError, column, nanoseconds, read_waves, supply  # noqa: E402
-from gen_write_mismatch import COLUMNS, REST, SEQUENCE, STOP_NS, WORD  # noqa: E402
+from check_pattern import Window, WaveError, column, nanoseconds, read_waves, supply  # noqa: E402
+from gen_write_mismatch import COLUMNS, REST, SEQUENCE, START, STOP_NS, WORD  # noqa: E402
 
-# vectors are lists of floats and every test counts as 0 or 1, as in ngspice's vector
-# arithmetic, so that each figure rounds exactly as it did when the deck's own control lines
-# computed it
+REPLICA = "xctl.xrep.q"
+
+# an event that is not found stands at these times, so every figure made from it fails
+NEVER = 1.0
+SETTLED = 0.0
 
 
 def storage(r, c, node):
     return f"xr{r}c{c}.{node}"
 
 
-def between(time, start, stop):
-    return [float(start < t < stop) for t in time]
+def crossing(time, values, level, rising, window, last=False):
+    """The first (or last) time in the window at which the values cross the level in the given
+    direction, interpolated between the two points around it; NEVER if they do not."""
+    points = range(max(window.first, 1), window.last)
+    for i in reversed(points) if last else points:
+        before, after = values[i - 1], values[i]
+        if (before < level <= after) if rising else (before > level >= after):
+            return time[i - 1] + (time[i] - time[i - 1]) * (level - before) / (after - before)
+    return NEVER
 
 
-def after(time, instant, window=None):
-    window = window or [1.0] * len(time)
-    return [w * (t > instant) for t, w in zip(time, window)]
+def into_band(time, values, level, above, window):
+    """The time at which the node last enters its band (above or below the level) in the
+    window; SETTLED if it never leaves it, NEVER if it ends outside it."""
+    inside = [(v > level) if above else (v < level) for v in values[window.first:window.last]]
+    if all(inside):
+        return SETTLED
+    if not inside[-1]:
+        return NEVER
+    return crossing(time, values, level, above, window, last=True)
 
 
 def value_at(time, values, instant):
-    """The value at a time point, which is exactly one of the saved ones, or 0 if none is."""
-    picked = [v * (t == instant) for t, v in zip(time, values)]
-    return max(picked) + min(picked)
+    """The value at an instant, interpolated between the points around it."""
+    for i in range(1, len(time)):
+        if time[i] >= instant:
+            return values[i - 1] + (values[i] - values[i - 1]) * (instant - time[i - 1]) / (time[i] - time[i - 1])
+    return values[-1]
 
 
-def interpolated(time, values, level, t_a, t_b, found):
-    v_a = value_at(time, values, t_a)
-    v_b = value_at(time, values, t_b)
-    step = v_b - v_a
-    step = step + 1e-30 * (step == 0)
-    return (t_a + (t_b - t_a) * (level - v_a) / step) * found + (1 - found)
-
-
-def first_crossing(time, values, level, above, window):
-    """The first point inside the window on the far side of the level, interpolated back to
-    the point before it; 1 s if there is none."""
-    marks = [float(v > level if above else v < level) * w for v, w in zip(values, window)]
-    t_b = min(t * m + (1 - m) for t, m in zip(time, marks))
-    t_a = max(t * (t < t_b) for t in time)
-    return interpolated(time, values, level, t_a, t_b, float(t_b < 1))
-
-
-def last_crossing(time, values, level, above, window, settled=1.0):
-    """The last point inside the window on the near side of the level, interpolated on to the
-    point after it; 1 s if nothing follows it, settled if the node was never on the near side."""
-    marks = [(1 - float(v > level if above else v < level)) * w for v, w in zip(values, window)]
-    t_a = max(t * m for t, m in zip(time, marks))
-    t_b = min(t * (t > t_a) + (t <= t_a) for t in time)
-    found = float(t_a > 0) * float(t_b < 1)
-    crossing = interpolated(time, values, level, t_a, t_b, found)
-    return crossing + (settled - crossing) * (t_a == 0)
-
-
-def later(kept, candidate):
-    return kept + (candidate - kept) * (candidate > kept)
-
-
-def earlier(kept, candidate):
-    return kept + (candidate - kept) * (candidate < kept)
-
-
-def lowest_in_tail(values, tail, offset=None):
-    """Lowest value in the tail, with every point outside it raised by 10 V."""
-    offset = offset or [0.0] * len(values)
-    return min(v - o + 10 * (1 - w) for v, o, w in zip(values, offset, tail))
+def tail_lost(high, low, window):
+    """1 if the stored value is lost in the window, or the window holds no time point."""
+    if not window:
+        return 1
+    return int(min(h - lo for h, lo in zip(high[window.first:window.last], low[window.first:window.last])) <= 0)
 
 
 def figures(waves, vdd, cell=storage):
-    """(name, value) in print order; the three parts of a write come once
-    for each write."""
+    """(name, value) in print order, and the events that were not found."""
     time = column(waves, "time")
 
     def node(name):
         return column(waves, name)
 
-    # half supply to six digits, as ngspice's $& substitution gave it to those control lines
-    half = float(f"{vdd / 2:g}")
-    low = 0.1 * vdd
-    high = 0.9 * vdd
-    out = []
-    write_errors = 0
-    write = 0.0
-    writes_timed = 0
-    qb_step2 = -1.0
-    qb_seen = 0
-    margin = {"wo": 1.0, "wz": 1.0, "release": 1.0}
-    margins_seen = 0
-    writes = 0
+    half = vdd / 2
+    low, high = 0.1 * vdd, 0.9 * vdd
+    errors = 0
+    write_ns = []
+    release = []
+    wwl_lag = []
+    fresh = []
+    replica = []
+    missing = []
+    old = list(START)
 
     for k, (kind, word, data) in enumerate(SEQUENCE):
-        if kind == "idle":
-            continue
-        t0 = gb.edge_ns(k) - 1.0
-        t1 = gb.edge_ns(k + 1) - 1.0 if k + 1 < len(SEQUENCE) else STOP_NS
-        win = between(time, nanoseconds(t0), nanoseconds(t1))
-        tail = between(time, nanoseconds(t1 - 0.4), nanoseconds(t1))
-        write_errors += max(tail) < 1
+        start = nanoseconds(gb.edge_ns(k) - 1.0)
+        stop = nanoseconds(gb.edge_ns(k + 1) - 1.0 if k + 1 < len(SEQUENCE) else STOP_NS)
+        window = Window(time, start, stop)
+        tail = Window(time, nanoseconds(stop * 1e9 - 0.4), stop)
 
         if kind == "read":
             for c in range(COLUMNS):
                 dout = node(f"dout{c}")
-                if data[c]:
-                    write_errors += lowest_in_tail(dout, tail) < high
+                if not tail:
+                    errors += 1
+                elif data[c]:
+                    errors += min(dout[tail.first:tail.last]) < high
                 else:
-                    write_errors += max(v * w for v, w in zip(dout, tail)) > low
+                    errors += max(dout[tail.first:tail.last]) > low
             continue
 
-        # stored word at the end of the cycle; a low left outside its band is a slow write,
-        # which write_ns reports, and only a node on the wrong side is an error
-        writes += 1
+        # the word at the end of the cycle
         for c in range(COLUMNS):
             q, qb = node(cell(word, c, "q")), node(cell(word, c, "qb"))
-            high_node, low_node = (q, qb) if data[c] else (qb, q)
-            write_errors += lowest_in_tail(high_node, tail, low_node) < half
+            errors += tail_lost(q, qb, tail) if data[c] else tail_lost(qb, q, tail)
 
-        # wl rise to the last storage node in its band
-        t_wl = first_crossing(time, node("wl"), half, True, win)
-        t_last = t_wl
-        cells = [(cell(word, c, "q"), data[c]) for c in range(COLUMNS)]
-        cells += [(cell(word, c, "qb"), 1 - data[c]) for c in range(COLUMNS)]
-        for name, target in cells:
-            t_bit = last_crossing(time, node(name), high if target else low, bool(target), win, settled=0.0)
-            t_last = later(t_last, t_bit)
-        timed = float(t_wl < 1)
-        writes_timed += timed
-        write = write + (t_last - t_wl - write) * timed * ((t_last - t_wl) > write)
-
-        # qb of the columns writing 1 at the first time point after wz passes half
-        t_wz = first_crossing(time, node("wz"), half, True, win)
-        t_at = min(t * (t >= t_wz) + (t < t_wz) for t in time)
+        # wwl at half supply to the last storage node in its band
+        t_wwl = crossing(time, node("wwl"), half, True, window)
+        if t_wwl == NEVER:
+            missing.append(f"wwl rise in write {len(write_ns) + 1}")
+        t_last = t_wwl
         for c in range(COLUMNS):
-            if data[c]:
-                qb_step2 = later(qb_step2, value_at(time, node(cell(word, c, "qb")), t_at))
-        qb_seen += t_wz < 1
+            for name, target in ((cell(word, c, "q"), data[c]), (cell(word, c, "qb"), 1 - data[c])):
+                entered = into_band(time, node(name), high if target else low, bool(target), window)
+                t_last = max(t_last, entered)
+        write_ns.append((t_last - t_wwl) * 1e9 if max(t_wwl, t_last) < NEVER else 1e3)
 
-        # handshakes at 10% and 90% of vdd; wr_step is taken after wl rises, because at ss_cold
-        # it is still rising from the last write as the window opens
-        t_swap = first_crossing(time, node("wr_step"), half, False, after(time, t_wl, win))
-        after_swap = after(time, t_swap, win)
-        t_wo_low = last_crossing(time, node("wo"), low, False, win)
-        t_wz_up = first_crossing(time, node("wz"), low, True, win)
-        t_wz_low = last_crossing(time, node("wz"), low, False, win)
-        after_wz = after(time, t_wz_up, win)
-        t_rise, t_swung, t_park = 1.0, 0.0, 1.0
+        # lows at wwl rise: the replica's, and every real one that the last write left
+        replica.append(value_at(time, node(REPLICA), t_wwl) * 1e3 if t_wwl < NEVER else 1e4)
+        if k > 0:
+            for c in range(COLUMNS):
+                name = cell(word, c, "qb" if old[c] else "q")
+                fresh.append(value_at(time, node(name), t_wwl) * 1e3 if t_wwl < NEVER else -1e4)
+
+        # the last flipping cell's rising node at half supply, against the column lines' fall
+        # and the wwl fall
+        after_rise = Window(time, t_wwl, stop)
+        t_cross = SETTLED
+        t_line_first, t_line_last = NEVER, SETTLED
         for c in range(COLUMNS):
-            bl = node(f"bl{c}")
-            if data[c]:
-                t_rise = earlier(t_rise, first_crossing(time, bl, low, True, after_swap))
-                t_swung = later(t_swung, first_crossing(time, bl, high, True, after_swap))
-                t_park = earlier(t_park, first_crossing(time, bl, high, False, after_wz))
-            else:
-                t_swung = later(t_swung, first_crossing(time, bl, low, False, after_swap))
-        margins_seen += all(t < 1 for t in (t_swap, t_rise, t_swung, t_wz_up, t_park, t_wo_low, t_wz_low))
-        for name, gap in (("wo", t_rise - t_wo_low), ("wz", t_wz_up - t_swung), ("release", t_park - t_wz_low)):
-            margin[name] = earlier(margin[name], gap)
+            if data[c] != old[c]:
+                rising = cell(word, c, "q" if data[c] else "qb")
+                t_cross = max(t_cross, crossing(time, node(rising), half, True, after_rise, last=True))
+            line = node(f"{'wo' if data[c] else 'wz'}{c}")
+            t_fall = crossing(time, line, half, False, after_rise)
+            t_line_first = min(t_line_first, t_fall)
+            t_line_last = max(t_line_last, t_fall)
+        t_wwl_fall = crossing(time, node("wwl"), half, False, after_rise)
+        found = max(t_wwl, t_cross, t_line_last, t_wwl_fall) < NEVER and t_cross > SETTLED
+        if not found:
+            missing.append(f"a crossing or a line fall in write {len(write_ns)}")
+        release.append((t_line_first - t_cross) * 1e12 if found else -1e5)
+        wwl_lag.append((t_wwl_fall - t_line_last) * 1e12 if found else -1e5)
+        old = list(data)
 
-        # the three parts of this write
-        out.append(("step1_ns", (t_wo_low - t_wl) * 1e9))
-        out.append(("swap_ns", (t_wz_up - t_wo_low) * 1e9))
-        out.append(("step2_ns", (t_last - t_wz_up) * 1e9))
-
-    # rest of the columns still hold their words
-    tail = after(time, nanoseconds(STOP_NS - 0.4))
+    # the other rows of the columns still hold their words
+    tail = Window(time, nanoseconds(STOP_NS - 0.4), nanoseconds(STOP_NS))
     for c in range(COLUMNS):
         for r in range(gb.WORDS):
-            if r == WORD:
-                continue
-            q, qb = node(cell(r, c, "q")), node(cell(r, c, "qb"))
-            high_node, low_node = (q, qb) if REST[c] else (qb, q)
-            write_errors += lowest_in_tail(high_node, tail, low_node) < half
+            if r != WORD:
+                q, qb = node(cell(r, c, "q")), node(cell(r, c, "qb"))
+                errors += tail_lost(q, qb, tail) if REST[c] else tail_lost(qb, q, tail)
 
-    # every figure stays failed unless each write was timed and each event found
-    out.append(("write_errors", write_errors))
-    out.append(("write_ns", write * 1e9 + 1e3 * (writes_timed < writes)))
-    out.append(("qb_step2_mv", qb_step2 * 1e3 + 1e4 * (qb_seen < writes)))
-    for name in ("wo", "wz", "release"):
-        out.append((f"{name}_margin_ps", margin[name] * 1e12 - 1e5 * (margins_seen < writes)))
-    missing = [name for name, count in (("the wordline rise", writes_timed), ("the wz rise", qb_seen),
-                                        ("a handshake edge", margins_seen)) if count < writes]
+    out = [("write_errors", errors), ("write_ns", max(write_ns))]
+    out += [("fresh_low_mv", value) for value in fresh]
+    out += [("replica_low_mv", value) for value in replica]
+    out.append(("replica_lead_mv", replica[-1] - min(fresh)))
+    out.append(("release_ps", min(release)))
+    out.append(("wwl_lag_ps", min(wwl_lag)))
     return out, missing
 
 
@@ -207,7 +170,7 @@ def main(argv=None) -> int:
     for name, value in found:
         print(f"{name} = {value:.10e}" if isinstance(value, float) else f"{name} = {value}")
     if missing:
-        print(f"check_write_mismatch: no crossing found for {', '.join(missing)} in every write", file=sys.stderr)
+        print(f"check_write_mismatch: not found: {', '.join(missing)}", file=sys.stderr)
         return 1
     bad = [name for name, value in found if not math.isfinite(value)]
     if bad:

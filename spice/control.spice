@@ -170,22 +170,62 @@ xmp sense rbl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xmn sense rbl vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ctl_sense
 
+.subckt ctl_nand3_small a b c y vdd vss
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xna low a vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xnb mid b low vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xnc y c mid vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+.ends ctl_nand3_small
+
+* a cell of the write replica's column in another row, storing 1
+* q is tied to vdd, which leaves the lightest load on wz and the heaviest on wo, so the replica's
+* fresh 0 is never shallower and its 1 never faster than a real column's.
+.subckt ctl_write_load wz wo vdd vss
+xmp1 qb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+xma0 vdd wz a0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.27 as=0.14 pd=2.54 ps=1.28
+xma1 qb wo a1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1134 as=0.0588 pd=1.38 ps=0.7
+xmr0 a0 vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.14 as=0.145 pd=1.28 ps=1.29
+xmr1 a1 vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.14 as=0.145 pd=1.28 ps=1.29
+xmf vss vdd a0 a0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0588 as=0.0588 pd=0.7 ps=0.7
+xdwell vss a0 sky130_fd_pr__model__parasitic__diode_pd2nw area=1.87 perim=5.48
+xmrd vss qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.1218 pd=1.12 ps=1.13
+cqb qb vss 1.5f
+.ends ctl_write_load
+
 * write replica cell, a device copy of sram_cell written 1 over a fresh 0 in every write and then
 * 0 again, with copies of a row driver, a column driver and their lines
 * q is not a port of sram_cell, so these sizes must follow the cell's.
-.subckt ctl_write_replica wwl_en pulse clear written cleared vdd vss
+.subckt ctl_write_replica wwl_en pulse clear written cleared_b wo_low vdd vss
 xrow wwl_en wwl vdd vss ctl_row_driver
 xwo pulse vdd wo vdd vss ctl_column_driver
 xwz clear vdd wz vdd vss ctl_column_driver
 
-* the other 31 write selects of a row, 15 ma1 and 15 ma0 of a column, and the wires, from the
-* array extraction
-xwwl_gates vss wwl vss vss sky130_fd_pr__nfet_01v8_lvt w=31 l=0.5 ad=4.5 as=4.5 pd=33 ps=33
+* the other 30 write selects of a row, the other 15 cells of a column, and the wires
+xwwl_gates vss wwl vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=4.2 as=4.35 pd=38.4 ps=38.7
 cwwl wwl vss 30f
-xwo_gates vss wo vss vss sky130_fd_pr__nfet_01v8_lvt w=6.3 l=0.5 ad=0.9 as=0.9 pd=14 ps=14
+xload1 wz wo vdd vss ctl_write_load
+xload2 wz wo vdd vss ctl_write_load
+xload3 wz wo vdd vss ctl_write_load
+xload4 wz wo vdd vss ctl_write_load
+xload5 wz wo vdd vss ctl_write_load
+xload6 wz wo vdd vss ctl_write_load
+xload7 wz wo vdd vss ctl_write_load
+xload8 wz wo vdd vss ctl_write_load
+xload9 wz wo vdd vss ctl_write_load
+xload10 wz wo vdd vss ctl_write_load
+xload11 wz wo vdd vss ctl_write_load
+xload12 wz wo vdd vss ctl_write_load
+xload13 wz wo vdd vss ctl_write_load
+xload14 wz wo vdd vss ctl_write_load
+xload15 wz wo vdd vss ctl_write_load
 cwo wo vss 14f
-xwz_gates vss wz vss vss sky130_fd_pr__nfet_01v8_lvt w=15 l=0.5 ad=2.2 as=2.2 pd=32 ps=32
 cwz wz vss 14f
+
+* wo fallen, which starts the 0-write
+xwop wo_low wo vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwon wo_low wo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * the cell
 xmp0 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
@@ -201,13 +241,17 @@ xmrd vss qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.1218 pd
 cq q vss 1.5f
 cqb qb vss 1.5f
 
-* written once q is above about 0.65 vdd, cleared once it is below about 0.3 vdd
-* The high trip is for guard: the real cells of a slow write are still rising when the pulse ends.
+* written once q is above about 0.65 vdd; the high trip is for guard, because the real cells of
+* a slow write are still rising when the pulse ends
 xhp high_b q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhn high_b q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhi high_b written vdd vss ctl_inv
-xlp cleared q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xln cleared q vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* cleared once qb is back above mid-supply, which q being low lets mp1 do
+* qb carries this detector rather than q, because every gate on q slows the replica's 1 and
+* makes its fresh 0 shallower than a real cell's.
+xlp cleared_b qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xln cleared_b qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends ctl_write_replica
 
 .subckt control clk ce_q we_q rrbl pc_b rwl_en wwl_en wpulse sen vdd vss
@@ -270,23 +314,24 @@ xwlat1 set_write write_run write_run_b vdd vss ctl_nor2
 xwlat2 write_end write_run_b write_run vdd vss ctl_nor2
 
 * the replica is written with the word, then written 0 again while its wwl is still high
-xrep wwl_en wpulse clear_on written cleared vdd vss ctl_write_replica
+xrep wwl_en wpulse clear_on written cleared_b wo_low vdd vss ctl_write_replica
 
 * written and cleared flags, latched so that they hold while the replica changes again
 xwfl1 written done done_b vdd vss ctl_nor2
 xwfl2 write_run_b done_b done vdd vss ctl_nor2
-xcset done cleared cleared_seen_b vdd vss ctl_nand2
-xcsi cleared_seen_b cleared_seen vdd vss ctl_inv
+xcset done_b cleared_b cleared_seen vdd vss ctl_nor2
 xcfl1 cleared_seen back back_b vdd vss ctl_nor2
 xcfl2 write_run_b back_b back vdd vss ctl_nor2
 
-* wpulse and wwl_en rise together, so the column lines lead wwl at the cells by the row
-* driver's longer line; wpulse ends once the replica holds its 1
-xwp1 write_run done_b wpulse_b vdd vss ctl_nand2
+* wpulse and wwl_en rise together, and the column lines lead wwl at the cells because the row
+* line is the longer; wpulse ends once the replica holds its 1
+xwp1 write_run done_b wpulse_b vdd vss ctl_nand2_wide
 xwp2 wpulse_b wpulse vdd vss ctl_drive_wide
 
-* the replica's 0-write from done to back
-xclr1 done back_b clear_on_b vdd vss ctl_nand2
+* the replica's 0-write, from the fall of its own wo to back, as in a real 0 written over a 1
+* done rather than done_b, because done falls with back when the write ends and so blocks a
+* second pulse on the replica's wz.
+xclr1 done back_b wo_low clear_on_b vdd vss ctl_nand3_small
 xclr2 clear_on_b clear_on vdd vss ctl_inv
 
 * wwl falls after the replica's wz, and the write ends

@@ -1,5 +1,5 @@
 """The committed write_mismatch bench, and known-answer runs of its check,
-scripts/check_write_mismatch.py, on waveforms with planted handshakes and faults."""
+scripts/check_write_mismatch.py, on waveforms with planted writes and faults."""
 
 import re
 import subprocess
@@ -20,31 +20,45 @@ from synthetic import DAMAGES, garble, printed, simulate  # noqa: E402
 VDD = 1.8
 STEP_NS = 0.01
 
-# planted times after each write's clock edge, ns; every edge is a 0.1 ns ramp
-WL_UP = 2.0
-WO_UP, WO_DOWN = 1.9, 2.6
-SWAP = 2.8
-BL_SWAP = 2.9
-WZ_UP, WZ_DOWN = 3.1, 3.6
-PARK = 4.0
-FLIP_1, FLIP_0 = 2.2, 3.3
-QB_PULL = 3.4
+# planted times after each write's clock edge, ns; every edge but a storage node's rise is a
+# 0.1 ns ramp, so a line is at half supply 0.05 ns after it starts
+LINE_UP, WWL_UP = 1.0, 1.1
+FALL = 1.2
+RISE, RISE_NS = 1.15, 0.4
+LINE_DOWN, WWL_DOWN = 2.5, 3.5
+REPLICA_UP, REPLICA_DOWN = 1.3, 2.9
 
-# what the check must find in a clean run: wl at half, band edges at 10% and 90% of vdd
-T_WL = WL_UP + 0.05
-T_WO_LOW = WO_DOWN + 0.09
-T_WZ_UP = WZ_UP + 0.01
-# the qb of a 0 over a 1 reaches 90% of its 0.2 ns ramp last
-T_LAST = FLIP_0 + 0.18
-WRITE_NS = T_LAST - T_WL
-WO_MARGIN_PS = (BL_SWAP + 0.01 - T_WO_LOW) * 1e3
-WZ_MARGIN_PS = (T_WZ_UP - (BL_SWAP + 0.09)) * 1e3
-RELEASE_MARGIN_PS = (PARK + 0.01 - (WZ_DOWN + 0.09)) * 1e3
+# levels, V: a low left by a write, and the replica's after its 0-write
+FRESH = -0.3
+REPLICA_LOW = -0.2
+SETTLED = 0.0
 
-FIGURES = ["step1_ns", "swap_ns", "step2_ns"] * 2 + ["write_errors", "write_ns", "qb_step2_mv", "wo_margin_ps",
-                                                     "wz_margin_ps", "release_margin_ps"]
+T_WWL = WWL_UP + 0.05
+
+FIGURES = (["write_errors", "write_ns"] + ["fresh_low_mv"] * wm.COLUMNS + ["replica_low_mv"] * 2
+           + ["replica_lead_mv", "release_ps", "wwl_lag_ps"])
 WRITES = [data for kind, _, data in wm.SEQUENCE if kind == "write"]
 
+
+def rise_to(level, start_level, length=RISE_NS):
+    """Time from a rising node's start to the level on a straight ramp to vdd."""
+    return length * (level - start_level) / (VDD - start_level)
+
+
+def write_ns(k, length=RISE_NS):
+    start_level = SETTLED if k == 0 else FRESH
+    return RISE + rise_to(0.9 * VDD, start_level, length) - T_WWL
+
+
+def release_ps(k, length=RISE_NS):
+    start_level = SETTLED if k == 0 else FRESH
+    return (LINE_DOWN + 0.05 - RISE - rise_to(VDD / 2, start_level, length)) * 1e3
+
+
+WWL_LAG_PS = (WWL_DOWN - LINE_DOWN) * 1e3
+
+
+# the bench
 
 def test_bench_is_current(tmp_path):
     out = tmp_path / "write_mismatch.sp"
@@ -63,16 +77,28 @@ def deck_text():
 
 def test_bench_holds_full_columns_and_one_written_row():
     text = deck_text()
-    cells = re.findall(r"^xr(\d+)c(\d+) (\S+) (\S+) (\S+) bl(\d+) rbl(\d+) vdd 0 sram_cell$", text, re.M)
+    cells = re.findall(r"^xr(\d+)c(\d+) (\S+) (\S+) wz(\d+) wo(\d+) rbl(\d+) vdd 0 sram_cell$", text, re.M)
     assert len(cells) == gb.WORDS * wm.COLUMNS
-    for r, c, wl, wz, wo, bl, rbl in cells:
-        assert bl == rbl == c
-        assert (wl, wz, wo) == (("wl", "wz", "wo") if int(r) == wm.WORD else ("0", "0", "0"))
+    for r, c, rwl, wwl, wz, wo, rbl in cells:
+        assert wz == wo == rbl == c
+        assert (rwl, wwl) == (("rwl", "wwl") if int(r) == wm.WORD else ("0", "0"))
     replicas = re.findall(r"^xr(\d+)p\d+ (\S+) rrbl vdd 0 sram_replica$", text, re.M)
     assert len(replicas) == gb.WORDS * 2
-    assert all((line == "wl") == (int(r) == wm.WORD) for r, line in replicas)
+    assert all((line == "rwl") == (int(r) == wm.WORD) for r, line in replicas)
     assert not re.search(r"\bm\s*=", text, re.I)
-    assert "uic" in text
+    assert "uic" not in text
+
+
+def test_second_write_covers_every_kind_of_fresh_value():
+    kinds = {(old, new) for old, new in zip(wm.FIRST, wm.SECOND)}
+    assert kinds == {(0, 0), (1, 0), (0, 1), (1, 1)}
+    assert all(old != new for old, new in zip(wm.START, wm.FIRST))
+
+
+def test_every_hand_written_device_of_the_bench_has_junctions():
+    for line in deck_text().splitlines():
+        if re.match(r"^x\S+ .* sky130_fd_pr__[np]fet", line):
+            assert all(f" {key}=" in line for key in ("ad", "as", "pd", "ps")), line
 
 
 # synthetic waveforms
@@ -106,31 +132,23 @@ def cell_node(r, c, node):
     return cw.storage(r, c, node)
 
 
-def flip(k, c, node, old, new):
-    """Start and length of a storage node's ramp in write k, ns after its clock edge."""
-    if new and not old:
-        return (FLIP_1, 0.3) if node == "q" else (FLIP_1 - 0.1, 0.1)
-    return (FLIP_0 - 0.1, 0.1) if node == "q" else (FLIP_0, 0.2)
+def synthetic_waves(slow=None, shift=None, still=None, stuck=None, douts=None, lost=None, fresh=FRESH):
+    """The bench's two writes and its read as ideal nets, by wrdata name.
 
-
-def synthetic_waves(late=None, wrong=None, qb_left=(0.0, 0.0), shift=None, bl_late=None, still=None, douts=None):
-    """The bench's two writes and read as ideal nets, by wrdata name.
-
-    late = (write, column, node, ns) lengthens one storage node's ramp, wrong = (row, column)
-    leaves one cell with the wrong value, qb_left gives each write's qb of the column writing 1
-    as step 2 starts, shift = {(write, event): ns} moves a control edge, bl_late = {(write,
-    column): ns} delays one bitline's swing, still = (write, net) keeps a net from moving in
-    one write, and douts replaces the levels read back."""
+    slow = {(write, column): ns} sets the ramp of one rising storage node, shift = {(write, net):
+    ns} moves the fall of wwl or of a column line, still = (write, net) keeps a line from moving
+    in one write, stuck = (write, column) leaves one cell unwritten, douts replaces the levels
+    read back, lost = (row, column) flips a cell of another row during the read, and fresh is the
+    level that a write leaves its low node at."""
+    slow = slow or {}
     shift = shift or {}
-    bl_late = bl_late or {}
-    waves = {name: Waveform(level) for name, level in (("vdd", VDD), ("wl", 0), ("wo", 0), ("wz", 0),
-                                                       ("wr_step", VDD))}
+    waves = {name: Waveform(0.0) for name in ["wwl"] + [f"{line}{c}" for c in range(wm.COLUMNS) for line in ("wz", "wo")]}
+    waves["vdd"] = Waveform(VDD)
+    waves[cw.REPLICA] = Waveform(SETTLED)
     for c in range(wm.COLUMNS):
-        waves[f"bl{c}"] = Waveform(0)
-        waves[f"dout{c}"] = Waveform(0)
-    for c in range(wm.COLUMNS):
+        waves[f"dout{c}"] = Waveform(0.0)
         for r in range(gb.WORDS):
-            value = wm.stored(r, c)
+            value = wm.START[c] if r == wm.WORD else wm.REST[c]
             waves[cell_node(r, c, "q")] = Waveform(VDD * value)
             waves[cell_node(r, c, "qb")] = Waveform(VDD * (1 - value))
 
@@ -138,43 +156,34 @@ def synthetic_waves(late=None, wrong=None, qb_left=(0.0, 0.0), shift=None, bl_la
     for k, data in enumerate(WRITES):
         edge = gb.edge_ns(k)
 
-        def move(net, at, level, duration=0.1, event=None):
+        def move(net, at, level, duration=0.1):
             if still != (k, net):
-                waves[net].move(edge + at + shift.get((k, event), 0.0), level, duration)
+                waves[net].move(edge + at + shift.get((k, net), 0.0), level, duration)
 
-        move("wl", WL_UP, VDD)
-        move("wl", PARK + 0.5, 0)
-        move("wo", WO_UP, VDD)
-        move("wo", WO_DOWN, 0, event="wo_down")
-        move("wr_step", SWAP, 0)
-        move("wr_step", PARK + 1.0, VDD)
-        move("wz", WZ_UP, VDD, event="wz_up")
-        move("wz", WZ_DOWN, 0, event="wz_down")
+        move("wwl", WWL_UP, VDD)
+        move("wwl", WWL_DOWN, 0.0)
+        move(cw.REPLICA, REPLICA_UP, VDD)
+        move(cw.REPLICA, REPLICA_DOWN, REPLICA_LOW)
         for c in range(wm.COLUMNS):
-            bl = f"bl{c}"
-            move(bl, 1.0, VDD * (1 - data[c]))
-            move(bl, BL_SWAP + bl_late.get((k, c), 0.0), VDD * data[c])
-            move(bl, PARK, 0, event="park")
-            if data[c] == state[c]:
+            line = f"{'wo' if data[c] else 'wz'}{c}"
+            move(line, LINE_UP, VDD)
+            move(line, LINE_DOWN, 0.0)
+            falling, rising = ("qb", "q") if data[c] else ("q", "qb")
+            if stuck == (k, c) or data[c] == state[c]:
                 continue
-            for node in ("qb", "q") if data[c] else ("q", "qb"):
-                start, duration = flip(k, c, node, state[c], data[c])
-                if late and late[:3] == (k, c, node):
-                    duration += late[3]
-                level = VDD * data[c] if node == "q" else (qb_left[k] if data[c] else VDD)
-                move(cell_node(wm.WORD, c, node), start, level, duration)
-            if data[c]:
-                move(cell_node(wm.WORD, c, "qb"), QB_PULL, 0)
+            move(cell_node(wm.WORD, c, falling), FALL, 0.0)
+            move(cell_node(wm.WORD, c, rising), RISE, VDD, slow.get((k, c), RISE_NS))
+            # the access device's charge as its line falls
+            move(cell_node(wm.WORD, c, falling), LINE_DOWN, fresh)
             state[c] = data[c]
 
     for c, level in enumerate(douts or [VDD * bit for bit in wm.SECOND]):
         waves[f"dout{c}"].move(gb.edge_ns(2) + 2.0, level)
-    if wrong:
-        # a written cell is lost before its write window ends, another cell during the read
-        r, c = wrong
-        value, at = (wm.SECOND[c], gb.edge_ns(1) + 6.0) if r == wm.WORD else (wm.stored(r, c), gb.edge_ns(2) + 1.0)
-        waves[cell_node(r, c, "q")].move(at, VDD * (1 - value))
-        waves[cell_node(r, c, "qb")].move(at, VDD * value)
+    if lost:
+        r, c = lost
+        value = wm.REST[c]
+        waves[cell_node(r, c, "q")].move(gb.edge_ns(2) + 1.0, VDD * (1 - value))
+        waves[cell_node(r, c, "qb")].move(gb.edge_ns(2) + 1.0, VDD * value)
     return waves
 
 
@@ -214,131 +223,114 @@ def run_check(waves_file):
 
 # clean run
 
-def test_planted_write_reads_back_its_timing():
+def test_planted_writes_read_back_their_timing():
     values = figures(synthetic_waves())
     assert values["write_errors"] == 0
-    assert values["write_ns"] == pytest.approx(WRITE_NS, abs=1e-3)
-    assert values["wo_margin_ps"] == pytest.approx(WO_MARGIN_PS, abs=0.5)
-    assert values["wz_margin_ps"] == pytest.approx(WZ_MARGIN_PS, abs=0.5)
-    assert values["release_margin_ps"] == pytest.approx(RELEASE_MARGIN_PS, abs=0.5)
-    assert values["qb_step2_mv"] == pytest.approx(0, abs=0.5)
+    assert values["write_ns"] == pytest.approx(max(write_ns(0), write_ns(1)), abs=1e-3)
+    assert values["release_ps"] == pytest.approx(min(release_ps(0), release_ps(1)), abs=0.5)
+    assert values["wwl_lag_ps"] == pytest.approx(WWL_LAG_PS, abs=0.5)
     assert values["missing"] == []
 
 
-def test_parts_of_each_write_are_reported_in_order():
-    values = figures(synthetic_waves(late=(1, 1, "qb", 0.5)))
-    assert values["step1_ns"] == pytest.approx([T_WO_LOW - T_WL] * 2, abs=1e-3)
-    assert values["swap_ns"] == pytest.approx([T_WZ_UP - T_WO_LOW] * 2, abs=1e-3)
-    # the second write's qb ramp is 0.7 ns long, so it reaches 90% 0.45 ns later
-    assert values["step2_ns"] == pytest.approx([T_LAST - T_WZ_UP, T_LAST + 0.45 - T_WZ_UP], abs=1e-3)
+def test_fresh_lows_and_the_replica_low_at_the_wordline_rise():
+    values = figures(synthetic_waves())
+    assert values["fresh_low_mv"] == pytest.approx([FRESH * 1e3] * wm.COLUMNS, abs=0.5)
+    assert values["replica_low_mv"] == pytest.approx([SETTLED * 1e3, REPLICA_LOW * 1e3], abs=0.5)
+    assert values["replica_lead_mv"] == pytest.approx((REPLICA_LOW - FRESH) * 1e3, abs=0.5)
+
+
+def test_deeper_fresh_low_widens_the_replica_lead():
+    values = figures(synthetic_waves(fresh=-0.4))
+    assert values["replica_lead_mv"] == pytest.approx((REPLICA_LOW + 0.4) * 1e3, abs=0.5)
+    # the second write's rise starts lower, so it takes longer
+    assert values["write_ns"] == pytest.approx(RISE + rise_to(0.9 * VDD, -0.4) - T_WWL, abs=1e-3)
 
 
 # write time
 
-@pytest.mark.parametrize("late", [(0, 0, "qb", 0.5), (1, 1, "qb", 0.5)])
-def test_late_storage_node_lengthens_the_write_in_either_write(late):
-    values = figures(synthetic_waves(late=late))
+def test_rise_twice_as_long_takes_twice_the_time_from_the_wordline():
+    # a rise that starts at the wordline's half-supply point, so that its time is the ramp's own
+    shift = RISE - T_WWL
+    base = figures(synthetic_waves(slow={(1, 2): 1.0}))
+    double = figures(synthetic_waves(slow={(1, 2): 2.0}))
+    assert base["write_ns"] - shift == pytest.approx(rise_to(0.9 * VDD, FRESH, 1.0), abs=1e-3)
+    assert double["write_ns"] - shift == pytest.approx(2 * (base["write_ns"] - shift), abs=2e-3)
+
+
+@pytest.mark.parametrize("slow", [(0, 1), (1, 1), (0, 2), (1, 2)])
+def test_slowest_rise_sets_the_write_time_in_either_write(slow):
+    values = figures(synthetic_waves(slow={slow: 1.2}))
+    assert values["write_ns"] == pytest.approx(write_ns(slow[0], 1.2), abs=1e-3)
     assert values["write_errors"] == 0
-    assert values["write_ns"] == pytest.approx(WRITE_NS + 0.45, abs=1e-3)
 
 
-@pytest.mark.parametrize("late", [(0, 0, "q"), (0, 1, "q"), (1, 2, "qb"), (1, 1, "qb"), (0, 2, "qb")])
-def test_one_slow_storage_node_sets_the_write_time(late):
-    k, c, node = late
-    old = wm.START[c] if k == 0 else WRITES[0][c]
-    start, duration = flip(k, c, node, old, WRITES[k][c])
-    values = figures(synthetic_waves(late=(k, c, node, 1.5)))
-    assert values["write_ns"] == pytest.approx(max(T_LAST, start + 0.9 * (duration + 1.5)) - T_WL, abs=1e-3)
+@pytest.mark.parametrize("order", [((0, 1), (1, 2)), ((1, 2), (0, 1))])
+def test_worst_of_two_slow_writes_is_kept_in_either_order(order):
+    (first, second) = order
+    values = figures(synthetic_waves(slow={first: 0.8, second: 1.2}))
+    assert values["write_ns"] == pytest.approx(write_ns(second[0], 1.2), abs=1e-3)
 
 
 @pytest.mark.parametrize("k", [0, 1])
 def test_wordline_that_never_rises_leaves_the_figures_failed(tmp_path, k):
-    waves = synthetic_waves(still=(k, "wl"))
+    waves = synthetic_waves(still=(k, "wwl"))
     values = figures(waves)
     assert values["write_ns"] >= 1000
-    assert values["wo_margin_ps"] <= -9e4
-    assert "the wordline rise" in values["missing"]
+    assert values["release_ps"] <= -9e4
+    assert values["missing"]
     run = run_check(write_waves(tmp_path / "waves.txt", waves))
     assert run.returncode != 0
     assert dict(printed(run))["write_ns"] >= 1000
 
 
-# qb at the start of step 2
-
-def test_qb_left_high_is_reported():
-    values = figures(synthetic_waves(qb_left=(0.3, 0.3)))
-    assert values["qb_step2_mv"] == pytest.approx(300, abs=0.5)
-    assert values["write_ns"] == pytest.approx(WRITE_NS, abs=1e-3)
+def test_node_that_ends_outside_its_band_leaves_the_write_time_failed():
+    # a rise of 20 ns has not reached 90% of vdd when the next write's window opens
+    values = figures(synthetic_waves(slow={(0, 3): 20.0}))
+    assert values["write_ns"] >= 1000
 
 
-@pytest.mark.parametrize("qb_left", [(0.3, 0.1), (0.1, 0.3)])
-def test_highest_qb_of_the_two_writes_is_reported(qb_left):
-    assert figures(synthetic_waves(qb_left=qb_left))["qb_step2_mv"] == pytest.approx(300, abs=0.5)
-
-
-@pytest.mark.parametrize("qb_left", [(-0.2, -0.25), (-0.25, -0.2)])
-def test_qb_below_ground_keeps_its_sign(qb_left):
-    assert figures(synthetic_waves(qb_left=qb_left))["qb_step2_mv"] == pytest.approx(-200, abs=0.5)
-
-
-def test_wz_that_never_rises_leaves_the_figures_failed():
-    values = figures(synthetic_waves(still=(1, "wz")))
-    assert values["qb_step2_mv"] >= 9e3
-    assert values["wz_margin_ps"] <= -9e4
-    assert "the wz rise" in values["missing"]
-
-
-# handshake margins
+# release and the wordline fall
 
 @pytest.mark.parametrize("k", [0, 1])
-def test_late_wo_fall_narrows_the_wo_margin_in_either_write(k):
-    values = figures(synthetic_waves(shift={(k, "wo_down"): 0.05}))
-    assert values["wo_margin_ps"] == pytest.approx(WO_MARGIN_PS - 50, abs=0.5)
-    assert values["wz_margin_ps"] == pytest.approx(WZ_MARGIN_PS, abs=0.5)
-    assert values["release_margin_ps"] == pytest.approx(RELEASE_MARGIN_PS, abs=0.5)
+def test_early_line_fall_narrows_the_release_in_either_write(k):
+    values = figures(synthetic_waves(shift={(k, "wz1" if WRITES[k][1] == 0 else "wo1"): -0.3}))
+    assert values["release_ps"] == pytest.approx(release_ps(k) - 300, abs=0.5)
 
 
-def test_wo_falling_after_the_bitline_rises_gives_a_negative_margin():
-    values = figures(synthetic_waves(shift={(0, "wo_down"): 0.3}))
-    assert values["wo_margin_ps"] == pytest.approx(WO_MARGIN_PS - 300, abs=0.5)
-    assert values["wo_margin_ps"] < 0
+def test_line_falling_before_the_crossing_gives_a_negative_release():
+    values = figures(synthetic_waves(slow={(1, 2): 3.0}))
+    assert values["release_ps"] == pytest.approx(release_ps(1, 3.0), abs=0.5)
+    assert values["release_ps"] < 0
     assert values["missing"] == []
 
 
-@pytest.mark.parametrize("late", [(0, 0), (0, 2), (1, 0), (1, 2)])
-def test_slowest_bitline_swing_narrows_the_wz_margin(late):
-    values = figures(synthetic_waves(bl_late={late: 0.04}))
-    assert values["wz_margin_ps"] == pytest.approx(WZ_MARGIN_PS - 40, abs=0.5)
-    # a late rise of the column writing 1 widens the wo margin of its own write only
-    assert values["wo_margin_ps"] == pytest.approx(WO_MARGIN_PS, abs=0.5)
-
-
 @pytest.mark.parametrize("k", [0, 1])
-def test_late_wz_fall_narrows_the_release_margin_in_either_write(k):
-    values = figures(synthetic_waves(shift={(k, "wz_down"): 0.08}))
-    assert values["release_margin_ps"] == pytest.approx(RELEASE_MARGIN_PS - 80, abs=0.5)
-    assert values["wo_margin_ps"] == pytest.approx(WO_MARGIN_PS, abs=0.5)
-    assert values["wz_margin_ps"] == pytest.approx(WZ_MARGIN_PS, abs=0.5)
+def test_wordline_falling_before_a_line_gives_a_negative_lag_in_either_write(k):
+    line = f"{'wo' if WRITES[k][0] else 'wz'}0"
+    values = figures(synthetic_waves(shift={(k, line): 1.2}))
+    assert values["wwl_lag_ps"] == pytest.approx(WWL_LAG_PS - 1200, abs=0.5)
+    assert values["wwl_lag_ps"] < 0
 
 
-@pytest.mark.parametrize("k", [0, 1])
-def test_early_park_narrows_the_release_margin(k):
-    values = figures(synthetic_waves(shift={(k, "park"): -0.1}))
-    assert values["release_margin_ps"] == pytest.approx(RELEASE_MARGIN_PS - 100, abs=0.5)
-
-
-@pytest.mark.parametrize("net", ["bl2", "wr_step", "wo"])
-def test_handshake_edge_that_never_comes_leaves_the_margins_failed(net):
-    values = figures(synthetic_waves(still=(1, net)))
-    assert all(values[f"{name}_margin_ps"] <= -9e4 for name in ("wo", "wz", "release"))
-    assert "a handshake edge" in values["missing"]
+@pytest.mark.parametrize("net", ["wo1", "wz2"])
+def test_line_that_never_moves_leaves_the_margins_failed(net):
+    values = figures(synthetic_waves(still=(0, net)))
+    assert values["release_ps"] <= -9e4
+    assert values["wwl_lag_ps"] <= -9e4
+    assert values["missing"]
 
 
 # errors
 
-@pytest.mark.parametrize("wrong", [(wm.WORD, 2), (0, 1)])
-def test_wrong_stored_value_is_an_error(wrong):
-    assert figures(synthetic_waves(wrong=wrong))["write_errors"] == 1
+@pytest.mark.parametrize("stuck", [(0, 0), (1, 2)])
+def test_cell_left_unwritten_is_an_error(stuck):
+    values = figures(synthetic_waves(stuck=stuck))
+    assert values["write_errors"] == 1
+    assert values["write_ns"] >= 1000
+
+
+def test_other_row_lost_is_an_error():
+    assert figures(synthetic_waves(lost=(3, 1)))["write_errors"] == 1
 
 
 @pytest.mark.parametrize("column", [0, 2])
@@ -356,20 +348,19 @@ def test_output_at_mid_rail_is_an_error():
 def test_tail_without_a_time_point_is_an_error(k):
     stop = gb.edge_ns(k + 1) - 1.0 if k < 2 else wm.STOP_NS
     values = figures(synthetic_waves(), gaps=[(stop - 0.45, stop + 0.05 * (k < 2))])
-    assert values["write_errors"] == 1
+    assert values["write_errors"] >= 1
 
 
 # files
 
 def test_clean_run_through_the_file(tmp_path):
-    run = run_check(write_waves(tmp_path / "waves.txt", synthetic_waves(late=(0, 2, "qb", 0.5))))
+    run = run_check(write_waves(tmp_path / "waves.txt", synthetic_waves(slow={(0, 1): 0.8})))
     assert run.returncode == 0, run.stderr
     found = printed(run)
     assert [name for name, _ in found] == FIGURES
     values = dict(found)
     assert values["write_errors"] == 0
-    assert values["write_ns"] == pytest.approx(WRITE_NS + 0.45, abs=1e-3)
-    assert values["wz_margin_ps"] == pytest.approx(WZ_MARGIN_PS, abs=0.5)
+    assert values["write_ns"] == pytest.approx(max(write_ns(0, 0.8), write_ns(1)), abs=1e-3)
 
 
 def test_missing_file_fails(tmp_path):
@@ -378,8 +369,8 @@ def test_missing_file_fails(tmp_path):
     assert "write_errors" not in run.stdout
 
 
-@pytest.mark.parametrize("drop", ["wz", "bl2", cell_node(wm.WORD, 1, "qb"), cell_node(0, 2, "q"), "dout1", "vdd",
-                                  "wr_step"])
+@pytest.mark.parametrize("drop", ["wwl", "wz2", "wo1", cell_node(wm.WORD, 1, "qb"), cell_node(0, 2, "q"), "dout1",
+                                  "vdd", cw.REPLICA])
 def test_missing_column_fails(tmp_path, drop):
     run = run_check(write_waves(tmp_path / "waves.txt", synthetic_waves(), drop=drop))
     assert run.returncode != 0
@@ -390,7 +381,7 @@ def test_missing_column_fails(tmp_path, drop):
 @pytest.mark.parametrize("damage", DAMAGES)
 def test_garbled_file_fails(tmp_path, damage):
     waves_file = write_waves(tmp_path / "waves.txt", synthetic_waves())
-    lines = garble(waves_file.read_text().splitlines(), damage, "v(bl2)", "v(bl1)")
+    lines = garble(waves_file.read_text().splitlines(), damage, "v(wz2)", "v(wo2)")
     waves_file.write_text("\n".join(lines) + "\n")
     run = run_check(waves_file)
     assert run.returncode != 0
@@ -423,24 +414,34 @@ def test_post_script_reads_the_file_the_deck_writes():
 
 def test_ngspice_wrdata_of_the_bench_save_lines_gives_planted_times(tmp_path):
     """The control lines of the deck, on sources that stand for its nets and cells."""
-    waves = synthetic_waves(late=(1, 1, "qb", 0.5), qb_left=(0.1, 0.2))
-    cells = {name: wave for name, wave in waves.items() if "." in name}
+    waves = synthetic_waves(slow={(1, 2): 0.8})
+    inner = {name: wave for name, wave in waves.items() if "." in name}
     out = ["synthetic write_mismatch nets", f".param vdd={VDD}"]
-    for n, (name, wave) in enumerate(cells.items()):
-        instance, pin = name.split(".")
-        out += [f".subckt fake{n} ground", f"v{pin} {pin} ground {wave.pwl()}", ".ends", f"{instance} 0 fake{n}"]
-    out += [f"v{name} {name} 0 {wave.pwl()}" for name, wave in waves.items() if name not in cells]
+    instances = {}
+    for name, wave in inner.items():
+        path, pin = name.rsplit(".", 1)
+        instances.setdefault(path, []).append((pin, wave))
+    for n, (path, pins) in enumerate(instances.items()):
+        parts = path.split(".")
+        body = [f"v{pin} {pin} ground {wave.pwl()}" for pin, wave in pins]
+        # a chain of subcircuits, one for each level of the name
+        for depth in range(len(parts) - 1, -1, -1):
+            name = f"fake{n}_{depth}"
+            out += [f".subckt {name} ground"] + body + [".ends"]
+            body = [f"{parts[depth]} ground {name}"]
+        out += [line.replace(" ground ", " 0 ", 1) for line in body]
+    out += [f"v{name} {name} 0 {wave.pwl()}" for name, wave in waves.items() if name not in inner]
     deck = (ROOT / "benches" / "write_mismatch.sp").read_text()
-    out += deck[deck.index(".control"):deck.index(".endc")].splitlines()
-    out += [".endc", ".end"]
+    control = deck[deck.index(".control"):deck.index(".endc")].splitlines()
+    # the synthetic nets need no operating point of their own
+    control = [line for line in control if not line.startswith(("option", "optran"))]
+    out += control + [".endc", ".end"]
     run = simulate("\n".join(out) + "\n", tmp_path)
     assert run.returncode == 0, run.stdout[-2000:]
     check = run_check(tmp_path / wm.WAVES)
     assert check.returncode == 0, check.stderr
     values = dict(printed(check))
     assert values["write_errors"] == 0
-    assert values["write_ns"] == pytest.approx(WRITE_NS + 0.45, abs=2e-3)
-    assert values["qb_step2_mv"] == pytest.approx(200, abs=1)
-    assert values["wo_margin_ps"] == pytest.approx(WO_MARGIN_PS, abs=2)
-    assert values["wz_margin_ps"] == pytest.approx(WZ_MARGIN_PS, abs=2)
-    assert values["release_margin_ps"] == pytest.approx(RELEASE_MARGIN_PS, abs=2)
+    assert values["write_ns"] == pytest.approx(write_ns(1, 0.8), abs=3e-3)
+    assert values["wwl_lag_ps"] == pytest.approx(WWL_LAG_PS, abs=3)
+    assert values["release_ps"] == pytest.approx(min(release_ps(0), release_ps(1, 0.8)), abs=3)

@@ -22,33 +22,30 @@ vqb qb_src 0 pwl(0 {vdd} 12n {vdd} 12.05n 0 22n 0 22.05n {vdd})
 
 * write timing, cycles at 32 (write 1) and 42 ns (write 0)
 vdin din_src 0 pwl(0 0 32.2n 0 32.25n {vdd} 42.2n {vdd} 42.25n 0)
-vwr_step wr_step_src 0 pwl(0 0 32.3n 0 32.35n {vdd} 34.5n {vdd} 34.55n 0
-+ 42.3n 0 42.35n {vdd} 44.5n {vdd} 44.55n 0)
-vpark park_src 0 pwl(0 {vdd} 32.5n {vdd} 32.55n 0 37.3n 0 37.35n {vdd}
-+ 42.5n {vdd} 42.55n 0 47.3n 0 47.35n {vdd})
-vwr_en wr_en_src 0 pwl(0 0 32.7n 0 32.75n {vdd} 37n {vdd} 37.05n 0
-+ 42.7n 0 42.75n {vdd} 47n {vdd} 47.05n 0)
+vwpulse wpulse_src 0 pwl(0 0 32.5n 0 32.55n {vdd} 34.5n {vdd} 34.55n 0
++ 42.5n 0 42.55n {vdd} 44.5n {vdd} 44.55n 0)
 
 * input drivers
 xbpc pc_b_src 0 0 vdd vdd pc_b sky130_fd_sc_hd__buf_2
-xbpk park_src 0 0 vdd vdd park sky130_fd_sc_hd__buf_2
-xbws wr_step_src 0 0 vdd vdd wr_step sky130_fd_sc_hd__buf_2
-xbwe wr_en_src 0 0 vdd vdd wr_en sky130_fd_sc_hd__buf_2
+xbwp wpulse_src 0 0 vdd vdd wpulse sky130_fd_sc_hd__buf_2
 xbdi din_src 0 0 vdd vdd din sky130_fd_sc_hd__buf_2
 xbse sen_src 0 0 vdd vdd sen sky130_fd_sc_hd__buf_2
-xiwl wl_n 0 0 vdd vdd wl sky130_fd_sc_hd__inv_2
+xiwl wl_n 0 0 vdd vdd rwl sky130_fd_sc_hd__inv_2
 xbqb qb_src 0 0 vdd vdd qb sky130_fd_sc_hd__buf_2
 
-xcol bl rbl pc_b park wr_step wr_en din sen dout vdd 0 column_io
+xcol rbl pc_b wpulse din sen dout wz wo vdd 0 column_io
 
 * read port of the addressed cell
-xmra rbl wl x 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmrd x qb 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmra rbl rwl x 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.1176 pd=1.13 ps=1.12
+xmrd x qb 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.1218 pd=1.12 ps=1.13
 
-* loads
-cwl wl 0 100f
-cbl bl 0 20f
-crbl rbl 0 15f
+* loads: the 16 access gates of each write line, with their channels to vss, and the wires
+xwz_gates 0 wz 0 0 sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=2.24 as=2.24 pd=20.5 ps=20.5
+xwo_gates 0 wo 0 0 sky130_fd_pr__nfet_01v8_lvt w=6.72 l=0.5 ad=0.94 as=0.94 pd=11.2 ps=11.2
+cwz wz 0 14f
+cwo wo 0 14f
+crwl rwl 0 50f
+crbl rbl 0 13.5f
 cdout dout 0 10f
 xbout dout 0 0 vdd vdd dout_far sky130_fd_sc_hd__buf_2
 
@@ -81,16 +78,14 @@ set trip = "$&trip_v"
 tran 5p 52n
 
 * read bitline discharge, reads 1 and 3
-meas tran t_wl1 when v(wl)=$half rise=1
+meas tran t_wl1 when v(rwl)=$half rise=1
 meas tran t_rbl1 when v(rbl)=$target fall=1
-meas tran t_wl3 when v(wl)=$half rise=3
+meas tran t_wl3 when v(rwl)=$half rise=3
 meas tran t_rbl3 when v(rbl)=$target fall=2
 let rbl_fall_ns = (t_rbl1 - t_wl1)*1e9
 let rbl_fall3_ns = (t_rbl3 - t_wl3)*1e9
 
 * sense to dout
-meas tran t_sen1 when v(sen)=$half rise=1
-meas tran t_dout1 when v(dout)=$half fall=1
 meas tran t_sen2 when v(sen)=$half rise=2
 meas tran t_dout2 when v(dout)=$half rise=1
 meas tran t_sen3 when v(sen)=$half rise=3
@@ -105,21 +100,28 @@ meas tran rbl_start find v(rbl) at=t_pc
 meas tran t_rbl95 when v(rbl)=$high95 rise=1
 let prech_ns = (t_rbl95 - t_pc)*1e9
 
-* write bitline, step 2 of write 1 and of write 0
-meas tran t_step1 when v(wr_step)=$half fall=1
-meas tran t_bl_rise when v(bl)=$high90 rise=1 from=34n
-meas tran t_step0 when v(wr_step)=$half fall=2
-meas tran t_bl_fall when v(bl)=$low10 fall=1 from=44n
-let bl_rise_ns = (t_bl_rise - t_step1)*1e9
-let bl_fall_ns = (t_bl_fall - t_step0)*1e9
-let bl_swing_ns = (bl_rise_ns gt bl_fall_ns)*bl_rise_ns + (bl_rise_ns le bl_fall_ns)*bl_fall_ns
+* write lines: wo in the write of 1, wz in the write of 0, from wpulse at half supply
+meas tran t_wp1_up when v(wpulse)=$half rise=1
+meas tran t_wp1_down when v(wpulse)=$half fall=1
+meas tran t_wp0_up when v(wpulse)=$half rise=2
+meas tran t_wp0_down when v(wpulse)=$half fall=2
+meas tran t_wo_up when v(wo)=$high90 rise=1
+meas tran t_wo_down when v(wo)=$low10 fall=1
+meas tran t_wz_up when v(wz)=$high90 rise=1 from=40n
+meas tran t_wz_down when v(wz)=$low10 fall=1 from=40n
+let wo_rise_ns = (t_wo_up - t_wp1_up)*1e9
+let wo_fall_ns = (t_wo_down - t_wp1_down)*1e9
+let wz_rise_ns = (t_wz_up - t_wp0_up)*1e9
+let wz_fall_ns = (t_wz_down - t_wp0_down)*1e9
 
-* park after write 1
-meas tran t_park when v(park)=$half rise=1
-meas tran t_bl_park when v(bl)=$low10 fall=1 from=37n
-let park_ns = (t_bl_park - t_park)*1e9
+* the other line of each write stays low, and both stay low in the reads
+meas tran wz_in_write1 max v(wz) from=32n to=40n
+meas tran wo_in_write0 max v(wo) from=42n to=50n
+meas tran wz_in_reads max v(wz) from=0 to=30n
+meas tran wo_in_reads max v(wo) from=0 to=30n
+let write_lines_ok = (wz_in_write1 lt $low10)*(wo_in_write0 lt $low10)*(wz_in_reads lt $low10)*(wo_in_reads lt $low10)
 
-* dout held from sen falling to the next sen rising
+* dout held from sen falling to the next sen rising, and through both writes
 meas tran hold1_max max v(dout) from=5n to=14n
 meas tran hold2_min min v(dout) from=15n to=24n
 meas tran hold3_max max v(dout) from=25n to=52n
@@ -129,7 +131,7 @@ meas tran rbl_one_min min v(rbl) from=12n to=16n
 
 echo "trip_v = $trip"
 print rbl_fall_ns rbl_fall3_ns sen_dout_ns sen_dout_rise_ns sen_dout_fall_ns
-print prech_ns rbl_start bl_swing_ns bl_rise_ns bl_fall_ns park_ns
-print dout_hold_ok hold1_max hold2_min hold3_max rbl_one_min
+print prech_ns rbl_start wo_rise_ns wo_fall_ns wz_rise_ns wz_fall_ns
+print dout_hold_ok write_lines_ok hold1_max hold2_min hold3_max rbl_one_min
 .endc
 .end
