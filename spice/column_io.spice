@@ -15,9 +15,11 @@ xmpa line_b pulse vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xmpb line_b data vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmna line_b pulse mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnb mid data vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 16 access gates and the line's wire, about 90 fF on wz; the rise must lead wwl at the cells
-* The pull-down stays narrow on purpose: a faster fall leaves a written 0 further below ground.
-xmpo line line_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 16 access gates and the line's wire, about 90 fF on wz
+* Both sides stay narrow on purpose. The line rises before wwl, so a slow rise costs no write
+* time and lifts the half-selected lows less, and a faster fall leaves a written 0 further below
+* ground.
+xmpo line line_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmno line line_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * power-up leaker, gate on the supply, as on the row lines
 xmleak line vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

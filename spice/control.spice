@@ -159,7 +159,7 @@ xmpa line_b pulse vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xmpb line_b data vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmna line_b pulse mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnb mid data vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpo line line_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmpo line line_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmno line line_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xmleak line vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends ctl_column_driver
@@ -323,8 +323,8 @@ xcset done_b cleared_b cleared_seen vdd vss ctl_nor2
 xcfl1 cleared_seen back back_b vdd vss ctl_nor2
 xcfl2 write_run_b back_b back vdd vss ctl_nor2
 
-* wpulse and wwl_en rise together, and the column lines lead wwl at the cells because the row
-* line is the longer; wpulse ends once the replica holds its 1
+* wpulse and wwl_en rise together, and the column lines lead wwl at the cells because wpulse
+* has the wider nand and the row line is the longer; wpulse ends once the replica holds its 1
 xwp1 write_run done_b wpulse_b vdd vss ctl_nand2_wide
 xwp2 wpulse_b wpulse vdd vss ctl_drive_wide
 
@@ -338,7 +338,8 @@ xclr2 clear_on_b clear_on vdd vss ctl_inv
 xwd8 back write_wl_off vdd vss ctl_delay_short
 xwd9 write_wl_off write_end vdd vss ctl_delay_short
 xwd10 write_wl_off write_wl_off_b vdd vss ctl_inv
-xwwl1 write_run write_wl_off_b wwl_on_b vdd vss ctl_nand2_wide
+* a small nand, because write_run's load sets how early wpulse rises
+xwwl1 write_run write_wl_off_b wwl_on_b vdd vss ctl_nand2
 xwwl2 wwl_on_b wwl_en vdd vss ctl_read_enable_drive
 
 .ends control

@@ -101,6 +101,17 @@ def test_every_hand_written_device_of_the_bench_has_junctions():
             assert all(f" {key}=" in line for key in ("ad", "as", "pd", "ps")), line
 
 
+def devices(path, subckt):
+    """The device lines of one subcircuit, without comments."""
+    text = (ROOT / path).read_text()
+    body = text[text.index(f".subckt {subckt} "):text.index(f".ends {subckt}")]
+    return [line for line in body.splitlines()[1:] if line and not line.startswith("*")]
+
+
+def test_replica_column_driver_is_a_device_copy_of_the_column_driver():
+    assert devices("spice/control.spice", "ctl_column_driver") == devices("spice/column_io.spice", "cio_write_drive")
+
+
 # synthetic waveforms
 
 class Waveform:
