@@ -180,8 +180,8 @@ xnc y c mid vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1
 .ends ctl_nand3_small
 
 * a cell of the write replica's column in another row, storing 1
-* q is tied to vdd, which leaves the lightest load on wz and the heaviest on wo, so the replica's
-* fresh 0 is never shallower and its 1 never faster than a real column's.
+* q is tied to vdd, which gives wz its lightest load and wo its heaviest, so the replica's wz falls
+* no slower and its wo rises no faster than a real column's.
 .subckt ctl_write_load wz wo vdd vss
 xmp1 qb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 xma0 vdd wz a0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.27 as=0.14 pd=2.54 ps=1.28
