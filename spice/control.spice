@@ -316,16 +316,8 @@ xwlat2 write_end write_run_b write_run vdd vss ctl_nor2
 * the replica is written with the word, then written 0 again while its wwl is still high
 xrep wwl_en wpulse clear_on written cleared_b wo_low vdd vss ctl_write_replica
 
-* armed once the replica is seen at 0 in this write, because a replica that powered up holding
-* 1 would end the pulse at once; such a replica is written 0 first
-xcl cleared_b cleared vdd vss ctl_inv
-xarm1 cleared armed armed_b vdd vss ctl_nor2
-xarm2 write_run_b armed_b armed vdd vss ctl_nor2
-xwrn written written_n vdd vss ctl_inv
-xwra written_n armed_b written_armed vdd vss ctl_nor2
-
 * written and cleared flags, latched so that they hold while the replica changes again
-xwfl1 written_armed done done_b vdd vss ctl_nor2
+xwfl1 written done done_b vdd vss ctl_nor2
 xwfl2 write_run_b done_b done vdd vss ctl_nor2
 xcset done_b cleared_b cleared_seen vdd vss ctl_nor2
 xcfl1 cleared_seen back back_b vdd vss ctl_nor2
@@ -339,11 +331,8 @@ xwp2 wpulse_b wpulse vdd vss ctl_drive_wide
 * the replica's 0-write, from the fall of its own wo to back, as in a real 0 written over a 1
 * done rather than done_b, because done falls with back when the write ends and so blocks a
 * second pulse on the replica's wz.
-xclr1 done back_b wo_low clear_end_b vdd vss ctl_nand3_small
-xclr2 written armed_b clear_start_b vdd vss ctl_nand2
-xclr3 clear_start_b clear_end_b clear_wanted vdd vss ctl_nand2
-xclr4 write_run clear_wanted clear_on_b vdd vss ctl_nand2
-xclr5 clear_on_b clear_on vdd vss ctl_inv
+xclr1 done back_b wo_low clear_on_b vdd vss ctl_nand3_small
+xclr2 clear_on_b clear_on vdd vss ctl_inv
 
 * wwl falls after the replica's wz, and the write ends
 xwd8 back write_wl_off vdd vss ctl_delay_short
