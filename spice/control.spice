@@ -197,7 +197,7 @@ cqb qb vss 1.5f
 * write replica cell, a device copy of sram_cell written 1 over a fresh 0 in every write and then
 * 0 again, with copies of a row driver, a column driver and their lines
 * q is not a port of sram_cell, so these sizes must follow the cell's.
-.subckt ctl_write_replica wwl_en pulse clear written cleared_b wo_low vdd vss
+.subckt ctl_write_replica wwl_en pulse clear high_b cleared_b wo_low vdd vss
 xrow wwl_en wwl vdd vss ctl_row_driver
 xwo pulse vdd wo vdd vss ctl_column_driver
 xwz clear vdd wz vdd vss ctl_column_driver
@@ -241,11 +241,10 @@ xmrd vss qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.1218 pd
 cq q vss 1.5f
 cqb qb vss 1.5f
 
-* written once q is above about 0.65 vdd; the high trip is for guard, because the real cells of
-* a slow write are still rising when the pulse ends
+* q above about 0.65 vdd; the high trip is for guard, because the real cells of a slow write are
+* still rising when the pulse ends
 xhp high_b q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhn high_b q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhi high_b written vdd vss ctl_inv
 
 * cleared once qb is back above mid-supply, which q being low lets mp1 do
 * qb carries this detector rather than q, because every gate on q slows the replica's 1 and
@@ -314,7 +313,14 @@ xwlat1 set_write write_run write_run_b vdd vss ctl_nor2
 xwlat2 write_end write_run_b write_run vdd vss ctl_nor2
 
 * the replica is written with the word, then written 0 again while its wwl is still high
-xrep wwl_en wpulse clear_on written cleared_b wo_low vdd vss ctl_write_replica
+xrep wwl_en wpulse clear_on high_b cleared_b wo_low vdd vss ctl_write_replica
+
+* armed once the replica is seen at 0 in this write, written once it then holds its 1
+* The replica comes up from power-up holding a 1, so without the arming the first write would
+* end at once and leave the word unwritten.
+xarm1 high_b armed armed_b vdd vss ctl_nor2
+xarm2 write_run_b armed_b armed vdd vss ctl_nor2
+xwset high_b armed_b written vdd vss ctl_nor2
 
 * written and cleared flags, latched so that they hold while the replica changes again
 xwfl1 written done done_b vdd vss ctl_nor2
@@ -328,11 +334,13 @@ xcfl2 write_run_b back_b back vdd vss ctl_nor2
 xwp1 write_run done_b wpulse_b vdd vss ctl_nand2_wide
 xwp2 wpulse_b wpulse vdd vss ctl_drive_wide
 
-* the replica's 0-write, from the fall of its own wo to back, as in a real 0 written over a 1
+* the replica's 0-write, from the fall of its own wo to back, as in a real 0 written over a 1,
+* and at the start of a write that finds the replica unarmed
 * done rather than done_b, because done falls with back when the write ends and so blocks a
 * second pulse on the replica's wz.
 xclr1 done back_b wo_low clear_on_b vdd vss ctl_nand3_small
-xclr2 clear_on_b clear_on vdd vss ctl_inv
+xclr2 write_run armed_b start_clear_b vdd vss ctl_nand2
+xclr3 clear_on_b start_clear_b clear_on vdd vss ctl_nand2
 
 * wwl falls after the replica's wz, and the write ends
 xwd8 back write_wl_off vdd vss ctl_delay_short

@@ -73,7 +73,8 @@ csen sen 0 50f
 
 * idle start, the sequencer loops have no other stable operating point but the solver can stall in them
 .nodeset v(xctl.read_run)=0 v(xctl.write_run)=0 v(xctl.done)=0 v(xctl.back)=0 v(xctl.read_end)=0 v(xctl.write_end)=0
-.nodeset v(xctl.xrep.q)=0 v(xctl.xrep.qb)={vdd}
+* the write replica holding a 1, as after power-up, so that the first write must clear it first
+.nodeset v(xctl.xrep.q)={vdd} v(xctl.xrep.qb)=0
 
 .csparam vdd_v={vdd}
 
@@ -106,41 +107,45 @@ let read_rwl_en_fall = (r_wl_fall - clk_r1)*1e9
 let read_pc_b_fall = (r_pcb_fall - clk_r1)*1e9
 print read_pc_b_rise read_rwl_en_rise read_sen_rise read_sen_fall read_rwl_en_fall read_pc_b_fall
 
-* write at 11 ns
+* write at 11 ns, the replica cleared at its start
 meas tran clk_w1 when v(clk)=$half rise=1 from=10.5n
 meas tran w_wp_rise when v(wpulse)=$half rise=1 from=10.5n
 meas tran w_wl_rise when v(wwl_en)=$half rise=1 from=10.5n
+meas tran w_q_start find v(xctl.xrep.q) at=10.5n
 meas tran w_wp_fall when v(wpulse)=$half fall=1 from=10.5n
 meas tran w_wl_fall when v(wwl_en)=$half fall=1 from=10.5n
-meas tran w_q_high when v(xctl.xrep.q)=$high rise=1 from=10.5n
-meas tran w_wo_low when v(xctl.xrep.wo)=$low fall=1 from=10.5n
-meas tran w_wz_start when v(xctl.xrep.wz)=$low rise=1 from=10.5n
-meas tran w_wz_low when v(xctl.xrep.wz)=$low fall=1 from=10.5n
-meas tran w_q_low when v(xctl.xrep.q)=$low fall=1 from=10.5n
-meas tran w_row_fall when v(xctl.xrep.wwl)=$half fall=1 from=10.5n
 meas tran w_run_fall when v(xctl.write_run)=$half fall=1 from=10.5n
+meas tran w_q_end find v(xctl.xrep.q) at=20n
 let write_wpulse_rise = (w_wp_rise - clk_w1)*1e9
 let write_wwl_en_rise = (w_wl_rise - clk_w1)*1e9
-let write_replica_written = (w_q_high - clk_w1)*1e9
 let write_wpulse_fall = (w_wp_fall - clk_w1)*1e9
-let write_replica_wz_rise = (w_wz_start - clk_w1)*1e9
-let write_replica_cleared = (w_q_low - clk_w1)*1e9
 let write_wwl_en_fall = (w_wl_fall - clk_w1)*1e9
 let write_end = (w_run_fall - clk_w1)*1e9
-print write_wpulse_rise write_wwl_en_rise write_replica_written write_wpulse_fall
-print write_replica_wz_rise write_replica_cleared write_wwl_en_fall write_end
+print write_wpulse_rise write_wwl_en_rise write_wpulse_fall write_wwl_en_fall write_end
 
-* second write at 41 ns, clock held high
+* second write at 41 ns, clock held high, the replica written 1 and then 0
 meas tran clk_w2 when v(clk)=$half rise=1 from=40.5n
 meas tran w2_wp_rise when v(wpulse)=$half rise=1 from=40.5n
 meas tran w2_wl_rise when v(wwl_en)=$half rise=1 from=40.5n
+meas tran w2_q_high when v(xctl.xrep.q)=$high rise=1 from=40.5n
 meas tran w2_wp_fall when v(wpulse)=$half fall=1 from=40.5n
 meas tran w2_wl_fall when v(wwl_en)=$half fall=1 from=40.5n
 meas tran w2_wo_low when v(xctl.xrep.wo)=$low fall=1 from=40.5n
 meas tran w2_wz_start when v(xctl.xrep.wz)=$low rise=1 from=40.5n
 meas tran w2_wz_low when v(xctl.xrep.wz)=$low fall=1 from=40.5n
+meas tran w2_q_low when v(xctl.xrep.q)=$low fall=1 from=40.5n
 meas tran w2_row_fall when v(xctl.xrep.wwl)=$half fall=1 from=40.5n
+meas tran w2_run_fall when v(xctl.write_run)=$half fall=1 from=40.5n
 meas tran w2_q_end find v(xctl.xrep.q) at=70n
+let write2_wpulse_rise = (w2_wp_rise - clk_w2)*1e9
+let write2_replica_written = (w2_q_high - clk_w2)*1e9
+let write2_wpulse_fall = (w2_wp_fall - clk_w2)*1e9
+let write2_replica_wz_rise = (w2_wz_start - clk_w2)*1e9
+let write2_replica_cleared = (w2_q_low - clk_w2)*1e9
+let write2_wwl_en_fall = (w2_wl_fall - clk_w2)*1e9
+let write2_end = (w2_run_fall - clk_w2)*1e9
+print write2_wpulse_rise write2_replica_written write2_wpulse_fall write2_replica_wz_rise
+print write2_replica_cleared write2_wwl_en_fall write2_end
 
 * later reads, for ordering
 meas tran clk_r2 when v(clk)=$half rise=1 from=20.5n
@@ -176,22 +181,26 @@ meas tran pcb_in_idle max v(pc_b) from=31n to=41n
 let read_order = (r_pcb_rise lt r_wl_rise) and (r_sen_rise gt r_wl_rise) and (r_pcb_fall gt r_sen_fall) and (r_pcb_fall gt (r_wl_fall + 150e-12))
 let read_order = read_order and (r2_pcb_rise lt r2_wl_rise) and (r2_pcb_fall gt r2_sen_fall) and (r2_pcb_fall gt (r2_wl_fall + 150e-12))
 let read_order = read_order and (r3_pcb_rise lt r3_wl_rise) and (r3_pcb_fall gt r3_sen_fall) and (r3_pcb_fall gt (r3_wl_fall + 150e-12))
-* wpulse and wwl_en rise within 0.1 ns of each other, wpulse falls first, the replica's wz rises
-* only after its wo is low and is low again before its wwl falls, and the replica ends at 0
-let write_order = (abs(w_wp_rise - w_wl_rise) lt 100e-12) and (w_wp_fall lt w_wl_fall) and (w_q_high lt w_wp_fall)
-let write_order = write_order and (w_wz_start gt w_wo_low) and (w_row_fall gt w_wz_low) and (w_run_fall lt 20e-9)
+* wpulse and wwl_en rise within 0.1 ns of each other and wpulse falls first; the first write,
+* which clears the replica, still gives a pulse of 0.5 ns or more and leaves the replica at 0;
+* in the second the replica's wz rises only after its wo is low and is low again before its wwl
+* falls
+let write_order = (abs(w_wp_rise - w_wl_rise) lt 100e-12) and (w_wp_fall lt w_wl_fall) and (w_q_start gt $high)
+let write_order = write_order and (w_wp_fall gt (w_wp_rise + 0.5e-9)) and (w_q_end lt $low) and (w_run_fall lt 20e-9)
 let write_order = write_order and (abs(w2_wp_rise - w2_wl_rise) lt 100e-12) and (w2_wp_fall lt w2_wl_fall)
-let write_order = write_order and (w2_wz_start gt w2_wo_low) and (w2_row_fall gt w2_wz_low) and (w2_q_end lt $low)
+let write_order = write_order and (w2_q_high lt w2_wp_fall) and (w2_wz_start gt w2_wo_low)
+let write_order = write_order and (w2_row_fall gt w2_wz_low) and (w2_q_end lt $low) and (w2_run_fall lt 70e-9)
 let quiet = (sen_in_write1 lt $low) and (sen_in_write2 lt $low) and (rwl_in_write1 lt $low) and (rwl_in_write2 lt $low)
 let quiet = quiet and (pcb_in_write1 lt $low) and (pcb_in_write2 lt $low) and (rwl_in_idle lt $low) and (pcb_in_idle lt $low)
 let quiet = quiet and (wp_in_reads lt $low) and (wwl_in_reads lt $low) and (wp_in_read2 lt $low) and (wwl_in_read2 lt $low)
 let quiet = quiet and (wp_in_read3 lt $low) and (wwl_in_read3 lt $low)
 let order_ok = read_order and write_order and quiet
 print read_order write_order quiet order_ok
-let replica_wz_after_wo = (w_wz_start - w_wo_low)*1e9
-let replica_wwl_after_wz = (w_row_fall - w_wz_low)*1e9
+let first_pulse = (w_wp_fall - w_wp_rise)*1e9
+let replica_wz_after_wo = (w2_wz_start - w2_wo_low)*1e9
+let replica_wwl_after_wz = (w2_row_fall - w2_wz_low)*1e9
 let read_wl_to_pc_b = (r_pcb_fall - r_wl_fall)*1e9
-print replica_wz_after_wo replica_wwl_after_wz read_wl_to_pc_b
+print first_pulse replica_wz_after_wo replica_wwl_after_wz read_wl_to_pc_b
 
 * idle levels, clock stopped high then low
 meas tran idle_high_pc_b find v(pc_b) at=70.9n
