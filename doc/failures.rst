@@ -671,7 +671,8 @@ In the power_up bench (schematic array, tt), the first read after the first writ
 every bit 0. The write replica cell powered up holding 1, so the write pulse ended as soon as
 it began and the word was never written, while the replica was then cleared and the next write
 would have been right. The sequencer now arms the replica's detector only once it has seen the
-replica at 0 in the same write, and a write that finds the replica at 1 first writes it 0.
+replica below its trip in the same write, and a write that finds the replica holding 1 first
+writes it 0.
 
 Margin bench time with a setup search in sequence
 -------------------------------------------------
