@@ -440,6 +440,20 @@ def margin_deck() -> str:
 
 RETENTION_READS = 100
 
+# gates of one cell on each row line (mra on rwl, mr0 and mr1 on wwl) and the wire, with the
+# two replica read ports on rwl
+RETENTION_RWL_GATE_UM = 0.84 * (BITS - 1 + REPLICA_PORTS)
+RETENTION_WWL_GATE_UM = 2.0 * (BITS - 1)
+RETENTION_ROW_WIRE_FF = 30.0
+RETENTION_COLUMN_WIRE_FF = {"wz": 14.0, "wo": 14.0, "rbl": 13.5}
+
+
+def gate_load(name: str, line: str, width_um: float, kind: str, length: float) -> str:
+    """The gates of cells left out of a bench, as one off device on the line."""
+    area = 0.29 * width_um
+    return (f"x{name} 0 {line} 0 0 sky130_fd_pr__{kind} w={width_um:g} l={length} "
+            f"ad={area:.3f} as={area:.3f} pd={2 * width_um + 0.58:.2f} ps={2 * width_um + 0.58:.2f}")
+
 
 def retention_deck() -> str:
     """A stored 0 in row 0 through 1 us of reads of rows 1 to 15, then read itself."""
@@ -456,8 +470,6 @@ def retention_deck() -> str:
     out.append("vsenn senn 0 pulse({vdd} 0 1.7n 0.05n 0.05n 0.6n 10n)")
     out.append("xisen senn 0 0 vdd vdd sen sky130_fd_sc_hd__inv_2")
     out.append("vhigh high 0 {vdd}")
-    out.append("* bl stays parked low, as in every read")
-    out.append("xipark 0 0 0 vdd vdd park sky130_fd_sc_hd__inv_2")
     out.append("xiidle high 0 0 vdd vdd idle_low sky130_fd_sc_hd__inv_4")
     out.append("")
     out.append(f"* rows 1 to 15 read in turn, {RETENTION_READS} reads in 1 us, then row 0 alone")
@@ -470,41 +482,58 @@ def retention_deck() -> str:
         for m in slots[r]:
             t = 1.0 + slot_ns * m
             points += [f"{t:.2f}n {{vdd}}", f"{t + 0.05:.2f}n 0", f"{t + 1.55:.2f}n 0", f"{t + 1.6:.2f}n {{vdd}}"]
-        out.append(f"vwl{r}n wl{r}n 0 pwl({' '.join(points)})")
-        out.append(f"xiwl{r} wl{r}n 0 0 vdd vdd wl{r} sky130_fd_sc_hd__inv_4")
+        out.append(f"vrwl{r}n rwl{r}n 0 pwl({' '.join(points)})")
+        out.append(f"xirwl{r} rwl{r}n 0 0 vdd vdd rwl{r} sky130_fd_sc_hd__inv_4")
     out.append("")
-    out.append("* the column, write lines held low")
+    out.append("* write wordlines held low, one driver a row")
     for r in range(WORDS):
-        out.append(f"xc{r} wl{r} idle_low idle_low bl rbl vdd 0 sram_cell")
-    out.append("xcol bl rbl pc_b park idle_low idle_low idle_low sen dout vdd 0 column_io")
+        out.append(f"xiwwl{r} high 0 0 vdd vdd wwl{r} sky130_fd_sc_hd__inv_2")
+    out.append("")
+    out.append("* the column; wpulse held low keeps its write drivers holding wz and wo low")
+    for r in range(WORDS):
+        out.append(f"xc{r} rwl{r} wwl{r} wz wo rbl vdd 0 sram_cell")
+    out.append("xcol rbl pc_b idle_low idle_low sen dout wz wo vdd 0 column_io")
     out.append("xload dout 0 0 vdd vdd load sky130_fd_sc_hd__buf_2")
     out.append("")
-    out.append("* loads of the other 15 cells on each row line and the column wires")
+    out.append("* gates of the other 15 cells and the replica ports on each row line, and the wires")
     for r in range(WORDS):
-        out.append(f"cwl{r} wl{r} 0 {(BITS - 1) * CELL_LOAD_FF['wl'] + ROW_WIRE_FF['wl']:.1f}f")
-    out.append(f"cbl bl 0 {COLUMN_WIRE_FF['bl']}f")
-    out.append(f"crbl rbl 0 {COLUMN_WIRE_FF['rbl']}f")
+        out.append(gate_load(f"grwl{r}", f"rwl{r}", RETENTION_RWL_GATE_UM, "nfet_01v8", 0.15))
+        out.append(gate_load(f"gwwl{r}", f"wwl{r}", RETENTION_WWL_GATE_UM, "nfet_01v8_lvt", 0.5))
+        out.append(f"cwrwl{r} rwl{r} 0 {RETENTION_ROW_WIRE_FF}f")
+        out.append(f"cwwwl{r} wwl{r} 0 {RETENTION_ROW_WIRE_FF}f")
+    for line, load in RETENTION_COLUMN_WIRE_FF.items():
+        out.append(f"c{line} {line} 0 {load}f")
     out.append("")
-    out.append("* hold state, settled by the operating point")
+    out.append("* hold state: each high node held at vdd through the operating point, the lows and")
+    out.append("* the access nodes left to settle")
     for r in range(WORDS):
-        value = 0 if r == 0 else 1
-        out.append(f".nodeset v(xc{r}.q)={{{value}*vdd}} v(xc{r}.qb)={{{1 - value}*vdd}} v(xc{r}.a)=0")
+        high, low = ("qb", "q") if r == 0 else ("q", "qb")
+        out.append(f".ic v(xc{r}.{high})={{vdd}}")
+        out.append(f".nodeset v(xc{r}.{low})=0 v(xc{r}.a0)=0 v(xc{r}.a1)=0")
     out.append("")
     end = 1.0 + slot_ns * RETENTION_READS
     out.append(".csparam vdd_v={vdd}")
     out.append("")
     out.append(".control")
-    out.append("option num_threads=1 gmin=1e-15")
+    out.append("* the floating low is set by femtoamps, so gmin stays at 1e-18; the sparse solver,")
+    out.append("* and an operating point that fails ends the run rather than falling back to a transient")
+    out.append("option num_threads=1 gmin=1e-18 itl1=200 gminsteps=20 srcsteps=20")
+    out.append("optran 1 1 1 0 10u 0")
     out.append("save v(xc0.q) v(xc0.qb) v(dout)")
     out.append(f"tran 200p {end + 4:.0f}n")
+    out.append("meas tran q_start find v(xc0.q) at=0")
     out.append(f"meas tran q_peak max v(xc0.q) from=0 to={end - 1:.0f}n")
     out.append(f"meas tran q_end find v(xc0.q) at={end - 1:.0f}n")
     out.append(f"meas tran qb_end find v(xc0.qb) at={end - 1:.0f}n")
     out.append(f"meas tran dout_end find v(dout) at={end + 3:.0f}n")
+    out.append("let q_start_mv = q_start*1000")
     out.append("let q_peak_mv = q_peak*1000")
-    out.append("* held: q still within 10% of vss and qb of vdd after 1 us, and row 0 reads 0")
+    out.append("let q_end_mv = q_end*1000")
+    out.append("* held: q still within 10% of vss and qb of vdd after 1 us, and row 0 reads 0;")
+    out.append("* the figure starts failed, so a measure that ngspice could not make leaves it so")
+    out.append("let held = 0")
     out.append("let held = (q_end lt 0.1*vdd_v) * (qb_end gt 0.9*vdd_v) * (dout_end lt 0.5*vdd_v)")
-    out.append("print held q_peak_mv")
+    out.append("print held q_start_mv q_peak_mv q_end_mv")
     out.append(".endc")
     out.append("")
     out.append(".end")

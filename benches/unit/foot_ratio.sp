@@ -1,58 +1,77 @@
-foot ratio: leakage balance of the foot against the access device at sf, 1.98 V, 70 C
+foot ratio: leakage balance at the access nodes of the cell, at the cell's own sizes
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice sf
 .temp 70
 .param vdd=1.98
 
 vsup vdd 0 {vdd}
+* the access node, swept
 va a 0 0
+* a stored 0's q at the retention limit, for ma0's drain
+vq q 0 0.1
 
-* access device off: gate at vss, drain at the high storage node, source on the access node
-xacc15 vdd 0 a 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vm_acc50 a a50 0
-xacc50 vdd 0 a50 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* stored 0: mp0 off lifts q, ma0 passes it into a0, the foot and mr0 sink it
+vm_mp0 vdd p_mp0 0
+xmp0 0 vdd p_mp0 p_mp0 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+vm_ma0 q d_ma0 0
+xma0 d_ma0 0 a 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.27 as=0.14 pd=2.54 ps=1.28
+vm_foot a s_foot 0
+xmf 0 0 s_foot s_foot sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0588 as=0.0588 pd=0.7 ps=0.7
+vm_mr0 a d_mr0 0
+xmr0 d_mr0 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.14 as=0.145 pd=1.28 ps=1.29
+vm_well a n_well 0
+xdwell 0 n_well sky130_fd_pr__model__parasitic__diode_pd2nw area=1.87 perim=5.48
 
-* foot at zero body bias: source and body on the access node, gate on the stored 0, drain at vss
-vm_foot a af 0
-xfoot 0 0 af af sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* storage pfet off, gate at vdd, drain on a stored 0, at two lengths
-vm_p15 vdd p15 0
-xp15 0 vdd p15 p15 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-vm_p50 vdd p50 0
-xp50 0 vdd p50 p50 sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+* stored 1: ma0 off from the high q into a0, mr0 alone sinks it (the foot's gate is high)
+vm_ma0_off vdd d_off 0
+xma0_off d_off 0 a 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.27 as=0.14 pd=2.54 ps=1.28
 
 .control
 option num_threads=1 gmin=1e-18
-dc va 0 0.06 0.002
-let acc15 = i(va) + i(vm_acc50) + i(vm_foot)
-let acc50 = -i(vm_acc50)
+dc va 1e-6 0.06 1e-5
+
+* currents in pA, each positive in its own direction
+let mp0 = i(vm_mp0)
+let ma0 = i(vm_ma0)
 let foot = i(vm_foot)
-meas dc acc15_20 find acc15 at=0.02
-meas dc acc15_40 find acc15 at=0.04
-meas dc acc50_20 find acc50 at=0.02
-meas dc acc50_40 find acc50 at=0.04
-meas dc foot_20 find foot at=0.02
-meas dc foot_40 find foot at=0.04
-let acc15_20_pa = acc15_20*1e12
-let acc15_40_pa = acc15_40*1e12
-let acc50_20_pa = acc50_20*1e12
-let acc50_40_pa = acc50_40*1e12
-let foot_20_pa = foot_20*1e12
-let foot_40_pa = foot_40*1e12
-print acc15_20_pa acc15_40_pa acc50_20_pa acc50_40_pa foot_20_pa foot_40_pa
-* widest access device whose leakage one um of foot sinks with the access node at 20 and 40 mV
-let ratio15_20 = foot_20/acc15_20
-let ratio15_40 = foot_40/acc15_40
-let ratio50_20 = foot_20/acc50_20
-let ratio50_40 = foot_40/acc50_40
-print ratio15_20 ratio15_40 ratio50_20 ratio50_40
-meas dc p15 find i(vm_p15) at=0
-meas dc p50 find i(vm_p50) at=0
-let storage_pfet_015_pa = p15*1e12
-let storage_pfet_050_pa = p50*1e12
-let storage_pfet_ratio = p15/p50
-print storage_pfet_015_pa storage_pfet_050_pa storage_pfet_ratio
+let mr0 = i(vm_mr0)
+let well = i(vm_well)
+let ma0_off = i(vm_ma0_off)
+foreach level 20 40
+  let at = $level/1000
+  meas dc mp0_$level find mp0 at=at
+  meas dc ma0_$level find ma0 at=at
+  meas dc foot_$level find foot at=at
+  meas dc mr0_$level find mr0 at=at
+  meas dc well_$level find well at=at
+  meas dc off_$level find ma0_off at=at
+  let mp0_pa = mp0_$level*1e12
+  let ma0_q100_pa = ma0_$level*1e12
+  let foot_pa = foot_$level*1e12
+  let mr0_pa = mr0_$level*1e12
+  let well_fa = well_$level*1e15
+  let ma0_off_pa = off_$level*1e12
+  echo "access node at $level mV"
+  print mp0_pa ma0_q100_pa foot_pa mr0_pa well_fa ma0_off_pa
+  * stored 0: the narrowest foot that, with mr0, sinks mp0's leakage at this level
+  let foot_min_um = 0.42*(mp0_$level - mr0_$level)/foot_$level
+  * and ma0's current with q at 0.1 V against that leakage
+  let ma0_to_mp0 = ma0_$level/mp0_$level
+  print foot_min_um ma0_to_mp0
+end
+
+* levels where the access node settles: a stored 0's a0 where the foot and mr0 sink mp0's
+* leakage, and a stored 1's where mr0 sinks ma0's leakage from the high q
+let stored0 = foot + mr0 + well - mp0
+let stored1 = mr0 + well - ma0_off
+meas dc a_of_zero when stored0=0
+meas dc a_of_one when stored1=0
+let a_of_zero_mv = a_of_zero*1000
+let a_of_one_mv = a_of_one*1000
+* ma0 with its source at the settled a0, against mp0's leakage, q at 0.1 V
+meas dc ma0_settled find ma0 at=a_of_zero
+let ma0_to_mp0_settled = ma0_settled/mp0_20
+print a_of_zero_mv a_of_one_mv ma0_to_mp0_settled
 .endc
 
 .end
