@@ -5,7 +5,7 @@ foot ratio: leakage balance at the access nodes of the cell, at the cell's own s
 .param vdd=1.98
 
 vsup vdd 0 {vdd}
-* the access node, swept
+* the access node, swept from just below vss so that a level near vss has a crossing to find
 va a 0 0
 * a stored 0's q at the retention limit, for ma0's drain
 vq q 0 0.1
@@ -28,7 +28,7 @@ xma0_off d_off 0 a 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.27 as=0.14 pd=2.
 
 .control
 option num_threads=1 gmin=1e-18
-dc va 1e-6 0.06 1e-5
+dc va -1e-5 0.06 2e-6
 
 * currents in pA, each positive in its own direction
 let mp0 = i(vm_mp0)
@@ -53,11 +53,14 @@ foreach level 20 40
   let ma0_off_pa = off_$level*1e12
   echo "access node at $level mV"
   print mp0_pa ma0_q100_pa foot_pa mr0_pa well_fa ma0_off_pa
-  * stored 0: the narrowest foot that, with mr0, sinks mp0's leakage at this level
-  let foot_min_um = 0.42*(mp0_$level - mr0_$level)/foot_$level
-  * and ma0's current with q at 0.1 V against that leakage
-  let ma0_to_mp0 = ma0_$level/mp0_$level
-  print foot_min_um ma0_to_mp0
+  * the paper's ratio on the new path: the widest ma0, per um of foot, whose current into a0
+  * with q at 0.1 V the foot alone sinks at this level; the cell has 1/0.42 = 2.38
+  let access_per_foot_um = (foot_$level/0.42)/ma0_$level
+  * the narrowest foot that, with mr0, sinks mp0's leakage at this level, zero where mr0 alone
+  * does
+  let short = 0.42*(mp0_$level - mr0_$level)/foot_$level
+  let foot_min_um = (short + abs(short))/2
+  print access_per_foot_um foot_min_um
 end
 
 * levels where the access node settles: a stored 0's a0 where the foot and mr0 sink mp0's
