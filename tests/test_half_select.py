@@ -209,3 +209,16 @@ def test_missing_node_fails_the_figures(tmp_path, missing):
     plant.drop = missing
     found, run = figures(plant, tmp_path)
     assert found.get("errors", 1e3) >= 1e3 or found.get("margin_mv", -1e4) <= -1e4
+
+
+def test_only_the_lifted_column_holds_its_lows():
+    lines = hs.hold_state()
+    for r, bit in hs.VICTIMS.items():
+        low = "qb" if bit else "q"
+        settled = [line for line in lines if line.startswith(".ic") and f"v({hs.cell(r, 0)}.{low})" in line]
+        lifted = [line for line in lines if line.startswith(".ic") and f"v({hs.cell(r, 1)}.{low})={{low{r}}}" in line]
+        assert not settled and len(lifted) == 1
+    deck = hs.deck()
+    for r in hs.VICTIMS:
+        assert f"alterparam low{r} = $&start" in deck
+    assert deck.index("\nop\n") < deck.index("alterparam") < deck.index("\nreset\n") < deck.index("\ntran ")
