@@ -112,10 +112,13 @@ def test_read_with_a_bit_that_never_moves_fails(tmp_path, still):
 
 # macro_read.sp
 
-def macro_deck(first_at, second_at, first_word=FIRST_WORD, second_word=SECOND_WORD):
+def macro_deck(first_at, second_at, first_word=FIRST_WORD, second_word=SECOND_WORD, writes=True):
     """Every dout starts low, takes first_word at first_at[bit] ns after the edge at 22 ns and
-    second_word at second_at[bit] ns after the edge at 42 ns; a bit that keeps its level does not move."""
+    second_word at second_at[bit] ns after the edge at 42 ns; a bit that keeps its level does not
+    move. The writes' nets are those of write_nets, unless writes is False."""
     sources = [f"vclk clk 0 {CLOCK}"]
+    if writes:
+        sources += write_nets([[0.5] * BITS, [0.6] * BITS], (2.0, 2.1), (2.2, 2.3))
     for index in range(BITS):
         moves, level = [], 0
         for edge, delays, word in zip(READ_EDGES_NS, (first_at, second_at), (first_word, second_word)):
@@ -251,7 +254,7 @@ def test_access_error_against_the_transistors(bench_folder, monkeypatch, capsys,
         "registers.sp": {"clock_to_q_ns": 0.125, "setup_ns": 0.2, "hold_ns": 0.1},
         "start.sp": {"start_clock_to_q_ns": 0.12, "start_ns": 1.0},
         "read.sp": {"wordline_ns": 0.25, "replica_ns": 1.125, "output_ns": 0.5, "crossed": 16},
-        "macro_read.sp": {"transistor_access_ns": transistors, "failed": 0},
+        "macro_read.sp": {"transistor_access_ns": transistors, "failed": 0, "write_ns": 1.375, "cycle_ns": 4.25},
     }
     monkeypatch.setattr(run, "simulate", lambda folder, deck: decks[deck])
     run.main()
@@ -270,3 +273,68 @@ def test_missing_figure_stops_the_bench(bench_folder, monkeypatch):
     monkeypatch.setattr(run, "simulate", lambda folder, deck: {"clock_to_q_ns": 0.1, "setup_ns": 0.1})
     with pytest.raises(SystemExit, match="registers.sp printed no hold_ns"):
         run.main()
+
+
+# macro_read.sp, the write and the shortest cycle
+
+WRITE_EDGES_NS = (12.0, 32.0)
+
+
+def write_nets(write_at, run_ends, precharge_ends):
+    """Fake array, control and macro nets under xdut: every bit of word 10 and then of word 5
+    flips, both nodes ramping write_at[write][bit] ns after the write's edge; write_run falls
+    run_ends[write] ns after it, and pc_b precharge_ends[read] ns after each read's edge."""
+    array = [".subckt fake_array"]
+    for write, (edge, word, data) in enumerate(zip(WRITE_EDGES_NS, (10, 5), (FIRST_WORD, SECOND_WORD))):
+        for index in range(BITS):
+            new = bit(data, index)
+            start = edge + write_at[write][index]
+            array.append(ramps(f"xr{word}c{index}_q", VDD * (1 - new), [(start, VDD * new)]))
+            array.append(ramps(f"xr{word}c{index}_qb", VDD * new, [(start, VDD * (1 - new))]))
+    array.append(".ends")
+    run_moves = []
+    for edge, end in zip(WRITE_EDGES_NS, run_ends):
+        run_moves += [(edge + 0.3, VDD), (edge + end - HALF_NS, 0)]
+    control = [".subckt fake_control", ramps("write_run", 0, run_moves), ".ends"]
+    pc_moves = []
+    for edge, end in zip(READ_EDGES_NS, precharge_ends):
+        pc_moves += [(edge + 0.8, VDD), (edge + end - HALF_NS, 0)]
+    top = [".subckt fake_macro", "xarr fake_array", "xctl fake_control", ramps("pc_b", 0, pc_moves), ".ends",
+           "xdut fake_macro"]
+    return array + control + top
+
+
+def write_deck(write_at, run_ends, precharge_ends):
+    deck = macro_deck([1.2] * BITS, [1.3] * BITS, writes=False)
+    return deck.replace(".control", "\n".join(write_nets(write_at, run_ends, precharge_ends)) + "\n.control", 1)
+
+
+@pytest.mark.parametrize("slow_write", [0, 1])
+def test_macro_write_is_the_last_node_into_its_band_of_either_write(tmp_path, slow_write):
+    write_at = [[0.5 + 0.01 * index for index in range(BITS)], [0.6 - 0.01 * index for index in range(BITS)]]
+    write_at[slow_write][7] = 1.1
+    values = figures(write_deck(write_at, (2.0, 2.1), (2.2, 2.3)), tmp_path)
+    # a ramp of 0.1 ns crosses 90% or 10% of its swing 0.09 ns after it starts
+    assert values["write_ns"] == pytest.approx(1.1 + 0.09, abs=1e-3)
+
+
+@pytest.mark.parametrize("run_ends, precharge_ends, longest", [((3.1, 2.0), (2.2, 2.3), 3.1),
+                                                               ((2.0, 2.1), (2.2, 3.4), 3.4)])
+def test_macro_cycle_is_the_longest_sequence_of_the_four_accesses(tmp_path, run_ends, precharge_ends, longest):
+    write_at = [[0.5] * BITS, [0.6] * BITS]
+    values = figures(write_deck(write_at, run_ends, precharge_ends), tmp_path)
+    assert values["cycle_ns"] == pytest.approx(longest, abs=1e-3)
+
+
+def test_macro_write_without_storage_nets_fails(tmp_path):
+    values = figures(macro_deck([1.2] * BITS, [1.3] * BITS, writes=False), tmp_path)
+    assert values["failed"] > 0
+    assert values["transistor_access_ns"] > 1000
+
+
+def test_macro_write_that_leaves_a_node_outside_its_band_fails(tmp_path):
+    write_at = [[0.5] * BITS, [0.6] * BITS]
+    write_at[1][3] = 9.5
+    values = figures(write_deck(write_at, (2.0, 2.1), (2.2, 2.3)), tmp_path)
+    assert values["failed"] > 0
+    assert values["transistor_access_ns"] > 1000

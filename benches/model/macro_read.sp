@@ -82,31 +82,40 @@ foreach data 23130 42405
   let edge = edge + 2
 end
 
-* each write: from its edge to the last storage node of the word in its band, and to the end
-* of the write sequence; each read: from its edge to the precharge back on
+* each write: from its edge to the last storage node of the word into the band of its new
+* level, and to the end of the write sequence; each read: from its edge to the precharge back
+* on. A node that ends outside its band, or a net that is missing, fails the run.
 let write = 0
 let cycle = 0
 let edge = 2
 foreach word 10 5
+  let data = 23130*($word eq 10) + 42405*($word eq 5)
   let t_clk = 0
   meas tran t_clk when v(clk)=$half rise=$&edge
   let window = t_clk + 9e-9
   let t_idle = window
   meas tran t_idle when v(xdut.xctl.write_run)=$half fall=1 from=$&t_clk to=$&window
   let cycle = cycle + (t_idle - t_clk - cycle)*(t_idle - t_clk gt cycle)
-  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let t_up = window
-    let t_down = window
-    meas tran t_up when v(xdut.xarr.xr{$word}c{$bit}_q)=$&high_band cross=last from=$&t_clk to=$&window
-    meas tran t_down when v(xdut.xarr.xr{$word}c{$bit}_q)=$&low_band cross=last from=$&t_clk to=$&window
-    let t_q = t_up*(t_up lt window) + t_down*(t_up ge window)
-    let t_up = window
-    let t_down = window
-    meas tran t_up when v(xdut.xarr.xr{$word}c{$bit}_qb)=$&high_band cross=last from=$&t_clk to=$&window
-    meas tran t_down when v(xdut.xarr.xr{$word}c{$bit}_qb)=$&low_band cross=last from=$&t_clk to=$&window
-    let t_qb = t_up*(t_up lt window) + t_down*(t_up ge window)
-    let t_last = t_q + (t_qb - t_q)*(t_qb gt t_q)
-    let write = write + (t_last - t_clk - write)*(t_last - t_clk gt write)
+  let bit = 0
+  repeat 16
+    let part = floor(data / 2^bit)
+    let value = part - 2*floor(part/2)
+    set cell = "xdut.xarr.xr{$word}c$&bit"
+    foreach side 0 1
+      set node = q
+      if $side eq 1
+        set node = qb
+      end
+      let high = value + (1 - 2*value)*$side
+      let level = vdd_v/2
+      meas tran level find v({$cell}_$node) at=$&window
+      let failed = failed + (high*(level lt high_band) + (1 - high)*(level gt low_band) gt 0)
+      let band = low_band + (high_band - low_band)*high
+      let t_in = t_clk
+      meas tran t_in when v({$cell}_$node)=$&band cross=last from=$&t_clk to=$&window
+      let write = write + (t_in - t_clk - write)*(t_in - t_clk gt write)
+    end
+    let bit = bit + 1
   end
   let t_clk = 0
   let edge = edge + 1
