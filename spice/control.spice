@@ -32,16 +32,6 @@ xna y a mid vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 p
 xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends ctl_nand2
 
-* or of two active-low terms, drives the wire itself to save two stages
-.subckt ctl_nand2_drive a b y vdd vss
-* each pull-up alone matches ctl_drive
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* stack of two at twice the ctl_drive width
-xna y a mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends ctl_nand2_drive
-
 .subckt ctl_nor2 a b y vdd vss
 * stacked pull-up wide, the latches and flags set through it
 xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -60,30 +50,14 @@ xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 xnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends ctl_nor3
 
-.subckt ctl_nand3 a b c y vdd vss
-* c nearest the output, for the input that arrives last
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xna low a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnb mid b low vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnc y c mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends ctl_nand3
-
 * row enable driver, 16 decoder nands of 4.5 um each and 8 fF of wire
-.subckt ctl_enable_drive a y vdd vss
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-.ends ctl_enable_drive
-
-* row enable driver, 16 decoder nands of 4.5 um each and 8 fF of wire
-* smaller than ctl_enable_drive because every read charges its gates and drains
+* modest because every read charges its gates and drains
 .subckt ctl_read_enable_drive a y vdd vss
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 .ends ctl_read_enable_drive
 
-* read half of the wl_en driver's input, sized to it
+* rwl_en driver's input, sized to it
 .subckt ctl_nand3_read a b c y vdd vss
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -123,15 +97,6 @@ xp2 y mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1
 * strong side for the fast reset
 xn2 y mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ctl_delay_short
-
-* low-level detector, output high below about 0.35 vdd
-* the trip cannot go much under the lvt threshold, so the slow rise of the output covers the line's tail to 0.1 vdd
-.subckt ctl_detect_low a y vdd vss
-* long pull-up, weak against the pull-down and slow on the rising output
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* low threshold for the lowest trip, l=0.5 keeps the gate load on the line small
-xn y a vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends ctl_detect_low
 
 * read detector, output high once the replica bitline falls below about 0.6 vdd in a read
 * one gate from the bitline to keep the read window short, which bounds the droop of a stored 1

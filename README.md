@@ -4,22 +4,23 @@ sram16x16 is a 16-word by 16-bit synchronous SRAM macro on SKY130 for the scratc
 accelerator. It runs from one supply of 1.62 to 1.98 V with a 100 MHz clock over 0 to 70 C. Every
 access is a whole word, started by the rising clock edge and self-timed from it. The bit cell is
 the single-ended loadless cell with a PMOS foot, with its read moved to a separate two-device read
-port (see [the cell record](doc/cell.rst)). All circuits are hand-written SPICE subcircuits at
+port, its storage nodes on access nodes of their own, and separate read and write wordlines (see
+[the cell record](doc/cell.rst)). A word is written in one step on column write lines. All circuits are hand-written SPICE subcircuits at
 transistor level, one block a file under `spice/`.
 
 ```
-               addr[3:0]     +-------------+  wl[15:0]   +---------------------------+
- clk ---+---->[input regs]-->| row_decoder |--wz[15:0]-->|         sram_array        |
-        |   ce we din[15:0]  |  3 drivers  |--wo[15:0]-->| 16 x 16 sram_cell, and a  |
-        |          |         |   per row   |             | replica read column       |
-        |          v         +-------------+             +-------------+-------------+
-        +---->[ control ]--- wl_en wz_en wo_en --^        bl rbl [15:0] | rrbl
-                   |  replica write lines and bitlines   +-------------+-------------+
-                   |  replica read detector (reads only) | column_io x 16            |
-                   +--- pc_b park wr_step wr_en sen ---->| precharge, park,          |
-                                din[15:0] -------------->| write driver, sense       |--> dout[15:0]
-                                                         | inverter, out latch       |
-                                                         +---------------------------+
+               addr[3:0]     +--------------+  rwl[15:0]  +---------------------------+
+ clk ---+---->[input regs]-->| row_decoder  |------------>|         sram_array        |
+        |   ce we din[15:0]  | rwl and wwl  |  wwl[15:0]  | 16 x 16 sram_cell, and a  |
+        |          |         | driver a row |------------>| replica read column       |
+        |          v         +--------------+             +------+-------------+------+
+        +---->[ control ]--- rwl_en wwl_en -------^         rbl[15:0]  wz[15:0] wo[15:0]
+                   |  replica read detector (reads only)  +------+-------------+------+
+                   |  write replica cell                  | column_io x 16            |
+                   +--- pc_b sen wpulse ----------------->| precharge, sense inverter,|--> dout[15:0]
+                                din[15:0] --------------->| latch, output, wz and wo  |
+                                                          | column drivers            |
+                                                          +---------------------------+
 ```
 
 ## Results
@@ -108,24 +109,25 @@ figures with the timing of every corner and its plots.
 
 | Block | File | Contents |
 |---|---|---|
-| sram_cell | `spice/sram_cell.spice` | Loadless storage pair, two write access devices, row access, PMOS foot in its own n-well, read port. |
+| sram_cell | `spice/sram_cell.spice` | Loadless storage pair, write access devices on two access nodes, their row selects, PMOS foot in its own n-well with the well's junction, read port. |
 | sram_replica | `spice/sram_replica.spice` | Replica read port, a copy of the cell's read port with mrd's gate on vdd. |
 | sram_array | `spice/sram_array.spice`, `layout/sram_array.py` | 16 by 16 cells and the replica read column of two ports a row, written by `scripts/gen_array.py`, and drawn. |
-| row_decoder | `spice/row_decoder.spice` | Two 2-to-4 predecoders, a NAND per row and the wl, wz and wo drivers. |
-| column_io | `spice/column_io.spice` | Read bitline precharge, write bitline park, write driver, sense inverter, output latch and driver. |
-| control | `spice/control.spice` | Self-timed read and write sequencer with the replica read detector and the write replicas. |
+| row_decoder | `spice/row_decoder.spice` | Two 2-to-4 predecoders, a NAND per row and the rwl and wwl drivers. |
+| column_io | `spice/column_io.spice` | Read bitline precharge, sense inverter, output latch and driver, and the wz and wo column drivers. |
+| control | `spice/control.spice` | Self-timed read and write sequencer with the replica read detector and the write replica cell. |
 | input_regs | `spice/input_regs.spice` | Clock buffer, 22 rising-edge flip-flops and a clock gate that clocks the 16 din flops only in cycles with we high. |
 | sram16x16 | `spice/sram16x16.spice` | The macro, included by the benches. |
 | timed model | `model/sram16x16.sv` | SystemVerilog model of the macro, its delays in `model/timing/CORNER/`. |
 | sram_bist | `rtl/sram_bist.sv` | March C- self-test controller, solid and checkerboard backgrounds, hardened by `flow/run.sh`. |
 
-A read raises the addressed wl with rbl precharged. The replica read column at the far end of the
-rows discharges its own bitline through two ports a row, and its detector, enabled only in reads,
-ends wl_en at once and starts a short sen pulse, during which alone the output latches are open.
-Precharge starts again after wl has fallen. A write raises wl with wo while the bitlines carry
-the complement data, ends wo once a replica cell written through the wo replica line holds a 1,
-swaps the bitlines to the true data once that line has fallen, pulses wz once both bitline
-replicas have swung, parks the bitlines while wl is still high and then lowers wl. The cell record gives the reason for the order.
+A read raises the addressed rwl with rbl precharged. The replica read column at the far end of
+the rows discharges its own bitline through two ports a row, and its detector, enabled only in
+reads, ends rwl_en at once and starts a short sen pulse, during which alone the output latches
+are open. Precharge starts again after rwl has fallen. A write raises the addressed wwl and,
+together with it, the write pulse, so that each column raises wz to write 0 or wo to write 1.
+A write replica cell in the control, written 1 over a fresh 0 with the word, ends the pulse
+once it holds its 1, is then written 0 again through its own access device, and wwl falls
+after the column lines.
 
 ## Use
 
