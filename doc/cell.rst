@@ -60,7 +60,13 @@ Half-select. In every write, every cell of the other rows sees its column's wz o
 with its wwl low. Its access node is then isolated from vss, so the pulse couples through the
 access device's gate into the low storage node for the length of the pulse and decays after.
 Because q and qb have access nodes of their own, no charge passes from the high node to the
-low one through a shared access node.
+low one through a shared access node. The high node does share its charge with its own access
+node: at a wz pulse a stored 1's q feeds a0, which had leaked back to vss, until the two meet.
+With the foot well's junction on a0 they meet near 1.05 V at fs, 0 C, 1.98 V, while qb of the
+stored 1 floats at up to 0.88 V (``half_select`` at that point, 20 samples). From the settled
+hold state every cell holds and reads with at least 782 mV of margin there, but with each low
+started 0.2 V above its settled level, as finding 18 of the design review asks, stored 1s flip
+in every sample. That case is open; the failure notes give the levers tried.
 
 Hold. Every row and column line is low. a0 is held by mr0 and, when q is 0, by the foot, and
 a1 by mr1. With q at 0 the foot conducts and sinks the leakage of ma0 into a0.
@@ -69,69 +75,82 @@ Floating lows
 -------------
 
 The node at 0 has no pull-down. It settles where the subthreshold current of its access
-device into a balances the drain leakage (GIDL) and off current of the storage pfet whose
-gate is at vdd. GIDL grows steeply with supply and hardly falls with temperature, while the
-access device's current collapses at 0 C, so the floating lows are highest at 0 C and
-1.98 V. The table gives one cell storing 1 and one storing 0 at their operating point, with
-the high node held at vdd, gmin at 1e-18 S, every row line and bl at vss and rbl at vdd
-(``benches/unit/floating_low.sp`` through ``make floating-lows``, schematic, nominal
-devices).
+device into its access node balances the drain leakage (GIDL) and off current of the storage
+pfet whose gate is at vdd. GIDL grows steeply with supply and hardly falls with temperature,
+while the access device's current collapses at 0 C, so the floating lows are highest at 0 C
+and 1.98 V. The table gives one cell storing 1 and one storing 0 at their operating point, with
+the high node held at vdd, gmin at 1e-18 S, every row and column line at vss and rbl at vdd
+(``benches/unit/floating_low.sp`` through ``make floating-lows``, schematic nine-device cell
+with its well junction, nominal devices).
 
 =======  ===============  ===============  ===============  ===============
 Process  1.62 V, 0 C      1.62 V, 70 C     1.98 V, 0 C      1.98 V, 70 C
 =======  ===============  ===============  ===============  ===============
-tt       0.27 / 0.08      0.03 / 0.00      0.63 / 0.52      0.11 / 0.01
-ss       0.38 / 0.26      0.04 / 0.00      0.73 / 0.62      0.27 / 0.02
-ff       0.15 / 0.02      0.03 / 0.00      0.49 / 0.41      0.05 / 0.00
-sf       0.12 / 0.06      0.03 / 0.01      0.46 / 0.40      0.04 / 0.02
-fs       0.41 / 0.20      0.07 / 0.00      0.76 / 0.63      0.36 / 0.03
+tt       0.20 / 0.07      0.00 / 0.00      0.55 / 0.49      0.04 / 0.01
+ss       0.32 / 0.24      0.01 / 0.00      0.67 / 0.60      0.16 / 0.02
+ff       0.07 / 0.02      0.00 / 0.00      0.41 / 0.35      0.01 / 0.00
+sf       0.05 / 0.03      0.00 / 0.00      0.38 / 0.35      0.01 / 0.00
+fs       0.35 / 0.20      0.02 / 0.00      0.70 / 0.62      0.22 / 0.03
 =======  ===============  ===============  ===============  ===============
 
-Each entry is qb of a stored 1 and q of a stored 0, in volts. The worst case of the hold is
-fs at 1.98 V and 0 C, where qb of a stored 1 sits at 0.76 V. The on pfet then still has
-1.22 V of gate drive and holds the high node at vdd, so the stored value is safe. What
-suffers is the read port, whose gate is the floating low of a stored 1. In mismatch samples
-the level spreads widely, because the balancing currents are exponential in the thresholds
-(0.70 to 0.85 V in the 40 margin samples at fs, 0 C, 1.98 V, and 0.21 to 0.64 V at fs,
-70 C, 1.98 V).
+Each entry is qb of a stored 1 and q of a stored 0, in volts. Every entry is at or below the
+second revision's cell, whose shared access node left the worst case at 0.76 V. The worst case
+of the hold is fs at 1.98 V and 0 C, where qb of a stored 1 sits at 0.70 V. The on pfet then
+still has 1.28 V of gate drive and holds the high node at vdd, so the stored value is safe.
+What suffers is the read port, whose gate is the floating low of a stored 1. In mismatch
+samples the level spreads widely, because the balancing currents are exponential in the
+thresholds. On the second revision's cell it spread over 0.70 to 0.85 V in the 40 margin
+samples at fs, 0 C, 1.98 V, and 0.21 to 0.64 V at fs, 70 C, 1.98 V; that spread was not
+measured again on this cell, whose margin and half-select benches judge it by the read.
 
-Two sizings were run against the table and not kept. ma1 at 0.42/0.15 um raised qb of a stored
-1 at fs to 0.81 V (0 C) and 0.46 V (70 C), and storage pfets at L = 1 um raised it to 0.82 V and
-0.39 V, both at 1.98 V.
+The access node a0 settles near vss in hold, at every point of the table: at 0 to 20 mV under
+a stored 0 and 24 to 29 mV under a stored 1.
+
+Two sizings were run against the second revision's table and not kept. ma1 at 0.42/0.15 um
+raised qb of a stored 1 at fs to 0.81 V (0 C) and 0.46 V (70 C), and storage pfets at L = 1 um
+raised it to 0.82 V and 0.39 V, both at 1.98 V.
 
 Foot ratio
 ----------
 
 Equation 1 of the paper's section 2.1 balances the currents at the access node of a cell
-storing 0: the foot sinks what the off access devices and mr bring in. Gate and junction
-leakage are small against subthreshold current, so the balance reduces to the foot against
-the access device on the high node (equation 2). Both currents follow the subthreshold law of
-equation 3, so the largest access width that a foot of given width balances at an access-node
-voltage V\ :sub:`wal` is the ratio of their currents per um at that voltage (equation 4).
+storing 0: the foot sinks what the off access devices bring in. Gate and junction leakage are
+small against subthreshold current, so the balance reduces to the foot against the access
+device on the high node (equation 2). Both currents follow the subthreshold law of equation 3,
+so the largest access width that a foot of given width balances at an access-node voltage
+V\ :sub:`wal` is the ratio of their currents per um at that voltage (equation 4).
 
-The ratio is taken from the kit's models rather than from equation 4's parameters, with the
-foot at zero body bias (body on a), for pfet_01v8_lvt at L = 0.35 um against nfet_01v8_lvt at
-the sf process, 1.98 V and 70 C, where the nfet is fast and the pfet slow. The run is
-``benches/unit/foot_ratio.sp`` (plain ngspice, a DC sweep of a with the access device's drain
-at vdd and gate at vss, and the foot's gate on a stored 0 at vss).
+With the split node the paths change. a0 of a stored 0 takes ma0's current from q, which is
+mp0's drain leakage passed on, and sinks it through the foot (its gate on the low q) and
+through mr0, which is off with wwl low but 1 um wide. The well junction adds a reverse current
+to a0 of a few fA. a0 of a stored 1 takes ma0's off current from the high q and sinks it
+through mr0 alone, because the foot's gate is high. a1 has no foot: it takes ma1's current
+from qb and sinks it through mr1.
 
-=====================================  ============  ============
-Current per um, sf, 1.98 V, 70 C        a = 20 mV     a = 40 mV
-=====================================  ============  ============
-foot, pfet_01v8_lvt, L = 0.35            50.0 pA       137 pA
-access, nfet_01v8_lvt, L = 0.15          121 pA        70.0 pA
-access, nfet_01v8_lvt, L = 0.5           11.6 pA       6.2 pA
-largest access width per um of foot,     0.41          1.96
-L = 0.15
-largest access width per um of foot,     4.3           22
-L = 0.5
-=====================================  ============  ============
+The currents are taken from the kit's models rather than from equation 4's parameters, with
+the foot at zero body bias (body on a0), at the sf process, 1.98 V and 70 C, where the nfet is
+fast and the pfet slow. The run is ``benches/unit/foot_ratio.sp`` (plain ngspice, a DC sweep
+of a0 with a stored 0's q at 0.1 V, the retention limit, the cell's sizes and the drawn well's
+junction):
 
-The paper found its access node at 38 mV. At 40 mV a minimum-length access device may be at
-most 1.96 times as wide as the foot, and at 20 mV only 0.41 times. The cell's ma1 is as wide
-as the foot but 0.5 um long, a ratio of 1.0 against an allowance of 4.3 at 20 mV, so a
-settles below 20 mV from the access leakage alone. The long access devices leave the foot's
-capacity for the drain leakage (GIDL) of mp0, which is what lifts a stored 0 in this kit.
+=========================================  ============  ============
+sf, 1.98 V, 70 C                           a0 = 20 mV    a0 = 40 mV
+=========================================  ============  ============
+mp0 off, into q                            1.28 pA       1.28 pA
+ma0, q at 0.1 V, into a0                   7.11 pA       3.67 pA
+foot, out of a0                            17.1 pA       48.2 pA
+mr0 off, out of a0                         6.80 pA       10.5 pA
+well junction                              4.5 fA        6.9 fA
+ma0 off, q at vdd (stored 1), into a0      11.8 pA       6.41 pA
+largest ma0 width per um of foot           5.7           31
+=========================================  ============  ============
+
+The cell's ma0 is 1 um against a 0.42 um foot, 2.4 um per um of foot, within the allowance of
+5.7 at 20 mV, and mr0 alone sinks more than mp0 leaks into q, so no foot width is needed for
+the leakage of the storage pfet. The operating point of the same deck puts a stored 0's a0 at
+1.2 mV and a stored 1's at 29 mV. Into a stored 0's settled a0, ma0 with q at 0.1 V passes ten
+times mp0's leakage, so q settles well below the retention limit at this corner. The corner where the
+lows rise is the cold one, where GIDL outgrows every subthreshold sink (see the table above).
 
 First gate
 ----------

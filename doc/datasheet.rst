@@ -5,7 +5,9 @@ sram16x16 is a 16-word by 16-bit synchronous SRAM macro on SKY130 for the scratc
 accelerator. It runs from one supply of 1.62 to 1.98 V with a 100 MHz clock over 0 to 70 C.
 Every access reads or writes a whole word. The access starts at the rising clock edge and is
 self-timed from it, and a read is ended by a replica read column drawn in the array. The bit
-cell is the single-ended loadless cell with a PMOS foot and a two-device read port.
+cell is the single-ended loadless cell with a PMOS foot and a two-device read port, with an
+access node of its own for each storage node and separate read and write wordlines; a word is
+written in one step on column write lines, and the write pulse is ended by a write replica cell.
 
 ::
 
@@ -140,9 +142,9 @@ Layout
 
 The 16 by 16 cell array and its replica read column are drawn by ``layout/sram_array.py`` under
 the kit's ordinary logic rules, with no DRC error in KLayout's or Magic's deck and an LVS match
-(``signoff run signoff/sram_array.toml``). The cell pitch is 6.4 by 4.32 um (27.6 um\
-:sup:`2`), and the array measures 110.2 by 70.72 um (7793 um\ :sup:`2`). The periphery is not
-drawn.
+(``signoff run signoff/sram_array.toml``). The cell pitch is 6.225 by 3.83 um (23.84 um\
+:sup:`2`), and the array measures 109.78 by 62.75 um (6889 um\ :sup:`2`), with its vss straps,
+the shield beside the replica bitline and the replica column. The periphery is not drawn.
 
 .. image:: sram_array.png
 

@@ -4,9 +4,11 @@ Design review
 The plan was reviewed twice before the first circuit. The first review found eleven faults,
 and the plan carries a fix for each. A second review raised three more cases, and each was
 taken into the circuits. A third review of the revised plan, which times the read by a replica
-read column, found four more. Every finding below names the run that covers it and that run's state
-at the time of writing. Figures are from the schematic with estimated wire loads. The array is
-not drawn yet.
+read column, found four more, and a review of the third revision, which writes a word in one step
+on column write lines, found six more. Every finding below names the run that covers it and that
+run's state at the time of writing. The first three tables give figures from the schematic with
+estimated wire loads, as they were when each fix landed; the last gives figures from the drawn and
+extracted array where its run simulates it.
 
 A run named ``macro`` is ``benches/macro.sp`` through
 ``signoff sim signoff/sram16x16.toml macro --corner C``, and likewise for the other benches.
@@ -108,3 +110,40 @@ No.    Severity    Failing case                             Fix                 
                                                             margins are taken when it falls.
 =====  ==========  =======================================  =========================================  ==================================================
 
+
+Review of the third revision
+----------------------------
+
+The third revision writes a word in one step on column write lines, gives each storage node an
+access node of its own and separates the read and write wordlines. Its review found findings 16
+to 19 in the plan, and whole-macro runs of the second revision found 20 and 21. The states below
+are those of the clean-clone run of this revision unless a row names another run.
+
+=====  ==========  =======================================  =========================================  ==================================================
+No.    Severity    Failing case                             Fix                                        Covering run and state
+=====  ==========  =======================================  =========================================  ==================================================
+16     serious     Read energy at tt. The plan's savings    A read-stop line gated into every rwl      ``energy`` at tt. Not built in this revision:
+                   left 2.0 to 2.3 pJ, and a stored-0       driver, a replica that trips early, a      the separate wordlines are, the rest of the fix
+                   bitline still swings fully because the   faster read port and a higher sense        follows in the next issue. READ_ENERGY_STATE
+                   stop takes longer than its fall.         trip, each budgeted from its baseline.
+17     serious     A 1 written over a fresh 0 at ss_cold    The replica gets its fresh 0 by a real     ``write_mismatch`` at ss_cold, ff_hot and fs_hot,
+                   and fs_hot. A fresh 0 ends 0.26 to       0-write through its own ma0 and mr0 at     20 samples, printing every fresh 0, the replica's
+                   0.36 V below vss, so a replica cleared   the end of each write, and its detector    0 and the release after the last crossing.
+                   by a clamp ends the pulse too early.     trips above mid-supply.                    WRITE_MISMATCH_STATE
+18     serious     Half-select of a stored 1 at fs, 0 C,    The well junction is in every netlist      ``half_select`` at ff_hot, fs_hot, and fs and ss
+                   1.98 V: at the first wz pulse q shares   that simulates the cell, and the well is   at 0 C and 1.98 V, 20 samples. HALF_SELECT_STATE
+                   its charge with a0 and the foot well's   drawn at the least perimeter the rules
+                   junction, and the cell can flip.         allow.
+19     moderate    CI time: two clean-clone runs took 55    Each bench's time is measured, and the     The clean-clone run's wall time and each bench's
+                   and 59 minutes, and the revision adds    margin bench's search is bounded.          slowest run in the README. CI_STATE
+                   benches.
+20     serious     Read of a stored 1 in column 15: rbl15   A grounded met3 shield between rbl15 and   ``array_read`` and the extraction: 0.077 fF from
+                   carried 2.58 fF to the replica           the replica bitline. The margin bench      rbl15 to rrbl. ``margin`` holds column 1 beside
+                   bitline, which falls rail to rail in     carries that coupling and the row          the replica with that coupling and 0.105 fF from
+                   every read.                              line's as coupling, not to ground.         rwl. MARGIN_STATE
+21     serious     The instant of a margin: the latch       Both margins are taken at sen's fall       ``margin``: the setup is found by eight probe
+                   decides before sen's 50% fall, so a      less the sense inverter's and latch's      columns of the real sense inverter and latch
+                   margin taken at the fall overstates a    setup, found at the run's corner.          in two windows of each run, 0.233 ns at tt.
+                   stored 0's and understates a stored                                                 Both rows at every point. MARGIN_STATE
+                   1's.
+=====  ==========  =======================================  =========================================  ==================================================

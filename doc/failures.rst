@@ -710,3 +710,58 @@ extraction lost its inner net names, so the macro's benches could not reach the 
 LVS now matches the drawing against the cell's netlist less that one line, written by the
 layout script, and the macro's benches simulate the extraction with one junction a cell added
 by ``scripts/well_junctions.py`` (``make extract``).
+
+Write replica's fresh 0 and its clear
+-------------------------------------
+
+In the first cut of the write replica its clear detector sat on q, and the extra gate made the
+replica's fresh 0 shallower than a real cell's, which is the fault of finding 17 in another
+form: the replica would end the pulse ahead of the slowest real cell. The detector moved to qb,
+which a low q lets mp1 raise, so q carries no gate but the cell's own. In the same cut the
+replica's 0-write could start while its wo was still high; the 0-write now waits for the
+replica's wo to fall (wo_low), as a real 0 written over a 1 does.
+
+Half-select of a stored 1 with its low lifted
+---------------------------------------------
+
+Finding 18 asks that every half-selected cell hold with its low node started 0.2 V above its
+settled level. The half_select bench at fs, 0 C, 1.98 V (``signoff sim
+signoff/sram16x16.toml half_select --corner fs_hot --at vdd=1.98 --at temp=0``, 20 samples,
+schematic with the well junction) gives:
+
+===========================  ==========  ==========================  ======================  ====================
+Victims                      Errors      Stored 1, lowest q          Stored 1, highest qb    Read margin
+===========================  ==========  ==========================  ======================  ====================
+settled hold state           0 of 20     1.028 to 1.072 V            0.839 to 0.881 V        782 to 822 mV
+lows lifted 0.2 V            20 of 20    flipped (4 to 12 errors)    2.03 V (flipped)        -830 to -770 mV
+===========================  ==========  ==========================  ======================  ====================
+
+At the first wz pulse after the start, q of a stored 1 shares its charge with a0, which rises
+until it meets q; with the foot well's junction on a0 the two meet near 1.05 V. With qb lifted
+to about 1.0 V, mp0 then has no more drive than mp1, and the cell flips. Three levers were
+tried on one column of 16 cells storing 1, qb started at 1.0 V, wz raised by a copy of the
+column driver with 17 fF of wire (a probe deck outside the project, nominal devices):
+
+=====  ==========================================  ==================================================
+No.    Change                                      Outcome
+=====  ==========================================  ==================================================
+1      Foot well at the least perimeter the        Drawn at 1.58 by 0.84 um, 4.84 um of perimeter,
+       rules allow around a 0.42 um foot           12% below the first drawing. The bench above is
+                                                   with it: the lifted case flips in every sample.
+2      Slower column line rise: pull-up            At fs, 1.98 V, 0 C a rise of 1.07 ns (10 to 90%,
+       0.42/0.15, 0.42/0.25 or 0.42/0.5 um in      0.42/0.15) still flips; 1.75 ns (0.42/0.25) holds
+       place of 3/0.15, with the power-up leaker   with q down to 1.10 V; 3.5 ns (0.42/0.5, the line
+       at L = 8 um in place of 2 um                only reaching 1.80 V) holds with q at 1.49 V. At
+                                                   ss, 1.62 V, 0 C the first two rise in 2.5 and
+                                                   4.8 ns, and the write must wait for the lines, so
+                                                   the cycle at ss_cold (6.3 ns in the model) would
+                                                   pass 10 ns before the lows were safe.
+3      Wider storage pfet on q (mp0), the 3 um     0.84 um still flips (q down to 0.99 V); 1.26 um
+       pull-up kept                                holds with q at 1.01 V and qb risen to 1.07 V,
+                                                   no margin.
+=====  ==========================================  ==================================================
+
+None of the three meets the case with margin, so the half_select rows at fs, 0 C, 1.98 V stay
+pending with the figures above. The charge that a0 takes is set by its capacitance, most of it
+the foot well's junction, and by the height of wz; the next step is a change of the cell or of
+the column lines' idle level, not a size.

@@ -154,7 +154,7 @@ xma1 qb wo a1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1134 as=0.0588 p
 xmr0 a0 vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.14 as=0.145 pd=1.28 ps=1.29
 xmr1 a1 vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.14 as=0.145 pd=1.28 ps=1.29
 xmf vss vdd a0 a0 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0588 as=0.0588 pd=0.7 ps=0.7
-xdwell vss a0 sky130_fd_pr__model__parasitic__diode_pd2nw area=1.87 perim=5.48
+xdwell vss a0 sky130_fd_pr__model__parasitic__diode_pd2nw area=1.3272 perim=4.84
 xmrd vss qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.1218 pd=1.12 ps=1.13
 cqb qb vss 1.5f
 .ends ctl_write_load

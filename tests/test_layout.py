@@ -99,8 +99,10 @@ def test_junction_is_the_drawn_well(drawn):
     assert len(drawn["feet"]) == 1
     area, perimeter = drawn["feet"][0]
     cell = devices((ROOT / "spice/sram_cell.spice").read_text())["xdwell"]
-    replica = devices(subckt((ROOT / "spice/control.spice").read_text(), "ctl_write_replica"))["xdwell"]
-    for junction in (cell, replica):
+    control = (ROOT / "spice/control.spice").read_text()
+    replica = devices(subckt(control, "ctl_write_replica"))["xdwell"]
+    load = devices(subckt(control, "ctl_write_load"))["xdwell"]
+    for junction in (cell, replica, load):
         assert float(junction["area"]) == pytest.approx(area, abs=1e-4)
         assert float(junction["perim"]) == pytest.approx(perimeter, abs=1e-4)
 

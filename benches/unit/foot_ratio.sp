@@ -20,7 +20,7 @@ xmf 0 0 s_foot s_foot sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.0588 as=0.0
 vm_mr0 a d_mr0 0
 xmr0 d_mr0 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.14 as=0.145 pd=1.28 ps=1.29
 vm_well a n_well 0
-xdwell 0 n_well sky130_fd_pr__model__parasitic__diode_pd2nw area=1.87 perim=5.48
+xdwell 0 n_well sky130_fd_pr__model__parasitic__diode_pd2nw area=1.3272 perim=4.84
 
 * stored 1: ma0 off from the high q into a0, mr0 alone sinks it (the foot's gate is high)
 vm_ma0_off vdd d_off 0

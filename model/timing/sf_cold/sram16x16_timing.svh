@@ -7,4 +7,4 @@ localparam real OUTPUT_NS = 0.212;
 localparam real SETUP_NS = 0.125;
 localparam real HOLD_NS = -0.062;
 localparam real WRITE_NS = 2.539;
-localparam real CYCLE_NS = 5.649;
+localparam real CYCLE_NS = 5.650;

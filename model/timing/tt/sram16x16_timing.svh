@@ -7,4 +7,4 @@ localparam real OUTPUT_NS = 0.178;
 localparam real SETUP_NS = 0.125;
 localparam real HOLD_NS = -0.031;
 localparam real WRITE_NS = 1.826;
-localparam real CYCLE_NS = 4.243;
+localparam real CYCLE_NS = 4.244;
