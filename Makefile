@@ -8,7 +8,7 @@ BENCH_INCLUDES := benches/macro/hold_state.spice benches/standby/stored_words.sp
 	benches/write_mismatch/columns.spice benches/write_mismatch/stored_words.spice
 GENERATED := spice/sram_array.spice benches/macro.sp benches/standby.sp benches/margin.sp \
 	benches/retention.sp benches/energy.sp benches/power_up.sp benches/write_mismatch.sp \
-	$(BENCH_INCLUDES)
+	benches/half_select.sp $(BENCH_INCLUDES)
 
 .PHONY: all generate layout extract macro signoff check clean floating-lows crossings model-timing plots
 
@@ -24,6 +24,9 @@ benches/macro.sp benches/standby.sp benches/margin.sp benches/retention.sp bench
 		benches/standby/stored_words.spice benches/margin/columns.spice benches/margin/stored_words.spice &: \
 		scripts/gen_benches.py scripts/macro_pattern.py benches/macro/pattern.vec benches/macro/start.vec
 	$(PYTHON) scripts/gen_benches.py --folder benches
+
+benches/half_select.sp: scripts/gen_half_select.py scripts/gen_array.py scripts/macro_pattern.py
+	$(PYTHON) scripts/gen_half_select.py -o $@
 
 layout: build/sram_array.gds
 

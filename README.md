@@ -148,9 +148,9 @@ at every process, supply and temperature (the table in the cell record), and `ma
 runs each block's unit bench at the crossings of the ranges, outside CI.
 
 `make generate` rewrites the array netlist and the benches that follow the macro's pattern
-(`benches/macro.sp`, `margin.sp`, `retention.sp`, `standby.sp`, `energy.sp`, `power_up.sp` and
-`write_mismatch.sp`) from `scripts/gen_array.py`, `scripts/gen_benches.py`,
-`scripts/gen_energy.py` and `scripts/gen_write_mismatch.py`. Their repeated instance and
+(`benches/macro.sp`, `margin.sp`, `retention.sp`, `standby.sp`, `energy.sp`, `power_up.sp`,
+`write_mismatch.sp` and `half_select.sp`) from `scripts/gen_array.py`, `scripts/gen_benches.py`,
+`scripts/gen_energy.py`, `scripts/gen_write_mismatch.py` and `scripts/gen_half_select.py`. Their repeated instance and
 initial-condition lines are placed in generated include files in a folder beside each deck.
 The macro bench follows `benches/macro/pattern.vec`, one clock cycle a line, from the start state
 in `benches/macro/start.vec`. Its deck writes the nets that its check reads to
