@@ -70,13 +70,18 @@ def split_instance(instance: str, suffix: str) -> list[str]:
 
 
 def energy_deck() -> str:
-    """Steady reads of an all-zero word, with the rest of the array at 1 and at 0."""
+    """Steady reads of an all-zero word, with the rest of the array at 1 and at 0, then two
+    writes that flip every bit of that word and flip it back."""
     seq = [("idle", 0, 0)] * 2 + [("read", ENERGY_WORD, 0)] * 6
     first, last = 5, 7
+    write_first = len(seq)
+    seq += [("write", ENERGY_WORD, MASK), ("write", ENERGY_WORD, 0), ("idle", 0, 0)]
+    write_last = write_first + 2
     rests = ("ones", "zeros")
     blocks = list(BLOCK_SUPPLIES.values())
     out = []
-    out.append("energy: energy per read of an all-zero word, every read bitline discharging")
+    out.append("energy: energy per read of an all-zero word, every read bitline discharging, and per write")
+    out.append("* of a word whose every bit flips")
     out.append("* written by scripts/gen_energy.py, do not edit")
     out.append("")
     out.append(f".include $ROOT/benches/{ENERGY_FOLDER}/split_macro.spice")
@@ -108,6 +113,9 @@ def energy_deck() -> str:
     t0 = edge_ns(first) - 1.0
     t1 = edge_ns(last) - 1.0
     reads = last - first
+    w0 = edge_ns(write_first) - 1.0
+    w1 = edge_ns(write_last) - 1.0
+    writes = write_last - write_first
     out.append("let half = vdd_v/2")
     out.append('set half = "$&half"')
     out.append(f"let win = (time gt {t0:.3f}e-9) * (time lt {t1:.3f}e-9)")
@@ -139,6 +147,15 @@ def energy_deck() -> str:
         out.append(f"let wl_fall_ns = (t_wl_{rest} - t_clk)*1e9")
         out.append("print read_pj " + " ".join(f"read_pj_{block}" for block in blocks)
                    + " rbl_min_v sen_fall_ns wl_fall_ns")
+        out.append("* the two writes, each flipping every bit of the word; no limit, printed for the datasheet")
+        for block in blocks:
+            out.append(f"meas tran wcharge_{block}_{rest} integ i(vsup_{block}_{rest}) from={w0:.3f}n to={w1:.3f}n")
+        for name in ["write_pj"] + [f"write_pj_{block}" for block in blocks]:
+            out.append(f"let {name} = 1e3")
+        for block in blocks:
+            out.append(f"let write_pj_{block} = -wcharge_{block}_{rest}*vdd_v/{writes}*1e12")
+        out.append("let write_pj = " + " + ".join(f"write_pj_{block}" for block in blocks))
+        out.append("print write_pj " + " ".join(f"write_pj_{block}" for block in blocks))
     out.append(".endc")
     out.append("")
     out.append(".end")
