@@ -181,19 +181,19 @@ foot then starts the read with little overdrive, and the two source followers in
 the foot) leave no headroom at 1.62 V. Attempt 3 brings the floating 0 down to 68 mV at ss_cold
 (peak 138 mV during the read) and 21 mV at sf_cold (peak 98 mV) and still misses 1.5 ns.
 
-The read-port cell passes with the same storage pair and foot. First gate runs
-(``signoff sim signoff/sram16x16.toml first_gate --corner C``, schematic, standard-threshold read
-port and the sense inverter's trip near 0.37 vdd, before the column wiring was taken from the
-extracted array):
+The read-port cell passes with the same storage pair and foot. First gate runs of the
+nine-device cell (``signoff sim signoff/sram16x16.toml first_gate --corner C``, schematic cells
+with the extracted wiring of the drawn array as loads: 40 fF on rwl for the other read selects
+and its wire, 16.7 fF on wz, 17.6 fF on wo and 12.8 fF on rbl):
 
 =========  ============  ============  ==================  ==========  ============
 Corner     read time     sense trip    rbl at that time    q at hold   q peak
 =========  ============  ============  ==================  ==========  ============
-ss_cold    0.234 ns      0.753 V       0.603 V             283 mV      301 mV
-sf_cold    0.159 ns      0.674 V       0.524 V             59 mV       78 mV
+ss_cold    0.268 ns      0.674 V       0.524 V             263 mV      269 mV
+sf_cold    0.220 ns      0.558 V       0.408 V             31 mV       35 mV
 =========  ============  ============  ==================  ==========  ============
 
-Note that at ss_cold the settled stored 0 still floats near 0.28 V. It reads correctly because
+Note that at ss_cold the settled stored 0 still floats near 0.26 V. It reads correctly because
 the read port's gate is on qb, which stays at vdd, but it is outside the 10% band of a rail, and
 retention is specified only at 70 C.
 

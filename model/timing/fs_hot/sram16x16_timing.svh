@@ -7,4 +7,4 @@ localparam real OUTPUT_NS = 0.159;
 localparam real SETUP_NS = 0.125;
 localparam real HOLD_NS = 0.000;
 localparam real WRITE_NS = 1.583;
-localparam real CYCLE_NS = 3.794;
+localparam real CYCLE_NS = 3.793;
