@@ -66,72 +66,95 @@ tacc after the edge of a read cycle, and holds through write and idle cycles. A 
 that was never written returns an undefined word.
 
 The tables give the model's delays at every corner, from ``model/timing/CORNER``, which the
-model bench writes from its block simulations with the array extracted (``make model-timing``,
-one ``signoff sim`` of the model bench a corner). Since those runs only the read deck's run
-length and the check of the transistor read have changed, and the tt and ss_cold delays equal
-those of the clean-clone run. Beside them is the read
-access of the whole macro on transistors with the array extracted, from the same model bench
-runs (two words written and read back) and from the ``macro`` bench (its whole pattern).
+model bench writes from its block simulations with the array extracted (``make model-timing`` on
+this revision, one ``signoff sim`` of the model bench a corner). Beside them are the read access
+of the whole macro on transistors with the array extracted, from the same model bench runs (two
+words written and read back) and from the ``macro`` bench of the clean-clone run (its whole
+pattern), and the write: the model's write delay (clock edge to the word stored) and shortest
+cycle, both from the model bench's macro deck, and the ``macro`` bench's write time from wwl's
+rise to the last storage node in its band.
 
 =======  =======  ====  ========  ==========  =========  ======  =====  =====  ==========
 Corner   Process  vdd   Temp (C)  Clock to q  Start      Word-   Rep-   Out-   Access
                   (V)             (ns)        (ns)       line    lica   put    model (ns)
 =======  =======  ====  ========  ==========  =========  ======  =====  =====  ==========
-tt       tt       1.80  27        0.206       0.802      0.120   0.392  0.172  1.692
-ss_cold  ss       1.62  0         0.294       1.265      0.170   0.585  0.258  2.572
-sf_cold  sf       1.62  0         0.256       1.131      0.163   0.497  0.218  2.265
-fs_hot   fs       1.98  70        0.183       0.679      0.098   0.341  0.160  1.461
-ff_hot   ff       1.98  70        0.165       0.582      0.097   0.289  0.134  1.267
+tt       tt       1.80  27        0.206       0.785      0.105   0.364  0.178  1.638
+ss_cold  ss       1.62  0         0.294       1.242      0.147   0.531  0.265  2.479
+sf_cold  sf       1.62  0         0.256       1.111      0.123   0.452  0.212  2.154
+fs_hot   fs       1.98  70        0.183       0.664      0.090   0.318  0.159  1.414
+ff_hot   ff       1.98  70        0.165       0.568      0.077   0.277  0.122  1.209
 =======  =======  ====  ========  ==========  =========  ======  =====  =====  ==========
 
 =======  =========  =========  ============================  ==============================
 Corner   Setup      Hold       Access, transistors, model    Access, transistors, ``macro``
          tsu (ns)   th (ns)    bench (ns), model error       bench (ns)
 =======  =========  =========  ============================  ==============================
-tt       0.125      -0.031     1.758, 3.7%                         1.73
-ss_cold  0.188      -0.062     2.657, 3.2%                         2.67
-sf_cold  0.125      -0.062     2.309, 1.9%                         2.30
-fs_hot   0.125      0.000      1.517, 3.7%                         1.47
-ff_hot   0.094      0.000      1.290, 1.8%                         1.27
+tt       0.125      -0.031     1.674, 2.1%                   CI_ACC_TT
+ss_cold  0.188      -0.062     2.591, 4.3%                   CI_ACC_SS
+sf_cold  0.125      -0.062     2.220, 3.0%                   CI_ACC_SF
+fs_hot   0.125      0.000      1.443, 2.0%                   CI_ACC_FS
+ff_hot   0.094      0.000      1.247, 3.0%                   CI_ACC_FF
 =======  =========  =========  ============================  ==============================
+
+=======  ====================  ====================  ==============================
+Corner   Write, model (ns),    Shortest cycle,       Write, wwl rise to the last
+         clock to stored       model (ns)            node in band, ``macro`` (ns)
+=======  ====================  ====================  ==============================
+tt       1.826                 4.244                 CI_WR_TT
+ss_cold  2.768                 6.331                 CI_WR_SS
+sf_cold  2.539                 5.650                 CI_WR_SF
+fs_hot   1.583                 3.793                 CI_WR_FS
+ff_hot   1.399                 3.241                 CI_WR_FF
+=======  ====================  ====================  ==============================
 
 Setup and hold are found by bisection to within 31 ps, and the side that still captures the
 data is given. The corners' resistors and capacitors follow their process (high at ss_cold and
-sf_cold, low at fs_hot and ff_hot). The model's access is 2 to 4% shorter than that of the whole
-macro at every corner.
+sf_cold, low at fs_hot and ff_hot). The model's access is 2 to 4.3% shorter than that of the
+transistors at every corner. The shortest cycle is the longer of the time from a write's clock
+edge until its sequence ends and the time from a read's edge until precharge is back on; it is
+below the 10 ns period of 100 MHz at every corner.
 
 Electrical
 ----------
 
-===========================================  ===================  ==========================  ==================================
-Parameter                                    Limit                Value                       Bench, netlist
-===========================================  ===================  ==========================  ==================================
+No clean-clone run of this revision ran to its end (see the README's CI time), so each value
+names its run: ``signoff sim signoff/sram16x16.toml BENCH --corner C`` of this revision unless
+it says otherwise.
+
+===========================================  ===================  ==============================  ==================================
+Parameter                                    Limit                Value                           Bench, netlist
+===========================================  ===================  ==============================  ==================================
 Supply (vdd)                                 1.62 to 1.98 V
 Temperature                                  0 to 70 C
 Clock                                        100 MHz
-Read access, clock to dout, worst corner     5 ns (stretch 3 ns)  2.67 ns (ss_cold)           ``macro``, extracted array
-Write, wl rise to the last storage node      1.5 ns               2.95 ns (ss_cold), missed   ``macro``, extracted array
-Write twice running, 20 samples a corner     1.5 ns, 0 errors     2.97 ns, 0 errors, missed   ``write_mismatch``, schematic
-Read margin, stored 0, worst of 400 runs     150 mV               445 mV                      ``margin``, schematic
-Read margin, stored 1, worst of 400 runs     150 mV               603 mV                      ``margin``, schematic
-Stored 0 held 1 us, 40 samples               held                 held in all 40              ``retention``, schematic
-Standby current, clock low and high, tt      1 uA                 0.132 and 0.126 uA          ``standby``, extracted array
-Read energy, every bitline discharging, tt   2 pJ                 3.88 pJ, missed             ``energy``, extracted array
-Power-up, first write and read               0 errors             0 at all five corners       ``power_up``, extracted array
-Model access against the transistors         10%                  3.7% (tt), 3.2% (ss_cold)   ``model``, model and extracted
-===========================================  ===================  ==========================  ==================================
+Read access, clock to dout, worst corner     5 ns (stretch 3 ns)  2.57 ns (ss_cold)               ``macro``, extracted array
+Write, wwl rise to the last storage node     1.5 ns               1.07 ns (ss_cold)               ``macro``, extracted array
+Write twice running, 20 samples a corner     1.5 ns, 0 errors     0.974 ns, 0 errors (ss_cold)    ``write_mismatch``, schematic
+Half-select, 20 samples, lows lifted 0.2 V   0 errors, 150 mV     missed at fs, 0 C, 1.98 V       ``half_select``, schematic
+Read margin, stored 0                        150 mV               572 mV (19 samples, one point)  ``margin``, schematic
+Read margin, stored 1                        150 mV               1022 mV (same runs)             ``margin``, schematic
+Read energy, every bitline discharging, tt   2 pJ                 3.82 pJ, missed                 ``energy``, extracted array
+Write energy, every bit flipping, tt         none                 10.4 to 10.8 pJ                 ``energy``, extracted array
+Model access against the transistors         10%                  2.1% (tt), 4.3% (ss_cold)       ``model``, model and extracted
+===========================================  ===================  ==============================  ==================================
 
-The margins are taken at every process corner at 1.62 and 1.98 V and at 0 and 70 C, with 20
-mismatch samples each. The margin and write_mismatch benches build their columns from the
-schematic cell and carry the wiring of the extracted array. The write and read-energy rows are
-not met. Their causes and the attempts at each are in the failure notes.
+The write on every corner is in the timing tables above. The margin rows are taken at every
+process corner at 1.62 and 1.98 V and at 0 and 70 C, with 20 mismatch samples each; in this
+revision they were run in 19 samples at tt, 0 C, 1.62 V (stopped clean-clone run) and with
+nominal devices at ss_cold, 0 C, 1.98 V (702 and 1244 mV), ff_hot (690 and 1319 mV) and tt,
+70 C, 1.62 V (607 and 1032 mV). The write_mismatch figures come from runs made before the write
+replica's load cells took the drawn well; the same bench with nominal devices at ss_cold on
+this revision writes in 0.924 ns. Retention, standby and power-up were not run on this
+revision's final netlist. The half-select and read-energy rows are not met; their causes and the
+attempts at each are in the failure notes. The plots below are from the second revision and
+are kept until a whole sign-off of this revision redraws them (``make plots``).
 
 .. image:: read_access.png
 
 .. image:: read_waveform.png
 
-The read waveform comes from the model bench's read deck at ss_cold in the same run (word 5,
-a5a5, with the array extracted). The replica bitline and the bitline of a stored 0 fall
+The read waveform comes from the model bench's read deck at ss_cold in the second revision's
+clean-clone run (word 5, a5a5, with the array extracted). The replica bitline and the bitline of a stored 0 fall
 together, sen opens the latches once the replica has crossed its detector's trip, and the
 bitline of a stored 1 stays high.
 
@@ -195,7 +218,7 @@ compared at the next. ``done`` rises at the end, ``pass`` is high if no read mis
 Figure                                 Limit    Value
 =====================================  =======  ===============================================
 Bench failures, 7 cases                0        0 (``bist``, model in Icarus)
-Setup slack, slow and fast, 5% derate  0 ns     2.97 ns (``flow``)
+Setup slack, slow and fast, 5% derate  0 ns     2.98 ns (``flow``)
 Hold slack, slow and fast, 5% derate   0 ns     0.24 ns (``flow``)
 Routing violations                     0        0 (``flow``)
 =====================================  =======  ===============================================
@@ -205,4 +228,5 @@ memory, a stuck-at 0 and a stuck-at 1 bit, a bit that cannot rise, a coupling fa
 words that only a down element finds, a coupling fault between two bits of one word that only
 the checkerboard finds, and a reset test that fails on any X or Z output. Each faulty case must
 report the right first failing address and data. The flow takes the model's longest read access
-(2.57 ns, ss_cold) as the input delay of ``mem_dout``.
+(2.479 ns, ss_cold) as the input delay of ``mem_dout``. The figures come from ``signoff sim
+signoff/sram16x16.toml bist`` and ``flow`` on this revision's model delays.

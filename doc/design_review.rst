@@ -122,28 +122,40 @@ are those of the clean-clone run of this revision unless a row names another run
 =====  ==========  =======================================  =========================================  ==================================================
 No.    Severity    Failing case                             Fix                                        Covering run and state
 =====  ==========  =======================================  =========================================  ==================================================
-16     serious     Read energy at tt. The plan's savings    A read-stop line gated into every rwl      ``energy`` at tt. Not built in this revision:
-                   left 2.0 to 2.3 pJ, and a stored-0       driver, a replica that trips early, a      the separate wordlines are, the rest of the fix
-                   bitline still swings fully because the   faster read port and a higher sense        follows in the next issue. READ_ENERGY_STATE
-                   stop takes longer than its fall.         trip, each budgeted from its baseline.
+16     serious     Read energy at tt. The plan's savings    A read-stop line gated into every rwl      ``energy`` at tt. The separate wordlines are
+                   left 2.0 to 2.3 pJ, and a stored-0       driver, a replica that trips early, a      built; the rest of the fix follows in the next
+                   bitline still swings fully because the   faster read port and a higher sense trip,  issue. 3.82 pJ on the extracted array, the
+                   stop takes longer than its fall.         each budgeted from its baseline.           bitlines down to -0.04 V: missed, pending.
 17     serious     A 1 written over a fresh 0 at ss_cold    The replica gets its fresh 0 by a real     ``write_mismatch`` at ss_cold, ff_hot and fs_hot,
-                   and fs_hot. A fresh 0 ends 0.26 to       0-write through its own ma0 and mr0 at     20 samples, printing every fresh 0, the replica's
-                   0.36 V below vss, so a replica cleared   the end of each write, and its detector    0 and the release after the last crossing.
-                   by a clamp ends the pulse too early.     trips above mid-supply.                    WRITE_MISMATCH_STATE
-18     serious     Half-select of a stored 1 at fs, 0 C,    The well junction is in every netlist      ``half_select`` at ff_hot, fs_hot, and fs and ss
-                   1.98 V: at the first wz pulse q shares   that simulates the cell, and the well is   at 0 C and 1.98 V, 20 samples. HALF_SELECT_STATE
-                   its charge with a0 and the foot well's   drawn at the least perimeter the rules
-                   junction, and the cell can flip.         allow.
-19     moderate    CI time: two clean-clone runs took 55    Each bench's time is measured, and the     The clean-clone run's wall time and each bench's
-                   and 59 minutes, and the revision adds    margin bench's search is bounded.          slowest run in the README. CI_STATE
-                   benches.
-20     serious     Read of a stored 1 in column 15: rbl15   A grounded met3 shield between rbl15 and   ``array_read`` and the extraction: 0.077 fF from
-                   carried 2.58 fF to the replica           the replica bitline. The margin bench      rbl15 to rrbl. ``margin`` holds column 1 beside
-                   bitline, which falls rail to rail in     carries that coupling and the row          the replica with that coupling and 0.105 fF from
-                   every read.                              line's as coupling, not to ground.         rwl. MARGIN_STATE
-21     serious     The instant of a margin: the latch       Both margins are taken at sen's fall       ``margin``: the setup is found by eight probe
-                   decides before sen's 50% fall, so a      less the sense inverter's and latch's      columns of the real sense inverter and latch
-                   margin taken at the fall overstates a    setup, found at the run's corner.          in two windows of each run, 0.233 ns at tt.
-                   stored 0's and understates a stored                                                 Both rows at every point. MARGIN_STATE
-                   1's.
+                   and fs_hot. A fresh 0 ends 0.26 to 0.36  0-write through its own ma0 and mr0 at     20 samples: no error, 0.974 ns at worst (ss_cold),
+                   V below vss, so a replica cleared by a   the end of each write, and its detector    before the replica's load cells took the drawn
+                   clamp ends the pulse too early.          trips above mid-supply.                    well. Nominal at ss_cold on this revision: the
+                                                                                                       lowest real fresh 0 at -0.29 V and the replica's 0
+                                                                                                       61 mV above it at wwl rise, 0.924 ns, the column
+                                                                                                       lines at 50% 1253 ps after the last crossing and
+                                                                                                       wwl 2809 ps after them. Met.
+18     serious     Half-select of a stored 1 at fs, 0 C,    The well junction is in every netlist      ``half_select``, 20 samples. fs_hot: no error,
+                   1.98 V: at the first wz pulse q shares   that simulates the cell, and the well is   margin at least 768 mV. fs, 0 C, 1.98 V: from the
+                   its charge with a0 and the foot well's   drawn at the least perimeter the rules     settled state no error and at least 782 mV; with
+                   junction, and the cell can flip.         allow.                                     the lows lifted 0.2 V stored 1s flip in every
+                                                                                                       sample. Open and pending, with three attempts in
+                                                                                                       the failure notes. ff_hot and ss at 0 C, 1.98 V
+                                                                                                       were not run in this revision's work.
+19     moderate    CI time: two clean-clone runs took 55    Each bench's time is measured, and the     A clean-clone run was stopped after 30 minutes:
+                   and 59 minutes, and the revision adds    margin bench's operating point is helped.  margin runs take 227 to 334 s with the cores
+                   benches.                                                                            shared and half_select runs about 205 s, so the
+                                                                                                       whole run needs well over 120 minutes. Nodesets on
+                                                                                                       the write replica's load cells removed the gmin
+                                                                                                       stepping at 0 C. Open, pending (README, CI time).
+20     serious     Read of a stored 1 in column 15: rbl15   A grounded met3 shield between rbl15 and   The extraction gives 0.077 fF from rbl15 to rrbl.
+                   carried 2.58 fF to the replica bitline,  the replica bitline. The margin bench      ``margin`` holds column 1 beside the replica with
+                   which falls rail to rail in every read.  carries that coupling and the row line's   that coupling and 0.105 fF from rwl; its rows were
+                                                            as coupling, not to ground.                run in 19 samples at tt, 0 C, 1.62 V (at least 572
+                                                                                                       and 1022 mV) and nominally at three more points,
+                                                                                                       not yet at all 20.
+21     serious     The instant of a margin: the latch       Both margins are taken at sen's fall less  ``margin``: the setup is found in every run by
+                   decides before sen's 50% fall, so a      the sense inverter's and latch's setup,    eight probe columns of the real sense inverter and
+                   margin taken at the fall overstates a    found at the run's corner.                 latch in two windows, 0.233 ns at tt and 0.267 ns
+                   stored 0's and understates a stored                                                 at tt, 0 C, 1.62 V. Built; the rows' state is that
+                   1's.                                                                                of finding 20.
 =====  ==========  =======================================  =========================================  ==================================================

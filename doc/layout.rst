@@ -73,7 +73,9 @@ for butted taps (0.29 um length, 0.12 um overlap of the contact) and would save 
 At tt and 0 V the kit's junction model gives this well 2.94 fF (0.09 fF/um\ :sup:`2` of area and
 0.58 fF/um of perimeter), against 3.36 fF for the 1.87 um\ :sup:`2`, 5.48 um well that the
 schematic carried before. The perimeter is 12% shorter, not half, so the half-select margin with
-the junction rests on the half_select bench.
+the junction rests on the half_select bench. That bench holds every cell from its settled hold
+state, but at fs, 0 C, 1.98 V stored 1s whose lows start 0.2 V above that state flip in every
+sample; the case is open (see the failure notes).
 
 Well junction and LVS
 ---------------------

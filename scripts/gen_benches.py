@@ -3,6 +3,7 @@
 and retention."""
 
 import argparse
+import re
 from functools import cache
 from pathlib import Path
 
@@ -61,13 +62,24 @@ def storage_hold(word: int, data: int, instance: str = "xdut") -> list[str]:
     return lines
 
 
+def write_loads() -> list[str]:
+    """Instance names of the write replica's load cells in spice/control.spice."""
+    text = (Path(__file__).resolve().parents[1] / "spice" / "control.spice").read_text()
+    start = text.index(".subckt ctl_write_replica ")
+    body = text[start:text.index(".ends ctl_write_replica", start)]
+    return [line.split()[0] for line in body.splitlines() if re.match(r"xload\d+ ", line)]
+
+
 # the sequencer's latches, held idle through the operating point, because with nodesets alone
 # the solver can settle a nor latch with both nodes near mid-supply
-# the write replica holds the 0 that every write leaves it
+# the write replica holds the 0 that every write leaves it; its load cells' floating nodes get
+# nodesets, without which the operating point at 0 C falls back to gmin stepping
 SEQUENCER_IDLE = (".ic v(xctl.read_run)=0 v(xctl.read_run_b)={vdd} v(xctl.write_run)=0 "
                   "v(xctl.write_run_b)={vdd} v(xctl.done)=0 v(xctl.done_b)={vdd} "
                   "v(xctl.back)=0 v(xctl.back_b)={vdd} v(xctl.xrep.qb)={vdd}\n"
-                  ".nodeset v(xctl.xrep.q)=0 v(xctl.xrep.a0)=0 v(xctl.xrep.a1)=0")
+                  ".nodeset v(xctl.xrep.q)=0 v(xctl.xrep.a0)=0 v(xctl.xrep.a1)=0\n"
+                  + ".nodeset " + " ".join(f"v(xctl.xrep.{load}.qb)=0 v(xctl.xrep.{load}.a0)=0 "
+                                           f"v(xctl.xrep.{load}.a1)=0" for load in write_loads()))
 
 
 def drivers(seq, clock=None, data=True) -> list[str]:

@@ -155,6 +155,9 @@ def initial_state() -> list[str]:
     out.append(".ic v(xctl.read_run)=0 v(xctl.read_run_b)={vdd} v(xctl.write_run)=0 v(xctl.write_run_b)={vdd}")
     out.append(".ic v(xctl.done)=0 v(xctl.done_b)={vdd} v(xctl.back)=0 v(xctl.back_b)={vdd} v(xctl.xrep.qb)={vdd}")
     out.append(".nodeset v(xctl.xrep.q)=0 v(xctl.xrep.a0)=0 v(xctl.xrep.a1)=0")
+    out.append("* the floating nodes of the write replica's load cells, for the operating point at 0 C")
+    out.append(".nodeset " + " ".join(f"v(xctl.xrep.{load}.qb)=0 v(xctl.xrep.{load}.a0)=0 "
+                                      f"v(xctl.xrep.{load}.a1)=0" for load in gb.write_loads()))
     out.append("* the output latches start at 0")
     out.append(".ic " + " ".join(f"v(xcol{c}.latch)=0" for c in range(COLUMNS)))
     return out

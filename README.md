@@ -28,70 +28,55 @@ transistor level, one block a file under `spice/`.
 The array is drawn (`layout/sram_array.py`, see [the array layout](doc/layout.rst)) and passes
 its own sign-off, `signoff run signoff/sram_array.toml`, with no DRC error in either deck and an
 LVS match. The macro's `macro`, `energy`, `standby` and `power_up` benches simulate the extracted
-array with the periphery as schematic. The margin, retention, first-gate and write_mismatch
-benches build their columns from the schematic cell and carry the extracted line wiring. Each
-figure below comes from the whole `signoff run signoff/sram16x16.toml` or
-`signoff run signoff/sram_array.toml` of `.ci/run` on a clean clone of this revision, and names
-the bench that made it.
+array, with one well junction a cell added, and the periphery as schematic. The margin, retention,
+first-gate, write_mismatch and half_select benches build their columns from the schematic cell
+and carry the extracted line wiring.
+
+No clean-clone `.ci/run` of this revision has run to its end (see CI time below), so each figure
+names the run that made it: `signoff sim signoff/sram16x16.toml BENCH --corner C` of this
+revision unless it says otherwise, or the clean-clone run of this revision stopped after 30
+minutes, whose finished runs are kept.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| Pattern, whole macro, bit errors | 0 | 0 at all five corners (`macro`, extracted) | every corner | met |
-| Read access, clock to dout | 5 ns (stretch 3 ns) | 2.67 ns at ss_cold, 2.30 ns at sf_cold, 1.73 ns at tt, 1.47 ns at fs_hot, 1.27 ns at ff_hot (`macro`, extracted) | ss_cold | met, stretch met |
-| Write, wl rise to the last storage node in its band | 1.5 ns | 2.95 ns at ss_cold, 2.73 ns at sf_cold, 1.98 ns at tt, 1.75 ns at fs_hot, 1.53 ns at ff_hot (`macro`, extracted) | ss_cold | missed |
-| Write of one word twice running, 20 samples, errors | 0 | 0 in all 60 runs (`write_mismatch`, schematic) | ss_cold, ff_hot, fs_hot | met |
-| Write of one word twice running, 20 samples, time | 1.5 ns | 2.97 ns at ss_cold, 1.75 ns at fs_hot, 1.54 ns at ff_hot (`write_mismatch`, schematic) | ss_cold | missed |
-| Read margin, stored 0 | 150 mV | 445 mV worst of 800 values (`margin`, schematic, extracted line wiring) | sf_cold, 0 C, 1.62 V | met |
-| Read margin, stored 1 | 150 mV | 603 mV worst of 800 values (`margin`, schematic, extracted line wiring) | ss_cold and fs_hot, 0 C, 1.98 V | met |
-| Read energy, every bitline discharging | 2 pJ | 3.88 pJ (`energy`, extracted) | tt | missed |
-| First gate, stored-0 read bitline 150 mV below trip | 1.5 ns | 0.412 ns and 0.329 ns (`first_gate`, schematic with extracted line wiring) | ss_cold, sf_cold | met |
-| Drawn array, stored-0 read of the farthest cell, bitline 150 mV below trip | 1.5 ns | 0.281 ns (`array_read`, extracted) | ss_cold | met |
-| Power-up, bit errors in the first read after the first write | 0 | 0 (`power_up`, extracted) | all five corners | met |
-| Power-up, control idle before the first edge | 1 | 1 (`power_up`, extracted) | all five corners | met |
-| Power-up, no row line above 10% of vdd during the ramp | 1 | 1 at all five corners, peak 0.135 V at ss_cold against 0.162 V (`power_up`, extracted) | ss_cold | met |
-| Standby current, clock stopped low and high | 1 uA | 0.132 and 0.126 uA (`standby`, extracted) | tt | met |
-| Model read access against the transistors | 10% | 3.73% at tt (model 1.692 ns, transistors 1.758 ns), 3.2% at ss_cold (2.572 and 2.657 ns) (`model`, model and extracted) | tt | met |
-| Model read access, clock to dout | 5 ns (own row) | 2.572 ns at ss_cold, 1.692 ns at tt (`model`, model) | ss_cold | met |
-| Self-test controller bench, failures | 0 | 0 in 7 cases (`bist`, model in Icarus) | | met |
-| Self-test controller, worst setup and hold slack, slow and fast with 5% derate | 0 ns | 2.97 ns and 0.24 ns (`flow`, routed) | | met |
-| Self-test controller, routing violations | 0 | 0 (`flow`, routed) | | met |
+| Pattern, whole macro, bit errors | 0 | 0 at ss_cold and ff_hot (`macro`, extracted, stopped clean-clone run), MACRO_OTHER | every corner | met where run |
+| Read access, clock to dout | 5 ns (stretch 3 ns) | 2.57 ns at ss_cold, 1.22 ns at ff_hot (`macro`, extracted, stopped clean-clone run), MACRO_ACCESS | ss_cold | met, stretch met |
+| Write, wwl rise to the last storage node in its band | 1.5 ns | 1.07 ns at ss_cold, 0.51 ns at ff_hot (`macro`, extracted, stopped clean-clone run), MACRO_WRITE | ss_cold | met |
+| Write of one word twice running, 20 samples, errors | 0 | 0 at ss_cold, ff_hot and fs_hot (`write_mismatch`, schematic, before the write replica's load cells took the drawn well) | ss_cold, ff_hot, fs_hot | met |
+| Write of one word twice running, 20 samples, time | 1.5 ns | 0.974 ns at ss_cold, 0.588 ns at fs_hot, 0.464 ns at ff_hot (same runs); 0.924 ns at ss_cold, nominal devices, on this revision | ss_cold | met |
+| Half-select, errors, settled and lifted lows (own row) | 0 | 0 at fs_hot in 20 samples; at fs, 0 C, 1.98 V 0 from the settled state but 4 to 12 in every sample with the lows lifted 0.2 V (`half_select`, schematic) | fs, 0 C, 1.98 V | missed |
+| Half-select, read margin after the trains (own row) | 150 mV | at least 768 mV at fs_hot; at fs, 0 C, 1.98 V 782 mV settled, -830 mV lifted (same runs) | fs, 0 C, 1.98 V | missed |
+| Read margin, stored 0 | 150 mV | 572 mV worst of 19 samples at tt, 0 C, 1.62 V (`margin`, stopped clean-clone run); 702 mV at ss_cold, 0 C, 1.98 V, 690 mV at ff_hot and 607 mV at tt, 70 C, 1.62 V with nominal devices | all 20 points | not run in full |
+| Read margin, stored 1 | 150 mV | 1022 mV worst of the same 19 samples; 1244, 1319 and 1032 mV in the same nominal runs | all 20 points | not run in full |
+| Read energy, every bitline discharging | 2 pJ | 3.82 pJ (`energy`, extracted) | tt | missed |
+| Write energy, every bit of a word flipping (no limit) | | 10.4 to 10.8 pJ a write (`energy`, extracted): columns 4.4 to 4.6, control 3.1, registers 1.2, decoder 0.8, array 0.7 to 1.3 | tt | |
+| First gate, stored-0 read bitline 150 mV below trip | 1.5 ns | 0.268 ns and 0.220 ns (`first_gate`, schematic with extracted line wiring) | ss_cold, sf_cold | met |
+| Drawn array, stored-0 read of the farthest cell, bitline 150 mV below trip | 1.5 ns | 0.265 ns (`signoff run signoff/sram_array.toml`, extracted) | ss_cold | met |
+| Model read access against the transistors | 10% | 2.1% at tt (model 1.638 ns, transistors 1.674 ns), 4.3% at ss_cold (2.479 and 2.591 ns) (`make model-timing`, model and extracted) | ss_cold | met |
+| Model read access, clock to dout | 5 ns (own row) | 2.479 ns at ss_cold, 1.638 ns at tt (same runs) | ss_cold | met |
 
-The margins come from the 400 runs of each row (every process corner at 1.62 and 1.98 V and 0
-and 70 C, 20 mismatch samples each, two columns a value for each stored value). Retention of a
-stored 0 held in all 40 samples at ff_hot and sf_cold moved to 1.98 V and 70 C, with q peaking
-at 31.9 mV (`retention`). The causes of the missed rows, and the attempts at each, are in
-[the failure notes](doc/failures.rst).
+The self-test controller's bench gives no failure in its 7 cases (`bist`, model in Icarus), and
+its hardening gives 2.98 ns of setup slack, 0.24 ns of hold slack and no routing violation
+(`flow`), on this revision's model delays. Power-up (first write and read, the control idle, no
+row or column line above 10% of vdd during the ramp) met all three rows at tt on the extracted
+array in a run made before the write replica's load cells took the drawn well. RETENTION_TEXT
+Standby was not run on this revision. The causes of the missed rows, and the attempts at
+each, are in [the failure notes](doc/failures.rst).
 
-The same run took 55 minutes in all on 8 cores, running the benches side by side: 39 minutes
-for the macro's rows, 8 for its planted faults and 8 for the drawn array. A second clean-clone
-run, of the revision that added the datasheet, gave the same figures in 59 minutes.
-The time of each run below is its wall time there, from its deck being written to its log's
-last line, with the other runs sharing the cores.
+### CI time
 
-| Bench | Runs | Median run | Slowest run |
-|---|---|---|---|
-| `macro` | 5 | 14 min | 16 min (sf_cold) |
-| `model` | 2 | | 7 min (tt) |
-| `flow` | 1 | | 75 s |
-| `bist` | 1 | | under 1 s |
-| `margin` | 400 | 10 s | 209 s, an operating point that needed true gmin stepping (sf_cold, 0 C, 1.98 V) |
-| `write_mismatch` | 60 | 11 s | 16 s |
-| `retention` | 40 | 26 s | 33 s |
-| `power_up` | 5 | 102 s | 107 s |
-| `first_gate` | 2 | | 89 s |
-| `energy` | 1 | | 251 s |
-| `standby` | 1 | | 240 s |
-| `array_read` (array alone) | 5 | 414 s | 427 s (tt and fs_hot) |
-
-Four planted faults, each a patch in `tests/faults/` that signoff applies to a copy, were caught
-in the same runs: `storage_pfet_min_length` (mp0 at the minimum length) by `retention_0`,
-`mp1_gate_contact_open` (a missing contact in the drawn cell) by the array's LVS,
-`bist_march_order` (the fourth March element run upward) by the self-test bench, and
-`row_driver_pullup_long` (the row driver's pull-up at 1.5 um) by the model's own read-access
-row, at 5.43 ns at ss_cold.
+The clean-clone run of this revision (8 cores, empty HOME, CI=true) was stopped after 30
+minutes, because its rate showed that it could not end within CI's 120 minutes. By then two of
+the five `macro` corners had finished, in 28 minutes each (ss_cold and ff_hot), and 19 of the
+400 `margin` runs, in 227 to 334 s each (tt, 0 C, 1.62 V), with the other runs sharing the cores.
+The same margin run takes 105 s alone, 77 s of it in an operating point that falls back to
+gmin stepping at 0 C, and about 35 s at 70 C. The 80 `half_select` runs take 205 to 220 s each
+with the cores shared. At those rates the margin rows alone need about two hours of the 8 cores.
+Nodesets on the floating nodes of the write replica's load cells now remove the gmin stepping
+(84 s alone for the same run, the same margins); the rest is open (`signoff/pending`).
 
 Open rows are listed in `signoff/pending`. The [datasheet](doc/datasheet.rst) gathers these
-figures with the timing of every corner and its plots.
+figures with the timing of every corner.
 
 ## Ports
 
