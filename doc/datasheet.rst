@@ -69,10 +69,11 @@ The tables give the model's delays at every corner, from ``model/timing/CORNER``
 model bench writes from its block simulations with the array extracted (``make model-timing`` on
 this revision, one ``signoff sim`` of the model bench a corner). Beside them are the read access
 of the whole macro on transistors with the array extracted, from the same model bench runs (two
-words written and read back) and from the ``macro`` bench of the clean-clone run (its whole
-pattern), and the write: the model's write delay (clock edge to the word stored) and shortest
-cycle, both from the model bench's macro deck, and the ``macro`` bench's write time from wwl's
-rise to the last storage node in its band.
+words written and read back) and from the ``macro`` bench (its whole pattern, 0 bit errors at
+every corner; ss_cold and ff_hot from the stopped clean-clone run of this revision, the other
+corners from ``signoff sim`` of it), and the write: the model's write delay (clock edge to the
+word stored) and shortest cycle, both from the model bench's macro deck, and the ``macro``
+bench's write time from wwl's rise to the last storage node in its band.
 
 =======  =======  ====  ========  ==========  =========  ======  =====  =====  ==========
 Corner   Process  vdd   Temp (C)  Clock to q  Start      Word-   Rep-   Out-   Access
@@ -89,22 +90,22 @@ ff_hot   ff       1.98  70        0.165       0.568      0.077   0.277  0.122  1
 Corner   Setup      Hold       Access, transistors, model    Access, transistors, ``macro``
          tsu (ns)   th (ns)    bench (ns), model error       bench (ns)
 =======  =========  =========  ============================  ==============================
-tt       0.125      -0.031     1.674, 2.1%                   CI_ACC_TT
-ss_cold  0.188      -0.062     2.591, 4.3%                   CI_ACC_SS
-sf_cold  0.125      -0.062     2.220, 3.0%                   CI_ACC_SF
-fs_hot   0.125      0.000      1.443, 2.0%                   CI_ACC_FS
-ff_hot   0.094      0.000      1.247, 3.0%                   CI_ACC_FF
+tt       0.125      -0.031     1.674, 2.1%                   1.66
+ss_cold  0.188      -0.062     2.591, 4.3%                   2.57
+sf_cold  0.125      -0.062     2.220, 3.0%                   2.24
+fs_hot   0.125      0.000      1.443, 2.0%                   1.44
+ff_hot   0.094      0.000      1.247, 3.0%                   1.22
 =======  =========  =========  ============================  ==============================
 
 =======  ====================  ====================  ==============================
 Corner   Write, model (ns),    Shortest cycle,       Write, wwl rise to the last
          clock to stored       model (ns)            node in band, ``macro`` (ns)
 =======  ====================  ====================  ==============================
-tt       1.826                 4.244                 CI_WR_TT
-ss_cold  2.768                 6.331                 CI_WR_SS
-sf_cold  2.539                 5.650                 CI_WR_SF
-fs_hot   1.583                 3.793                 CI_WR_FS
-ff_hot   1.399                 3.241                 CI_WR_FF
+tt       1.826                 4.244                 0.641
+ss_cold  2.768                 6.331                 1.067
+sf_cold  2.539                 5.650                 0.977
+fs_hot   1.583                 3.793                 0.613
+ff_hot   1.399                 3.241                 0.505
 =======  ====================  ====================  ==============================
 
 Setup and hold are found by bisection to within 31 ps, and the side that still captures the
@@ -144,8 +145,11 @@ revision they were run in 19 samples at tt, 0 C, 1.62 V (stopped clean-clone run
 nominal devices at ss_cold, 0 C, 1.98 V (702 and 1244 mV), ff_hot (690 and 1319 mV) and tt,
 70 C, 1.62 V (607 and 1032 mV). The write_mismatch figures come from runs made before the write
 replica's load cells took the drawn well; the same bench with nominal devices at ss_cold on
-this revision writes in 0.924 ns. Retention, standby and power-up were not run on this
-revision's final netlist. The half-select and read-energy rows are not met; their causes and the
+this revision writes in 0.924 ns. A stored 0 was held in all 20 retention samples at fs_hot
+(q at most 50 mV). At tt the standby current is 0.104 and 0.100 uA with the clock stopped low
+and high (limit 1 uA), and power-up meets its three rows with no row or column line above
+0.091 V during the ramp (``standby`` and ``power_up``, extracted array). Retention at ff_hot and
+sf_cold and power-up at the other corners were not run on this revision. The half-select and read-energy rows are not met; their causes and the
 attempts at each are in the failure notes. The plots below are from the second revision and
 are kept until a whole sign-off of this revision redraws them (``make plots``).
 

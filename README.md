@@ -39,9 +39,9 @@ minutes, whose finished runs are kept.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| Pattern, whole macro, bit errors | 0 | 0 at ss_cold and ff_hot (`macro`, extracted, stopped clean-clone run), MACRO_OTHER | every corner | met where run |
-| Read access, clock to dout | 5 ns (stretch 3 ns) | 2.57 ns at ss_cold, 1.22 ns at ff_hot (`macro`, extracted, stopped clean-clone run), MACRO_ACCESS | ss_cold | met, stretch met |
-| Write, wwl rise to the last storage node in its band | 1.5 ns | 1.07 ns at ss_cold, 0.51 ns at ff_hot (`macro`, extracted, stopped clean-clone run), MACRO_WRITE | ss_cold | met |
+| Pattern, whole macro, bit errors | 0 | 0 at ss_cold and ff_hot (`macro`, extracted, stopped clean-clone run), 0 at tt, sf_cold and fs_hot (`macro`, extracted) | every corner | met |
+| Read access, clock to dout | 5 ns (stretch 3 ns) | 2.57 ns at ss_cold, 1.22 ns at ff_hot (`macro`, extracted, stopped clean-clone run), 2.24 ns at sf_cold, 1.66 ns at tt, 1.44 ns at fs_hot (`macro`, extracted) | ss_cold | met, stretch met |
+| Write, wwl rise to the last storage node in its band | 1.5 ns | 1.07 ns at ss_cold, 0.51 ns at ff_hot (`macro`, extracted, stopped clean-clone run), 0.977 ns at sf_cold, 0.641 ns at tt, 0.613 ns at fs_hot (`macro`, extracted) | ss_cold | met |
 | Write of one word twice running, 20 samples, errors | 0 | 0 at ss_cold, ff_hot and fs_hot (`write_mismatch`, schematic, before the write replica's load cells took the drawn well) | ss_cold, ff_hot, fs_hot | met |
 | Write of one word twice running, 20 samples, time | 1.5 ns | 0.974 ns at ss_cold, 0.588 ns at fs_hot, 0.464 ns at ff_hot (same runs); 0.924 ns at ss_cold, nominal devices, on this revision | ss_cold | met |
 | Half-select, errors, settled and lifted lows (own row) | 0 | 0 at fs_hot in 20 samples; at fs, 0 C, 1.98 V 0 from the settled state but 4 to 12 in every sample with the lows lifted 0.2 V (`half_select`, schematic) | fs, 0 C, 1.98 V | missed |
@@ -54,14 +54,15 @@ minutes, whose finished runs are kept.
 | Drawn array, stored-0 read of the farthest cell, bitline 150 mV below trip | 1.5 ns | 0.265 ns (`signoff run signoff/sram_array.toml`, extracted) | ss_cold | met |
 | Model read access against the transistors | 10% | 2.1% at tt (model 1.638 ns, transistors 1.674 ns), 4.3% at ss_cold (2.479 and 2.591 ns) (`make model-timing`, model and extracted) | ss_cold | met |
 | Model read access, clock to dout | 5 ns (own row) | 2.479 ns at ss_cold, 1.638 ns at tt (same runs) | ss_cold | met |
+| Standby current, clock stopped low and high | 1 uA | 0.104 and 0.100 uA (`standby`, extracted) | tt | met |
+| Power-up, first write and read, control idle, no line above 10% of vdd in the ramp | 0 errors, 1, 1 | 0, 1, 1; the highest row or column line 0.091 V (`power_up`, extracted) | tt | met at tt |
 
 The self-test controller's bench gives no failure in its 7 cases (`bist`, model in Icarus), and
 its hardening gives 2.98 ns of setup slack, 0.24 ns of hold slack and no routing violation
-(`flow`), on this revision's model delays. Power-up (first write and read, the control idle, no
-row or column line above 10% of vdd during the ramp) met all three rows at tt on the extracted
-array in a run made before the write replica's load cells took the drawn well. RETENTION_TEXT
-Standby was not run on this revision. The causes of the missed rows, and the attempts at
-each, are in [the failure notes](doc/failures.rst).
+(`flow`), on this revision's model delays. A stored 0 was held for 1 us in all 20 samples at
+fs_hot, the corner added by this revision, with q peaking at 50 mV (`retention`, schematic);
+ff_hot and sf_cold were not run on this revision, nor power-up at the other four corners. The
+causes of the missed rows, and the attempts at each, are in [the failure notes](doc/failures.rst).
 
 ### CI time
 
@@ -69,11 +70,27 @@ The clean-clone run of this revision (8 cores, empty HOME, CI=true) was stopped 
 minutes, because its rate showed that it could not end within CI's 120 minutes. By then two of
 the five `macro` corners had finished, in 28 minutes each (ss_cold and ff_hot), and 19 of the
 400 `margin` runs, in 227 to 334 s each (tt, 0 C, 1.62 V), with the other runs sharing the cores.
-The same margin run takes 105 s alone, 77 s of it in an operating point that falls back to
-gmin stepping at 0 C, and about 35 s at 70 C. The 80 `half_select` runs take 205 to 220 s each
+The same margin run takes 105 s alone at 0 C, where its operating point fell back to gmin
+stepping, and about 35 s at 70 C. The 80 `half_select` runs take 205 to 220 s each
 with the cores shared. At those rates the margin rows alone need about two hours of the 8 cores.
 Nodesets on the floating nodes of the write replica's load cells now remove the gmin stepping
 (84 s alone for the same run, the same margins); the rest is open (`signoff/pending`).
+
+Wall times of the `signoff sim` runs of this revision's work, each with a few other runs on the
+machine:
+
+| Bench | Runs | Time a run |
+|---|---|---|
+| `macro` | 1 a corner | 25 to 28 min (tt, sf_cold, fs_hot, ff_hot) |
+| `model` | 1 a corner | 25 to 40 min (40 min is its time-out, reached at ff_hot and fs_hot with 13 runs on 8 cores) |
+| `half_select` | 20 a corner | 205 to 220 s |
+| `margin` | 1 | 35 to 57 s at 70 C and at ss_cold, 0 C, 1.98 V with the nodesets |
+| `retention` | 20 | 9.3 min for the 20 |
+| `energy` | 1 | 11 min |
+| `standby` | 1 | 6.3 min |
+| `power_up` | 1 | 2.9 min (tt) |
+| `first_gate` | 1 a corner | 5.3 to 5.5 min |
+| `write_mismatch` | 1 | 59 s (ss_cold, nominal) |
 
 Open rows are listed in `signoff/pending`. The [datasheet](doc/datasheet.rst) gathers these
 figures with the timing of every corner.
