@@ -134,13 +134,13 @@ No.    Severity    Failing case                             Fix                 
                                                                                                        61 mV above it at wwl rise, 0.924 ns, the column
                                                                                                        lines at 50% 1253 ps after the last crossing and
                                                                                                        wwl 2809 ps after them. Met.
-18     serious     Half-select of a stored 1 at fs, 0 C,    The well junction is in every netlist      ``half_select``, 20 samples. fs_hot: no error,
-                   1.98 V: at the first wz pulse q shares   that simulates the cell, and the well is   margin at least 768 mV. fs, 0 C, 1.98 V: from the
-                   its charge with a0 and the foot well's   drawn at the least perimeter the rules     settled state no error and at least 782 mV; with
-                   junction, and the cell can flip.         allow.                                     the lows lifted 0.2 V stored 1s flip in every
-                                                                                                       sample. Open and pending, with three attempts in
-                                                                                                       the failure notes. ff_hot and ss at 0 C, 1.98 V
-                                                                                                       were not run in this revision's work.
+18     serious     Half-select of a stored 1 at fs, 0 C,    The well junction is in every netlist      ``half_select``, 20 samples. ff_hot and fs_hot: no
+                   1.98 V: at the first wz pulse q shares   that simulates the cell, and the well is   error in either case, margin at least 632 mV. fs,
+                   its charge with a0 and the foot well's   drawn at the least perimeter the rules     0 C, 1.98 V: from the settled state no error and
+                   junction, and the cell can flip.         allow.                                     at least 782 mV; with the lows lifted 0.2 V stored
+                                                                                                       1s flip in every sample. Open and pending, with
+                                                                                                       three attempts in the failure notes. ss at 0 C,
+                                                                                                       1.98 V was not run in this revision's work.
 19     moderate    CI time: two clean-clone runs took 55    Each bench's time is measured, and the     A clean-clone run was stopped after 30 minutes:
                    and 59 minutes, and the revision adds    margin bench's operating point is helped.  margin runs take 227 to 334 s with the cores
                    benches.                                                                            shared and half_select runs about 205 s, so the

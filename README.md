@@ -44,8 +44,8 @@ minutes, whose finished runs are kept.
 | Write, wwl rise to the last storage node in its band | 1.5 ns | 1.07 ns at ss_cold, 0.51 ns at ff_hot (`macro`, extracted, stopped clean-clone run), 0.977 ns at sf_cold, 0.641 ns at tt, 0.613 ns at fs_hot (`macro`, extracted) | ss_cold | met |
 | Write of one word twice running, 20 samples, errors | 0 | 0 at ss_cold, ff_hot and fs_hot (`write_mismatch`, schematic, before the write replica's load cells took the drawn well) | ss_cold, ff_hot, fs_hot | met |
 | Write of one word twice running, 20 samples, time | 1.5 ns | 0.974 ns at ss_cold, 0.588 ns at fs_hot, 0.464 ns at ff_hot (same runs); 0.924 ns at ss_cold, nominal devices, on this revision | ss_cold | met |
-| Half-select, errors, settled and lifted lows (own row) | 0 | 0 at fs_hot in 20 samples; at fs, 0 C, 1.98 V 0 from the settled state but 4 to 12 in every sample with the lows lifted 0.2 V (`half_select`, schematic) | fs, 0 C, 1.98 V | missed |
-| Half-select, read margin after the trains (own row) | 150 mV | at least 768 mV at fs_hot; at fs, 0 C, 1.98 V 782 mV settled, -830 mV lifted (same runs) | fs, 0 C, 1.98 V | missed |
+| Half-select, errors, settled and lifted lows (own row) | 0 | 0 at ff_hot and fs_hot in 20 samples, both cases (also at ff, 0 C, 1.98 V); at fs, 0 C, 1.98 V 0 from the settled state but 4 to 12 in every sample with the lows lifted 0.2 V (`half_select`, schematic) | fs, 0 C, 1.98 V | missed |
+| Half-select, read margin after the trains (own row) | 150 mV | at least 632 mV at ff_hot and 768 mV at fs_hot; at fs, 0 C, 1.98 V 782 mV settled, -830 mV lifted (same runs) | fs, 0 C, 1.98 V | missed |
 | Read margin, stored 0 | 150 mV | 572 mV worst of 19 samples at tt, 0 C, 1.62 V (`margin`, stopped clean-clone run); 702 mV at ss_cold, 0 C, 1.98 V, 690 mV at ff_hot and 607 mV at tt, 70 C, 1.62 V with nominal devices | all 20 points | not run in full |
 | Read margin, stored 1 | 150 mV | 1022 mV worst of the same 19 samples; 1244, 1319 and 1032 mV in the same nominal runs | all 20 points | not run in full |
 | Read energy, every bitline discharging | 2 pJ | 3.82 pJ (`energy`, extracted) | tt | missed |
