@@ -51,7 +51,7 @@ minutes, whose finished runs are kept.
 | Read energy, every bitline discharging | 2 pJ | 3.82 pJ (`energy`, extracted) | tt | missed |
 | Write energy, every bit of a word flipping (no limit) | | 10.4 to 10.8 pJ a write (`energy`, extracted): columns 4.4 to 4.6, control 3.1, registers 1.2, decoder 0.8, array 0.7 to 1.3 | tt | |
 | First gate, stored-0 read bitline 150 mV below trip | 1.5 ns | 0.268 ns and 0.220 ns (`first_gate`, schematic with extracted line wiring) | ss_cold, sf_cold | met |
-| Drawn array, stored-0 read of the farthest cell, bitline 150 mV below trip | 1.5 ns | 0.265 ns (`signoff run signoff/sram_array.toml`, extracted) | ss_cold | met |
+| Drawn array, stored-0 read of the farthest cell, bitline 150 mV below trip | 1.5 ns | 0.265 ns (`signoff run signoff/sram_array.toml` on a fresh clone of this revision: SIGNOFF PASS in 10 minutes, extracted) | ss_cold | met |
 | Model read access against the transistors | 10% | 2.1% at tt (model 1.638 ns, transistors 1.674 ns), 4.3% at ss_cold (2.479 and 2.591 ns) (`make model-timing`, model and extracted) | ss_cold | met |
 | Model read access, clock to dout | 5 ns (own row) | 2.479 ns at ss_cold, 1.638 ns at tt (same runs) | ss_cold | met |
 | Standby current, clock stopped low and high | 1 uA | 0.104 and 0.100 uA (`standby`, extracted) | tt | met |
@@ -91,6 +91,7 @@ machine:
 | `power_up` | 1 | 2.9 min (tt) |
 | `first_gate` | 1 a corner | 5.3 to 5.5 min |
 | `write_mismatch` | 1 | 59 s (ss_cold, nominal) |
+| `signoff run signoff/sram_array.toml` | 1 | 10 min, every check |
 
 Open rows are listed in `signoff/pending`. The [datasheet](doc/datasheet.rst) gathers these
 figures with the timing of every corner.
