@@ -150,14 +150,10 @@ def initial_state() -> list[str]:
     out = ["* stored words: the operating point holds each high node at vdd, where its on pfet keeps"]
     out.append("* it, and settles the floating low and the access nodes to their leakage-held levels")
     out.append(f".include $ROOT/benches/{FOLDER}/stored_words.spice")
-    out.append("* sequencer idle and the write replica holding its 0; with nodesets alone the solver can")
-    out.append("* settle a nor latch with both nodes near mid-supply")
-    out.append(".ic v(xctl.read_run)=0 v(xctl.read_run_b)={vdd} v(xctl.write_run)=0 v(xctl.write_run_b)={vdd}")
-    out.append(".ic v(xctl.done)=0 v(xctl.done_b)={vdd} v(xctl.back)=0 v(xctl.back_b)={vdd} v(xctl.xrep.qb)={vdd}")
-    out.append(".nodeset v(xctl.xrep.q)=0 v(xctl.xrep.a0)=0 v(xctl.xrep.a1)=0")
-    out.append("* the floating nodes of the write replica's load cells, for the operating point at 0 C")
-    out.append(".nodeset " + " ".join(f"v(xctl.xrep.{load}.qb)=0 v(xctl.xrep.{load}.a0)=0 "
-                                      f"v(xctl.xrep.{load}.a1)=0" for load in gb.write_loads()))
+    out.append("* sequencer idle and the write replica holding its 0, as in the macro bench; with nodesets")
+    out.append("* alone the solver can settle a nor latch with both nodes near mid-supply, and the replica's")
+    out.append("* load cells' floating nodes need nodesets for the operating point at 0 C")
+    out.extend(gb.SEQUENCER_IDLE.splitlines())
     out.append("* the output latches start at 0")
     out.append(".ic " + " ".join(f"v(xcol{c}.latch)=0" for c in range(COLUMNS)))
     return out
