@@ -765,3 +765,24 @@ None of the three meets the case with margin, so the half_select rows at fs, 0 C
 pending with the figures above. The charge that a0 takes is set by its capacitance, most of it
 the foot well's junction, and by the height of wz; the next step is a change of the cell or of
 the column lines' idle level, not a size.
+
+Operating point of the margin bench at 0 C
+------------------------------------------
+
+On this revision every margin run at 0 C fell back to dynamic gmin stepping and took 105 s
+alone (tt, 0 C, 1.62 V), against about 35 s at 70 C. The cause was the write replica's 15 load
+cells in the control, whose qb, a0 and a1 float with nothing but off devices on them, and which
+had no nodesets. With nodesets at 0 V on those nodes the same run takes 84 s with no gmin
+stepping and gives the same margins to the last printed digit (702 and 1244 mV at ss_cold, 0 C, 1.98 V
+are likewise unchanged). The macro, margin and write_mismatch benches now take them from one
+list in ``scripts/gen_benches.py``.
+
+Whole sign-off over CI's time
+-----------------------------
+
+A clean-clone ``.ci/run`` of this revision was stopped after 30 minutes: the margin runs took 227
+to 334 s each with the cores shared, two macro corners 28 minutes each, and the half_select runs
+about 205 s each, so the run would have needed well over the 120 minutes that CI allows. In the
+same way the model bench ran past its 40-minute time-out at ff_hot and fs_hot when 13 runs
+shared the 8 cores, and finished in 32 minutes alone. The fix is open (the README's CI time and
+``signoff/pending``).
