@@ -769,12 +769,11 @@ the column lines' idle level, not a size.
 Operating point of the margin bench at 0 C
 ------------------------------------------
 
-On this revision every margin run at 0 C fell back to dynamic gmin stepping and took 105 s
-alone (tt, 0 C, 1.62 V), against about 35 s at 70 C. The cause was the write replica's 15 load
+On this revision each of the 20 margin runs at tt, 0 C, 1.62 V in the stopped clean-clone run fell
+back to dynamic gmin stepping, and one of them took 105 s alone, against about 35 s at 70 C. The cause was the write replica's 15 load
 cells in the control, whose qb, a0 and a1 float with nothing but off devices on them, and which
 had no nodesets. With nodesets at 0 V on those nodes the same run takes 84 s with no gmin
-stepping and gives the same margins to the last printed digit (702 and 1244 mV at ss_cold, 0 C, 1.98 V
-are likewise unchanged). The macro, margin and write_mismatch benches now take them from one
+stepping and gives the same margins to the last printed digit (565 and 1088 mV). The macro, margin and write_mismatch benches now take them from one
 list in ``scripts/gen_benches.py``.
 
 Whole sign-off over CI's time
