@@ -91,8 +91,8 @@ cload15 dout15 0 5f
 
 .include $ROOT/benches/macro/hold_state.spice
 .ic v(xdut.xctl.read_run)=0 v(xdut.xctl.read_run_b)={vdd} v(xdut.xctl.write_run)=0 v(xdut.xctl.write_run_b)={vdd} v(xdut.xctl.done)=0 v(xdut.xctl.done_b)={vdd} v(xdut.xctl.back)=0 v(xdut.xctl.back_b)={vdd} v(xdut.xctl.xrep.qb)={vdd}
-.nodeset v(xdut.xctl.xrep.q)=0 v(xdut.xctl.xrep.a0)=0 v(xdut.xctl.xrep.a1)=0
-.nodeset v(xdut.xctl.xrep.xload1.qb)=0 v(xdut.xctl.xrep.xload1.a0)=0 v(xdut.xctl.xrep.xload1.a1)=0 v(xdut.xctl.xrep.xload2.qb)=0 v(xdut.xctl.xrep.xload2.a0)=0 v(xdut.xctl.xrep.xload2.a1)=0 v(xdut.xctl.xrep.xload3.qb)=0 v(xdut.xctl.xrep.xload3.a0)=0 v(xdut.xctl.xrep.xload3.a1)=0 v(xdut.xctl.xrep.xload4.qb)=0 v(xdut.xctl.xrep.xload4.a0)=0 v(xdut.xctl.xrep.xload4.a1)=0 v(xdut.xctl.xrep.xload5.qb)=0 v(xdut.xctl.xrep.xload5.a0)=0 v(xdut.xctl.xrep.xload5.a1)=0 v(xdut.xctl.xrep.xload6.qb)=0 v(xdut.xctl.xrep.xload6.a0)=0 v(xdut.xctl.xrep.xload6.a1)=0 v(xdut.xctl.xrep.xload7.qb)=0 v(xdut.xctl.xrep.xload7.a0)=0 v(xdut.xctl.xrep.xload7.a1)=0 v(xdut.xctl.xrep.xload8.qb)=0 v(xdut.xctl.xrep.xload8.a0)=0 v(xdut.xctl.xrep.xload8.a1)=0 v(xdut.xctl.xrep.xload9.qb)=0 v(xdut.xctl.xrep.xload9.a0)=0 v(xdut.xctl.xrep.xload9.a1)=0 v(xdut.xctl.xrep.xload10.qb)=0 v(xdut.xctl.xrep.xload10.a0)=0 v(xdut.xctl.xrep.xload10.a1)=0 v(xdut.xctl.xrep.xload11.qb)=0 v(xdut.xctl.xrep.xload11.a0)=0 v(xdut.xctl.xrep.xload11.a1)=0 v(xdut.xctl.xrep.xload12.qb)=0 v(xdut.xctl.xrep.xload12.a0)=0 v(xdut.xctl.xrep.xload12.a1)=0 v(xdut.xctl.xrep.xload13.qb)=0 v(xdut.xctl.xrep.xload13.a0)=0 v(xdut.xctl.xrep.xload13.a1)=0 v(xdut.xctl.xrep.xload14.qb)=0 v(xdut.xctl.xrep.xload14.a0)=0 v(xdut.xctl.xrep.xload14.a1)=0 v(xdut.xctl.xrep.xload15.qb)=0 v(xdut.xctl.xrep.xload15.a0)=0 v(xdut.xctl.xrep.xload15.a1)=0
+.nodeset v(xdut.xctl.xrep.q)=0
+.nodeset v(xdut.xctl.xrep.xload1.qb)=0 v(xdut.xctl.xrep.xload2.qb)=0 v(xdut.xctl.xrep.xload3.qb)=0 v(xdut.xctl.xrep.xload4.qb)=0 v(xdut.xctl.xrep.xload5.qb)=0 v(xdut.xctl.xrep.xload6.qb)=0 v(xdut.xctl.xrep.xload7.qb)=0 v(xdut.xctl.xrep.xload8.qb)=0 v(xdut.xctl.xrep.xload9.qb)=0 v(xdut.xctl.xrep.xload10.qb)=0 v(xdut.xctl.xrep.xload11.qb)=0 v(xdut.xctl.xrep.xload12.qb)=0 v(xdut.xctl.xrep.xload13.qb)=0 v(xdut.xctl.xrep.xload14.qb)=0 v(xdut.xctl.xrep.xload15.qb)=0
 * the output latches start at 0, because the solver can leave one near mid-supply
 .ic v(xdut.xcol0.latch)=0 v(xdut.xcol1.latch)=0 v(xdut.xcol2.latch)=0 v(xdut.xcol3.latch)=0 v(xdut.xcol4.latch)=0 v(xdut.xcol5.latch)=0 v(xdut.xcol6.latch)=0 v(xdut.xcol7.latch)=0 v(xdut.xcol8.latch)=0 v(xdut.xcol9.latch)=0 v(xdut.xcol10.latch)=0 v(xdut.xcol11.latch)=0 v(xdut.xcol12.latch)=0 v(xdut.xcol13.latch)=0 v(xdut.xcol14.latch)=0 v(xdut.xcol15.latch)=0
 

@@ -102,13 +102,14 @@ rforce1 force rbl1 1e12
 rforce2 force rbl2 1e12
 rforce3 force rbl3 1e12
 
-* stored words: the operating point holds each high node at vdd, where its on pfet
-* keeps it, and settles the floating low and the access node to their leakage-held
-* levels; nodesets alone let the solver fall into a state with both nodes high
+* stored words: a switch holds each high node at vdd through the operating point,
+* where its on pfet keeps it, and the floating low and the access nodes settle to
+* their leakage-held levels; nodesets alone let the solver fall into a state with both
+* nodes high
 .include $ROOT/benches/margin/stored_words.spice
 .ic v(xctl.read_run)=0 v(xctl.read_run_b)={vdd} v(xctl.write_run)=0 v(xctl.write_run_b)={vdd} v(xctl.done)=0 v(xctl.done_b)={vdd} v(xctl.back)=0 v(xctl.back_b)={vdd} v(xctl.xrep.qb)={vdd}
-.nodeset v(xctl.xrep.q)=0 v(xctl.xrep.a0)=0 v(xctl.xrep.a1)=0
-.nodeset v(xctl.xrep.xload1.qb)=0 v(xctl.xrep.xload1.a0)=0 v(xctl.xrep.xload1.a1)=0 v(xctl.xrep.xload2.qb)=0 v(xctl.xrep.xload2.a0)=0 v(xctl.xrep.xload2.a1)=0 v(xctl.xrep.xload3.qb)=0 v(xctl.xrep.xload3.a0)=0 v(xctl.xrep.xload3.a1)=0 v(xctl.xrep.xload4.qb)=0 v(xctl.xrep.xload4.a0)=0 v(xctl.xrep.xload4.a1)=0 v(xctl.xrep.xload5.qb)=0 v(xctl.xrep.xload5.a0)=0 v(xctl.xrep.xload5.a1)=0 v(xctl.xrep.xload6.qb)=0 v(xctl.xrep.xload6.a0)=0 v(xctl.xrep.xload6.a1)=0 v(xctl.xrep.xload7.qb)=0 v(xctl.xrep.xload7.a0)=0 v(xctl.xrep.xload7.a1)=0 v(xctl.xrep.xload8.qb)=0 v(xctl.xrep.xload8.a0)=0 v(xctl.xrep.xload8.a1)=0 v(xctl.xrep.xload9.qb)=0 v(xctl.xrep.xload9.a0)=0 v(xctl.xrep.xload9.a1)=0 v(xctl.xrep.xload10.qb)=0 v(xctl.xrep.xload10.a0)=0 v(xctl.xrep.xload10.a1)=0 v(xctl.xrep.xload11.qb)=0 v(xctl.xrep.xload11.a0)=0 v(xctl.xrep.xload11.a1)=0 v(xctl.xrep.xload12.qb)=0 v(xctl.xrep.xload12.a0)=0 v(xctl.xrep.xload12.a1)=0 v(xctl.xrep.xload13.qb)=0 v(xctl.xrep.xload13.a0)=0 v(xctl.xrep.xload13.a1)=0 v(xctl.xrep.xload14.qb)=0 v(xctl.xrep.xload14.a0)=0 v(xctl.xrep.xload14.a1)=0 v(xctl.xrep.xload15.qb)=0 v(xctl.xrep.xload15.a0)=0 v(xctl.xrep.xload15.a1)=0
+.nodeset v(xctl.xrep.q)=0
+.nodeset v(xctl.xrep.xload1.qb)=0 v(xctl.xrep.xload2.qb)=0 v(xctl.xrep.xload3.qb)=0 v(xctl.xrep.xload4.qb)=0 v(xctl.xrep.xload5.qb)=0 v(xctl.xrep.xload6.qb)=0 v(xctl.xrep.xload7.qb)=0 v(xctl.xrep.xload8.qb)=0 v(xctl.xrep.xload9.qb)=0 v(xctl.xrep.xload10.qb)=0 v(xctl.xrep.xload11.qb)=0 v(xctl.xrep.xload12.qb)=0 v(xctl.xrep.xload13.qb)=0 v(xctl.xrep.xload14.qb)=0 v(xctl.xrep.xload15.qb)=0
 * the flops hold what their inputs give, and the output latches hold 0
 .ic v(xffce.s)={0*vdd} v(xffwe.s)={1*vdd} v(xffa0.s)={0*vdd} v(xffa1.s)={1*vdd} v(xffa2.s)={0*vdd} v(xffa3.s)={1*vdd}
 .ic v(xcol0.latch)=0 v(xcol1.latch)=0 v(xcol2.latch)=0 v(xcol3.latch)=0

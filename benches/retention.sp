@@ -154,38 +154,25 @@ crbl rbl 0 13.5f
 
 * hold state: each high node held at vdd through the operating point, the lows and
 * the access nodes left to settle
-.ic v(xc0.qb)={vdd}
-.nodeset v(xc0.q)=0 v(xc0.a0)=0 v(xc0.a1)=0
-.ic v(xc1.q)={vdd}
-.nodeset v(xc1.qb)=0 v(xc1.a0)=0 v(xc1.a1)=0
-.ic v(xc2.q)={vdd}
-.nodeset v(xc2.qb)=0 v(xc2.a0)=0 v(xc2.a1)=0
-.ic v(xc3.q)={vdd}
-.nodeset v(xc3.qb)=0 v(xc3.a0)=0 v(xc3.a1)=0
-.ic v(xc4.q)={vdd}
-.nodeset v(xc4.qb)=0 v(xc4.a0)=0 v(xc4.a1)=0
-.ic v(xc5.q)={vdd}
-.nodeset v(xc5.qb)=0 v(xc5.a0)=0 v(xc5.a1)=0
-.ic v(xc6.q)={vdd}
-.nodeset v(xc6.qb)=0 v(xc6.a0)=0 v(xc6.a1)=0
-.ic v(xc7.q)={vdd}
-.nodeset v(xc7.qb)=0 v(xc7.a0)=0 v(xc7.a1)=0
-.ic v(xc8.q)={vdd}
-.nodeset v(xc8.qb)=0 v(xc8.a0)=0 v(xc8.a1)=0
-.ic v(xc9.q)={vdd}
-.nodeset v(xc9.qb)=0 v(xc9.a0)=0 v(xc9.a1)=0
-.ic v(xc10.q)={vdd}
-.nodeset v(xc10.qb)=0 v(xc10.a0)=0 v(xc10.a1)=0
-.ic v(xc11.q)={vdd}
-.nodeset v(xc11.qb)=0 v(xc11.a0)=0 v(xc11.a1)=0
-.ic v(xc12.q)={vdd}
-.nodeset v(xc12.qb)=0 v(xc12.a0)=0 v(xc12.a1)=0
-.ic v(xc13.q)={vdd}
-.nodeset v(xc13.qb)=0 v(xc13.a0)=0 v(xc13.a1)=0
-.ic v(xc14.q)={vdd}
-.nodeset v(xc14.qb)=0 v(xc14.a0)=0 v(xc14.a1)=0
-.ic v(xc15.q)={vdd}
-.nodeset v(xc15.qb)=0 v(xc15.a0)=0 v(xc15.a1)=0
+* hold switches, open from 1 ps on
+.model hold_sw sw vt=0.5 vh=0 ron=1 roff=1e18
+vhold_on hold_on 0 pwl(0 1 1p 0)
+shold_xc0_qb xc0.qb vdd hold_on 0 hold_sw
+shold_xc1_q xc1.q vdd hold_on 0 hold_sw
+shold_xc2_q xc2.q vdd hold_on 0 hold_sw
+shold_xc3_q xc3.q vdd hold_on 0 hold_sw
+shold_xc4_q xc4.q vdd hold_on 0 hold_sw
+shold_xc5_q xc5.q vdd hold_on 0 hold_sw
+shold_xc6_q xc6.q vdd hold_on 0 hold_sw
+shold_xc7_q xc7.q vdd hold_on 0 hold_sw
+shold_xc8_q xc8.q vdd hold_on 0 hold_sw
+shold_xc9_q xc9.q vdd hold_on 0 hold_sw
+shold_xc10_q xc10.q vdd hold_on 0 hold_sw
+shold_xc11_q xc11.q vdd hold_on 0 hold_sw
+shold_xc12_q xc12.q vdd hold_on 0 hold_sw
+shold_xc13_q xc13.q vdd hold_on 0 hold_sw
+shold_xc14_q xc14.q vdd hold_on 0 hold_sw
+shold_xc15_q xc15.q vdd hold_on 0 hold_sw
 
 .csparam vdd_v={vdd}
 
@@ -195,19 +182,29 @@ crbl rbl 0 13.5f
 option num_threads=1 gmin=1e-18 itl1=200 gminsteps=20 srcsteps=20
 optran 1 1 1 0 10u 0
 save v(xc0.q) v(xc0.qb) v(dout)
+* a stored 0 that the operating point already leaves above half supply is lost for
+* good, since nothing in the bench writes it back, so the run ends after its first step
+stop when time > 0.2n
 tran 200p 1005n
 meas tran q_start find v(xc0.q) at=0
-meas tran q_peak max v(xc0.q) from=0 to=1000n
-meas tran q_end find v(xc0.q) at=1000n
-meas tran qb_end find v(xc0.qb) at=1000n
-meas tran dout_end find v(dout) at=1004n
+let held = 0
+if q_start lt 0.5*vdd_v
+  delete all
+  resume
+  meas tran q_peak max v(xc0.q) from=0 to=1000n
+  meas tran q_end find v(xc0.q) at=1000n
+  meas tran qb_end find v(xc0.qb) at=1000n
+  meas tran dout_end find v(dout) at=1004n
+  * held: q still within 10% of vss and qb of vdd after 1 us, and row 0 reads 0;
+  * the figure starts failed, so a measure that ngspice could not make leaves it so
+  let held = (q_end lt 0.1*vdd_v) * (qb_end gt 0.9*vdd_v) * (dout_end lt 0.5*vdd_v)
+else
+  let q_peak = q_start
+  let q_end = q_start
+end
 let q_start_mv = q_start*1000
 let q_peak_mv = q_peak*1000
 let q_end_mv = q_end*1000
-* held: q still within 10% of vss and qb of vdd after 1 us, and row 0 reads 0;
-* the figure starts failed, so a measure that ngspice could not make leaves it so
-let held = 0
-let held = (q_end lt 0.1*vdd_v) * (qb_end gt 0.9*vdd_v) * (dout_end lt 0.5*vdd_v)
 print held q_start_mv q_peak_mv q_end_mv
 .endc
 

@@ -107,15 +107,16 @@ cwpulse wpulse 0 103.6f
 csen sen 0 63.4f
 cpc_b pc_b 0 25.6f
 
-* stored words: the operating point holds each high node at vdd, where its on pfet keeps
-* it, and settles the floating low and the access nodes to their leakage-held levels
+* stored words: a switch holds each high node at vdd through the operating point, where
+* its on pfet keeps it, and the floating low and the access nodes settle to their
+* leakage-held levels
 .include $ROOT/benches/write_mismatch/stored_words.spice
 * sequencer idle and the write replica holding its 0, as in the macro bench; with nodesets
 * alone the solver can settle a nor latch with both nodes near mid-supply, and the replica's
 * load cells' floating nodes need nodesets for the operating point at 0 C
 .ic v(xctl.read_run)=0 v(xctl.read_run_b)={vdd} v(xctl.write_run)=0 v(xctl.write_run_b)={vdd} v(xctl.done)=0 v(xctl.done_b)={vdd} v(xctl.back)=0 v(xctl.back_b)={vdd} v(xctl.xrep.qb)={vdd}
-.nodeset v(xctl.xrep.q)=0 v(xctl.xrep.a0)=0 v(xctl.xrep.a1)=0
-.nodeset v(xctl.xrep.xload1.qb)=0 v(xctl.xrep.xload1.a0)=0 v(xctl.xrep.xload1.a1)=0 v(xctl.xrep.xload2.qb)=0 v(xctl.xrep.xload2.a0)=0 v(xctl.xrep.xload2.a1)=0 v(xctl.xrep.xload3.qb)=0 v(xctl.xrep.xload3.a0)=0 v(xctl.xrep.xload3.a1)=0 v(xctl.xrep.xload4.qb)=0 v(xctl.xrep.xload4.a0)=0 v(xctl.xrep.xload4.a1)=0 v(xctl.xrep.xload5.qb)=0 v(xctl.xrep.xload5.a0)=0 v(xctl.xrep.xload5.a1)=0 v(xctl.xrep.xload6.qb)=0 v(xctl.xrep.xload6.a0)=0 v(xctl.xrep.xload6.a1)=0 v(xctl.xrep.xload7.qb)=0 v(xctl.xrep.xload7.a0)=0 v(xctl.xrep.xload7.a1)=0 v(xctl.xrep.xload8.qb)=0 v(xctl.xrep.xload8.a0)=0 v(xctl.xrep.xload8.a1)=0 v(xctl.xrep.xload9.qb)=0 v(xctl.xrep.xload9.a0)=0 v(xctl.xrep.xload9.a1)=0 v(xctl.xrep.xload10.qb)=0 v(xctl.xrep.xload10.a0)=0 v(xctl.xrep.xload10.a1)=0 v(xctl.xrep.xload11.qb)=0 v(xctl.xrep.xload11.a0)=0 v(xctl.xrep.xload11.a1)=0 v(xctl.xrep.xload12.qb)=0 v(xctl.xrep.xload12.a0)=0 v(xctl.xrep.xload12.a1)=0 v(xctl.xrep.xload13.qb)=0 v(xctl.xrep.xload13.a0)=0 v(xctl.xrep.xload13.a1)=0 v(xctl.xrep.xload14.qb)=0 v(xctl.xrep.xload14.a0)=0 v(xctl.xrep.xload14.a1)=0 v(xctl.xrep.xload15.qb)=0 v(xctl.xrep.xload15.a0)=0 v(xctl.xrep.xload15.a1)=0
+.nodeset v(xctl.xrep.q)=0
+.nodeset v(xctl.xrep.xload1.qb)=0 v(xctl.xrep.xload2.qb)=0 v(xctl.xrep.xload3.qb)=0 v(xctl.xrep.xload4.qb)=0 v(xctl.xrep.xload5.qb)=0 v(xctl.xrep.xload6.qb)=0 v(xctl.xrep.xload7.qb)=0 v(xctl.xrep.xload8.qb)=0 v(xctl.xrep.xload9.qb)=0 v(xctl.xrep.xload10.qb)=0 v(xctl.xrep.xload11.qb)=0 v(xctl.xrep.xload12.qb)=0 v(xctl.xrep.xload13.qb)=0 v(xctl.xrep.xload14.qb)=0 v(xctl.xrep.xload15.qb)=0
 * the output latches start at 0
 .ic v(xcol0.latch)=0 v(xcol1.latch)=0 v(xcol2.latch)=0 v(xcol3.latch)=0
 

@@ -40,7 +40,23 @@ def pwl(values, settle_ns=0.05) -> str:
     return "pwl(" + " ".join(points) + ")"
 
 
+# hold switches: a held node is tied to its level through a switch that opens 1 ps into the
+# transient, so the operating point is solved with the node held, as .ic would hold it, without
+# the pass over every node that ngspice makes for each .ic and .nodeset at every iteration of the
+# operating point (minutes for the 256 cells of the array); open, the switch leaks 1e-18 S
+HOLD_SWITCHES = ["* hold switches, open from 1 ps on",
+                 ".model hold_sw sw vt=0.5 vh=0 ron=1 roff=1e18",
+                 "vhold_on hold_on 0 pwl(0 1 1p 0)"]
+
+
+def hold_switch(node: str, level: str) -> str:
+    """The switch that holds node at level (vdd or 0) through the operating point."""
+    return f"shold_{re.sub(r'[^A-Za-z0-9_]', '_', node)} {node} {level} hold_on 0 hold_sw"
+
+
 def storage_ic(word: int, data: int, instance: str = "xdut") -> list[str]:
+    """Initial conditions for the benches whose transient starts from them (uic), with no
+    operating point."""
     lines = []
     for bit in range(BITS):
         value = (data >> bit) & 1
@@ -51,14 +67,11 @@ def storage_ic(word: int, data: int, instance: str = "xdut") -> list[str]:
 
 def storage_hold(word: int, data: int, instance: str = "xdut") -> list[str]:
     """The high node held at vdd through the operating point, where its on pfet keeps it, and
-    the floating low and the access node left to settle from a nodeset."""
+    the floating low and the access nodes left to settle to their leakage-held levels."""
     lines = []
     for bit in range(BITS):
         value = (data >> bit) & 1
-        high, low = ("q", "qb") if value else ("qb", "q")
-        lines.append(f".ic v({array_node(instance, word, bit, high)})={{vdd}}")
-        lines.append(f".nodeset v({array_node(instance, word, bit, low)})=0 "
-                     f"v({array_node(instance, word, bit, 'a0')})=0 v({array_node(instance, word, bit, 'a1')})=0")
+        lines.append(hold_switch(array_node(instance, word, bit, "q" if value else "qb"), "vdd"))
     return lines
 
 
@@ -72,14 +85,14 @@ def write_loads() -> list[str]:
 
 # the sequencer's latches, held idle through the operating point, because with nodesets alone
 # the solver can settle a nor latch with both nodes near mid-supply
-# the write replica holds the 0 that every write leaves it; its load cells' floating nodes get
-# nodesets, without which the operating point at 0 C falls back to gmin stepping
+# the write replica holds the 0 that every write leaves it; its load cells' floating lows get
+# nodesets, without which the operating point at 0 C falls back to gmin stepping (their access
+# nodes settle without one)
 SEQUENCER_IDLE = (".ic v(xctl.read_run)=0 v(xctl.read_run_b)={vdd} v(xctl.write_run)=0 "
                   "v(xctl.write_run_b)={vdd} v(xctl.done)=0 v(xctl.done_b)={vdd} "
                   "v(xctl.back)=0 v(xctl.back_b)={vdd} v(xctl.xrep.qb)={vdd}\n"
-                  ".nodeset v(xctl.xrep.q)=0 v(xctl.xrep.a0)=0 v(xctl.xrep.a1)=0\n"
-                  + ".nodeset " + " ".join(f"v(xctl.xrep.{load}.qb)=0 v(xctl.xrep.{load}.a0)=0 "
-                                           f"v(xctl.xrep.{load}.a1)=0" for load in write_loads()))
+                  ".nodeset v(xctl.xrep.q)=0\n"
+                  + ".nodeset " + " ".join(f"v(xctl.xrep.{load}.qb)=0" for load in write_loads()))
 
 
 def drivers(seq, clock=None, data=True) -> list[str]:
@@ -140,7 +153,7 @@ def wave_saves(seq, instance: str = "xdut") -> list[str]:
 
 def hold_state() -> str:
     out = ["* stored words of benches/macro/start.vec in their hold state",
-           "* written by scripts/gen_benches.py, do not edit"]
+           "* written by scripts/gen_benches.py, do not edit"] + HOLD_SWITCHES
     for w in range(WORDS):
         out.append(f"* word {w}: {start_pattern(w):04x}")
         out.extend(storage_hold(w, start_pattern(w)))
@@ -490,14 +503,11 @@ def margin_probes() -> str:
 
 def margin_words() -> str:
     out = ["* stored words of the margin bench, held through the operating point",
-           "* written by scripts/gen_benches.py, do not edit"]
+           "* written by scripts/gen_benches.py, do not edit"] + HOLD_SWITCHES
     for c, (bit, rest) in enumerate(MARGIN_COLUMNS):
         for r in range(WORDS):
             value = bit if r == MARGIN_WORD else rest
-            cell = f"xr{r}c{c}"
-            high, low = ("q", "qb") if value else ("qb", "q")
-            out.append(f".ic v({cell}.{high})={{vdd}}")
-            out.append(f".nodeset v({cell}.{low})=0 v({cell}.a0)=0 v({cell}.a1)=0")
+            out.append(hold_switch(f"xr{r}c{c}.{'q' if value else 'qb'}", "vdd"))
     return "\n".join(out) + "\n"
 
 
@@ -561,9 +571,10 @@ def margin_deck() -> str:
     for c in range(ncols):
         out.append(f"rforce{c} force rbl{c} 1e12")
     out.append("")
-    out.append("* stored words: the operating point holds each high node at vdd, where its on pfet")
-    out.append("* keeps it, and settles the floating low and the access node to their leakage-held")
-    out.append("* levels; nodesets alone let the solver fall into a state with both nodes high")
+    out.append("* stored words: a switch holds each high node at vdd through the operating point,")
+    out.append("* where its on pfet keeps it, and the floating low and the access nodes settle to")
+    out.append("* their leakage-held levels; nodesets alone let the solver fall into a state with both")
+    out.append("* nodes high")
     out.append(".include $ROOT/benches/margin/stored_words.spice")
     out.append(SEQUENCER_IDLE)
     out.append("* the flops hold what their inputs give, and the output latches hold 0")
@@ -669,10 +680,9 @@ def retention_deck() -> str:
     out.append("")
     out.append("* hold state: each high node held at vdd through the operating point, the lows and")
     out.append("* the access nodes left to settle")
+    out.extend(HOLD_SWITCHES)
     for r in range(WORDS):
-        high, low = ("qb", "q") if r == 0 else ("q", "qb")
-        out.append(f".ic v(xc{r}.{high})={{vdd}}")
-        out.append(f".nodeset v(xc{r}.{low})=0 v(xc{r}.a0)=0 v(xc{r}.a1)=0")
+        out.append(hold_switch(f"xc{r}.{'qb' if r == 0 else 'q'}", "vdd"))
     out.append("")
     end = 1.0 + slot_ns * RETENTION_READS
     out.append(".csparam vdd_v={vdd}")
@@ -683,19 +693,29 @@ def retention_deck() -> str:
     out.append("option num_threads=1 gmin=1e-18 itl1=200 gminsteps=20 srcsteps=20")
     out.append("optran 1 1 1 0 10u 0")
     out.append("save v(xc0.q) v(xc0.qb) v(dout)")
+    out.append("* a stored 0 that the operating point already leaves above half supply is lost for")
+    out.append("* good, since nothing in the bench writes it back, so the run ends after its first step")
+    out.append("stop when time > 0.2n")
     out.append(f"tran 200p {end + 4:.0f}n")
     out.append("meas tran q_start find v(xc0.q) at=0")
-    out.append(f"meas tran q_peak max v(xc0.q) from=0 to={end - 1:.0f}n")
-    out.append(f"meas tran q_end find v(xc0.q) at={end - 1:.0f}n")
-    out.append(f"meas tran qb_end find v(xc0.qb) at={end - 1:.0f}n")
-    out.append(f"meas tran dout_end find v(dout) at={end + 3:.0f}n")
+    out.append("let held = 0")
+    out.append("if q_start lt 0.5*vdd_v")
+    out.append("  delete all")
+    out.append("  resume")
+    out.append(f"  meas tran q_peak max v(xc0.q) from=0 to={end - 1:.0f}n")
+    out.append(f"  meas tran q_end find v(xc0.q) at={end - 1:.0f}n")
+    out.append(f"  meas tran qb_end find v(xc0.qb) at={end - 1:.0f}n")
+    out.append(f"  meas tran dout_end find v(dout) at={end + 3:.0f}n")
+    out.append("  * held: q still within 10% of vss and qb of vdd after 1 us, and row 0 reads 0;")
+    out.append("  * the figure starts failed, so a measure that ngspice could not make leaves it so")
+    out.append("  let held = (q_end lt 0.1*vdd_v) * (qb_end gt 0.9*vdd_v) * (dout_end lt 0.5*vdd_v)")
+    out.append("else")
+    out.append("  let q_peak = q_start")
+    out.append("  let q_end = q_start")
+    out.append("end")
     out.append("let q_start_mv = q_start*1000")
     out.append("let q_peak_mv = q_peak*1000")
     out.append("let q_end_mv = q_end*1000")
-    out.append("* held: q still within 10% of vss and qb of vdd after 1 us, and row 0 reads 0;")
-    out.append("* the figure starts failed, so a measure that ngspice could not make leaves it so")
-    out.append("let held = 0")
-    out.append("let held = (q_end lt 0.1*vdd_v) * (qb_end gt 0.9*vdd_v) * (dout_end lt 0.5*vdd_v)")
     out.append("print held q_start_mv q_peak_mv q_end_mv")
     out.append(".endc")
     out.append("")

@@ -143,7 +143,8 @@ def cell(r, c):
 def hold_state():
     """Each high node held at vdd through the transient's operating point, and in the lifted
     column each low at its parameter; the nodesets serve the plain operating point that finds
-    the settled lows first."""
+    the settled lows first. The access nodes settle without one: each nodeset costs ngspice a
+    pass over every node at each iteration of the operating point."""
     out = []
     lifted = len(CASES) - 1
     out.append(".param " + " ".join(f"low{r}=0" for r in sorted(VICTIMS)))
@@ -151,7 +152,7 @@ def hold_state():
         for r in range(WORDS):
             high, low = ("q", "qb") if stored(r) else ("qb", "q")
             name = cell(r, c)
-            out.append(f".nodeset v({name}.{high})={{vdd}} v({name}.{low})=0 v({name}.a0)=0 v({name}.a1)=0")
+            out.append(f".nodeset v({name}.{high})={{vdd}} v({name}.{low})=0")
             if c == lifted and r in VICTIMS:
                 out.append(f".ic v({name}.{high})={{vdd}} v({name}.{low})={{low{r}}}")
             else:

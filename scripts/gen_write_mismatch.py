@@ -136,19 +136,17 @@ def stored(r: int, c: int) -> int:
 
 def stored_words() -> str:
     out = ["* stored words of the write_mismatch bench, held through the operating point",
-           "* written by scripts/gen_write_mismatch.py, do not edit"]
+           "* written by scripts/gen_write_mismatch.py, do not edit"] + gb.HOLD_SWITCHES
     for c in range(COLUMNS):
         for r in range(gb.WORDS):
-            cell = f"xr{r}c{c}"
-            high, low = ("q", "qb") if stored(r, c) else ("qb", "q")
-            out.append(f".ic v({cell}.{high})={{vdd}}")
-            out.append(f".nodeset v({cell}.{low})=0 v({cell}.a0)=0 v({cell}.a1)=0")
+            out.append(gb.hold_switch(f"xr{r}c{c}.{'q' if stored(r, c) else 'qb'}", "vdd"))
     return "\n".join(out) + "\n"
 
 
 def initial_state() -> list[str]:
-    out = ["* stored words: the operating point holds each high node at vdd, where its on pfet keeps"]
-    out.append("* it, and settles the floating low and the access nodes to their leakage-held levels")
+    out = ["* stored words: a switch holds each high node at vdd through the operating point, where"]
+    out.append("* its on pfet keeps it, and the floating low and the access nodes settle to their")
+    out.append("* leakage-held levels")
     out.append(f".include $ROOT/benches/{FOLDER}/stored_words.spice")
     out.append("* sequencer idle and the write replica holding its 0, as in the macro bench; with nodesets")
     out.append("* alone the solver can settle a nor latch with both nodes near mid-supply, and the replica's")

@@ -214,17 +214,19 @@ def test_need_stops_on_a_missing_figure():
 
 def test_storage_puts_word_5_on_its_cells():
     lines = run.storage("xarr.").splitlines()
-    assert len(lines) == run.WORDS * run.BITS
-    levels = {}
-    for line in lines:
-        for node, level in re.findall(r"v\((\S+)\)=\{?([^} ]+)\}?", line):
-            levels[node] = level
+    switches = [line.split() for line in lines if line.startswith("shold_")]
+    # four held nodes a cell, each through a switch that the common hold_on line opens
+    assert len(switches) == 4 * run.WORDS * run.BITS
+    assert all(words[3:] == ["hold_on", "0", "hold_sw"] for words in switches)
+    assert any(line.startswith(".model hold_sw sw ") for line in lines)
+    assert any(line.startswith("vhold_on hold_on 0 pwl(0 1 1p 0)") for line in lines)
+    levels = {words[1]: words[2] for words in switches}
     # a5a5 reads the same from either end, so word 0 (a5c3) checks the bit order
     for word, data in ((5, SECOND_WORD), (0, 0xA5C3)):
         for index in range(BITS):
             value = bit(data, index)
-            assert levels[f"xarr.xr{word}c{index}_q"] == f"{value}*vdd"
-            assert levels[f"xarr.xr{word}c{index}_qb"] == f"{1 - value}*vdd"
+            assert levels[f"xarr.xr{word}c{index}_q"] == ("vdd" if value else "0")
+            assert levels[f"xarr.xr{word}c{index}_qb"] == ("0" if value else "vdd")
             assert levels[f"xarr.xr{word}c{index}_a0"] == "0"
             assert levels[f"xarr.xr{word}c{index}_a1"] == "0"
 

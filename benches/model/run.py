@@ -16,6 +16,7 @@ BITS = 16
 READ_WORD = 5
 READ_DATA = 0xA5A5
 sys.path.insert(0, str(ROOT / "scripts"))
+from gen_benches import HOLD_SWITCHES, hold_switch  # noqa: E402
 from macro_pattern import read_start  # noqa: E402
 
 START_WORDS = read_start()
@@ -30,12 +31,16 @@ def stored(word: int) -> int:
 
 
 def storage(prefix: str) -> str:
-    lines = []
+    """Both storage nodes of every cell at their rails and its access nodes at vss through the
+    operating point, held by switches that open 1 ps into the transient."""
+    lines = list(HOLD_SWITCHES)
     for word in range(WORDS):
         for bit in range(BITS):
             value = (stored(word) >> bit) & 1
             cell = f"{prefix}xr{word}c{bit}"
-            lines.append(f".ic v({cell}_q)={{{value}*vdd}} v({cell}_qb)={{{1 - value}*vdd}} v({cell}_a0)=0 v({cell}_a1)=0")
+            lines += [hold_switch(f"{cell}_q", "vdd" if value else "0"),
+                      hold_switch(f"{cell}_qb", "0" if value else "vdd"),
+                      hold_switch(f"{cell}_a0", "0"), hold_switch(f"{cell}_a1", "0")]
     return "\n".join(lines) + "\n"
 
 
