@@ -90,11 +90,32 @@ xload15 dout15 0 0 vdd vdd load15 sky130_fd_sc_hd__buf_2
 cload15 dout15 0 5f
 
 .include $ROOT/benches/macro/hold_state.spice
-.ic v(xdut.xctl.read_run)=0 v(xdut.xctl.read_run_b)={vdd} v(xdut.xctl.write_run)=0 v(xdut.xctl.write_run_b)={vdd} v(xdut.xctl.done)=0 v(xdut.xctl.done_b)={vdd} v(xdut.xctl.back)=0 v(xdut.xctl.back_b)={vdd} v(xdut.xctl.xrep.qb)={vdd}
-.nodeset v(xdut.xctl.xrep.q)=0
-.nodeset v(xdut.xctl.xrep.xload1.qb)=0 v(xdut.xctl.xrep.xload2.qb)=0 v(xdut.xctl.xrep.xload3.qb)=0 v(xdut.xctl.xrep.xload4.qb)=0 v(xdut.xctl.xrep.xload5.qb)=0 v(xdut.xctl.xrep.xload6.qb)=0 v(xdut.xctl.xrep.xload7.qb)=0 v(xdut.xctl.xrep.xload8.qb)=0 v(xdut.xctl.xrep.xload9.qb)=0 v(xdut.xctl.xrep.xload10.qb)=0 v(xdut.xctl.xrep.xload11.qb)=0 v(xdut.xctl.xrep.xload12.qb)=0 v(xdut.xctl.xrep.xload13.qb)=0 v(xdut.xctl.xrep.xload14.qb)=0 v(xdut.xctl.xrep.xload15.qb)=0
+shold_xdut_xctl_read_run xdut.xctl.read_run 0 hold_on 0 hold_sw
+shold_xdut_xctl_read_run_b xdut.xctl.read_run_b vdd hold_on 0 hold_sw
+shold_xdut_xctl_write_run xdut.xctl.write_run 0 hold_on 0 hold_sw
+shold_xdut_xctl_write_run_b xdut.xctl.write_run_b vdd hold_on 0 hold_sw
+shold_xdut_xctl_done xdut.xctl.done 0 hold_on 0 hold_sw
+shold_xdut_xctl_done_b xdut.xctl.done_b vdd hold_on 0 hold_sw
+shold_xdut_xctl_back xdut.xctl.back 0 hold_on 0 hold_sw
+shold_xdut_xctl_back_b xdut.xctl.back_b vdd hold_on 0 hold_sw
+shold_xdut_xctl_xrep_qb xdut.xctl.xrep.qb vdd hold_on 0 hold_sw
 * the output latches start at 0, because the solver can leave one near mid-supply
-.ic v(xdut.xcol0.latch)=0 v(xdut.xcol1.latch)=0 v(xdut.xcol2.latch)=0 v(xdut.xcol3.latch)=0 v(xdut.xcol4.latch)=0 v(xdut.xcol5.latch)=0 v(xdut.xcol6.latch)=0 v(xdut.xcol7.latch)=0 v(xdut.xcol8.latch)=0 v(xdut.xcol9.latch)=0 v(xdut.xcol10.latch)=0 v(xdut.xcol11.latch)=0 v(xdut.xcol12.latch)=0 v(xdut.xcol13.latch)=0 v(xdut.xcol14.latch)=0 v(xdut.xcol15.latch)=0
+shold_xdut_xcol0_latch xdut.xcol0.latch 0 hold_on 0 hold_sw
+shold_xdut_xcol1_latch xdut.xcol1.latch 0 hold_on 0 hold_sw
+shold_xdut_xcol2_latch xdut.xcol2.latch 0 hold_on 0 hold_sw
+shold_xdut_xcol3_latch xdut.xcol3.latch 0 hold_on 0 hold_sw
+shold_xdut_xcol4_latch xdut.xcol4.latch 0 hold_on 0 hold_sw
+shold_xdut_xcol5_latch xdut.xcol5.latch 0 hold_on 0 hold_sw
+shold_xdut_xcol6_latch xdut.xcol6.latch 0 hold_on 0 hold_sw
+shold_xdut_xcol7_latch xdut.xcol7.latch 0 hold_on 0 hold_sw
+shold_xdut_xcol8_latch xdut.xcol8.latch 0 hold_on 0 hold_sw
+shold_xdut_xcol9_latch xdut.xcol9.latch 0 hold_on 0 hold_sw
+shold_xdut_xcol10_latch xdut.xcol10.latch 0 hold_on 0 hold_sw
+shold_xdut_xcol11_latch xdut.xcol11.latch 0 hold_on 0 hold_sw
+shold_xdut_xcol12_latch xdut.xcol12.latch 0 hold_on 0 hold_sw
+shold_xdut_xcol13_latch xdut.xcol13.latch 0 hold_on 0 hold_sw
+shold_xdut_xcol14_latch xdut.xcol14.latch 0 hold_on 0 hold_sw
+shold_xdut_xcol15_latch xdut.xcol15.latch 0 hold_on 0 hold_sw
 
 .control
 * the floating lows settle in the operating point, so gmin stays low and a point that

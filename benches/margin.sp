@@ -107,12 +107,7 @@ rforce3 force rbl3 1e12
 * their leakage-held levels; nodesets alone let the solver fall into a state with both
 * nodes high
 .include $ROOT/benches/margin/stored_words.spice
-.ic v(xctl.read_run)=0 v(xctl.read_run_b)={vdd} v(xctl.write_run)=0 v(xctl.write_run_b)={vdd} v(xctl.done)=0 v(xctl.done_b)={vdd} v(xctl.back)=0 v(xctl.back_b)={vdd} v(xctl.xrep.qb)={vdd}
-.nodeset v(xctl.xrep.q)=0
-.nodeset v(xctl.xrep.xload1.qb)=0 v(xctl.xrep.xload2.qb)=0 v(xctl.xrep.xload3.qb)=0 v(xctl.xrep.xload4.qb)=0 v(xctl.xrep.xload5.qb)=0 v(xctl.xrep.xload6.qb)=0 v(xctl.xrep.xload7.qb)=0 v(xctl.xrep.xload8.qb)=0 v(xctl.xrep.xload9.qb)=0 v(xctl.xrep.xload10.qb)=0 v(xctl.xrep.xload11.qb)=0 v(xctl.xrep.xload12.qb)=0 v(xctl.xrep.xload13.qb)=0 v(xctl.xrep.xload14.qb)=0 v(xctl.xrep.xload15.qb)=0
-* the flops hold what their inputs give, and the output latches hold 0
-.ic v(xffce.s)={0*vdd} v(xffwe.s)={1*vdd} v(xffa0.s)={0*vdd} v(xffa1.s)={1*vdd} v(xffa2.s)={0*vdd} v(xffa3.s)={1*vdd}
-.ic v(xcol0.latch)=0 v(xcol1.latch)=0 v(xcol2.latch)=0 v(xcol3.latch)=0
+* (with the sequencer held idle, the flops and the output latches)
 
 .csparam vdd_v={vdd}
 

@@ -112,13 +112,21 @@ cpc_b pc_b 0 25.6f
 * leakage-held levels
 .include $ROOT/benches/write_mismatch/stored_words.spice
 * sequencer idle and the write replica holding its 0, as in the macro bench; with nodesets
-* alone the solver can settle a nor latch with both nodes near mid-supply, and the replica's
-* load cells' floating nodes need nodesets for the operating point at 0 C
-.ic v(xctl.read_run)=0 v(xctl.read_run_b)={vdd} v(xctl.write_run)=0 v(xctl.write_run_b)={vdd} v(xctl.done)=0 v(xctl.done_b)={vdd} v(xctl.back)=0 v(xctl.back_b)={vdd} v(xctl.xrep.qb)={vdd}
-.nodeset v(xctl.xrep.q)=0
-.nodeset v(xctl.xrep.xload1.qb)=0 v(xctl.xrep.xload2.qb)=0 v(xctl.xrep.xload3.qb)=0 v(xctl.xrep.xload4.qb)=0 v(xctl.xrep.xload5.qb)=0 v(xctl.xrep.xload6.qb)=0 v(xctl.xrep.xload7.qb)=0 v(xctl.xrep.xload8.qb)=0 v(xctl.xrep.xload9.qb)=0 v(xctl.xrep.xload10.qb)=0 v(xctl.xrep.xload11.qb)=0 v(xctl.xrep.xload12.qb)=0 v(xctl.xrep.xload13.qb)=0 v(xctl.xrep.xload14.qb)=0 v(xctl.xrep.xload15.qb)=0
+* alone the solver can settle a nor latch with both nodes near mid-supply
+shold_xctl_read_run xctl.read_run 0 hold_on 0 hold_sw
+shold_xctl_read_run_b xctl.read_run_b vdd hold_on 0 hold_sw
+shold_xctl_write_run xctl.write_run 0 hold_on 0 hold_sw
+shold_xctl_write_run_b xctl.write_run_b vdd hold_on 0 hold_sw
+shold_xctl_done xctl.done 0 hold_on 0 hold_sw
+shold_xctl_done_b xctl.done_b vdd hold_on 0 hold_sw
+shold_xctl_back xctl.back 0 hold_on 0 hold_sw
+shold_xctl_back_b xctl.back_b vdd hold_on 0 hold_sw
+shold_xctl_xrep_qb xctl.xrep.qb vdd hold_on 0 hold_sw
 * the output latches start at 0
-.ic v(xcol0.latch)=0 v(xcol1.latch)=0 v(xcol2.latch)=0 v(xcol3.latch)=0
+shold_xcol0_latch xcol0.latch 0 hold_on 0 hold_sw
+shold_xcol1_latch xcol1.latch 0 hold_on 0 hold_sw
+shold_xcol2_latch xcol2.latch 0 hold_on 0 hold_sw
+shold_xcol3_latch xcol3.latch 0 hold_on 0 hold_sw
 
 .control
 * the floating lows settle in the operating point, so gmin stays low, and a point that

@@ -783,5 +783,28 @@ A clean-clone ``.ci/run`` of this revision was stopped after 30 minutes: the mar
 to 334 s each with the cores shared, two macro corners 28 minutes each, and the half_select runs
 about 205 s each, so the run would have needed well over the 120 minutes that CI allows. In the
 same way the model bench ran past its 40-minute time-out at ff_hot and fs_hot when 13 runs
-shared the 8 cores, and finished in 32 minutes alone. The fix is open (the README's CI time and
-``signoff/pending``).
+shared the 8 cores, and finished in 32 minutes alone.
+
+The cause was found by timing each phase of one margin run with ngspice's ``rusage`` (tt, 0 C,
+1.62 V, nominal devices, alone): of its 52 s, 28 s went to the operating point, 67 Newton
+iterations at about 0.4 s each, against about 8 ms for an iteration of the transient. For every
+node with a ``.ic`` or a ``.nodeset``, ngspice clears that node's row of the matrix by looking up
+every other node, at every iteration of the operating point; the margin deck has 9353 equations
+and had 145 such nodes (each cell's high node by ``.ic``, its floating low and both access nodes
+by nodesets, and the write replica's load cells). The model bench's read deck, with the
+extracted array and 1024 ``.ic`` nodes on about 24,000 equations, spent about 8 of its 10 minutes
+in its operating point, and the macro's took about 4 minutes.
+
+Fix: a switch (``HOLD_SWITCHES`` in ``scripts/gen_benches.py``) holds each held node at its
+level through the operating point and opens 1 ps into the transient, which is what ``.ic`` does
+without the cost; the floating lows and the access nodes settle to their leakage-held levels
+without nodesets, since a held high node keeps the low node's pfet off; and the retention bench
+ends once its stored 0 is above half supply after the operating point, which is where its
+planted fault puts it (the fault's 60 runs took about 100 s each). The figures did not move:
+margin at tt, 0 C, 1.62 V 586.53 and 1047.18 mV, the same to the last digit as with ``.ic``
+(``signoff sim ... margin``, nominal), 702.5 and 1237.3 mV at ss_cold, 0 C, 1.98 V, 689.7 and
+1311.8 mV at ff_hot; write_mismatch at ss_cold write_ns 0.92447 ns, release 1252.7 ps, wwl lag
+2808.8 ps; retention at fs_hot held with q at most 28.078 mV; half_select at fs_hot every
+printed figure the same; the macro at tt 0 errors, access 1.6594 ns, write 0.64055 ns (with
+the nodesets cut, before the switches). A margin run now takes about 50 s with seven runs
+sharing the machine.

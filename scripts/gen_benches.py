@@ -84,15 +84,16 @@ def write_loads() -> list[str]:
 
 
 # the sequencer's latches, held idle through the operating point, because with nodesets alone
-# the solver can settle a nor latch with both nodes near mid-supply
-# the write replica holds the 0 that every write leaves it; its load cells' floating lows get
-# nodesets, without which the operating point at 0 C falls back to gmin stepping (their access
-# nodes settle without one)
-SEQUENCER_IDLE = (".ic v(xctl.read_run)=0 v(xctl.read_run_b)={vdd} v(xctl.write_run)=0 "
-                  "v(xctl.write_run_b)={vdd} v(xctl.done)=0 v(xctl.done_b)={vdd} "
-                  "v(xctl.back)=0 v(xctl.back_b)={vdd} v(xctl.xrep.qb)={vdd}\n"
-                  ".nodeset v(xctl.xrep.q)=0\n"
-                  + ".nodeset " + " ".join(f"v(xctl.xrep.{load}.qb)=0" for load in write_loads()))
+# the solver can settle a nor latch with both nodes near mid-supply, and the write replica's qb
+# held at vdd, as every write leaves it; the replica's q and its load cells' nodes settle to
+# their leakage-held levels (with nodesets on them each iteration of the operating point cost
+# a pass over every node)
+SEQUENCER_LEVELS = {"read_run": "0", "read_run_b": "vdd", "write_run": "0", "write_run_b": "vdd",
+                    "done": "0", "done_b": "vdd", "back": "0", "back_b": "vdd", "xrep.qb": "vdd"}
+
+
+def sequencer_idle(control: str = "xctl") -> list[str]:
+    return [hold_switch(f"{control}.{node}", level) for node, level in SEQUENCER_LEVELS.items()]
 
 
 def drivers(seq, clock=None, data=True) -> list[str]:
@@ -176,9 +177,9 @@ def deck(seq) -> str:
     out.extend(macro("xdut", "vdd"))
     out.append("")
     out.append(f".include $ROOT/benches/{MACRO_FOLDER}/hold_state.spice")
-    out.append(SEQUENCER_IDLE.replace("xctl", "xdut.xctl"))
+    out.extend(sequencer_idle("xdut.xctl"))
     out.append("* the output latches start at 0, because the solver can leave one near mid-supply")
-    out.append(".ic " + " ".join(f"v(xdut.xcol{b}.latch)=0" for b in range(BITS)))
+    out.extend(hold_switch(f"xdut.xcol{b}.latch", "0") for b in range(BITS))
     out.append("")
     out.append(".control")
     out.append("* the floating lows settle in the operating point, so gmin stays low and a point that")
@@ -508,6 +509,12 @@ def margin_words() -> str:
         for r in range(WORDS):
             value = bit if r == MARGIN_WORD else rest
             out.append(hold_switch(f"xr{r}c{c}.{'q' if value else 'qb'}", "vdd"))
+    out.append("* the sequencer idle, the flops holding what their inputs give, the output latches at 0")
+    out.extend(sequencer_idle())
+    levels = {"ce": 1, "we": 0}
+    levels.update({f"a{b}": (MARGIN_WORD >> b) & 1 for b in range(4)})
+    out.extend(hold_switch(f"xff{name}.s", "0" if level else "vdd") for name, level in levels.items())
+    out.extend(hold_switch(f"xcol{c}.latch", "0") for c in range(len(MARGIN_COLUMNS)))
     return "\n".join(out) + "\n"
 
 
@@ -576,12 +583,7 @@ def margin_deck() -> str:
     out.append("* their leakage-held levels; nodesets alone let the solver fall into a state with both")
     out.append("* nodes high")
     out.append(".include $ROOT/benches/margin/stored_words.spice")
-    out.append(SEQUENCER_IDLE)
-    out.append("* the flops hold what their inputs give, and the output latches hold 0")
-    levels = {"ce": 1, "we": 0}
-    levels.update({f"a{b}": (MARGIN_WORD >> b) & 1 for b in range(4)})
-    out.append(".ic " + " ".join(f"v(xff{name}.s)={{{1 - level}*vdd}}" for name, level in levels.items()))
-    out.append(".ic " + " ".join(f"v(xcol{c}.latch)=0" for c in range(ncols)))
+    out.append("* (with the sequencer held idle, the flops and the output latches)")
     out.append("")
     out.append(".csparam vdd_v={vdd}")
     out.append("")

@@ -149,11 +149,10 @@ def initial_state() -> list[str]:
     out.append("* leakage-held levels")
     out.append(f".include $ROOT/benches/{FOLDER}/stored_words.spice")
     out.append("* sequencer idle and the write replica holding its 0, as in the macro bench; with nodesets")
-    out.append("* alone the solver can settle a nor latch with both nodes near mid-supply, and the replica's")
-    out.append("* load cells' floating nodes need nodesets for the operating point at 0 C")
-    out.extend(gb.SEQUENCER_IDLE.splitlines())
+    out.append("* alone the solver can settle a nor latch with both nodes near mid-supply")
+    out.extend(gb.sequencer_idle())
     out.append("* the output latches start at 0")
-    out.append(".ic " + " ".join(f"v(xcol{c}.latch)=0" for c in range(COLUMNS)))
+    out.extend(gb.hold_switch(f"xcol{c}.latch", "0") for c in range(COLUMNS))
     return out
 
 

@@ -67,3 +67,23 @@ shold_xr12c3_q xr12c3.q vdd hold_on 0 hold_sw
 shold_xr13c3_q xr13c3.q vdd hold_on 0 hold_sw
 shold_xr14c3_q xr14c3.q vdd hold_on 0 hold_sw
 shold_xr15c3_q xr15c3.q vdd hold_on 0 hold_sw
+* the sequencer idle, the flops holding what their inputs give, the output latches at 0
+shold_xctl_read_run xctl.read_run 0 hold_on 0 hold_sw
+shold_xctl_read_run_b xctl.read_run_b vdd hold_on 0 hold_sw
+shold_xctl_write_run xctl.write_run 0 hold_on 0 hold_sw
+shold_xctl_write_run_b xctl.write_run_b vdd hold_on 0 hold_sw
+shold_xctl_done xctl.done 0 hold_on 0 hold_sw
+shold_xctl_done_b xctl.done_b vdd hold_on 0 hold_sw
+shold_xctl_back xctl.back 0 hold_on 0 hold_sw
+shold_xctl_back_b xctl.back_b vdd hold_on 0 hold_sw
+shold_xctl_xrep_qb xctl.xrep.qb vdd hold_on 0 hold_sw
+shold_xffce_s xffce.s 0 hold_on 0 hold_sw
+shold_xffwe_s xffwe.s vdd hold_on 0 hold_sw
+shold_xffa0_s xffa0.s 0 hold_on 0 hold_sw
+shold_xffa1_s xffa1.s vdd hold_on 0 hold_sw
+shold_xffa2_s xffa2.s 0 hold_on 0 hold_sw
+shold_xffa3_s xffa3.s vdd hold_on 0 hold_sw
+shold_xcol0_latch xcol0.latch 0 hold_on 0 hold_sw
+shold_xcol1_latch xcol1.latch 0 hold_on 0 hold_sw
+shold_xcol2_latch xcol2.latch 0 hold_on 0 hold_sw
+shold_xcol3_latch xcol3.latch 0 hold_on 0 hold_sw

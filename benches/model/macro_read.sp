@@ -25,9 +25,17 @@ xbsecond second_src 0 0 vdd vdd second sky130_fd_sc_hd__buf_8
 xdut clk ce we second first second first
 + second first second first first second first second second first second first first second first second
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 vdd 0 sram16x16
-.ic v(xdut.xctl.read_run)=0 v(xdut.xctl.read_run_b)={vdd} v(xdut.xctl.write_run)=0 v(xdut.xctl.write_run_b)={vdd}
-.ic v(xdut.xctl.done)=0 v(xdut.xctl.done_b)={vdd} v(xdut.xctl.back)=0 v(xdut.xctl.back_b)={vdd} v(xdut.xctl.xrep.qb)={vdd}
-.nodeset v(xdut.xctl.xrep.q)=0 v(xdut.xctl.xrep.a0)=0 v(xdut.xctl.xrep.a1)=0
+* the sequencer idle and the write replica holding its 0 through the operating point, by
+* the hold switches of the storage include
+shold_xdut_xctl_read_run xdut.xctl.read_run 0 hold_on 0 hold_sw
+shold_xdut_xctl_read_run_b xdut.xctl.read_run_b vdd hold_on 0 hold_sw
+shold_xdut_xctl_write_run xdut.xctl.write_run 0 hold_on 0 hold_sw
+shold_xdut_xctl_write_run_b xdut.xctl.write_run_b vdd hold_on 0 hold_sw
+shold_xdut_xctl_done xdut.xctl.done 0 hold_on 0 hold_sw
+shold_xdut_xctl_done_b xdut.xctl.done_b vdd hold_on 0 hold_sw
+shold_xdut_xctl_back xdut.xctl.back 0 hold_on 0 hold_sw
+shold_xdut_xctl_back_b xdut.xctl.back_b vdd hold_on 0 hold_sw
+shold_xdut_xctl_xrep_qb xdut.xctl.xrep.qb vdd hold_on 0 hold_sw
 .include loads.spice
 
 .control

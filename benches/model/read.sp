@@ -19,9 +19,17 @@ va3 a3 0 0
 vdin din 0 0
 
 xctl clk ce_q we_q rrbl pc_b rwl_en wwl_en wpulse sen vdd 0 control
-.ic v(xctl.read_run)=0 v(xctl.read_run_b)={vdd} v(xctl.write_run)=0 v(xctl.write_run_b)={vdd}
-.ic v(xctl.done)=0 v(xctl.done_b)={vdd} v(xctl.back)=0 v(xctl.back_b)={vdd} v(xctl.xrep.qb)={vdd}
-.nodeset v(xctl.xrep.q)=0 v(xctl.xrep.a0)=0 v(xctl.xrep.a1)=0
+* the sequencer idle and the write replica holding its 0 through the operating point, by
+* the hold switches of the storage include
+shold_xctl_read_run xctl.read_run 0 hold_on 0 hold_sw
+shold_xctl_read_run_b xctl.read_run_b vdd hold_on 0 hold_sw
+shold_xctl_write_run xctl.write_run 0 hold_on 0 hold_sw
+shold_xctl_write_run_b xctl.write_run_b vdd hold_on 0 hold_sw
+shold_xctl_done xctl.done 0 hold_on 0 hold_sw
+shold_xctl_done_b xctl.done_b vdd hold_on 0 hold_sw
+shold_xctl_back xctl.back 0 hold_on 0 hold_sw
+shold_xctl_back_b xctl.back_b vdd hold_on 0 hold_sw
+shold_xctl_xrep_qb xctl.xrep.qb vdd hold_on 0 hold_sw
 xdec a0 a1 a2 a3 rwl_en wwl_en
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdd 0 row_decoder

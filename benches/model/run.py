@@ -58,7 +58,8 @@ def columns() -> str:
     for bit in range(BITS):
         lines.append(f"xcol{bit} rbl{bit} pc_b wpulse din sen dout{bit} wz{bit} wo{bit} vdd 0 column_io")
         value = (READ_DATA >> bit) & 1
-        lines.append(f".ic v(xcol{bit}.latch)={{{1 - value}*vdd}} v(rbl{bit})={{vdd}}")
+        lines.append(hold_switch(f"xcol{bit}.latch", "0" if value else "vdd"))
+        lines.append(hold_switch(f"rbl{bit}", "vdd"))
     return "\n".join(lines) + "\n" + loads()
 
 
@@ -94,7 +95,7 @@ def main() -> None:
     (folder / "top.spice").write_text(f".include {ROOT / 'spice/sram16x16.spice'}\n")
     (folder / "storage.spice").write_text(storage("xarr."))
     # the output latches start at 0, because the solver can leave one near mid-supply
-    latches = "".join(f".ic v(xdut.xcol{bit}.latch)=0\n" for bit in range(BITS))
+    latches = "".join(hold_switch(f"xdut.xcol{bit}.latch", "0") + "\n" for bit in range(BITS))
     (folder / "storage_macro.spice").write_text(storage("xdut.xarr.") + latches)
     (folder / "columns.spice").write_text(columns())
     (folder / "loads.spice").write_text(loads())
