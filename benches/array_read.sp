@@ -322,7 +322,9 @@ set half = "$&half"
 
 * a dc sweep would solve the whole array at every step, so the trip is the mean of the
 * crossings of two slow ramps, whose delays cancel in the mean
-tran 2p 4.6n
+* steps of up to 10 ps: read_ns, the trip and q's peak agree with 2 ps steps within 0.1 ps and
+* 0.01 mV at ss_cold, and the run takes half the time
+tran 10p 4.6n
 meas tran trip_up find v(trip_in) when v(trip_out)=$half fall=1
 meas tran trip_down find v(trip_in) when v(trip_out)=$half rise=1
 let trip_v = (trip_up + trip_down)/2

@@ -79,7 +79,8 @@ let target = trip_v - 0.15
 set target = "$&target"
 set trip = "$&trip_v"
 
-tran 2p 4.5n
+* steps of up to 10 ps, as in the drawn array's array_read bench
+tran 10p 4.5n
 let trip_v = $trip
 meas tran t_wl when v(rwl0)=$half rise=1
 meas tran t_rbl when v(rbl)=$target fall=1 from=1n

@@ -798,7 +798,13 @@ in its operating point, and the macro's took about 4 minutes.
 Fix: a switch (``HOLD_SWITCHES`` in ``scripts/gen_benches.py``) holds each held node at its
 level through the operating point and opens 1 ps into the transient, which is what ``.ic`` does
 without the cost; the floating lows and the access nodes settle to their leakage-held levels
-without nodesets, since a held high node keeps the low node's pfet off; and the retention bench
+without nodesets, since a held high node keeps the low node's pfet off. A first step that cut
+the nodesets to one a cell and kept ``.ic`` on the high nodes and the sequencer left about 25 s
+of a 73 s margin run in the operating point with the cores shared, so the sequencer's latches,
+the write replica's qb, the flops and the output latches are held by switches too, and the
+write replica's q and its load cells' floating nodes settle without nodesets (the operating
+point then takes more iterations, through gmin stepping, at about a tenth of the cost each).
+The model bench holds its cells, latches and bitlines the same way, at the rails as before. The retention bench
 ends once its stored 0 is above half supply after the operating point, which is where its
 planted fault puts it (the fault's 60 runs took about 100 s each). The figures did not move:
 margin at tt, 0 C, 1.62 V 586.53 and 1047.18 mV, the same to the last digit as with ``.ic``
@@ -806,5 +812,7 @@ margin at tt, 0 C, 1.62 V 586.53 and 1047.18 mV, the same to the last digit as w
 1311.8 mV at ff_hot; write_mismatch at ss_cold write_ns 0.92447 ns, release 1252.7 ps, wwl lag
 2808.8 ps; retention at fs_hot held with q at most 28.078 mV; half_select at fs_hot every
 printed figure the same; the macro at tt 0 errors, access 1.6594 ns, write 0.64055 ns (with
-the nodesets cut, before the switches). A margin run now takes about 50 s with seven runs
-sharing the machine.
+the nodesets cut, before the switches). With the sequencer, flops and latches held by switches
+as well, the margins at tt, 0 C, 1.62 V moved by 0.02 mV (586.51 and 1047.20 mV) and
+write_mismatch did not move; a margin run took 31 s with three runs on the machine, against
+52 s before.
