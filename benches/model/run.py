@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 BENCH = Path(__file__).resolve().parent
@@ -100,22 +101,21 @@ def main() -> None:
     (folder / "columns.spice").write_text(columns())
     (folder / "loads.spice").write_text(loads())
 
-    # block simulations, each stage loaded by the next
-    registers = simulate(folder, "registers.sp")
+    # the four decks share no results, so they run side by side, one ngspice thread each: the
+    # block simulations, each stage loaded by the next (the decoder, the array with its replica
+    # column and the columns share one deck), and the whole macro on transistors, which also
+    # gives the write and the shortest cycle
+    decks = ("registers.sp", "start.sp", "read.sp", "macro_read.sp")
+    with ThreadPoolExecutor(len(decks)) as pool:
+        runs = [pool.submit(simulate, folder, deck) for deck in decks]
+    registers, started, read, macro = (run.result() for run in runs)
     clock_to_q = need(registers, "clock_to_q_ns", "registers.sp")
     setup = need(registers, "setup_ns", "registers.sp")
     hold = need(registers, "hold_ns", "registers.sp")
-    start = need(simulate(folder, "start.sp"), "start_ns", "start.sp")
-
-    # the decoder, the array with its replica column and the columns share one deck, because
-    # the extracted array takes minutes to expand in ngspice
-    read = simulate(folder, "read.sp")
+    start = need(started, "start_ns", "start.sp")
     wordline = need(read, "wordline_ns", "read.sp")
     replica = need(read, "replica_ns", "read.sp")
     output = need(read, "output_ns", "read.sp")
-
-    # the whole macro on transistors, which also gives the write and the shortest cycle
-    macro = simulate(folder, "macro_read.sp")
     transistor_access = need(macro, "transistor_access_ns", "macro_read.sp")
     write = need(macro, "write_ns", "macro_read.sp")
     cycle = need(macro, "cycle_ns", "macro_read.sp")
