@@ -140,19 +140,19 @@ No.    Severity    Failing case                             Fix                 
                    junction, and the cell can flip.         allow.                                     at least 782 mV; with the lows lifted 0.2 V stored
                                                                                                        1s flip in every sample. Open and pending, with
                                                                                                        three attempts in the failure notes. ss at 0 C,
-                                                                                                       1.98 V was not run in this revision's work.
-19     moderate    CI time: two clean-clone runs took 55    Each bench's time is measured, and the     A clean-clone run was stopped after 30 minutes:
-                   and 59 minutes, and the revision adds    margin bench's operating point is helped.  margin runs take 227 to 334 s with the cores
-                   benches.                                                                            shared and half_select runs about 205 s, so the
-                                                                                                       whole run needs well over 120 minutes. Nodesets on
-                                                                                                       the write replica's load cells removed the gmin
-                                                                                                       stepping at 0 C. Open, pending (README, CI time).
+                                                                                                       1.98 V fails the same way (6 to 16 errors).
+19     moderate    CI time: two clean-clone runs took 55    Each bench's time is measured, and the     A first clean-clone run was stopped after 30
+                   and 59 minutes, and the revision adds    margin bench's operating point is helped.  minutes. Stored words and latches are now held
+                   benches.                                                                            through the operating point by switches, not .ic
+                                                                                                       and nodesets; the sign-off of sram16x16 on a clean
+                                                                                                       clone of d91ee93 took 93 minutes for its rows, and
+                                                                                                       each bench's time is in the README. Met.
 20     serious     Read of a stored 1 in column 15: rbl15   A grounded met3 shield between rbl15 and   The extraction gives 0.077 fF from rbl15 to rrbl.
                    carried 2.58 fF to the replica bitline,  the replica bitline. The margin bench      ``margin`` holds column 1 beside the replica with
                    which falls rail to rail in every read.  carries that coupling and the row line's   that coupling and 0.105 fF from rwl; its rows were
                                                             as coupling, not to ground.                run in 19 samples at tt, 0 C, 1.62 V (at least 572
-                                                                                                       and 1022 mV) and nominally at three more points,
-                                                                                                       not yet at all 20.
+                                                                                                       and 1022 mV); in the clean-clone run of d91ee93
+                                                                                                       at all 20 points, at least 459.6 and 894.4 mV.
 21     serious     The instant of a margin: the latch       Both margins are taken at sen's fall less  ``margin``: the setup is found in every run by
                    decides before sen's 50% fall, so a      the sense inverter's and latch's setup,    eight probe columns of the real sense inverter and
                    margin taken at the fall overstates a    found at the run's corner.                 latch in two windows, 0.233 ns at tt and 0.267 ns

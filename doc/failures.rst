@@ -816,3 +816,14 @@ the nodesets cut, before the switches). With the sequencer, flops and latches he
 as well, the margins at tt, 0 C, 1.62 V moved by 0.02 mV (586.51 and 1047.20 mV) and
 write_mismatch did not move; a margin run took 31 s with three runs on the machine, against
 52 s before.
+
+Three more cuts followed, each checked against the run before it. The model bench's four decks
+share no results, so they now run side by side; with the array held by switches its run at tt
+took 3.4 minutes against 23, and gave the committed timing of tt to the last digit (model
+1.638 ns, transistors 1.6735 ns, 2.12%). The retention bench steps up to 1 ns between the reads'
+edges instead of 200 ps: q's peak and end level agree to 0.1 uV at fs_hot and the run is a
+quarter shorter. The drawn array's ``array_read`` and the ``first_gate`` bench step up to 10 ps
+instead of 2 ps: read_ns agrees to 0.1 ps at ss_cold and ``array_read`` takes 323 s against
+705 s. Two longer steps were tried and dropped because figures moved: ``write_mismatch`` at
+100 ps moved the release by 35 ps, the wwl lag by 52 ps and the fresh lows by up to 80 mV, and
+the macro at 200 ps moved write_ns at tt from 0.645 to 0.603 ns.

@@ -32,66 +32,63 @@ array, with one well junction a cell added, and the periphery as schematic. The 
 first-gate, write_mismatch and half_select benches build their columns from the schematic cell
 and carry the extracted line wiring.
 
-No clean-clone `.ci/run` of this revision has run to its end (see CI time below), so each figure
-names the run that made it: `signoff sim signoff/sram16x16.toml BENCH --corner C` of this
-revision unless it says otherwise, or the clean-clone run of this revision stopped after 30
-minutes, whose finished runs are kept.
+Unless a row says otherwise, each figure comes from the clean-clone `.ci/run` of commit d91ee93
+(8 cores, empty HOME, CI=true; see CI time below), whose sign-off ran every row at every corner,
+point and sample.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| Pattern, whole macro, bit errors | 0 | 0 at ss_cold and ff_hot (`macro`, extracted, stopped clean-clone run), 0 at tt, sf_cold and fs_hot (`macro`, extracted) | every corner | met |
-| Read access, clock to dout | 5 ns (stretch 3 ns) | 2.57 ns at ss_cold, 1.22 ns at ff_hot (`macro`, extracted, stopped clean-clone run), 2.24 ns at sf_cold, 1.66 ns at tt, 1.44 ns at fs_hot (`macro`, extracted) | ss_cold | met, stretch met |
-| Write, wwl rise to the last storage node in its band | 1.5 ns | 1.07 ns at ss_cold, 0.51 ns at ff_hot (`macro`, extracted, stopped clean-clone run), 0.977 ns at sf_cold, 0.641 ns at tt, 0.613 ns at fs_hot (`macro`, extracted) | ss_cold | met |
-| Write of one word twice running, 20 samples, errors | 0 | 0 at ss_cold, ff_hot and fs_hot (`write_mismatch`, schematic, before the write replica's load cells took the drawn well) | ss_cold, ff_hot, fs_hot | met |
-| Write of one word twice running, 20 samples, time | 1.5 ns | 0.974 ns at ss_cold, 0.588 ns at fs_hot, 0.464 ns at ff_hot (same runs); 0.924 ns at ss_cold, nominal devices, on this revision | ss_cold | met |
-| Half-select, errors, settled and lifted lows (own row) | 0 | 0 at ff_hot and fs_hot in 20 samples, both cases (also at ff, 0 C, 1.98 V); at fs, 0 C, 1.98 V 0 from the settled state but 4 to 12 in every sample with the lows lifted 0.2 V (`half_select`, schematic) | fs, 0 C, 1.98 V | missed |
-| Half-select, read margin after the trains (own row) | 150 mV | at least 632 mV at ff_hot and 768 mV at fs_hot; at fs, 0 C, 1.98 V 782 mV settled, -830 mV lifted (same runs) | fs, 0 C, 1.98 V | missed |
-| Read margin, stored 0 | 150 mV | 572 mV worst of 19 samples at tt, 0 C, 1.62 V (`margin`, stopped clean-clone run); 702 mV at ss_cold, 0 C, 1.98 V, 690 mV at ff_hot and 607 mV at tt, 70 C, 1.62 V with nominal devices | all 20 points | not run in full |
-| Read margin, stored 1 | 150 mV | 1022 mV worst of the same 19 samples; 1244, 1319 and 1032 mV in the same nominal runs | all 20 points | not run in full |
+| Pattern, whole macro, bit errors | 0 | 0 at all five corners (`macro`, extracted) | every corner | met |
+| Read access, clock to dout | 5 ns (stretch 3 ns) | 2.572 ns at ss_cold, 2.221 ns at sf_cold, 1.652 ns at tt, 1.436 ns at fs_hot, 1.215 ns at ff_hot (`macro`, extracted) | ss_cold | met, stretch met |
+| Write, wwl rise to the last storage node in its band | 1.5 ns | 1.067 ns at ss_cold, 0.892 ns at sf_cold, 0.645 ns at tt, 0.613 ns at fs_hot, 0.505 ns at ff_hot (`macro`, extracted) | ss_cold | met |
+| Write of one word twice running, 20 samples, errors | 0 | 0 at ss_cold, ff_hot and fs_hot (`write_mismatch`, schematic) | ss_cold, ff_hot, fs_hot | met |
+| Write of one word twice running, 20 samples, time | 1.5 ns | at most 0.975 ns at ss_cold, 0.588 ns at fs_hot, 0.464 ns at ff_hot; column lines released at least 662 ps after the last written node, wwl at least 1435 ps after the column lines (same runs) | ss_cold | met |
+| Half-select, errors, settled and lifted lows (own row) | 0 | 0 at ff_hot and fs_hot in 20 samples, both cases; 0 from the settled state at fs and at ss, 0 C, 1.98 V, but 4 to 12 (fs) and 6 to 16 (ss) in every sample with the lows lifted 0.2 V (`half_select`, schematic) | fs, 0 C, 1.98 V | missed |
+| Half-select, read margin after the trains (own row) | 150 mV | at least 632 mV at ff_hot and 768 mV at fs_hot; settled 782 mV (fs) and 664 mV (ss) at 0 C, 1.98 V, lifted down to -830 and -732 mV (same runs) | fs, 0 C, 1.98 V | missed |
+| Read margin, stored 0 | 150 mV | at least 459.6 mV over the 20 points, 20 samples each (sf_cold, 0 C, 1.62 V; `margin`, schematic cells with the extracted line wiring) | all 20 points | met |
+| Read margin, stored 1 | 150 mV | at least 894.4 mV (fs, 70 C, 1.62 V; same runs) | all 20 points | met |
 | Read energy, every bitline discharging | 2 pJ | 3.82 pJ (`energy`, extracted) | tt | missed |
-| Write energy, every bit of a word flipping (no limit) | | 10.4 to 10.8 pJ a write (`energy`, extracted): columns 4.4 to 4.6, control 3.1, registers 1.2, decoder 0.8, array 0.7 to 1.3 | tt | |
+| Write energy, every bit of a word flipping (no limit) | | 10.37 to 10.79 pJ a write (`energy`, extracted) | tt | |
 | First gate, stored-0 read bitline 150 mV below trip | 1.5 ns | 0.268 ns and 0.220 ns (`first_gate`, schematic with extracted line wiring) | ss_cold, sf_cold | met |
-| Drawn array, stored-0 read of the farthest cell, bitline 150 mV below trip | 1.5 ns | 0.265 ns (`signoff run signoff/sram_array.toml` on a fresh clone of this revision: SIGNOFF PASS in 10 minutes, extracted) | ss_cold | met |
-| Model read access against the transistors | 10% | 2.1% at tt (model 1.638 ns, transistors 1.674 ns), 4.3% at ss_cold (2.479 and 2.591 ns) (`make model-timing`, model and extracted) | ss_cold | met |
+| Drawn array, stored-0 read of the farthest cell, bitline 150 mV below trip | 1.5 ns | ARRAY_READ | ss_cold | met |
+| Model read access against the transistors | 10% | 2.12% at tt (model 1.638 ns, transistors 1.674 ns), 4.30% at ss_cold (2.479 and 2.591 ns) (`model`, model and extracted) | ss_cold | met |
 | Model read access, clock to dout | 5 ns (own row) | 2.479 ns at ss_cold, 1.638 ns at tt (same runs) | ss_cold | met |
 | Standby current, clock stopped low and high | 1 uA | 0.104 and 0.100 uA (`standby`, extracted) | tt | met |
-| Power-up, first write and read, control idle, no line above 10% of vdd in the ramp | 0 errors, 1, 1 | 0, 1, 1; the highest row or column line 0.091 V (`power_up`, extracted) | tt | met at tt |
+| Retention of a stored 0 for 1 us, 20 samples, 1.98 V, 70 C | held | held in all 60 runs; q at most 4.7 mV at ff, 6.7 mV at sf, 49.8 mV at fs (`retention`, schematic) | ff_hot, sf_cold, fs_hot | met |
+| Power-up, first write and read, control idle, no line above 10% of vdd in the ramp | 0 errors, 1, 1 | 0, 1, 1 at all five corners (`power_up`, extracted) | every corner | met |
 
 The self-test controller's bench gives no failure in its 7 cases (`bist`, model in Icarus), and
 its hardening gives 2.98 ns of setup slack, 0.24 ns of hold slack and no routing violation
-(`flow`), on this revision's model delays. A stored 0 was held for 1 us in all 20 samples at
-fs_hot, the corner added by this revision, with q peaking at 50 mV (`retention`, schematic);
-ff_hot and sf_cold were not run on this revision, nor power-up at the other four corners. The
-causes of the missed rows, and the attempts at each, are in [the failure notes](doc/failures.rst).
+(`flow`), on this revision's model delays. The causes of the missed rows, and the
+attempts at each, are in [the failure notes](doc/failures.rst).
 
 ### CI time
 
-The clean-clone run of this revision (8 cores, empty HOME, CI=true) was stopped after 30
-minutes, because its rate showed that it could not end within CI's 120 minutes. By then two of
-the five `macro` corners had finished, in 28 minutes each (ss_cold and ff_hot), and 19 of the
-400 `margin` runs, in 227 to 334 s each (tt, 0 C, 1.62 V), with the other runs sharing the cores.
-The same margin run takes 105 s alone at 0 C, where its operating point fell back to gmin
-stepping, and about 35 s at 70 C. The 80 `half_select` runs take 205 to 220 s each
-with the cores shared. At those rates the margin rows alone need about two hours of the 8 cores.
-Nodesets on the floating nodes of the write replica's load cells now remove the gmin stepping
-(84 s alone for the same run, the same margins); the rest is open (`signoff/pending`).
+`.ci/run` on a clean clone of commit d91ee93 (8 cores, empty HOME, CI=true, no standard input)
+CI_TOTAL. The earlier clean-clone run of this revision was stopped after 30 minutes, because
+its rate (margin runs of 227 to 334 s, macro corners of 28 minutes, a model bench of 23 to 40
+minutes) could not end within CI's 120 minutes. Most of that time went to the operating points:
+ngspice clears the row of every node given by `.ic` or `.nodeset` by looking up every other node,
+at every iteration, so the benches now hold their stored words, sequencer latches and output
+latches through the operating point by switches that open 1 ps into the transient, with the
+same figures ([the failure notes](doc/failures.rst), "Whole sign-off over CI's time").
 
-Wall times of the `signoff sim` runs of this revision's work, each with a few other runs on the
-machine:
+Wall time of each bench's runs in that clean-clone run, from its deck to the end of its log,
+with the cores shared as the sign-off shares them:
 
-| Bench | Runs | Time a run |
-|---|---|---|
-| `macro` | 1 a corner | 25 to 28 min (tt, sf_cold, fs_hot, ff_hot) |
-| `model` | 1 a corner | 25 to 40 min (40 min is its time-out, reached at ff_hot and fs_hot with 13 runs on 8 cores) |
-| `half_select` | 20 a corner | 205 to 220 s |
-| `margin` | 1 | 35 to 57 s at 70 C and at ss_cold, 0 C, 1.98 V with the nodesets |
-| `retention` | 20 | 9.3 min for the 20 |
-| `energy` | 1 | 11 min |
-| `standby` | 1 | 6.3 min |
-| `power_up` | 1 | 2.9 min (tt) |
-| `first_gate` | 1 a corner | 5.3 to 5.5 min |
-| `write_mismatch` | 1 | 59 s (ss_cold, nominal) |
-| `signoff run signoff/sram_array.toml` | 1 | 10 min, every check |
+| Bench | Runs | Median a run | Slowest run |
+|---|---|---|---|
+| `macro` | 5 | 19.2 min | 19.7 min (tt) |
+| `margin` | 400 | 40 s | 62 s |
+| `retention` | 60 | 95 s | 138 s |
+| `write_mismatch` | 60 | 49 s | 69 s |
+| `half_select` | 80 | 120 s | 158 s |
+| `power_up` | 5 | 3.0 min | 3.2 min (tt) |
+| `first_gate` | 2 | 3.5 min | 3.7 min |
+| `energy` | 1 | 12.9 min | |
+| `standby` | 1 | 8.2 min | |
+| `model` | 2 | 3.8 min | |
+| `signoff run signoff/sram_array.toml` | 1 | ARRAY_TIME, every check | |
 
 Open rows are listed in `signoff/pending`. The [datasheet](doc/datasheet.rst) gathers these
 figures with the timing of every corner.
