@@ -59,7 +59,9 @@ point and sample.
 
 The self-test controller's bench gives no failure in its 7 cases (`bist`, model in Icarus), and
 its hardening gives 2.98 ns of setup slack, 0.24 ns of hold slack and no routing violation
-(`flow`), on this revision's model delays. The causes of the missed rows, and the
+(`flow`), on this revision's model delays. Of the planted faults, the bist and storage-pfet
+faults are caught; the row driver's long pull-up is not (the model's access at ss_cold grows only
+to 4.12 ns, under 5 ns) and stands in `signoff/pending`. The causes of the missed rows, and the
 attempts at each, are in [the failure notes](doc/failures.rst).
 
 ### CI time
