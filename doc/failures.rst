@@ -817,9 +817,10 @@ as well, the margins at tt, 0 C, 1.62 V moved by 0.02 mV (586.51 and 1047.20 mV)
 write_mismatch did not move; a margin run took 31 s with three runs on the machine, against
 52 s before.
 
-Three more cuts followed, each checked against the run before it. The model bench's four decks
-share no results, so they now run side by side; with the array held by switches its run at tt
-took 3.4 minutes against 23, and gave the committed timing of tt to the last digit (model
+Three more cuts followed, each checked against the run before it. The model bench's decks share
+no results, so its three block decks now run side by side and the whole macro after them (all
+four at once took the clean-clone sign-off's peak memory to 21.5 GB of 23); with the array held
+by switches its run at tt took 3.4 minutes against 23 (199 s with the macro after the others), and gave the committed timing of tt to the last digit (model
 1.638 ns, transistors 1.6735 ns, 2.12%). The retention bench steps up to 1 ns between the reads'
 edges instead of 200 ps: q's peak and end level agree to 0.1 uV at fs_hot and the run is a
 quarter shorter. The drawn array's ``array_read`` and the ``first_gate`` bench step up to 10 ps

@@ -101,14 +101,16 @@ def main() -> None:
     (folder / "columns.spice").write_text(columns())
     (folder / "loads.spice").write_text(loads())
 
-    # the four decks share no results, so they run side by side, one ngspice thread each: the
-    # block simulations, each stage loaded by the next (the decoder, the array with its replica
-    # column and the columns share one deck), and the whole macro on transistors, which also
-    # gives the write and the shortest cycle
-    decks = ("registers.sp", "start.sp", "read.sp", "macro_read.sp")
+    # the decks share no results, so the block simulations, each stage loaded by the next (the
+    # decoder, the array with its replica column and the columns share one deck), run side by
+    # side, one ngspice thread each; the whole macro on transistors, which also gives the write
+    # and the shortest cycle, runs after them, so that only one deck with the extracted array
+    # holds memory at a time (both at once took the sign-off's peak to 21.5 GB of 23)
+    decks = ("registers.sp", "start.sp", "read.sp")
     with ThreadPoolExecutor(len(decks)) as pool:
         runs = [pool.submit(simulate, folder, deck) for deck in decks]
-    registers, started, read, macro = (run.result() for run in runs)
+    registers, started, read = (run.result() for run in runs)
+    macro = simulate(folder, "macro_read.sp")
     clock_to_q = need(registers, "clock_to_q_ns", "registers.sp")
     setup = need(registers, "setup_ns", "registers.sp")
     hold = need(registers, "hold_ns", "registers.sp")

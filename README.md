@@ -67,7 +67,7 @@ attempts at each, are in [the failure notes](doc/failures.rst).
 ### CI time
 
 `.ci/run` on a clean clone of commit d91ee93 (8 cores, empty HOME, CI=true, no standard input)
-CI_TOTAL. The earlier clean-clone run of this revision was stopped after 30 minutes, because
+took 107 minutes to its end, with the sign-off of sram16x16 at about 103 minutes (its rows 93, its planted faults 10) and that of the drawn array at 4; the peak memory was 21.5 GB of 23, while the model bench ran its decks with the extracted array side by side, which it no longer does (the model run at tt then took 199 s alone, the same figures). That run ended with exit 1 only because the planted row-driver fault was not caught; it now stands in `signoff/pending`. The earlier clean-clone run of this revision was stopped after 30 minutes, because
 its rate (margin runs of 227 to 334 s, macro corners of 28 minutes, a model bench of 23 to 40
 minutes) could not end within CI's 120 minutes. Most of that time went to the operating points:
 ngspice clears the row of every node given by `.ic` or `.nodeset` by looking up every other node,
@@ -90,7 +90,7 @@ with the cores shared as the sign-off shares them:
 | `energy` | 1 | 12.9 min | |
 | `standby` | 1 | 8.2 min | |
 | `model` | 2 | 3.8 min | |
-| `signoff run signoff/sram_array.toml` | 1 | ARRAY_TIME, every check | |
+| `signoff run signoff/sram_array.toml` | 1 | 4 min, every check | |
 
 Open rows are listed in `signoff/pending`. The [datasheet](doc/datasheet.rst) gathers these
 figures with the timing of every corner.
