@@ -75,14 +75,6 @@ def storage_hold(word: int, data: int, instance: str = "xdut") -> list[str]:
     return lines
 
 
-def write_loads() -> list[str]:
-    """Instance names of the write replica's load cells in spice/control.spice."""
-    text = (Path(__file__).resolve().parents[1] / "spice" / "control.spice").read_text()
-    start = text.index(".subckt ctl_write_replica ")
-    body = text[start:text.index(".ends ctl_write_replica", start)]
-    return [line.split()[0] for line in body.splitlines() if re.match(r"xload\d+ ", line)]
-
-
 # the sequencer's latches, held idle through the operating point, because with nodesets alone
 # the solver can settle a nor latch with both nodes near mid-supply, and the write replica's qb
 # held at vdd, as every write leaves it; the replica's q and its load cells' nodes settle to
