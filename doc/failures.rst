@@ -828,3 +828,19 @@ instead of 2 ps: read_ns agrees to 0.1 ps at ss_cold and ``array_read`` takes 32
 705 s. Two longer steps were tried and dropped because figures moved: ``write_mismatch`` at
 100 ps moved the release by 35 ps, the wwl lag by 52 ps and the fresh lows by up to 80 mV, and
 the macro at 200 ps moved write_ns at tt from 0.645 to 0.603 ns.
+
+Planted row-driver fault not caught
+-----------------------------------
+
+In the clean-clone ``.ci/run`` of d91ee93 the planted fault ``row_driver_pullup_long`` (the row
+line driver's pull-up at L = 1.5 um) was not caught: under it the model bench gives a model read
+access of 4.12 ns at ss_cold and 2.53 ns at tt (wordline 1.31 and 0.80 ns), under the 5 ns of
+``model_read_access``, the row it aims at. The third revision's row drivers leave the wordline a
+smaller share of the access than the second's did. The transistor read under the fault never
+completes (1004 ns, model error 99.6%). The case stays aimed as planted, its patch says so, and it
+stands in ``signoff/pending``; the fix is open.
+
+The same run peaked at 21.5 GB of the machine's 23 while the model bench ran its two decks with
+the extracted array at once, beside the energy and standby decks. The model bench now runs the
+whole macro after its block decks, so only one of them holds memory at a time (199 s at tt alone,
+the same figures); that change has not been through a whole clean-clone run.
