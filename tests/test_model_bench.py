@@ -236,6 +236,19 @@ def test_storage_puts_word_5_on_its_cells():
         assert re.search(rf"^xr5c{index} rwl5 wwl5 wz{index} wo{index} rbl{index} ", array, re.M)
 
 
+def register_window(setup_ps, hold_ps):
+    """registers.sp's figures with the worst setup on din falling and the worst hold on the
+    address rising with steady data, every other figure 40 ps better."""
+    figures = {}
+    for group in run.REGISTER_GROUPS:
+        figures[f"{group}_setup_ps"] = setup_ps - 40
+        for state in run.HOLD_STATES:
+            figures[f"{group}_{state}_hold_ps"] = hold_ps - 40
+    figures["din_fall_setup_ps"] = setup_ps
+    figures["address_rise_steady_hold_ps"] = hold_ps
+    return figures
+
+
 @pytest.fixture
 def bench_folder(tmp_path, monkeypatch):
     """The environment of a model bench run in tmp_path, the decks' figures left to each test."""
@@ -253,7 +266,7 @@ def bench_folder(tmp_path, monkeypatch):
 def test_access_error_against_the_transistors(bench_folder, monkeypatch, capsys, transistors, error_pct):
     # the delays of the test include, so the model reads in 3 ns
     decks = {
-        "registers.sp": {"clock_to_q_ns": 0.125, "setup_ns": 0.2, "hold_ns": 0.1},
+        "registers.sp": register_window(setup_ps=200, hold_ps=100) | {"clock_to_q_ns": 0.125},
         "start.sp": {"start_clock_to_q_ns": 0.12, "start_ns": 1.0},
         "read.sp": {"wordline_ns": 0.25, "replica_ns": 1.125, "output_ns": 0.5, "crossed": 16},
         "macro_read.sp": {"transistor_access_ns": transistors, "failed": 0, "write_ns": 1.375, "cycle_ns": 4.25},
@@ -272,9 +285,27 @@ def test_access_error_against_the_transistors(bench_folder, monkeypatch, capsys,
 
 
 def test_missing_figure_stops_the_bench(bench_folder, monkeypatch):
-    monkeypatch.setattr(run, "simulate", lambda folder, deck: {"clock_to_q_ns": 0.1, "setup_ns": 0.1})
-    with pytest.raises(SystemExit, match="registers.sp printed no hold_ns"):
+    figures = register_window(setup_ps=100, hold_ps=50) | {"clock_to_q_ns": 0.1}
+    del figures["din_fall_steady_hold_ps"]
+    monkeypatch.setattr(run, "simulate", lambda folder, deck: figures)
+    with pytest.raises(SystemExit, match="registers.sp printed no din_fall_steady_hold_ps"):
         run.main()
+
+
+@pytest.mark.parametrize("setup_ps, hold_ps, setup_ns, hold_ns", [
+    (62.98, 19.22, "0.063", "0.020"), (63.0, -13.8, "0.063", "-0.013"), (-6.1, -56.7, "-0.006", "-0.056")])
+def test_window_is_rounded_out_to_the_picosecond(bench_folder, monkeypatch, setup_ps, hold_ps, setup_ns, hold_ns):
+    decks = {
+        "registers.sp": register_window(setup_ps, hold_ps) | {"clock_to_q_ns": 0.125},
+        "start.sp": {"start_clock_to_q_ns": 0.12, "start_ns": 1.0},
+        "read.sp": {"wordline_ns": 0.25, "replica_ns": 1.125, "output_ns": 0.5, "crossed": 16},
+        "macro_read.sp": {"transistor_access_ns": 3.0, "failed": 0, "write_ns": 1.375, "cycle_ns": 4.25},
+    }
+    monkeypatch.setattr(run, "simulate", lambda folder, deck: decks[deck])
+    run.main()
+    written = (bench_folder / "timing" / "test" / "sram16x16_timing.svh").read_text()
+    assert f"SETUP_NS = {setup_ns};" in written
+    assert f"HOLD_NS = {hold_ns};" in written
 
 
 # macro_read.sp, the write and the shortest cycle

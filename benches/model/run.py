@@ -2,6 +2,7 @@
 """Model bench: block simulations give the model's delays, which are checked against the whole
 macro read on transistors, with the array extracted, at the same corner."""
 
+import math
 import os
 import re
 import shutil
@@ -85,14 +86,33 @@ def need(figures: dict[str, float], name: str, deck: str) -> float:
     return figures[name]
 
 
-def main() -> None:
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    corner = os.environ["SIGNOFF_CORNER"]
+def block_includes(folder: Path) -> None:
+    """The files that every block deck includes: signoff's header and cells, and the kit's cells."""
     for variable, name in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", "cells.spice")):
         if Path(os.environ[variable]).resolve() != (folder / name).resolve():
             shutil.copy(os.environ[variable], folder / name)
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     (folder / "kit_cells.spice").write_text(f".include {kit}\n")
+
+
+REGISTER_GROUPS = ("address_rise", "address_fall", "din_rise", "din_fall")
+# data that changed during the cycle, and data that was already there at its start
+HOLD_STATES = ("changed", "steady")
+
+
+def window(figures: dict[str, float]) -> tuple[float, float]:
+    """The input registers' setup and hold at the macro's pins, in ps: the worst of registers.sp's
+    four groups (address and din, rising and falling), the hold also of both states."""
+    setup = max(need(figures, f"{group}_setup_ps", "registers.sp") for group in REGISTER_GROUPS)
+    hold = max(need(figures, f"{group}_{state}_hold_ps", "registers.sp")
+               for group in REGISTER_GROUPS for state in HOLD_STATES)
+    return setup, hold
+
+
+def main() -> None:
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    block_includes(folder)
     (folder / "top.spice").write_text(f".include {ROOT / 'spice/sram16x16.spice'}\n")
     (folder / "storage.spice").write_text(storage("xarr."))
     # the output latches start at 0, because the solver can leave one near mid-supply
@@ -112,8 +132,10 @@ def main() -> None:
     registers, started, read = (run.result() for run in runs)
     macro = simulate(folder, "macro_read.sp")
     clock_to_q = need(registers, "clock_to_q_ns", "registers.sp")
-    setup = need(registers, "setup_ns", "registers.sp")
-    hold = need(registers, "hold_ns", "registers.sp")
+    # the registers' window at the pins, rounded out to the whole picosecond on the side that captures
+    setup_ps, hold_ps = window(registers)
+    setup = math.ceil(setup_ps) / 1000
+    hold = math.ceil(hold_ps) / 1000
     start = need(started, "start_ns", "start.sp")
     wordline = need(read, "wordline_ns", "read.sp")
     replica = need(read, "replica_ns", "read.sp")
