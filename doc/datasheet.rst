@@ -61,7 +61,7 @@ Timing
                                        |<tacc>|
 
 The example writes D to word A in the first cycle and reads word B in the second. The inputs
-must be stable from tsu before the rising edge to th after it. dout changes once,
+must be stable at the macro's pins from tsu before the rising edge to th after it. dout changes once,
 tacc after the edge of a read cycle, and holds through write and idle cycles. A read of a word
 that was never written returns an undefined word.
 
@@ -79,22 +79,22 @@ bench's write time from wwl's rise to the last storage node in its band.
 Corner   Process  vdd   Temp (C)  Clock to q  Start      Word-   Rep-   Out-   Access
                   (V)             (ns)        (ns)       line    lica   put    model (ns)
 =======  =======  ====  ========  ==========  =========  ======  =====  =====  ==========
-tt       tt       1.80  27        0.206       0.785      0.105   0.364  0.178  1.638
-ss_cold  ss       1.62  0         0.294       1.242      0.147   0.531  0.265  2.479
-sf_cold  sf       1.62  0         0.256       1.111      0.123   0.452  0.212  2.154
-fs_hot   fs       1.98  70        0.183       0.664      0.090   0.318  0.159  1.414
-ff_hot   ff       1.98  70        0.165       0.568      0.077   0.277  0.122  1.209
+tt       tt       1.80  27        0.207       0.785      0.105   0.364  0.178  1.639
+ss_cold  ss       1.62  0         0.298       1.242      0.147   0.531  0.265  2.483
+sf_cold  sf       1.62  0         0.259       1.111      0.123   0.452  0.212  2.157
+fs_hot   fs       1.98  70        0.185       0.664      0.090   0.318  0.159  1.416
+ff_hot   ff       1.98  70        0.164       0.568      0.077   0.277  0.122  1.208
 =======  =======  ====  ========  ==========  =========  ======  =====  =====  ==========
 
 =======  =========  =========  ============================  ==============================
 Corner   Setup      Hold       Access, transistors, model    Access, transistors, ``macro``
          tsu (ns)   th (ns)    bench (ns), model error       bench (ns)
 =======  =========  =========  ============================  ==============================
-tt       0.125      -0.031     1.674, 2.1%                   1.66
-ss_cold  0.188      -0.062     2.591, 4.3%                   2.57
-sf_cold  0.125      -0.062     2.220, 3.0%                   2.24
-fs_hot   0.125      0.000      1.443, 2.0%                   1.44
-ff_hot   0.094      0.000      1.247, 3.0%                   1.22
+tt       0.046      0.021      1.674, 2.1%                   1.66
+ss_cold  0.071      0.018      2.591, 4.2%                   2.57
+sf_cold  0.039      0.008      2.216, 2.6%                   2.24
+fs_hot   0.055      0.031      1.443, 1.9%                   1.44
+ff_hot   0.034      0.023      1.247, 3.1%                   1.22
 =======  =========  =========  ============================  ==============================
 
 =======  ====================  ====================  ==============================
@@ -102,15 +102,23 @@ Corner   Write, model (ns),    Shortest cycle,       Write, wwl rise to the last
          clock to stored       model (ns)            node in band, ``macro`` (ns)
 =======  ====================  ====================  ==============================
 tt       1.826                 4.244                 0.641
-ss_cold  2.768                 6.331                 1.067
-sf_cold  2.539                 5.650                 0.977
-fs_hot   1.583                 3.793                 0.613
+ss_cold  2.764                 6.331                 1.067
+sf_cold  2.530                 5.653                 0.977
+fs_hot   1.591                 3.801                 0.613
 ff_hot   1.399                 3.241                 0.505
 =======  ====================  ====================  ==============================
 
-Setup and hold are found by bisection to within 31 ps, and the side that still captures the
-data is given. The corners' resistors and capacitors follow their process (high at ss_cold and
-sf_cold, low at fs_hot and ff_hot). The model's access is 2 to 4.3% shorter than that of the
+Setup and hold are taken between the 50% crossings of the input and of clk at the macro's pins,
+with every input pin driven by its own sky130_fd_sc_hd__buf_2 from a 100 ps ramp and clk by a
+sky130_fd_sc_hd__clkbuf_4. Setup is taken with every address pin moving one way and every din pin
+the other at once, and hold with the rising and falling address and din pins each moving on
+their own, after data that changed during the cycle and after data already there at its start.
+Both are found by bisection to within 5 ps, the worst case is given, and the side that still
+captures the data is kept. ce and we are held high in these runs, so their own setup and hold
+are not measured.
+
+The corners' resistors and capacitors follow their process (high at ss_cold and sf_cold, low at
+fs_hot and ff_hot). The model's access is 1.9 to 4.2% shorter than that of the
 transistors at every corner. The shortest cycle is the longer of the time from a write's clock
 edge until its sequence ends and the time from a read's edge until precharge is back on; it is
 below the 10 ns period of 100 MHz at every corner.
@@ -201,7 +209,8 @@ could reach. The access is the sum of five stage delays, taken from block simula
 corner: the input registers' clock to output, the control's start to wl_en, the row decoder
 and wordline, the replica read and its detector to sen, and the sense inverter, latch and
 output driver to dout. The registers, loaded by the control's input gates and the
-predecoders, have a deck of their own, which also finds the setup and hold by bisection. The
+predecoders, have a deck of their own, which also finds the setup and hold at the pins. The
+``input_window`` bench runs the same deck at every corner and holds the model's window to it. The
 control's start has a deck of its own with the row decoder as its load. The last three stages
 share one deck holding the control, the row decoder, the extracted array and the columns,
 because ngspice takes two to three minutes to expand the extracted array. The
@@ -221,7 +230,7 @@ compared at the next. ``done`` rises at the end, ``pass`` is high if no read mis
 Figure                                 Limit    Value
 =====================================  =======  ===============================================
 Bench failures, 7 cases                0        0 (``bist``, model in Icarus)
-Setup slack, slow and fast, 5% derate  0 ns     2.98 ns (``flow``)
+Setup slack, slow and fast, 5% derate  0 ns     3.05 ns (``flow``)
 Hold slack, slow and fast, 5% derate   0 ns     0.24 ns (``flow``)
 Routing violations                     0        0 (``flow``)
 =====================================  =======  ===============================================
@@ -231,5 +240,5 @@ memory, a stuck-at 0 and a stuck-at 1 bit, a bit that cannot rise, a coupling fa
 words that only a down element finds, a coupling fault between two bits of one word that only
 the checkerboard finds, and a reset test that fails on any X or Z output. Each faulty case must
 report the right first failing address and data. The flow takes the model's longest read access
-(2.479 ns, ss_cold) as the input delay of ``mem_dout``. The figures come from ``signoff sim
+(2.483 ns, ss_cold) as the input delay of ``mem_dout``. The figures come from ``signoff sim
 signoff/sram16x16.toml bist`` and ``flow`` on this revision's model delays.

@@ -1,14 +1,14 @@
 Design review
 =============
 
-The plan was reviewed twice before the first circuit. The first review found eleven faults,
-and the plan carries a fix for each. A second review raised three more cases, and each was
-taken into the circuits. A third review of the revised plan, which times the read by a replica
-read column, found four more, and a review of the third revision, which writes a word in one step
-on column write lines, found six more. Every finding below names the run that covers it and that
-run's state at the time of writing. The first three tables give figures from the schematic with
-estimated wire loads, as they were when each fix landed; the last gives figures from the drawn and
-extracted array where its run simulates it.
+The plan was reviewed twice before the first circuit. The first review found eleven faults, and the
+plan carries a fix for each. A second review raised three more cases, and each was taken into the
+circuits. A third review of the revised plan, which times the read by a replica read column, found
+four more, and a review of the third revision, which writes a word in one step on column write
+lines, found six more. A later finding, on the model's input window, is the last row. Every finding
+below names the run that covers it and that run's state at the time of writing. The first three
+tables give figures from the schematic with estimated wire loads, as they were when each fix
+landed; the last gives figures from the drawn and extracted array where its run simulates it.
 
 A run named ``macro`` is ``benches/macro.sp`` through
 ``signoff sim signoff/sram16x16.toml macro --corner C``, and likewise for the other benches.
@@ -158,4 +158,8 @@ No.    Severity    Failing case                             Fix                 
                    margin taken at the fall overstates a    found at the run's corner.                 latch in two windows, 0.233 ns at tt and 0.267 ns
                    stored 0's and understates a stored                                                 at tt, 0 C, 1.62 V. Built; the rows' state is that
                    1's.                                                                                of finding 20.
+22     moderate    Input hold at the pins: the model's      Setup and hold taken at the pins, each     ``input_window`` at every corner: met.
+                   HOLD_NS, from ideal sources ahead of     pin on its own buf_2.
+                   shared buffers, was up to 81 ps below
+                   the registers' need.
 =====  ==========  =======================================  =========================================  ==================================================

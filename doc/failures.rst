@@ -844,3 +844,29 @@ The same run peaked at 21.5 GB of the machine's 23 while the model bench ran its
 the extracted array at once, beside the energy and standby decks. The model bench now runs the
 whole macro after its block decks, so only one of them holds memory at a time (199 s at tt alone,
 the same figures); that change has not been through a whole clean-clone run.
+
+Input hold later at the pins than the model's
+---------------------------------------------
+
+The model's setup and hold came from a registers deck that flipped ideal sources ahead of one
+buf_2 for each of its two data nets, each driving ten or eleven register inputs, and took the
+offset between the sources. The slow, late data edges of those shared buffers hid the hold that
+the registers need at the macro's pins, where every input has a buffer of its own: HOLD_NS was
+-62 ps at ss_cold and 0 at fs_hot while the din registers need 18 and 31 ps there. The deck
+now drives each pin from its own buf_2 and takes every capture between the 50% crossings of clk
+and of the pin, and the new ``input_window`` bench holds the model's window to it at every
+corner (rows ``input_setup`` and ``input_hold``). The timing written from it by ``make
+model-timing`` has HOLD_NS of 8 to 31 ps and SETUP_NS of 34 to 71 ps, and both rows are met at
+every corner (``signoff sim`` of each); the clock to output moved by 1 to 4 ps with the clock
+buffer's new load.
+
+The hold depends on what the other inputs do, because they couple onto the registers' clocks
+through the flops' input gates. At ss_cold, with the first cut of the bench, din's hold was
+19.2 ps with the other half of the din pins moving at another time, 19.6 ps with din0 moving
+alone and 15.0 ps with all 16 moving together, while the setup of all 16 moving together was
+72.4 ps against 63.0 ps with half of them. The deck therefore takes the setup with every pin of
+a clock domain moving together and the hold with each group moving on its own. Data already
+there at the start of the cycle needs less hold than data that changed during it at every
+corner run (din 3.3 against 17.4 ps at ss_cold); both are searched. A 5 ps time step gave the
+10 ps step's figures to 0.5 ps, and the control whole in place of its clock input gave the same
+figures.

@@ -164,9 +164,10 @@ foreach rising 1 0
     meas tran t_clk when v(clk)=$half rise=2
     meas tran t_a when v(addr0)=$half cross=last
     meas tran t_d when v(din0)=$half cross=last
-    let right = (v(a0_q)[n] gt $half) + (v(a1_q)[n] gt $half) + (v(a2_q)[n] gt $half) + (v(a3_q)[n] gt $half)
-    if $rising eq 0
-      let right = 4 - right
+    if $rising eq 1
+      let right = (v(a0_q)[n] gt $half) + (v(a1_q)[n] gt $half) + (v(a2_q)[n] gt $half) + (v(a3_q)[n] gt $half)
+    else
+      let right = (v(a0_q)[n] lt $half) + (v(a1_q)[n] lt $half) + (v(a2_q)[n] lt $half) + (v(a3_q)[n] lt $half)
     end
     if right eq 4
       set a_early = "$a_lead"
@@ -175,12 +176,16 @@ foreach rising 1 0
     else
       set a_late = "$a_lead"
     end
-    let right = (v(d0_q)[n] lt $half) + (v(d1_q)[n] lt $half) + (v(d2_q)[n] lt $half) + (v(d3_q)[n] lt $half)
-    let right = right + (v(d4_q)[n] lt $half) + (v(d5_q)[n] lt $half) + (v(d6_q)[n] lt $half) + (v(d7_q)[n] lt $half)
-    let right = right + (v(d8_q)[n] lt $half) + (v(d9_q)[n] lt $half) + (v(d10_q)[n] lt $half) + (v(d11_q)[n] lt $half)
-    let right = right + (v(d12_q)[n] lt $half) + (v(d13_q)[n] lt $half) + (v(d14_q)[n] lt $half) + (v(d15_q)[n] lt $half)
-    if $rising eq 0
-      let right = 16 - right
+    if $rising eq 1
+      let right = (v(d0_q)[n] lt $half) + (v(d1_q)[n] lt $half) + (v(d2_q)[n] lt $half) + (v(d3_q)[n] lt $half)
+      let right = right + (v(d4_q)[n] lt $half) + (v(d5_q)[n] lt $half) + (v(d6_q)[n] lt $half) + (v(d7_q)[n] lt $half)
+      let right = right + (v(d8_q)[n] lt $half) + (v(d9_q)[n] lt $half) + (v(d10_q)[n] lt $half) + (v(d11_q)[n] lt $half)
+      let right = right + (v(d12_q)[n] lt $half) + (v(d13_q)[n] lt $half) + (v(d14_q)[n] lt $half) + (v(d15_q)[n] lt $half)
+    else
+      let right = (v(d0_q)[n] gt $half) + (v(d1_q)[n] gt $half) + (v(d2_q)[n] gt $half) + (v(d3_q)[n] gt $half)
+      let right = right + (v(d4_q)[n] gt $half) + (v(d5_q)[n] gt $half) + (v(d6_q)[n] gt $half) + (v(d7_q)[n] gt $half)
+      let right = right + (v(d8_q)[n] gt $half) + (v(d9_q)[n] gt $half) + (v(d10_q)[n] gt $half) + (v(d11_q)[n] gt $half)
+      let right = right + (v(d12_q)[n] gt $half) + (v(d13_q)[n] gt $half) + (v(d14_q)[n] gt $half) + (v(d15_q)[n] gt $half)
     end
     if right eq 16
       set d_early = "$d_lead"

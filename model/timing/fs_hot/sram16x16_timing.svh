@@ -1,10 +1,10 @@
 // written by benches/model/run.py from block simulations at fs_hot (make model-timing), do not edit
-localparam real CLOCK_TO_Q_NS = 0.183;
+localparam real CLOCK_TO_Q_NS = 0.185;
 localparam real START_NS = 0.664;
 localparam real WORDLINE_NS = 0.090;
 localparam real REPLICA_NS = 0.318;
 localparam real OUTPUT_NS = 0.159;
-localparam real SETUP_NS = 0.125;
-localparam real HOLD_NS = 0.000;
-localparam real WRITE_NS = 1.583;
-localparam real CYCLE_NS = 3.793;
+localparam real SETUP_NS = 0.055;
+localparam real HOLD_NS = 0.031;
+localparam real WRITE_NS = 1.591;
+localparam real CYCLE_NS = 3.801;

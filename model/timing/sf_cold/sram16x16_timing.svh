@@ -1,10 +1,10 @@
 // written by benches/model/run.py from block simulations at sf_cold (make model-timing), do not edit
-localparam real CLOCK_TO_Q_NS = 0.256;
+localparam real CLOCK_TO_Q_NS = 0.259;
 localparam real START_NS = 1.111;
 localparam real WORDLINE_NS = 0.123;
 localparam real REPLICA_NS = 0.452;
 localparam real OUTPUT_NS = 0.212;
-localparam real SETUP_NS = 0.125;
-localparam real HOLD_NS = -0.062;
-localparam real WRITE_NS = 2.539;
-localparam real CYCLE_NS = 5.650;
+localparam real SETUP_NS = 0.039;
+localparam real HOLD_NS = 0.008;
+localparam real WRITE_NS = 2.530;
+localparam real CYCLE_NS = 5.653;

@@ -51,14 +51,15 @@ point and sample.
 | Write energy, every bit of a word flipping (no limit) | | 10.37 to 10.79 pJ a write (`energy`, extracted) | tt | |
 | First gate, stored-0 read bitline 150 mV below trip | 1.5 ns | 0.268 ns and 0.220 ns (`first_gate`, schematic with extracted line wiring) | ss_cold, sf_cold | met |
 | Drawn array, stored-0 read of the farthest cell, bitline 150 mV below trip | 1.5 ns | ARRAY_READ | ss_cold | met |
-| Model read access against the transistors | 10% | 2.12% at tt (model 1.638 ns, transistors 1.674 ns), 4.30% at ss_cold (2.479 and 2.591 ns) (`model`, model and extracted) | ss_cold | met |
-| Model read access, clock to dout | 5 ns (own row) | 2.479 ns at ss_cold, 1.638 ns at tt (same runs) | ss_cold | met |
+| Model read access against the transistors | 10% | 2.06% at tt (model 1.639 ns, transistors 1.674 ns), 4.15% at ss_cold (2.483 and 2.591 ns) (`model`, model and extracted, `make model-timing`) | ss_cold | met |
+| Model read access, clock to dout | 5 ns (own row) | 2.483 ns at ss_cold, 1.639 ns at tt (same runs) | ss_cold | met |
+| Model setup and hold against the registers at the pins (own rows) | slack at least 0 ps | setup slack 0 to 0.9 ps and hold slack 0.5 to 0.9 ps at all five corners, with SETUP_NS 34 to 71 ps and HOLD_NS 8 to 31 ps (`input_window`, schematic) | every corner | met |
 | Standby current, clock stopped low and high | 1 uA | 0.104 and 0.100 uA (`standby`, extracted) | tt | met |
 | Retention of a stored 0 for 1 us, 20 samples, 1.98 V, 70 C | held | held in all 60 runs; q at most 4.7 mV at ff, 6.7 mV at sf, 49.8 mV at fs (`retention`, schematic) | ff_hot, sf_cold, fs_hot | met |
 | Power-up, first write and read, control idle, no line above 10% of vdd in the ramp | 0 errors, 1, 1 | 0, 1, 1 at all five corners (`power_up`, extracted) | every corner | met |
 
 The self-test controller's bench gives no failure in its 7 cases (`bist`, model in Icarus), and
-its hardening gives 2.98 ns of setup slack, 0.24 ns of hold slack and no routing violation
+its hardening gives 3.05 ns of setup slack, 0.24 ns of hold slack and no routing violation
 (`flow`), on this revision's model delays. Of the planted faults, the bist and storage-pfet
 faults are caught; the row driver's long pull-up is not (the model's access at ss_cold grows only
 to 4.12 ns, under 5 ns) and stands in `signoff/pending`. The causes of the missed rows, and the
@@ -91,6 +92,10 @@ with the cores shared as the sign-off shares them:
 | `standby` | 1 | 8.2 min | |
 | `model` | 2 | 3.8 min | |
 | `signoff run signoff/sram_array.toml` | 1 | 4 min, every check | |
+
+The `input_window` bench came after that run; with its five corners side by side under `signoff sim`
+(and the self-test bench beside them) each corner took about 4.8 minutes. The model bench now runs
+the same registers deck beside its other block decks.
 
 Open rows are listed in `signoff/pending`. The [datasheet](doc/datasheet.rst) gathers these
 figures with the timing of every corner.
