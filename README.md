@@ -67,35 +67,32 @@ attempts at each, are in [the failure notes](doc/failures.rst).
 
 ### CI time
 
-`.ci/run` on a clean clone of commit d91ee93 (8 cores, empty HOME, CI=true, no standard input)
-took 107 minutes to its end, with the sign-off of sram16x16 at about 103 minutes (its rows 93, its planted faults 10) and that of the drawn array at 4; the peak memory was 21.5 GB of 23, while the model bench ran its decks with the extracted array side by side, which it no longer does (the model run at tt then took 199 s alone, the same figures). That run ended with exit 1 only because the planted row-driver fault was not caught; it now stands in `signoff/pending`. The earlier clean-clone run of this revision was stopped after 30 minutes, because
-its rate (margin runs of 227 to 334 s, macro corners of 28 minutes, a model bench of 23 to 40
-minutes) could not end within CI's 120 minutes. Most of that time went to the operating points:
-ngspice clears the row of every node given by `.ic` or `.nodeset` by looking up every other node,
-at every iteration, so the benches now hold their stored words, sequencer latches and output
-latches through the operating point by switches that open 1 ps into the transient, with the
-same figures ([the failure notes](doc/failures.rst), "Whole sign-off over CI's time").
+`.ci/run` on a clean clone of commit 89da670 (8 cores, empty HOME, CI=true, no standard input)
+took 80 minutes to its end and exited 0: the sign-off of sram16x16 took 68 minutes for its rows
+(SIGNOFF OPEN, 26 of 29, the three open rows those in `signoff/pending`) and 6 for its planted
+faults, that of the drawn array ended SIGNOFF PASS, and `make check` passed 246 tests. The peak
+memory was 18.3 GB of 23. Most of the operating points' time went away when the benches began to
+hold their stored words, sequencer latches and output latches through the operating point by
+switches that open 1 ps into the transient, instead of `.ic` and `.nodeset`, which ngspice
+resolves by looking up every other node at every iteration ([the failure notes](doc/failures.rst),
+"Whole sign-off over CI's time").
 
-Wall time of each bench's runs in that clean-clone run, from its deck to the end of its log,
+Wall time of each bench's runs in that clean-clone run, from its deck to the end of its files,
 with the cores shared as the sign-off shares them:
 
 | Bench | Runs | Median a run | Slowest run |
 |---|---|---|---|
-| `macro` | 5 | 19.2 min | 19.7 min (tt) |
-| `margin` | 400 | 40 s | 62 s |
-| `retention` | 60 | 95 s | 138 s |
-| `write_mismatch` | 60 | 49 s | 69 s |
-| `half_select` | 80 | 120 s | 158 s |
-| `power_up` | 5 | 3.0 min | 3.2 min (tt) |
-| `first_gate` | 2 | 3.5 min | 3.7 min |
-| `energy` | 1 | 12.9 min | |
-| `standby` | 1 | 8.2 min | |
-| `model` | 2 | 3.8 min | |
-| `signoff run signoff/sram_array.toml` | 1 | 4 min, every check | |
-
-The `input_window` bench came after that run; with its five corners side by side under `signoff sim`
-(and the self-test bench beside them) each corner took about 4.8 minutes. The model bench now runs
-the same registers deck beside its other block decks.
+| `macro` | 5 | 18.3 min | 18.4 min |
+| `margin` | 400 | 29 s | 50 s |
+| `retention` | 60 | 62 s | 79 s |
+| `write_mismatch` | 60 | 40 s | 56 s |
+| `half_select` | 80 | 65 s | 84 s |
+| `power_up` | 5 | 2.1 min | 2.2 min |
+| `first_gate` | 2 | 1.7 min | 1.7 min |
+| `energy` | 1 | 9.2 min | |
+| `standby` | 1 | 5.7 min | |
+| `model` | 2 | 7.0 min | 7.2 min |
+| `input_window` | 5 | 3.7 min | 3.8 min |
 
 Open rows are listed in `signoff/pending`. The [datasheet](doc/datasheet.rst) gathers these
 figures with the timing of every corner.
