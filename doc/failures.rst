@@ -868,5 +868,8 @@ alone and 15.0 ps with all 16 moving together, while the setup of all 16 moving 
 a clock domain moving together and the hold with each group moving on its own. Data already
 there at the start of the cycle needs less hold than data that changed during it at every
 corner run (din 3.3 against 17.4 ps at ss_cold); both are searched. A 5 ps time step gave the
-10 ps step's figures to 0.5 ps, and the control whole in place of its clock input gave the same
-figures.
+10 ps step's figures to 0.5 ps, and the control whole in place of its clock input and the columns'
+din inputs in place of 8 fF on every d_q gave the same figures; a 200 ps clock ramp lowered din's
+hold from 19.2 to 15.2 ps (all with the first cut at ss_cold). The sweep that first showed this
+fault saw din take data that changed up to 26 ps after the edge at ss_cold, against 17.4 ps here,
+and none of these changes reproduced that difference, so it stays unexplained.
