@@ -18,6 +18,17 @@ def simulate(deck_text, tmp_path, timeout=600):
                           cwd=tmp_path, timeout=timeout)
 
 
+def bench_environment(monkeypatch, folder, pdk_root):
+    """What signoff gives a command bench run in folder at corner 'test': empty header and cells."""
+    for name in ("header.spice", "cells.spice"):
+        (folder / name).write_text("")
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_CORNER", "test")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
+    monkeypatch.setenv("PDK_ROOT", str(pdk_root))
+
+
 def printed(run):
     """Every figure printed as name = number, in order."""
     return [(name, float(value)) for name, value in FIGURE.findall(run.stdout)]

@@ -7,7 +7,7 @@ import shutil
 from pathlib import Path
 
 import pytest
-from synthetic import printed, simulate
+from synthetic import bench_environment, printed, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "model"
@@ -284,17 +284,11 @@ def window_folder(tmp_path, monkeypatch):
     """A bench folder, and a source tree whose only timing include is the test one, at corner 'test'."""
     folder = tmp_path / "run"
     folder.mkdir()
-    for name in ("header.spice", "cells.spice"):
-        (folder / name).write_text("")
     tree = tmp_path / "tree"
     (tree / "model" / "timing" / "test").mkdir(parents=True)
     shutil.copy(TEST_TIMING, tree / "model" / "timing" / "test" / "sram16x16_timing.svh")
     monkeypatch.setattr(window, "ROOT", tree)
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_CORNER", "test")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    bench_environment(monkeypatch, folder, tmp_path)
     return folder
 
 

@@ -6,7 +6,7 @@ import re
 from pathlib import Path
 
 import pytest
-from synthetic import printed, simulate
+from synthetic import bench_environment, printed, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "model"
@@ -252,13 +252,7 @@ def register_window(setup_ps, hold_ps):
 @pytest.fixture
 def bench_folder(tmp_path, monkeypatch):
     """The environment of a model bench run in tmp_path, the decks' figures left to each test."""
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text("")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_CORNER", "test")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    bench_environment(monkeypatch, tmp_path, tmp_path)
     return tmp_path
 
 
