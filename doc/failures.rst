@@ -873,3 +873,34 @@ din inputs in place of 8 fF on every d_q gave the same figures; a 200 ps clock r
 hold from 19.2 to 15.2 ps (all with the first cut at ss_cold). The sweep that first showed this
 fault saw din take data that changed up to 26 ps after the edge at ss_cold, against 17.4 ps here,
 and none of these changes reproduced that difference, so it stays unexplained.
+
+Input window searched too few patterns
+--------------------------------------
+
+The window search above took the hold of each group of eight address or din pins in the same
+transients, each group changing back at its own bisected lag, so while one din group was
+searched the other group's pins sat at 1 or had just moved. One din pin falling back while every
+other din pin is at 0 needs the longest hold, because the quiet pins couple least onto the din
+clock, and no run held the other pins at 0. The deck also held ce and we high, although we
+enables the din registers' clock gate, whose latch needs more setup than the we register. Both
+rows passed because ``input_window`` compared the model with that same deck. The whole-macro runs
+with the extracted array that reported the fault, at ss_cold, lost din0 when it changed back
+25.1 ps after the edge and stored the previous word for a write whose we, address and din rose
+82.3 ps before it, against HOLD_NS of 18 ps and SETUP_NS of 71 ps. The 26 ps that the first
+sweep saw, left unexplained in the note above, is close to the 28.4 ps now found with the other
+din pins at 0.
+
+The search now lives in ``benches/model/registers.py``, which writes the sources and measures of
+each run of ``registers.sp`` and checks every register that the cycle uses, the din registers of
+a write included. Its 38 patterns cover din0 and addr0 changing back alone among din pins at 0
+and at 1, ce and we alone and with every address and din pin, and every address and din pin
+moving the same way and in opposite ways. Against the old timing it gave setup slack -4.8 ps and
+hold slack -8.7 ps at tt and -12.3 and -10.4 ps at ss_cold (``signoff sim`` of ``input_window``).
+
+A bisection of every pattern on its own took 13.5 minutes at ss_cold, so the patterns of one kind
+are bisected together on their figure at the pins, and a pattern that captures at a figure no
+larger than one where another failed leaves the search. That takes 9 to 11 runs and about 15
+minutes a corner under load. A 1.5 ns clock period in the runs moved the worst setup and hold at
+ss_cold by about 1 ps from a 2.5 ns period, and a 2 ps time step moved them by under 1 ps from
+the 10 ps used (27.6 against 27.4 ps hold, 75.3 against 76.1 ps setup), while 50 ps moved them by
+up to 10 ps.

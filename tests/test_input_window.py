@@ -1,13 +1,15 @@
-"""The input window bench: registers.sp run whole on stand-in cells with planted delays, and the
-figure handling of benches/model/window.py and run.py."""
+"""The input window bench: the case list and stimulus of benches/model/registers.py, its search on
+stand-in cells with planted delays, and the figure handling of window.py."""
 
 import importlib.util
 import re
 import shutil
+import subprocess
+import types
 from pathlib import Path
 
 import pytest
-from synthetic import bench_environment, printed, simulate
+from synthetic import bench_environment
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "model"
@@ -21,56 +23,293 @@ def load(name, path):
     return module
 
 
-run = load("model_run", BENCH / "run.py")
 window = load("model_window", BENCH / "window.py")
+registers = window.registers
 
 VDD = 1.8
-GROUPS = ("address_rise", "address_fall", "din_rise", "din_fall")
-# data that changed during the cycle, and data already there at its start
-HOLD_STATES = ("changed", "steady")
-SETUPS = [f"{group}_setup_ps" for group in GROUPS]
-HOLDS = [f"{group}_{state}_hold_ps" for group in GROUPS for state in HOLD_STATES]
+CASES = {case.name: case for case in registers.CASES}
+STEP_PS = registers.STEP * 1e12
 
-# planted delays, ps: the pins' buffers, the clocks inside the registers, the flops' output
-CLKBUF_PS = 150
+
+# the case list
+
+def test_case_names_are_unique():
+    assert len(CASES) == len(registers.CASES)
+
+
+def others_at(case, pin, level):
+    return all(case.old[other] == case.new[other] == level for other in registers.DIN if other != pin)
+
+
+@pytest.mark.parametrize("pin", ["din0", "addr0"])
+@pytest.mark.parametrize("rest", [0, 1])
+@pytest.mark.parametrize("value", [0, 1])
+@pytest.mark.parametrize("state", ["changed", "steady"])
+def test_single_pin_holds(pin, rest, value, state):
+    # the pin changes back alone after a write, every other pin at rest
+    found = [case for case in registers.CASES
+             if case.kind == "hold" and case.moving == (pin,) and case.new[pin] == value
+             and case.old[pin] == (1 - value if state == "changed" else value)
+             and others_at(case, pin, rest) and case.new["ce"] == case.new["we"] == 1
+             and all(case.old[other] == case.new[other] for other in registers.PINS if other != pin)]
+    assert len(found) == 1
+
+
+def control_case(pin, kind, together, level):
+    other = "we" if pin == "ce" else "ce"
+    moving = {pin} if together == "alone" else {pin, *registers.ADDRESS, *registers.DIN}
+    return [case for case in registers.CASES
+            if case.kind == kind and set(case.moving) == moving and case.new[pin] == level
+            and case.old[other] == case.new[other] == 1
+            and all(case.new[moved] == level for moved in moving)
+            and (kind == "hold" or all(case.old[moved] == 1 - level for moved in moving))]
+
+
+@pytest.mark.parametrize("pin", ["we", "ce"])
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("together", ["alone", "with_data"])
+@pytest.mark.parametrize("level", [0, 1])
+def test_control_cases(pin, kind, together, level):
+    assert len(control_case(pin, kind, together, level)) == 1
+
+
+@pytest.mark.parametrize("address", [0, 1])
+@pytest.mark.parametrize("din", [0, 1])
+def test_data_setups(address, din):
+    # every address and din pin moving, the same way or address against din
+    levels = {**{pin: address for pin in registers.ADDRESS}, **{pin: din for pin in registers.DIN}}
+    found = [case for case in registers.CASES
+             if case.kind == "setup" and set(case.moving) == set(levels)
+             and all(case.new[pin] == level and case.old[pin] == 1 - level for pin, level in levels.items())
+             and case.new["ce"] == case.new["we"] == 1]
+    assert len(found) == 1
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_data_holds(level):
+    data = {*registers.ADDRESS, *registers.DIN}
+    found = [case for case in registers.CASES
+             if case.kind == "hold" and set(case.moving) == data and all(case.new[pin] == level for pin in data)]
+    assert len(found) == 1
+
+
+@pytest.mark.parametrize("name", sorted(CASES))
+def test_case_levels(name):
+    case = CASES[name]
+    assert case.kind in ("setup", "hold")
+    assert all(set(pins) == set(registers.PINS) for pins in case.edges())
+    if case.kind == "setup":
+        assert all(case.old[pin] != case.new[pin] for pin in case.moving)
+
+    # the registers that the cycle uses, each at the level that the tested edge gave it
+    used = {"ce"}
+    if case.new["ce"]:
+        used |= {"we", *registers.ADDRESS}
+        if case.new["we"]:
+            used |= set(registers.DIN)
+    assert case.expected() == {pin: case.new[pin] for pin in used}
+
+    # a write that we opens starts from din registers holding the complement of the new data
+    if case.new["ce"] and case.new["we"] and not case.old["we"]:
+        assert case.first is not None and case.first["we"] == 1
+        assert all(case.first[pin] == 1 - case.new[pin] for pin in registers.DIN)
+        assert case.edges() == [case.first, case.old, case.new]
+
+
+def test_expected_follows_ce_and_we():
+    read = registers.Case("read", "setup", ("ce",), registers.levels(ce=0), registers.levels(we=0, address=0x9))
+    assert read.expected() == {"ce": 1, "we": 0, "addr0": 1, "addr1": 0, "addr2": 0, "addr3": 1}
+    idle = registers.Case("idle", "setup", ("ce",), registers.levels(), registers.levels(ce=0, din=0xFFFF))
+    assert idle.expected() == {"ce": 0}
+    write = registers.Case("write", "hold", ("din3",), registers.levels(), registers.levels(din=0x0008))
+    assert write.expected() == registers.levels(din=0x0008)
+
+
+# the stimulus of one run
+
+def level(word):
+    found = re.fullmatch(r"0|\{vdd(?:\*([01]))?\}", word)
+    assert found, word
+    return 0.0 if word == "0" else VDD * float(found[1] or 1)
+
+
+class Wave:
+    def __init__(self, points):
+        self.points = points
+        assert all(a[0] < b[0] for a, b in zip(points, points[1:])), points
+
+    def at(self, time):
+        points = self.points
+        if time <= points[0][0]:
+            return points[0][1]
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if time <= t1:
+                return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+        return points[-1][1]
+
+    def crossings(self, start, end, rising=None):
+        found = []
+        for (t0, v0), (t1, v1) in zip(self.points, self.points[1:]):
+            if (v0 - VDD / 2) * (v1 - VDD / 2) < 0 and rising in (None, v1 > v0):
+                time = t0 + (t1 - t0) * (VDD / 2 - v0) / (v1 - v0)
+                if start <= time <= end:
+                    found.append(time)
+        return found
+
+    def steady(self, start, end):
+        inside = [value for time, value in self.points if start <= time <= end]
+        return {round(value, 9) for value in [self.at(start), self.at(end), *inside]}
+
+
+def sources(text):
+    """Every PWL source of the stimulus, by the node it drives."""
+    waves = {}
+    for found in re.finditer(r"^v\w+ (\w+) 0 pwl\(\n((?:\+ .*\n)*?)\+ \)$", text, re.M):
+        words = " ".join(line[2:] for line in found[2].splitlines()).split()
+        waves[found[1]] = Wave([(float(time), level(value)) for time, value in zip(words[::2], words[1::2])])
+    return waves
+
+
+def slot_edges(slots, waves):
+    """The tested edge of every slot: the clock's rising edges, one per case edge in turn."""
+    rising = waves["clk_src"].crossings(0, 1, rising=True)
+    assert len(rising) == sum(len(case.edges()) for _, case, _ in slots)
+    assert all(b - a == pytest.approx(registers.PERIOD, abs=1e-15) for a, b in zip(rising, rising[1:]))
+    edges, count = {}, 0
+    for label, case, _ in slots:
+        count += len(case.edges())
+        edges[label] = (rising[count - len(case.edges()):count])
+    return edges
+
+
+def check_slot(case, x, edges, waves, tolerance):
+    for pins, edge in zip(case.edges()[:-1], edges[:-1]):
+        assert all(waves[f"{pin}_src"].at(edge) == VDD * pins[pin] for pin in registers.PINS), case.name
+    edge = edges[-1]
+    start, end = edge - 0.5e-9, edge + 0.3e-9
+    for pin in registers.PINS:
+        wave = waves[f"{pin}_src"]
+        new = VDD * case.new[pin]
+        if pin not in case.moving:
+            assert wave.steady(start, end) == {new}, (case.name, pin)
+        elif case.kind == "setup":
+            assert wave.crossings(start, end) == [pytest.approx(edge - x, abs=tolerance)], (case.name, pin)
+            assert (wave.at(start), wave.at(end)) == (VDD * case.old[pin], new), (case.name, pin)
+        else:
+            assert wave.crossings(start, end) == [pytest.approx(edge + x, abs=tolerance)], (case.name, pin)
+            assert (wave.at(start), wave.at(end)) == (new, VDD - new), (case.name, pin)
+
+
+STIMULUS_SLOTS = [("s0", CASES["we_rise_alone_setup"], 100e-12), ("s1", CASES["data_fall_setup"], -40e-12),
+                  ("h0", CASES["din0_fall_others1_changed_hold"], 60e-12),
+                  ("h1", CASES["ce_fall_with_data_hold"], -50e-12)]
+
+
+def test_stimulus_moves_the_pins_around_each_tested_edge():
+    text, _ = registers.stimulus(STIMULUS_SLOTS)
+    waves = sources(text)
+    assert set(waves) == {"clk_src", *(f"{pin}_src" for pin in registers.PINS)}
+    edges = slot_edges(STIMULUS_SLOTS, waves)
+    for label, case, x in STIMULUS_SLOTS:
+        check_slot(case, x, edges[label], waves, tolerance=1e-15)
+
+
+def test_stimulus_measures_every_name_it_returns():
+    text, measures = registers.stimulus(STIMULUS_SLOTS)
+    assert set(measures) == {label for label, _, _ in STIMULUS_SLOTS}
+    measured = re.findall(r"^\.meas tran (\w+) ", text, re.M)
+    assert len(measured) == len(set(measured))
+    for label, case, _ in STIMULUS_SLOTS:
+        names = measures[label]
+        assert set(names["outputs"]) == set(case.expected())
+        assert len(names["pins"]) == len(case.moving)
+        assert {names["clk"], *names["pins"], *names["outputs"].values()} <= set(measured)
+    assert "supply" in measured
+    # the transient runs past the last output measure
+    stop = float(re.search(r"^\.tran \S+ (\S+)$", text, re.M)[1])
+    last = max(float(value) for value in re.findall(r"find v\(\w+_q\) at=(\S+)$", text, re.M))
+    assert last < stop
+
+
+def test_stimulus_keeps_the_step_late_in_a_run_of_every_case():
+    # the second run of a search: every case at the lead or lag of its kind
+    slots = [(f"c{index}", case, 64e-12 if case.kind == "setup" else 96e-12)
+             for index, case in enumerate(registers.CASES)]
+    text, _ = registers.stimulus(slots)
+    waves = sources(text)
+    edges = slot_edges(slots, waves)
+    for label, case, x in slots:
+        check_slot(case, x, edges[label], waves, tolerance=registers.STEP / 10)
+
+
+def test_every_source_of_the_deck_is_written():
+    deck = (BENCH / "registers.sp").read_text()
+    assert re.search(r"^\.include stimulus\.spice$", deck, re.M)
+    driven = set(re.findall(r"\b(\w+)_src\b", deck))
+    assert driven == {"clk", *registers.PINS}
+    # every pin has its own buffer
+    for pin in registers.PINS:
+        assert re.search(rf"^x\w+ {pin}_src 0 0 vdd vdd {pin} sky130_fd_sc_hd__buf_2$", deck, re.M), pin
+
+
+def test_registers_deck_runs_one_thread():
+    text, _ = registers.stimulus(STIMULUS_SLOTS)
+    assert re.search(r"num_threads\s*=\s*1\b", (BENCH / "registers.sp").read_text() + text)
+
+
+# stand-in cells with planted delays, ps
+
+CLKBUF_PS = 120
 BUF_PS = 80
-ADDRESS_CLOCK_PS = 60
-DIN_CLOCK_PS = 90
+# ce, we and the address flops, and the din clock gate's enable latch
+CLOCK_PS = 60
+# the gate's AND sees clk before its latch closes, and the din flops' clock comes after the AND
+GATE_PS = 40
+DIN_CLOCK_PS = 110
 CLOCK_TO_Q_PS = 100
+# a slave opens at 60% of vdd, 10 ps after its clock's 50% point on the 100 ps ramp
+SLAVE_PS = 10
 
-# Each flop's data delay to its sampling point for a rising and a falling edge, ps. The latest
-# rise and fall of each kind sit on both sources' pins (a3 and d9 rise, a0 and d14 fall), so that
-# a setup taken over one source's pins is seen. The odd values put every boundary about half a step
-# short of a lead or lag that the search tries, clear of both ends of the figure's tolerance.
-DATA_PS = {"ce": (50, 50), "we": (50, 50), "a0": (150, 190), "a2": (140, 131), "a1": (98, 150), "a3": (218, 100)}
-DATA_PS.update({f"d{bit}": (130, 120) for bit in range(0, 16, 2)})
-DATA_PS.update({f"d{bit}": (110, 130) for bit in range(1, 16, 2)})
-DATA_PS.update({"d9": (178, 130), "d14": (130, 201), "d4": (130, 58), "d11": (81, 130)})
-# the setup searches move every pin of a kind at once, each hold search the pins of one source
-SETUP_FLOPS = {"address": ("a0", "a1", "a2", "a3"), "din": tuple(f"d{bit}" for bit in range(16))}
-HOLD_FLOPS = {"address_rise": ("a0", "a2"), "address_fall": ("a1", "a3"),
-              "din_rise": tuple(f"d{bit}" for bit in range(0, 16, 2)),
-              "din_fall": tuple(f"d{bit}" for bit in range(1, 16, 2))}
+# Data delays to each flop's master for a rising and a falling edge. The gate's latch on we is the
+# slowest rising path, so the worst setup is a we case. d0 samples through a faster path while
+# din1 is high, so that din0 changing back alone among high pins needs the worst hold; with every
+# pin moving din1 leaves 1 as well, and the slow path counts.
+DATA_PS = {"ce": (100, 82), "we": (111, 93), "a0": (140, 121), "a1": (108, 131), "a2": (127, 112), "a3": (133, 107)}
+DATA_PS.update({f"d{bit}": (131, 119) for bit in range(0, 16, 2)})
+DATA_PS.update({f"d{bit}": (112, 134) for bit in range(1, 16, 2)})
+DATA_PS["d0"] = (127, 122)
+GATE_DATA_PS = (191, 121)
+D0_FAST_PS = (104, 58)
+FLOPS = ["ce", "we", "a0", "a1", "a2", "a3", *(f"d{bit}" for bit in range(16))]
+FLOP = {"ce": "ce", "we": "we", **{f"addr{bit}": f"a{bit}" for bit in range(4)},
+        **{f"din{bit}": f"d{bit}" for bit in range(16)}}
 
-# The deck bisects 7 times over 0.6 ns and prints its last capture, at most one step on the
-# capturing side of the boundary. The flops' 1 ps tracking and their gates' 40 mV width move that
-# boundary by a picosecond or two.
-STEP_PS = 600 / 2**7
-SLACK_PS = 2.0
-
-
-def clock_ps(flop):
-    return DIN_CLOCK_PS if flop.startswith("d") else ADDRESS_CLOCK_PS
+# the pins see the clock this much later than the data, against the sources
+SKEW_PS = CLKBUF_PS - BUF_PS
+# the flops' 1 ps tracking and the gates' 40 mV width
+SLACK_PS = 1.5
 
 
-def expected(group):
-    """Setup and hold at the pins. The latest flop of the kind on the group's edge sets the setup,
-    and the earliest flop of the group's source on the edge back sets the hold."""
-    kind, edge = group.split("_")
-    rise = edge == "rise"
-    setup = max(DATA_PS[flop][0 if rise else 1] - clock_ps(flop) for flop in SETUP_FLOPS[kind])
-    hold = max(clock_ps(flop) - DATA_PS[flop][1 if rise else 0] for flop in HOLD_FLOPS[group])
-    return setup, hold
+def need(case):
+    """The case's planted setup or hold at the pins."""
+    used = case.expected()
+    needs = []
+    for pin in case.moving:
+        if pin not in used:
+            continue
+        flop = FLOP[pin]
+        clock = DIN_CLOCK_PS if flop.startswith("d") else CLOCK_PS
+        # the level each moving pin takes near the edge, and din1's level after it
+        after = case.new[pin] if case.kind == "setup" else 1 - case.new[pin]
+        din1 = case.new["din1"]
+        if case.kind == "hold" and "din1" in case.moving:
+            din1 = 1 - din1
+        delays = D0_FAST_PS if flop == "d0" and din1 else DATA_PS[flop]
+        edge = delays[0] if after else delays[1]
+        needs.append(edge - clock if case.kind == "setup" else clock - edge)
+    if "we" in case.moving and "din0" in used:
+        needs.append(GATE_DATA_PS[0] - CLOCK_PS if case.kind == "setup" else CLOCK_PS - GATE_DATA_PS[1])
+    return max(needs)
 
 
 def delay_line(name, source, target, ground, delay_ps):
@@ -85,151 +324,225 @@ def delay_line(name, source, target, ground, delay_ps):
             f"b{name}_copy {target} {ground} v = v({name}_out, {ground})"]
 
 
-def flop(name, clock, rise_ps, fall_ps):
-    """Master tracking while the clock is low, slave while it is high, each through 100 ohm onto 10 fF.
-    The data reaches the master rise_ps after it rises and fall_ps after it falls."""
-    # of an edge's two delayed copies, max passes the earlier rise and the later fall
+def sample(name, source, rise_ps, fall_ps):
+    """name_sample follows source rise_ps after it rises and fall_ps after it falls."""
+    # of an edge's two delayed copies, max passes the earlier rise and the later fall; the result
+    # is squared up at half vdd, so that a master holds a rail unless the edge meets its clock
     pick = "max" if rise_ps < fall_ps else "min"
-    return [*delay_line(f"r{name}", name, f"{name}_rise", "vss", rise_ps),
-            *delay_line(f"f{name}", name, f"{name}_fall", "vss", fall_ps),
-            f"b{name}_sample {name}_sample vss v = {pick}(v({name}_rise, vss), v({name}_fall, vss))",
-            f"b{name}_master vss {name}_master i = 10m*(v({name}_sample, vss) - v({name}_master, vss))"
+    return [*delay_line(f"r{name}", source, f"{name}_rise", "vss", rise_ps),
+            *delay_line(f"f{name}", source, f"{name}_fall", "vss", fall_ps),
+            f"b{name}_sample {name}_sample vss v = {VDD}*above({pick}(v({name}_rise, vss), v({name}_fall, vss)))"]
+
+
+def latch(name, clock):
+    """name_master tracks name_sample through 100 ohm onto 10 fF while clock is low."""
+    return [f"b{name}_master vss {name}_master i = 10m*(v({name}_sample, vss) - v({name}_master, vss))"
             f"*open(v({clock}, vss))",
-            f"c{name}_master {name}_master vss 10f",
-            f"b{name}_slave vss {name}_slave i = 10m*(v({name}_master, vss) - v({name}_slave, vss))"
-            f"*(1 - open(v({clock}, vss)))",
+            f"c{name}_master {name}_master vss 10f"]
+
+
+def flop(name, clock):
+    return [*latch(name, clock),
+            f"b{name}_slave vss {name}_slave i = 10m*({VDD}*above(v({name}_master, vss)) - v({name}_slave, vss))"
+            f"*shut(v({clock}, vss))",
             f"c{name}_slave {name}_slave vss 10f",
             *delay_line(f"q{name}", f"{name}_slave", f"{name}_q", "vss", CLOCK_TO_Q_PS)]
 
 
-def stand_ins(data_ps, dead=(), unstable=False):
-    """The cells that registers.sp includes, with their real ports; flops in dead never sample, and
-    unstable adds a node that has no solution in the steady hold search."""
-    names = ["ce", "we", "a0", "a1", "a2", "a3", *(f"d{bit}" for bit in range(16))]
-    regs = [f".subckt input_regs clk {' '.join(names)} {' '.join(name + '_q' for name in names)} vdd vss",
-            *delay_line("address_clock", "clk", "clock", "vss", ADDRESS_CLOCK_PS),
-            *delay_line("din_clock", "clk", "din_clock", "vss", DIN_CLOCK_PS)]
-    for name in names:
+def cells(data_ps=DATA_PS, dead=(), unstable=False):
+    """cells.spice: input_regs and the logic that loads it, with their real ports; flops in dead
+    never sample, and unstable adds a node with no solution after 3 ns."""
+    regs = [f".subckt input_regs clk {' '.join(FLOPS)} {' '.join(name + '_q' for name in FLOPS)} vdd vss",
+            *delay_line("clock", "clk", "clock", "vss", CLOCK_PS),
+            # din clock gate: the enable latch, open while the clock is low, and the AND
+            *sample("gate", "we", *GATE_DATA_PS), *latch("gate", "clock"),
+            *delay_line("gate_clock", "clk", "gate_clock", "vss", GATE_PS),
+            "bgated gated vss v = v(gate_clock, vss)*above(v(gate_master, vss))",
+            *delay_line("din_clock", "gated", "din_clock", "vss", DIN_CLOCK_PS - GATE_PS)]
+    for name in FLOPS:
         clock = "vdd" if name in dead else "din_clock" if name.startswith("d") else "clock"
-        regs += flop(name, clock, *data_ps[name])
-    if unstable:
-        # addr0 high with addr1 low before the first edge happens in the steady hold search only,
-        # so each of its transients stops there on a time step too small
-        regs += [f"bunstable loop vss v = (v(a0, vss) > {VDD / 2} && v(a1, vss) < {VDD / 2} && time < 2n)"
-                 " ? (v(loop, vss) < 0.5 ? 1 : 0) : 0",
-                 "rloop loop vss 1k"]
+        if name == "d0":
+            regs += [*sample("d0_slow", "d0", *data_ps["d0"]), *sample("d0_fast", "d0", *D0_FAST_PS),
+                     "bd0_sample d0_sample vss v = above(v(d1, vss))*v(d0_fast_sample, vss)"
+                     " + (1 - above(v(d1, vss)))*v(d0_slow_sample, vss)"]
+        else:
+            regs += sample(name, name, *data_ps[name])
+        regs += flop(name, clock)
     regs.append(".ends")
-    lines = [f".param vdd={VDD}",
-             # ideal switches stalled the time step, so the flops pass charge through a smooth
-             # gate; it never shuts below 10 nS, so that no node floats at the operating point
-             f".func open(clock) {{1u + 1/(1 + exp((clock - {VDD / 2})/0.02))}}",
-             ".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X",
-             *delay_line("x", "A", "X", "VGND", BUF_PS), ".ends",
-             ".subckt sky130_fd_sc_hd__clkbuf_4 A VGND VNB VPB VPWR X",
-             *delay_line("x", "A", "X", "VGND", CLKBUF_PS), ".ends",
-             # logic the registers only load: outputs held low, inputs left open
-             ".subckt ctl_delay a y vdd vss", "ry y vss 1k", ".ends",
-             ".subckt ctl_inv a y vdd vss", "ry y vss 1k", ".ends",
-             ".subckt ctl_nor3 a b c y vdd vss", "ry y vss 1k", ".ends",
-             ".subckt rdec_pre x0 x1 p0 p1 p2 p3 vdd vss",
-             *(f"rp{index} p{index} vss 1k" for index in range(4)), ".ends",
-             *regs]
-    return "\n".join(lines)
+    lines = [
+        # ideal switches stalled the time step, so the flops pass charge through smooth gates,
+        # which never shut below 10 nS so that no node floats at the operating point; a slave
+        # opens above 60% of vdd, after its master has shut
+        f".func open(clock) {{1u + 1/(1 + exp((clock - {VDD / 2})/0.02))}}",
+        f".func shut(clock) {{1u + 1/(1 + exp(({0.6 * VDD} - clock)/0.02))}}",
+        f".func above(level) {{1/(1 + exp(({VDD / 2} - level)/0.02))}}",
+        # logic the registers only load: outputs held low, inputs left open
+        ".subckt ctl_delay a y vdd vss", "ry y vss 1k", ".ends",
+        ".subckt ctl_inv a y vdd vss", "ry y vss 1k", ".ends",
+        ".subckt ctl_nor3 a b c y vdd vss", "ry y vss 1k", ".ends",
+        ".subckt rdec_pre x0 x1 p0 p1 p2 p3 vdd vss", *(f"rp{index} p{index} vss 1k" for index in range(4)), ".ends",
+        *regs]
+    if unstable:
+        lines += ["bunstable loop 0 v = (time > 3n) ? (v(loop) < 0.5 ? 1 : 0) : 0", "rloop loop 0 1k"]
+    return "\n".join(lines) + "\n"
 
 
-def registers_deck(data_ps=DATA_PS, dead=(), unstable=False):
-    """The committed registers.sp with its includes replaced by the stand-ins."""
-    text = (BENCH / "registers.sp").read_text()
-    includes = re.findall(r"^\.include .*\n", text, re.M)
-    assert includes == [".include header.spice\n", ".include cells.spice\n", ".include kit_cells.spice\n"]
-    first = text.index(includes[0])
-    rest = text[first:]
-    for include in includes:
-        rest = rest.replace(include, "", 1)
-    return text[:first] + stand_ins(data_ps, dead, unstable) + "\n" + rest
+def kit(clock=True):
+    """kit_cells.spice: buf_2 and clkbuf_4 as delay lines; without clock, clkbuf_4 holds its output low."""
+    clkbuf = delay_line("x", "A", "X", "VGND", CLKBUF_PS) if clock else ["rx X VGND 1k"]
+    lines = [".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X", *delay_line("x", "A", "X", "VGND", BUF_PS),
+             ".ends", ".subckt sky130_fd_sc_hd__clkbuf_4 A VGND VNB VPB VPWR X", *clkbuf, ".ends"]
+    return "\n".join(lines) + "\n"
 
 
-def run_registers(tmp_path, data_ps=DATA_PS, dead=()):
-    ran = simulate(registers_deck(data_ps, dead), tmp_path, timeout=300)
-    assert ran.returncode == 0, ran.stdout + ran.stderr
-    # ngspice carries on past a failed analysis and still exits 0
-    assert "Error" not in ran.stdout + ran.stderr, ran.stdout + ran.stderr
-    return ran
+@pytest.fixture
+def stand_ins(tmp_path, monkeypatch):
+    """A bench folder for registers.search with the stand-in includes written by the test; each
+    ngspice run is held to 300 s."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
 
+    def bounded(*args, **kwargs):
+        return subprocess.run(*args, timeout=300, **kwargs)
 
-# registers.sp on the stand-ins
+    monkeypatch.setattr(registers, "subprocess", types.SimpleNamespace(run=bounded, STDOUT=subprocess.STDOUT))
+
+    def write(cells_text=None, kit_text=None):
+        (tmp_path / "header.spice").write_text(f".param vdd={VDD}\n")
+        (tmp_path / "cells.spice").write_text(cells_text or cells())
+        (tmp_path / "kit_cells.spice").write_text(kit_text or kit())
+        return tmp_path
+
+    return write
+
 
 def test_planted_window_is_inside_the_search():
-    # the searches cover leads and lags of -0.2 to 0.4 ns at the sources, and the pins see the
-    # clock CLKBUF_PS - BUF_PS later than the data; every window stays 100 ps clear of both ends
-    for group in GROUPS:
-        setup, hold = expected(group)
-        assert -200 + 100 <= setup - CLKBUF_PS + BUF_PS <= 400 - 100
-        assert -200 + 100 <= hold + CLKBUF_PS - BUF_PS <= 400 - 100
-    # no two setups and no two holds are within reach of each other's search, so a swapped one is seen
-    for kind in (0, 1):
-        values = sorted(expected(group)[kind] for group in GROUPS)
-        assert min(b - a for a, b in zip(values, values[1:])) > 2 * (STEP_PS + SLACK_PS)
+    # leads and lags are searched on the sources, and the pins see the clock SKEW_PS later
+    margin = 10
+    ranges = {kind: [bound * 1e12 + (SKEW_PS if kind == "setup" else -SKEW_PS) for bound in bounds]
+              for kind, bounds in registers.RANGE.items()}
+    for case in registers.CASES:
+        low, high = ranges[case.kind]
+        assert low + margin < need(case) < high - margin, case.name
+
+    # the worst setup is the gate's, the worst hold din0's alone, each well clear of the next
+    for kind, worst_kind in (("setup", "we_rise_"), ("hold", "din0_fall_others1_")):
+        needs = sorted(((need(case), case.name) for case in registers.CASES if case.kind == kind), reverse=True)
+        worst = [name for value, name in needs if value == needs[0][0]]
+        assert all(name.startswith(worst_kind) for name in worst), needs
+        runner_up = next(value for value, _ in needs if value < needs[0][0])
+        assert needs[0][0] - runner_up > 2 * (STEP_PS + SLACK_PS)
 
 
-def test_registers_find_the_planted_window(tmp_path):
-    figures = dict(printed(run_registers(tmp_path)))
-    # the slave follows within a picosecond or two of its clock
-    assert figures["clock_to_q_ns"] == pytest.approx((ADDRESS_CLOCK_PS + CLOCK_TO_Q_PS) / 1000, abs=0.003)
+def test_search_finds_the_planted_window(stand_ins, monkeypatch):
+    folder = stand_ins()
+    # the stand-ins switch in about a picosecond, which the bench's 10 ps step does not resolve
+    # (it moved a planted hold by 4 ps); at 2 ps every boundary lands within 0.3 ps
+    monkeypatch.setattr(registers, "TIME_STEP", 2e-12)
+    runs = []
+    real_run = registers.run
 
-    for group in GROUPS:
-        setup, hold = expected(group)
-        # on the capturing side, at most a step beyond the boundary
-        assert setup - SLACK_PS <= figures[f"{group}_setup_ps"] <= setup + STEP_PS + SLACK_PS, group
-        for state in HOLD_STATES:
-            assert hold - SLACK_PS <= figures[f"{group}_{state}_hold_ps"] <= hold + STEP_PS + SLACK_PS, group
+    def recorded(run_folder, name, slots):
+        runs.append({case.name for _, case, _ in slots})
+        return real_run(run_folder, name, slots)
 
-    worst_setup = max(expected(group)[0] for group in GROUPS)
-    worst_hold = max(expected(group)[1] for group in GROUPS)
-    setup, hold = run.window(figures)
-    assert worst_setup - SLACK_PS <= setup <= worst_setup + STEP_PS + SLACK_PS
-    assert worst_hold - SLACK_PS <= hold <= worst_hold + STEP_PS + SLACK_PS
+    monkeypatch.setattr(registers, "run", recorded)
+    figures = registers.search(folder)
+
+    assert set(figures) == {f"{name}_ps" for name in CASES} | {"clock_to_q_ns"}
+    assert figures["clock_to_q_ns"] == pytest.approx((CLOCK_PS + SLAVE_PS + CLOCK_TO_Q_PS) / 1000, abs=0.002)
+    assert (folder / "registers.sp").read_text() == (BENCH / "registers.sp").read_text()
+
+    kinds = ("setup", "hold")
+    worst = {kind: max(need(case) for case in registers.CASES if case.kind == kind) for kind in kinds}
+    last_run = {kind: max(index for index, names in enumerate(runs)
+                          if any(CASES[name].kind == kind for name in names if name in CASES)) for kind in kinds}
+    for case in registers.CASES:
+        value = figures[f"{case.name}_ps"]
+        planted = need(case)
+        # on the capturing side, the worst of each kind to the step
+        assert value >= planted - SLACK_PS, case.name
+        if planted == worst[case.kind]:
+            assert value <= planted + STEP_PS + SLACK_PS, case.name
+        else:
+            assert value <= worst[case.kind] + STEP_PS + SLACK_PS, case.name
+        # a case that left the search early had captured below a failure, so below the worst
+        if max(index for index, names in enumerate(runs) if case.name in names) < last_run[case.kind]:
+            assert value < worst[case.kind], case.name
+
+    setup, hold = registers.window(figures)
+    assert worst["setup"] - SLACK_PS <= setup <= worst["setup"] + STEP_PS + SLACK_PS
+    assert worst["hold"] - SLACK_PS <= hold <= worst["hold"] + STEP_PS + SLACK_PS
+    assert setup == max(figures["we_rise_alone_setup_ps"], figures["we_rise_with_data_setup_ps"])
+    assert hold == max(figures["din0_fall_others1_changed_hold_ps"], figures["din0_fall_others1_steady_hold_ps"])
 
 
-# a flop that never captures takes away its kind's setup for both edges, and its source's holds
-@pytest.mark.parametrize("fault, missing", [
-    ("slow", ["din_rise_setup_ps", "din_fall_setup_ps"]),
-    ("dead", ["address_rise_setup_ps", "address_fall_setup_ps", "address_rise_changed_hold_ps",
-              "address_rise_steady_hold_ps"]),
-])
-def test_registers_without_a_capture_print_no_figure(tmp_path, fault, missing):
+# failures
+
+def test_search_stops_on_a_case_that_never_captures(stand_ins):
+    # d7 takes a rise too late for any lead that the search tries; the clock to output case
+    # lowers it, and the old edge has over a nanosecond
     data_ps = dict(DATA_PS)
-    dead = ()
-    if fault == "slow":
-        # one odd din bit misses even the earliest flip of the setup search
-        data_ps["d7"] = (1500, 1500)
-    else:
-        dead = ("a2",)
-    ran = run_registers(tmp_path, data_ps, dead)
-    figures = dict(printed(ran))
-
-    for name in missing:
-        assert re.search(rf"^{name} = none$", ran.stdout, re.M), name
-    assert [name for name in SETUPS + HOLDS if name not in figures] == missing
-    # the bit that never samples also keeps the clock to output from being printed
-    assert ("clock_to_q_ns" in figures) == (fault == "slow")
-    with pytest.raises(SystemExit, match=f"registers.sp printed no {missing[0]}"):
-        run.window(figures)
+    data_ps["d7"] = (1000, DATA_PS["d7"][1])
+    folder = stand_ins(cells(data_ps))
+    with pytest.raises(SystemExit, match=r"^registers: data_rise_setup never captured its data\b"):
+        registers.search(folder, [CASES["data_rise_setup"], CASES["data_fall_setup"]])
 
 
-def test_registers_print_no_window_after_a_short_transient(tmp_path):
-    ran = simulate(registers_deck(unstable=True), tmp_path, timeout=300)
-    output = ran.stdout + ran.stderr
-    # every transient of the steady hold search stops early, and no other
-    assert output.count("Timestep too small") == 7, output
-    assert re.search(r"^registers: a transient did not reach its end$", ran.stdout, re.M), output
+def test_search_stops_at_its_run_limit(stand_ins, monkeypatch):
+    folder = stand_ins()
+    monkeypatch.setattr(registers, "RUNS", 2)
+    with pytest.raises(SystemExit, match="^registers: the search did not end in 2 runs$"):
+        registers.search(folder, [CASES["data_rise_setup"]])
+    assert sorted(path.name for path in folder.glob("registers_*.log")) == ["registers_0.log", "registers_1.log"]
 
-    # the clock to output runs ahead of the searches, outside the guard
-    figures = dict(printed(ran))
-    assert "clock_to_q_ns" in figures
-    assert not re.search(r"_(setup|hold)_ps\b", ran.stdout)
-    with pytest.raises(SystemExit, match="registers.sp printed no address_rise_setup_ps"):
-        run.window(figures)
+
+def test_search_stops_when_the_clock_to_output_case_misses(stand_ins):
+    folder = stand_ins(cells(dead=("a2",)))
+    with pytest.raises(SystemExit, match="^registers: the clock to output case did not capture its data$"):
+        registers.search(folder, [CASES["data_rise_setup"]])
+
+
+def test_run_without_a_clock_names_the_missing_measures(stand_ins):
+    folder = stand_ins(kit_text=kit(clock=False))
+    # the pin still moves, so only the clock's crossings and the outputs' edges are missing
+    with pytest.raises(SystemExit, match=r"^registers: run 0 gave no cq_clk, cq_a0_q, cq_a1_q, c0_clk, "
+                                         r"see .*registers_0\.log$"):
+        registers.search(folder, [CASES["ce_rise_alone_setup"]])
+
+
+def test_run_stops_on_a_transient_that_fails(stand_ins):
+    folder = stand_ins(cells(unstable=True))
+    with pytest.raises(SystemExit, match=r"^registers: ngspice failed on run 0 \(exit 1\), see .*registers_0\.log$"):
+        registers.search(folder, [CASES["data_rise_setup"]])
+    assert "Timestep too small" in (folder / "registers_0.log").read_text()
+
+
+# the window of given figures
+
+def case_figures(setup=10.0, hold=0.0, worst_setup=None, worst_hold=None):
+    """A figure for every case: setup or hold, the named worst cases above them."""
+    figures = {f"{case.name}_ps": setup if case.kind == "setup" else hold for case in registers.CASES}
+    figures.update(worst_setup or {})
+    figures.update(worst_hold or {})
+    return figures
+
+
+@pytest.mark.parametrize("setup_case, hold_case", [
+    ("we_rise_alone_setup", "din0_fall_others1_changed_hold"), ("data_fall_setup", "ce_rise_with_data_hold"),
+    ("address_fall_din_opposite_setup", "addr0_rise_others0_steady_hold")])
+def test_window_is_the_worst_of_each_kind(setup_case, hold_case):
+    figures = case_figures(120.0, -40.0, {f"{setup_case}_ps": 240.5}, {f"{hold_case}_ps": 130.25})
+    figures["clock_to_q_ns"] = 999.0
+    assert registers.window(figures) == (240.5, 130.25)
+
+
+@pytest.mark.parametrize("name", ["data_rise_setup", "ce_rise_with_data_hold", "addr0_fall_others1_steady_hold"])
+def test_window_without_a_case_raises(name):
+    figures = case_figures()
+    del figures[f"{name}_ps"]
+    with pytest.raises(KeyError, match=f"{name}_ps"):
+        registers.window(figures)
 
 
 # window.py, the model's window
@@ -254,30 +567,7 @@ def test_model_window_stops_unless_each_name_is_given_once(tmp_path, name, times
         window.model_window(timing)
 
 
-# run.py's window and window.py's main on given figures
-
-def group_figures(setups, holds):
-    """Figures of registers.sp: a setup for each group, and a hold for each group and state."""
-    assert len(setups) == len(SETUPS) and len(holds) == len(HOLDS)
-    return dict(zip(SETUPS + HOLDS, setups + holds))
-
-
-@pytest.mark.parametrize("worst", range(len(HOLDS)))
-def test_window_is_the_worst_group(worst):
-    setups = [120.0, 95.5, -30.0, 60.25]
-    holds = [-80.0, -82.5, -15.0, -20.0, 45.5, 40.0, 10.0, 12.5]
-    setups[worst % len(SETUPS)] = 240.5
-    holds[worst] = 130.25
-    assert run.window(group_figures(setups, holds)) == (240.5, 130.25)
-
-
-@pytest.mark.parametrize("name", SETUPS + HOLDS)
-def test_window_stops_on_a_missing_figure(name):
-    figures = group_figures([1.0] * len(SETUPS), [2.0] * len(HOLDS))
-    del figures[name]
-    with pytest.raises(SystemExit, match=f"registers.sp printed no {name}"):
-        run.window(figures)
-
+# window.py's main on a given search
 
 @pytest.fixture
 def window_folder(tmp_path, monkeypatch):
@@ -293,54 +583,50 @@ def window_folder(tmp_path, monkeypatch):
 
 
 def main_output(monkeypatch, capsys, figures):
-    decks = []
+    searched = []
 
-    def fake_simulate(folder, deck):
-        decks.append(deck)
-        return figures
+    def fake_search(folder, cases=registers.CASES):
+        searched.append(folder)
+        return figures | {"clock_to_q_ns": 0.125}
 
-    monkeypatch.setattr(window, "simulate", fake_simulate)
+    monkeypatch.setattr(window.registers, "search", fake_search)
     window.main()
-    assert decks == ["registers.sp"]
+    assert searched == [Path(window.os.environ["SIGNOFF_DIR"])]
     return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
 
 
-@pytest.mark.parametrize("setups, holds, setup_slack, hold_slack", [
-    ([150.0, 180.5, 120.0, -10.0], [-40.0, -45.0, 30.0, 25.0, 62.5, 50.0, 60.0, 55.0], "19.5", "37.5"),
-    ([212.5, 180.5, 120.0, -10.0], [-40.0, -45.0, 30.0, 25.0, 62.5, 50.0, 60.0, 112.5], "-12.5", "-12.5"),
-    ([-50.0, -60.0, -70.0, -80.0], [100.0, 90.0, 99.5, 0.0, 0.0, 0.0, -1.0, -2.0], "250.0", "0.0"),
+@pytest.mark.parametrize("worst_setup, worst_hold, setup_slack, hold_slack", [
+    ({"we_rise_alone_setup_ps": 180.5}, {"din0_fall_others1_steady_hold_ps": 62.5}, "19.5", "37.5"),
+    ({"ce_fall_with_data_setup_ps": 212.5}, {"data_rise_hold_ps": 112.5}, "-12.5", "-12.5"),
+    ({"data_fall_setup_ps": -50.0}, {"addr0_rise_others1_changed_hold_ps": 100.0}, "250.0", "0.0"),
 ])
-def test_main_prints_the_slack_of_the_model(window_folder, monkeypatch, capsys, setups, holds, setup_slack,
-                                            hold_slack):
-    figures = group_figures(setups, holds)
+def test_main_prints_the_slack_of_the_model(window_folder, monkeypatch, capsys, worst_setup, worst_hold,
+                                            setup_slack, hold_slack):
+    base_setup = min(-60.0, *worst_setup.values())
+    figures = case_figures(base_setup - 10, -80.0, worst_setup, worst_hold)
     values = main_output(monkeypatch, capsys, figures)
     assert values["model_setup_ps"] == "200.0"
     assert values["model_hold_ps"] == "100.0"
-    assert values["setup_ps"] == f"{max(setups):.1f}"
-    assert values["hold_ps"] == f"{max(holds):.1f}"
+    assert values["setup_ps"] == f"{max(worst_setup.values()):.1f}"
+    assert values["hold_ps"] == f"{max(worst_hold.values()):.1f}"
     assert values["setup_slack_ps"] == setup_slack
     assert values["hold_slack_ps"] == hold_slack
-    for name, value in figures.items():
-        assert values[name] == f"{value:.1f}"
+    for case in registers.CASES:
+        assert values[f"{case.name}_ps"] == f"{figures[f'{case.name}_ps']:.1f}"
     assert (window_folder / "kit_cells.spice").is_file()
 
 
 def test_main_hold_above_the_model_is_negative(window_folder, monkeypatch, capsys):
-    holds = [0.0] * len(HOLDS)
-    holds[HOLDS.index("address_fall_steady_hold_ps")] = 125.0
-    values = main_output(monkeypatch, capsys, group_figures([10.0] * len(SETUPS), holds))
+    figures = case_figures(10.0, 0.0, worst_hold={"addr0_fall_others0_steady_hold_ps": 125.0})
+    values = main_output(monkeypatch, capsys, figures)
     assert float(values["hold_slack_ps"]) == -25.0
     assert float(values["setup_slack_ps"]) == 190.0
 
 
-def test_main_stops_on_a_missing_figure(window_folder, monkeypatch, capsys):
-    figures = group_figures([10.0] * len(SETUPS), [0.0] * len(HOLDS))
-    del figures["din_rise_changed_hold_ps"]
-    with pytest.raises(SystemExit, match="registers.sp printed no din_rise_changed_hold_ps"):
-        main_output(monkeypatch, capsys, figures)
-
-
 def test_main_stops_without_the_corner_include(window_folder, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_CORNER", "nokit")
+    searched = []
+    monkeypatch.setattr(window.registers, "search", lambda folder, cases=registers.CASES: searched.append(folder))
     with pytest.raises(SystemExit, match="is missing"):
-        main_output(monkeypatch, capsys, group_figures([10.0] * len(SETUPS), [0.0] * len(HOLDS)))
+        window.main()
+    assert searched == []

@@ -236,17 +236,23 @@ def test_storage_puts_word_5_on_its_cells():
         assert re.search(rf"^xr5c{index} rwl5 wwl5 wz{index} wo{index} rbl{index} ", array, re.M)
 
 
-def register_window(setup_ps, hold_ps):
-    """registers.sp's figures with the worst setup on din falling and the worst hold on the
-    address rising with steady data, every other figure 40 ps better."""
-    figures = {}
-    for group in run.REGISTER_GROUPS:
-        figures[f"{group}_setup_ps"] = setup_ps - 40
-        for state in run.HOLD_STATES:
-            figures[f"{group}_{state}_hold_ps"] = hold_ps - 40
-    figures["din_fall_setup_ps"] = setup_ps
-    figures["address_rise_steady_hold_ps"] = hold_ps
-    return figures
+def search_figures(setup_ps, hold_ps):
+    """What registers.search gives: the worst setup on we rising alone and the worst hold on din0
+    falling back alone, every other case 40 ps better, and the clock to output."""
+    figures = {f"{case.name}_ps": (setup_ps if case.kind == "setup" else hold_ps) - 40
+               for case in run.registers.CASES}
+    figures["we_rise_alone_setup_ps"] = setup_ps
+    figures["din0_fall_others1_changed_hold_ps"] = hold_ps
+    return figures | {"clock_to_q_ns": 0.125}
+
+
+def block_figures(transistors=3.0):
+    """The block decks' figures, with the delays of the test include."""
+    return {
+        "start.sp": {"start_clock_to_q_ns": 0.12, "start_ns": 1.0},
+        "read.sp": {"wordline_ns": 0.25, "replica_ns": 1.125, "output_ns": 0.5, "crossed": 16},
+        "macro_read.sp": {"transistor_access_ns": transistors, "failed": 0, "write_ns": 1.375, "cycle_ns": 4.25},
+    }
 
 
 @pytest.fixture
@@ -256,17 +262,27 @@ def bench_folder(tmp_path, monkeypatch):
     return tmp_path
 
 
+def fake_benches(monkeypatch, found, decks):
+    """registers.search giving found, or raising it, and every block deck giving its figures."""
+    searched = []
+
+    def search(folder, cases=run.registers.CASES):
+        searched.append(folder)
+        if isinstance(found, BaseException):
+            raise found
+        return found
+
+    monkeypatch.setattr(run.registers, "search", search)
+    monkeypatch.setattr(run, "simulate", lambda folder, deck: decks[deck])
+    return searched
+
+
 @pytest.mark.parametrize("transistors, error_pct", [(2.4, "25.00"), (3.75, "20.00")])
 def test_access_error_against_the_transistors(bench_folder, monkeypatch, capsys, transistors, error_pct):
     # the delays of the test include, so the model reads in 3 ns
-    decks = {
-        "registers.sp": register_window(setup_ps=200, hold_ps=100) | {"clock_to_q_ns": 0.125},
-        "start.sp": {"start_clock_to_q_ns": 0.12, "start_ns": 1.0},
-        "read.sp": {"wordline_ns": 0.25, "replica_ns": 1.125, "output_ns": 0.5, "crossed": 16},
-        "macro_read.sp": {"transistor_access_ns": transistors, "failed": 0, "write_ns": 1.375, "cycle_ns": 4.25},
-    }
-    monkeypatch.setattr(run, "simulate", lambda folder, deck: decks[deck])
+    searched = fake_benches(monkeypatch, search_figures(setup_ps=200, hold_ps=100), block_figures(transistors))
     run.main()
+    assert searched == [bench_folder]
 
     values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert values["access_ns"] == "3.0000"
@@ -278,28 +294,33 @@ def test_access_error_against_the_transistors(bench_folder, monkeypatch, capsys,
     assert written.splitlines()[1:] == expected.splitlines()[1:]
 
 
-def test_missing_figure_stops_the_bench(bench_folder, monkeypatch):
-    figures = register_window(setup_ps=100, hold_ps=50) | {"clock_to_q_ns": 0.1}
-    del figures["din_fall_steady_hold_ps"]
-    monkeypatch.setattr(run, "simulate", lambda folder, deck: figures)
-    with pytest.raises(SystemExit, match="registers.sp printed no din_fall_steady_hold_ps"):
+def test_search_exit_stops_the_bench(bench_folder, monkeypatch):
+    message = "registers: we_rise_alone_setup never captured its data"
+    fake_benches(monkeypatch, SystemExit(message), block_figures())
+    with pytest.raises(SystemExit, match=f"^{message}$"):
+        run.main()
+    assert not (bench_folder / "timing").exists()
+
+
+@pytest.mark.parametrize("deck, name", [("start.sp", "start_ns"), ("read.sp", "output_ns"),
+                                        ("macro_read.sp", "write_ns")])
+def test_missing_figure_stops_the_bench(bench_folder, monkeypatch, deck, name):
+    decks = block_figures()
+    del decks[deck][name]
+    fake_benches(monkeypatch, search_figures(setup_ps=100, hold_ps=50), decks)
+    with pytest.raises(SystemExit, match=f"{deck} printed no {name}"):
         run.main()
 
 
 @pytest.mark.parametrize("setup_ps, hold_ps, setup_ns, hold_ns", [
     (62.98, 19.22, "0.063", "0.020"), (63.0, -13.8, "0.063", "-0.013"), (-6.1, -56.7, "-0.006", "-0.056")])
 def test_window_is_rounded_out_to_the_picosecond(bench_folder, monkeypatch, setup_ps, hold_ps, setup_ns, hold_ns):
-    decks = {
-        "registers.sp": register_window(setup_ps, hold_ps) | {"clock_to_q_ns": 0.125},
-        "start.sp": {"start_clock_to_q_ns": 0.12, "start_ns": 1.0},
-        "read.sp": {"wordline_ns": 0.25, "replica_ns": 1.125, "output_ns": 0.5, "crossed": 16},
-        "macro_read.sp": {"transistor_access_ns": 3.0, "failed": 0, "write_ns": 1.375, "cycle_ns": 4.25},
-    }
-    monkeypatch.setattr(run, "simulate", lambda folder, deck: decks[deck])
+    fake_benches(monkeypatch, search_figures(setup_ps, hold_ps), block_figures())
     run.main()
     written = (bench_folder / "timing" / "test" / "sram16x16_timing.svh").read_text()
     assert f"SETUP_NS = {setup_ns};" in written
     assert f"HOLD_NS = {hold_ns};" in written
+    assert "CLOCK_TO_Q_NS = 0.125;" in written
 
 
 # macro_read.sp, the write and the shortest cycle

@@ -20,6 +20,8 @@ READ_DATA = 0xA5A5
 sys.path.insert(0, str(ROOT / "scripts"))
 from gen_benches import HOLD_SWITCHES, hold_switch  # noqa: E402
 from macro_pattern import read_start  # noqa: E402
+sys.path.insert(0, str(BENCH))
+import registers  # noqa: E402
 
 START_WORDS = read_start()
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -95,20 +97,6 @@ def block_includes(folder: Path) -> None:
     (folder / "kit_cells.spice").write_text(f".include {kit}\n")
 
 
-REGISTER_GROUPS = ("address_rise", "address_fall", "din_rise", "din_fall")
-# data that changed during the cycle, and data that was already there at its start
-HOLD_STATES = ("changed", "steady")
-
-
-def window(figures: dict[str, float]) -> tuple[float, float]:
-    """The input registers' setup and hold at the macro's pins, in ps: the worst of registers.sp's
-    four groups (address and din, rising and falling), the hold also of both states."""
-    setup = max(need(figures, f"{group}_setup_ps", "registers.sp") for group in REGISTER_GROUPS)
-    hold = max(need(figures, f"{group}_{state}_hold_ps", "registers.sp")
-               for group in REGISTER_GROUPS for state in HOLD_STATES)
-    return setup, hold
-
-
 def main() -> None:
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ["SIGNOFF_CORNER"]
@@ -126,14 +114,15 @@ def main() -> None:
     # side, one ngspice thread each; the whole macro on transistors, which also gives the write
     # and the shortest cycle, runs after them, so that only one deck with the extracted array
     # holds memory at a time (both at once took the sign-off's peak to 21.5 GB of 23)
-    decks = ("registers.sp", "start.sp", "read.sp")
-    with ThreadPoolExecutor(len(decks)) as pool:
-        runs = [pool.submit(simulate, folder, deck) for deck in decks]
-    registers, started, read = (run.result() for run in runs)
+    with ThreadPoolExecutor(3) as pool:
+        runs = [pool.submit(registers.search, folder)] + [pool.submit(simulate, folder, deck)
+                                                          for deck in ("start.sp", "read.sp")]
+    found, started, read = (run.result() for run in runs)
     macro = simulate(folder, "macro_read.sp")
-    clock_to_q = need(registers, "clock_to_q_ns", "registers.sp")
-    # the registers' window at the pins, rounded out to the whole picosecond on the side that captures
-    setup_ps, hold_ps = window(registers)
+    clock_to_q = found["clock_to_q_ns"]
+    # the registers' window at the pins, the worst case of the search rounded out to the whole
+    # picosecond on the side that captures
+    setup_ps, hold_ps = registers.window(found)
     setup = math.ceil(setup_ps) / 1000
     hold = math.ceil(hold_ps) / 1000
     start = need(started, "start_ns", "start.sp")

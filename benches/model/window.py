@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Input window bench: the setup and hold that the input registers need at the macro's pins
-(registers.sp: rising and falling address and din, each pin on its own buffer), against the
-SETUP_NS and HOLD_NS of the model's timing for the run's corner (model/timing/CORNER)."""
+"""Input window bench: the setup and hold that the input registers need at the macro's pins, for
+every input pattern of the window search (registers.py on registers.sp, each pin on its own
+buffer), against the SETUP_NS and HOLD_NS of the model's timing for the run's corner
+(model/timing/CORNER)."""
 
 import os
 import re
@@ -11,7 +12,8 @@ from pathlib import Path
 BENCH = Path(__file__).resolve().parent
 ROOT = BENCH.parents[1]
 sys.path.insert(0, str(BENCH))
-from run import HOLD_STATES, REGISTER_GROUPS, block_includes, simulate, window  # noqa: E402
+import registers  # noqa: E402
+from run import block_includes  # noqa: E402
 
 
 def model_window(timing: Path) -> tuple[float, float]:
@@ -33,12 +35,11 @@ def main() -> None:
     corner = os.environ["SIGNOFF_CORNER"]
     block_includes(folder)
     model_setup_ns, model_hold_ns = model_window(ROOT / "model/timing" / corner / "sram16x16_timing.svh")
-    figures = simulate(folder, "registers.sp")
-    setup, hold = window(figures)
-    for group in REGISTER_GROUPS:
-        print(f"{group}_setup_ps = {figures[f'{group}_setup_ps']:.1f}")
-        for state in HOLD_STATES:
-            print(f"{group}_{state}_hold_ps = {figures[f'{group}_{state}_hold_ps']:.1f}")
+    figures = registers.search(folder)
+    setup, hold = registers.window(figures)
+    # every case's need, each to be held by the model's window
+    for case in registers.CASES:
+        print(f"{case.name}_ps = {figures[f'{case.name}_ps']:.1f}")
     print(f"setup_ps = {setup:.1f}")
     print(f"hold_ps = {hold:.1f}")
     print(f"model_setup_ps = {model_setup_ns * 1000:.1f}")

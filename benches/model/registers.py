@@ -1,0 +1,364 @@
+"""Window search of the input registers at the macro's pins, on registers.sp."""
+
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+BENCH = Path(__file__).resolve().parent
+ADDRESS = tuple(f"addr{bit}" for bit in range(4))
+DIN = tuple(f"din{bit}" for bit in range(16))
+PINS = ("ce", "we") + ADDRESS + DIN
+OUTPUT = {"ce": "ce_q", "we": "we_q", **{f"addr{bit}": f"a{bit}_q" for bit in range(4)},
+          **{f"din{bit}": f"d{bit}_q" for bit in range(16)}}
+
+# clock period of the runs, s: the registers' outputs settle within a third of it at every corner
+PERIOD = 1.5e-9
+# every source's ramp, s
+RAMP = 100e-12
+# the sources' levels for an edge change this long after the edge before it, s
+LEVELS_AFTER = 0.4e-9
+# leads (setup) and lags (hold) are bisected on the sources over these ranges, s, to this step
+RANGE = {"setup": (-128e-12, 128e-12), "hold": (-64e-12, 192e-12)}
+STEP = 1e-12
+# runs of the search at most: the first places the pins, then one a halving of about 300 ps
+RUNS = 14
+# the moving pins' crossings near the tested edge are looked for from this long before it to this
+# long after it, s
+WINDOW = (-0.3e-9, 0.35e-9)
+# maximum time step of the runs, s: 2 ps moved the worst hold and setup at ss_cold by under 1 ps
+TIME_STEP = 10e-12
+# a register's output counts as a level beyond these fractions of vdd, and as no level between them
+LOW, HIGH = 0.2, 0.8
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)")
+
+
+def levels(ce: int = 1, we: int = 1, address: int = 0, din: int = 0, **pins: int) -> dict[str, int]:
+    """Every pin's level: address and din as words, single pins by name over them."""
+    out = {"ce": ce, "we": we}
+    out.update({pin: (address >> bit) & 1 for bit, pin in enumerate(ADDRESS)})
+    out.update({pin: (din >> bit) & 1 for bit, pin in enumerate(DIN)})
+    out.update(pins)
+    return out
+
+
+@dataclass(frozen=True)
+class Case:
+    """An input pattern: the pins' levels at the edges before the tested one (first, if given,
+    then old) and at the tested edge (new); moving pins change to new a lead before the tested
+    edge (setup), or change away from new a lag after it (hold). Other pins whose new level
+    differs from old take it well before the tested edge."""
+    name: str
+    kind: str
+    moving: tuple[str, ...]
+    old: dict[str, int]
+    new: dict[str, int]
+    first: dict[str, int] | None = None
+
+    def edges(self) -> list[dict[str, int]]:
+        return ([self.first] if self.first else []) + [self.old, self.new]
+
+    def expected(self) -> dict[str, int]:
+        """What the registers that the tested cycle uses must hold after it: ce always, we and the
+        address when ce is high, din in a write."""
+        held: dict[str, int] = {}
+        for pins in self.edges():
+            held.update({pin: pins[pin] for pin in ("ce", "we") + ADDRESS})
+            if pins["we"]:
+                held.update({pin: pins[pin] for pin in DIN})
+        new = self.new
+        used = ("ce",) + ((("we",) + ADDRESS) if new["ce"] else ()) + (DIN if new["ce"] and new["we"] else ())
+        return {pin: held[pin] for pin in used}
+
+
+def setup_case(name: str, moving: tuple[str, ...], old: dict[str, int], new: dict[str, int],
+               first: dict[str, int] | None = None) -> Case:
+    return Case(name, "setup", moving, old, new, first)
+
+
+def hold_case(name: str, moving: tuple[str, ...], old: dict[str, int], new: dict[str, int],
+              first: dict[str, int] | None = None) -> Case:
+    return Case(name, "hold", moving, old, new, first)
+
+
+def flipped(pins: dict[str, int], names: tuple[str, ...]) -> dict[str, int]:
+    return {pin: (1 - level if pin in names else level) for pin, level in pins.items()}
+
+
+def control_cases(pin: str) -> list[Case]:
+    """Setup and hold of ce or we, the other held high, alone and with every address and din pin
+    moving the same way. Alone, the address and din are new in the cycle but at rest near its
+    edge. Where we rises into a write, a first edge loads the din registers with the complement
+    of the data, which they then take only if the din clock runs."""
+    other = "we" if pin == "ce" else "ce"
+    cases = []
+    for together in ("alone", "with_data"):
+        moving = (pin,) if together == "alone" else (pin,) + ADDRESS + DIN
+        for before in (0, 1):
+            if together == "alone":
+                old = levels(address=0x5, din=0xA5A5, **{other: 1, pin: before})
+            else:
+                old = levels(address=0xF * before, din=0xFFFF * before, **{other: 1, pin: before})
+            new = flipped(old, moving)
+            first = None
+            if old["we"] == 0 and new["we"] == 1:
+                first = {**old, "we": 1, **{p: 1 - new[p] for p in DIN}}
+            direction = "rise" if before == 0 else "fall"
+            cases.append(setup_case(f"{pin}_{direction}_{together}_setup", moving, old, new, first))
+            # hold: the pins took their new levels during the cycle and change back after the edge
+            back = "fall" if new[pin] else "rise"
+            cases.append(hold_case(f"{pin}_{back}_{together}_hold", moving, old, new, first))
+    return cases
+
+
+def single_pin_cases(pin: str) -> list[Case]:
+    """Hold of one address or din pin changing back alone after a write, every other din pin at 0
+    and at 1, each way; once after data that changed in the cycle and once after data that was
+    already there at its start."""
+    cases = []
+    for rest in (0, 1):
+        for value in (1, 0):
+            base = levels(din=0xFFFF if rest else 0x0000)
+            new = {**base, pin: value}
+            back = "fall" if value else "rise"
+            cases.append(hold_case(f"{pin}_{back}_others{rest}_changed_hold", (pin,), {**base, pin: 1 - value}, new))
+            cases.append(hold_case(f"{pin}_{back}_others{rest}_steady_hold", (pin,), new, new))
+    return cases
+
+
+def data_cases() -> list[Case]:
+    """Setup and hold with every address and din pin moving the same way, and setup with the
+    address moving one way and din the other, in a write."""
+    data = ADDRESS + DIN
+    cases = []
+    for direction, word in (("rise", 0), ("fall", 1)):
+        old = levels(address=0xF * word, din=0xFFFF * word)
+        cases.append(setup_case(f"data_{direction}_setup", data, old, flipped(old, data)))
+        back = "fall" if word == 0 else "rise"
+        cases.append(hold_case(f"data_{back}_hold", data, old, flipped(old, data)))
+        old = levels(address=0xF * word, din=0xFFFF * (1 - word))
+        cases.append(setup_case(f"address_{direction}_din_opposite_setup", data, old, flipped(old, data)))
+    return cases
+
+
+CASES = (data_cases() + single_pin_cases("din0") + single_pin_cases("addr0")
+         + control_cases("we") + control_cases("ce"))
+
+
+@dataclass
+class Found:
+    """A case's search: the figure at the pins, ps, at which it last captured and the largest at
+    which it failed, the pins' offset on the sources' lead or lag, ps, and whether it is still
+    searched."""
+    case: Case
+    figure: float | None = None
+    failed: float | None = None
+    offset: float = 0.0
+    searched: bool = True
+
+
+# clock to output of the address, which leads the read: address and din changed in the cycle,
+# addr0 and addr2 rising, addr1 and addr3 falling
+CLOCK_TO_Q = Case("clock_to_q", "setup", (), levels(address=0xA, din=0xAAAA), levels(address=0x5, din=0x5555))
+
+
+def pwl(name: str, node: str, points: list[tuple[float, str]]) -> str:
+    words = [f"{t:.7e} {v}" for t, v in points]
+    lines = [f"v{name} {node} 0 pwl("] + ["+ " + " ".join(words[i:i + 6]) for i in range(0, len(words), 6)]
+    return "\n".join(lines + ["+ )"])
+
+
+def ramps(first: int, steps: list[tuple[float, int]]) -> list[tuple[float, str]]:
+    """From level first, a ramp to each (time, level) that changes it, with its 50% at time."""
+    points = [(0.0, f"{{vdd*{first}}}")]
+    level = first
+    for time, new in steps:
+        if new != level:
+            points += [(time - RAMP / 2, f"{{vdd*{level}}}"), (time + RAMP / 2, f"{{vdd*{new}}}")]
+            level = new
+    return points
+
+
+def stimulus(slots: list[tuple[str, Case, float]]) -> tuple[str, dict[str, dict]]:
+    """The sources, transient and measures of one run of slots (label, case, lead or lag in s), the
+    cases one after another. Returns the text, and each label's measure names: clk at the tested
+    edge, the moving pins near it, the outputs after it."""
+    steps: dict[str, list[tuple[float, int]]] = {pin: [] for pin in PINS}
+    start = slots[0][1].edges()[0]
+    edges = []
+    tested = {}
+    time = 1e-9
+    for label, case, x in slots:
+        for index, pins in enumerate(case.edges()):
+            last = index == len(case.edges()) - 1
+            # the levels for this edge follow the edge before it
+            at = edges[-1] + LEVELS_AFTER if edges else 0.0
+            for pin in PINS:
+                if last and case.kind == "setup" and pin in case.moving:
+                    steps[pin].append((time - x, pins[pin]))
+                else:
+                    steps[pin].append((at, pins[pin]))
+            if last:
+                if case.kind == "hold":
+                    for pin in case.moving:
+                        steps[pin].append((time + x, 1 - pins[pin]))
+                tested[label] = time
+            edges.append(time)
+            time += PERIOD
+    lines = ["* written by benches/model/registers.py for one run of the window search, do not edit"]
+    clock = [(0.0, "0")]
+    for edge in edges:
+        clock += [(edge - RAMP / 2, "0"), (edge + RAMP / 2, "{vdd}"),
+                  (edge + PERIOD / 2 - RAMP / 2, "{vdd}"), (edge + PERIOD / 2 + RAMP / 2, "0")]
+    lines.append(pwl("clk", "clk_src", clock))
+    for pin in PINS:
+        lines.append(pwl(pin, f"{pin}_src", ramps(start[pin], [s for s in steps[pin] if s[0] > 0])))
+    # only the nodes measured are kept
+    lines.append(".save v(vdd) v(clk) " + " ".join(f"v({pin}) v({OUTPUT[pin]})" for pin in PINS))
+    lines.append(f".tran {TIME_STEP:.1e} {time:.7e}")
+    lines.append(".meas tran supply find v(vdd) at=0.5n")
+    measures = {}
+    for label, case, x in slots:
+        edge = tested[label]
+        names = {"clk": f"{label}_clk", "pins": [], "outputs": {}}
+        lines.append(f".meas tran {label}_clk when v(clk)='vdd/2' rise=1 from={edge + WINDOW[0]:.7e} "
+                     f"to={edge + WINDOW[1]:.7e}")
+        for pin in case.moving:
+            names["pins"].append(f"{label}_p_{pin}")
+            lines.append(f".meas tran {label}_p_{pin} when v({pin})='vdd/2' cross=1 from={edge + WINDOW[0]:.7e} "
+                         f"to={edge + WINDOW[1]:.7e}")
+        for pin in case.expected():
+            names["outputs"][pin] = f"{label}_q_{pin}"
+            lines.append(f".meas tran {label}_q_{pin} find v({OUTPUT[pin]}) at={edge + PERIOD - 50e-12:.7e}")
+        if case is CLOCK_TO_Q:
+            for output, edge_kind in (("a0_q", "rise"), ("a1_q", "fall")):
+                names["pins"].append(f"{label}_{output}")
+                lines.append(f".meas tran {label}_{output} when v({output})='vdd/2' {edge_kind}=1 from={edge:.7e}")
+        measures[label] = names
+    return "\n".join(lines) + "\n", measures
+
+
+def run(folder: Path, name: str, slots: list[tuple[str, Case, float]]) -> tuple[dict[str, float], dict]:
+    """One transient of registers.sp over the slots: its measures by name, and each label's names."""
+    text, measures = stimulus(slots)
+    (folder / "stimulus.spice").write_text(text)
+    (folder / f"stimulus_{name}.spice").write_text(text)
+    log = folder / f"registers_{name}.log"
+    with open(log, "w") as out:
+        code = subprocess.run(["ngspice", "-b", "registers.sp"], cwd=folder, stdout=out,
+                              stderr=subprocess.STDOUT).returncode
+    if code != 0:
+        sys.exit(f"registers: ngspice failed on run {name} (exit {code}), see {log}")
+    figures = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    # a measure that ngspice could not take, or a transient that stopped early, leaves a name out
+    wanted = ["supply"] + [n for names in measures.values()
+                           for n in [names["clk"], *names["pins"], *names["outputs"].values()]]
+    missing = [n for n in wanted if n.lower() not in figures]
+    if missing:
+        sys.exit(f"registers: run {name} gave no {', '.join(missing[:5])}, see {log}")
+    return figures, measures
+
+
+def captured(figures: dict[str, float], case: Case, names: dict) -> bool:
+    """Whether the run left every register that the case uses at its level."""
+    supply = figures["supply"]
+    right = True
+    for pin, level in case.expected().items():
+        value = figures[names["outputs"][pin].lower()] / supply
+        right = right and (value > HIGH if level else value < LOW)
+    return right
+
+
+def figure(figures: dict[str, float], case: Case, names: dict) -> float:
+    """The run's figure at the pins, ps: the lead (setup) or lag (hold) on clk of the moving pin
+    nearest the edge."""
+    clk = figures[names["clk"].lower()]
+    crossings = [figures[name.lower()] for name in names["pins"]]
+    if case.kind == "setup":
+        return min(clk - t for t in crossings) * 1e12
+    return min(t - clk for t in crossings) * 1e12
+
+
+def search(folder: Path, cases=CASES) -> dict[str, float]:
+    """Every case's setup or hold at the pins, ps, on the side that captures, and the registers'
+    clock to output, ns.
+
+    Each kind is bisected as one on the figure at the pins: every case still searched runs at the
+    same figure, its source placed by the offset that its last run showed. A case that captures at
+    a figure no larger than one at which a case of its kind failed cannot be the worst, so its
+    search ends there; the worst is found to the step."""
+    shutil.copy(BENCH / "registers.sp", folder / "registers.sp")
+    found = [Found(case) for case in cases]
+    x = {id(f): sum(RANGE[f.case.kind]) / 2 for f in found}
+    result = {}
+    for run_index in range(RUNS):
+        active = [f for f in found if f.searched]
+        if not active:
+            break
+        slots = [(f"c{index}", f.case, x[id(f)]) for index, f in enumerate(active)]
+        if run_index == 0:
+            slots.insert(0, ("cq", CLOCK_TO_Q, 0.0))
+        figures, measures = run(folder, str(run_index), slots)
+        if run_index == 0:
+            if not captured(figures, CLOCK_TO_Q, measures["cq"]):
+                sys.exit("registers: the clock to output case did not capture its data")
+            result["clock_to_q_ns"] = (max(figures[n] for n in measures["cq"]["pins"]) - figures["cq_clk"]) * 1e9
+
+        for index, f in enumerate(active):
+            names = measures[f"c{index}"]
+            value = figure(figures, f.case, names)
+            f.offset = value - x[id(f)] * 1e12
+            if captured(figures, f.case, names):
+                f.figure = value
+            else:
+                if x[id(f)] >= RANGE[f.case.kind][1]:
+                    sys.exit(f"registers: {f.case.name} never captured its data up to {x[id(f)] * 1e12:.0f} ps")
+                f.failed = value if f.failed is None else max(f.failed, value)
+
+        # the worst of a kind lies above its largest failure and at or below the largest figure
+        # of its cases still searched
+        for kind in RANGE:
+            cases_of_kind = [f for f in found if f.case.kind == kind]
+            failures = [f.failed for f in cases_of_kind if f.failed is not None]
+            low = max(failures) if failures else None
+            for f in cases_of_kind:
+                if f.searched and low is not None and f.figure is not None and f.figure <= low:
+                    f.searched = False
+            searched = [f for f in cases_of_kind if f.searched]
+            if not searched:
+                continue
+            earliest, latest = RANGE[kind]
+            if low is None:
+                low = min(earliest * 1e12 + f.offset for f in searched)
+            if all(f.figure is not None for f in searched):
+                high = max(f.figure for f in searched)
+            else:
+                high = max(latest * 1e12 + f.offset for f in searched)
+            if high - low <= STEP * 1e12:
+                for f in searched:
+                    f.searched = False
+                continue
+            target = (low + high) / 2
+            for f in searched:
+                x[id(f)] = min(max((target - f.offset) * 1e-12, earliest), latest)
+    else:
+        sys.exit(f"registers: the search did not end in {RUNS} runs")
+
+    for f in found:
+        if f.figure is None:
+            sys.exit(f"registers: {f.case.name} never captured its data")
+        result[f"{f.case.name}_ps"] = f.figure
+    return result
+
+
+def window(figures: dict[str, float], cases=CASES) -> tuple[float, float]:
+    """The registers' setup and hold at the pins, ps: the worst case of each kind."""
+    setup = max(figures[f"{case.name}_ps"] for case in cases if case.kind == "setup")
+    hold = max(figures[f"{case.name}_ps"] for case in cases if case.kind == "hold")
+    return setup, hold
