@@ -83,18 +83,18 @@ tt       tt       1.80  27        0.207       0.785      0.105   0.364  0.178  1
 ss_cold  ss       1.62  0         0.298       1.242      0.147   0.531  0.265  2.483
 sf_cold  sf       1.62  0         0.259       1.111      0.123   0.452  0.212  2.157
 fs_hot   fs       1.98  70        0.185       0.664      0.090   0.318  0.159  1.416
-ff_hot   ff       1.98  70        0.164       0.568      0.077   0.277  0.122  1.208
+ff_hot   ff       1.98  70        0.165       0.568      0.077   0.277  0.122  1.209
 =======  =======  ====  ========  ==========  =========  ======  =====  =====  ==========
 
 =======  =========  =========  ============================  ==============================
 Corner   Setup      Hold       Access, transistors, model    Access, transistors, ``macro``
          tsu (ns)   th (ns)    bench (ns), model error       bench (ns)
 =======  =========  =========  ============================  ==============================
-tt       0.046      0.021      1.674, 2.1%                   1.66
-ss_cold  0.071      0.018      2.591, 4.2%                   2.57
-sf_cold  0.039      0.008      2.216, 2.6%                   2.24
-fs_hot   0.055      0.031      1.443, 1.9%                   1.44
-ff_hot   0.034      0.023      1.247, 3.1%                   1.22
+tt       0.051      0.030      1.674, 2.1%                   1.66
+ss_cold  0.085      0.029      2.591, 4.2%                   2.57
+sf_cold  0.040      0.012      2.216, 2.6%                   2.24
+fs_hot   0.063      0.038      1.443, 1.9%                   1.44
+ff_hot   0.037      0.030      1.247, 3.0%                   1.22
 =======  =========  =========  ============================  ==============================
 
 =======  ====================  ====================  ==============================
@@ -110,12 +110,16 @@ ff_hot   1.399                 3.241                 0.505
 
 Setup and hold are taken between the 50% crossings of the input and of clk at the macro's pins,
 with every input pin driven by its own sky130_fd_sc_hd__buf_2 from a 100 ps ramp and clk by a
-sky130_fd_sc_hd__clkbuf_4. Setup is taken with every address pin moving one way and every din pin
-the other at once, and hold with the rising and falling address and din pins each moving on
-their own, after data that changed during the cycle and after data already there at its start.
-Both are found by bisection to within 5 ps, the worst case is given, and the side that still
-captures the data is kept. ce and we are held high in these runs, so their own setup and hold
-are not measured.
+sky130_fd_sc_hd__clkbuf_4. The search runs 38 patterns: every address and din pin moving the same
+way, and the address one way with din the other; din0 and addr0 changing back alone after a write
+while every other din pin is at 0, and again at 1, both for data that changed during the cycle
+and for data already there at its start; and ce and we, each rising and falling, alone and with
+every address and din pin. A pattern passes when every register that the cycle uses holds its
+new value, which in a write whose we has just risen includes the din registers, clocked only
+through the we clock gate. The worst pattern of each kind is found by bisection to within 1 ps and
+given on the side that still captures. A boundary also moves by up to about 2 ps with the
+patterns run before it. The longest hold is that of one din pin falling back while the
+other din pins are at 0.
 
 The corners' resistors and capacitors follow their process (high at ss_cold and sf_cold, low at
 fs_hot and ff_hot). The model's access is 1.9 to 4.2% shorter than that of the
@@ -209,11 +213,11 @@ could reach. The access is the sum of five stage delays, taken from block simula
 corner: the input registers' clock to output, the control's start to wl_en, the row decoder
 and wordline, the replica read and its detector to sen, and the sense inverter, latch and
 output driver to dout. The registers, loaded by the control's input gates and the
-predecoders, have a deck of their own, which also finds the setup and hold at the pins. The
-``input_window`` bench runs the same deck at every corner and holds the model's window to it. The
-control's start has a deck of its own with the row decoder as its load. The last three stages
-share one deck holding the control, the row decoder, the extracted array and the columns,
-because ngspice takes two to three minutes to expand the extracted array. The
+predecoders, have a deck of their own, on which the window search finds the setup and hold at
+the pins. The ``input_window`` bench runs the same search at every corner and holds the model's
+window to it. The control's start has a deck of its own with the row decoder as its load. The
+last three stages share one deck holding the control, the row decoder, the extracted array and
+the columns, because ngspice takes two to three minutes to expand the extracted array. The
 model bench compares the model's access with a read of the whole macro on transistors in the
 same run (``model_access``, at most 10%).
 

@@ -899,8 +899,14 @@ hold slack -8.7 ps at tt and -12.3 and -10.4 ps at ss_cold (``signoff sim`` of `
 
 A bisection of every pattern on its own took 13.5 minutes at ss_cold, so the patterns of one kind
 are bisected together on their figure at the pins, and a pattern that captures at a figure no
-larger than one where another failed leaves the search. That takes 9 to 11 runs and about 15
-minutes a corner under load. A 1.5 ns clock period in the runs moved the worst setup and hold at
+larger than one where another failed leaves the search. Patterns within a picosecond or two of
+the worst still stay to the end, so a pattern that captured in its last run is placed 0.5 ps
+below the others. The search then takes 9 or 10 runs, 10 to 14 minutes a corner with all five
+model benches running at once (``make model-timing``). It writes SETUP_NS of 37 to 85 ps and
+HOLD_NS of 12 to 38 ps, 1 to 14 ps and 4 to 11 ps more than before. A pattern's boundary moves by
+a picosecond or two with the patterns run before it in the same transient: at ss_cold, we rising
+with every address and din pin captured at 82.7 ps in one search and failed at 83.6 ps in
+another, so the figures hold to about 2 ps, not to the search's step. A 1.5 ns clock period in the runs moved the worst setup and hold at
 ss_cold by about 1 ps from a 2.5 ns period, and a 2 ps time step moved them by under 1 ps from
 the 10 ps used (27.6 against 27.4 ps hold, 75.3 against 76.1 ps setup), while 50 ps moved them by
 up to 10 ps.

@@ -23,6 +23,8 @@ LEVELS_AFTER = 0.4e-9
 # leads (setup) and lags (hold) are bisected on the sources over these ranges, s, to this step
 RANGE = {"setup": (-128e-12, 128e-12), "hold": (-64e-12, 192e-12)}
 STEP = 1e-12
+# a case that captured in its last run runs this far below the others' target, ps
+TIE = 0.5
 # runs of the search at most: the first places the pins, then one a halving of about 300 ps
 RUNS = 14
 # the moving pins' crossings near the tested edge are looked for from this long before it to this
@@ -157,6 +159,7 @@ class Found:
     failed: float | None = None
     offset: float = 0.0
     searched: bool = True
+    passed_last: bool = False
 
 
 # clock to output of the address, which leads the read: address and din changed in the cycle,
@@ -314,7 +317,8 @@ def search(folder: Path, cases=CASES) -> dict[str, float]:
             names = measures[f"c{index}"]
             value = figure(figures, f.case, names)
             f.offset = value - x[id(f)] * 1e12
-            if captured(figures, f.case, names):
+            f.passed_last = captured(figures, f.case, names)
+            if f.passed_last:
                 f.figure = value
             else:
                 if x[id(f)] >= RANGE[f.case.kind][1]:
@@ -344,9 +348,12 @@ def search(folder: Path, cases=CASES) -> dict[str, float]:
                 for f in searched:
                     f.searched = False
                 continue
+            # a case that captured last time runs a little below the target, so that where it ties
+            # with one that fails it leaves the search instead of staying on to the end
             target = (low + high) / 2
             for f in searched:
-                x[id(f)] = min(max((target - f.offset) * 1e-12, earliest), latest)
+                below = TIE if f.passed_last else 0.0
+                x[id(f)] = min(max((target - below - f.offset) * 1e-12, earliest), latest)
     else:
         sys.exit(f"registers: the search did not end in {RUNS} runs")
 

@@ -53,7 +53,7 @@ point and sample.
 | Drawn array, stored-0 read of the farthest cell, bitline 150 mV below trip | 1.5 ns | ARRAY_READ | ss_cold | met |
 | Model read access against the transistors | 10% | 2.06% at tt (model 1.639 ns, transistors 1.674 ns), 4.15% at ss_cold (2.483 and 2.591 ns) (`model`, model and extracted, `make model-timing`) | ss_cold | met |
 | Model read access, clock to dout | 5 ns (own row) | 2.483 ns at ss_cold, 1.639 ns at tt (same runs) | ss_cold | met |
-| Model setup and hold against the registers at the pins (own rows) | slack at least 0 ps | setup slack 0 to 0.9 ps and hold slack 0.5 to 0.9 ps at all five corners, with SETUP_NS 34 to 71 ps and HOLD_NS 8 to 31 ps (`input_window`, schematic; clean-clone .ci/run of 89da670) | every corner | met |
+| Model setup and hold against the registers at the pins, worst of 38 input patterns (own rows) | slack at least 0 ps | setup slack 0.5 ps at ss_cold and 0.6 ps at ff_hot, hold slack 0.8 and 0.4 ps, with SETUP_NS 37 to 85 ps and HOLD_NS 12 to 38 ps over the five corners (`input_window`, schematic; `signoff sim` at ss_cold and ff_hot, `make model-timing`) | every corner | met |
 | Standby current, clock stopped low and high | 1 uA | 0.104 and 0.100 uA (`standby`, extracted) | tt | met |
 | Retention of a stored 0 for 1 us, 20 samples, 1.98 V, 70 C | held | held in all 60 runs; q at most 4.7 mV at ff, 6.7 mV at sf, 49.8 mV at fs (`retention`, schematic) | ff_hot, sf_cold, fs_hot | met |
 | Power-up, first write and read, control idle, no line above 10% of vdd in the ramp | 0 errors, 1, 1 | 0, 1, 1 at all five corners (`power_up`, extracted) | every corner | met |
