@@ -86,8 +86,13 @@ crossings:
 TIMING_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 model-timing: $(addprefix model-timing-,$(TIMING_CORNERS))
 
+# the input window bench's search gives the setup and hold, whether or not its rows pass against
+# the timing it replaces, and the model bench then writes the delays around them
 model-timing-%: generate extract
-	mkdir -p build/model model/timing/$*
+	mkdir -p build/model build/window model/timing/$*
+	signoff sim $(CONFIG) input_window --corner $* --out build/window/$* > build/window/$*.log 2>&1; \
+		test -f build/window/$*/spec/input_window/$*/sram16x16_timing.svh || { cat build/window/$*.log; exit 1; }
+	cp build/window/$*/spec/input_window/$*/sram16x16_timing.svh model/timing/$*/
 	signoff sim $(CONFIG) model --corner $* --out build/model/$* > build/model/$*.log 2>&1 || { cat build/model/$*.log; exit 1; }
 	cp build/model/$*/spec/model/$*/timing/$*/sram16x16_timing.svh model/timing/$*/
 

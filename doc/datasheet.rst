@@ -66,8 +66,9 @@ tacc after the edge of a read cycle, and holds through write and idle cycles. A 
 that was never written returns an undefined word.
 
 The tables give the model's delays at every corner, from ``model/timing/CORNER``, which the
-model bench writes from its block simulations with the array extracted (``make model-timing`` on
-this revision, one ``signoff sim`` of the model bench a corner). Beside them are the read access
+model bench writes from its block simulations with the array extracted, around the setup and
+hold of the ``input_window`` bench (``make model-timing`` on this revision, one ``signoff sim``
+of each bench a corner). Beside them are the read access
 of the whole macro on transistors with the array extracted, from the same model bench runs (two
 words written and read back) and from the ``macro`` bench (its whole pattern, 0 bit errors at
 every corner; ss_cold and ff_hot from the stopped clean-clone run of this revision, the other
@@ -118,8 +119,9 @@ every address and din pin. A pattern passes when every register that the cycle u
 new value, which in a write whose we has just risen includes the din registers, clocked only
 through the we clock gate. The worst pattern of each kind is found by bisection to within 1 ps and
 given on the side that still captures. A boundary also moves by up to about 2 ps with the
-patterns run before it. The longest hold is that of one din pin falling back while the
-other din pins are at 0.
+patterns run before it. At every corner the longest hold is that of one din pin falling
+back while the other din pins are at 0, and the longest setup that of we rising into a write
+with every address and din pin.
 
 The corners' resistors and capacitors follow their process (high at ss_cold and sf_cold, low at
 fs_hot and ff_hot). The model's access is 1.9 to 4.2% shorter than that of the
@@ -213,9 +215,9 @@ could reach. The access is the sum of five stage delays, taken from block simula
 corner: the input registers' clock to output, the control's start to wl_en, the row decoder
 and wordline, the replica read and its detector to sen, and the sense inverter, latch and
 output driver to dout. The registers, loaded by the control's input gates and the
-predecoders, have a deck of their own, on which the window search finds the setup and hold at
-the pins. The ``input_window`` bench runs the same search at every corner and holds the model's
-window to it. The control's start has a deck of its own with the row decoder as its load. The
+predecoders, have a deck of their own, on which the ``input_window`` bench searches the setup
+and hold at the pins at every corner. ``make model-timing`` takes that window into the model's
+timing, and the bench holds the committed window to it. The control's start has a deck of its own with the row decoder as its load. The
 last three stages share one deck holding the control, the row decoder, the extracted array and
 the columns, because ngspice takes two to three minutes to expand the extracted array. The
 model bench compares the model's access with a read of the whole macro on transistors in the

@@ -906,7 +906,16 @@ model benches running at once (``make model-timing``). It writes SETUP_NS of 37 
 HOLD_NS of 12 to 38 ps, 1 to 14 ps and 4 to 11 ps more than before. A pattern's boundary moves by
 a picosecond or two with the patterns run before it in the same transient: at ss_cold, we rising
 with every address and din pin captured at 82.7 ps in one search and failed at 83.6 ps in
-another, so the figures hold to about 2 ps, not to the search's step. A 1.5 ns clock period in the runs moved the worst setup and hold at
+another, so the figures hold to about 2 ps, not to the search's step.
+
+The model bench first ran the same search at tt and ss_cold in CI, and again in its planted
+fault. The clean-clone run of 4f316ea met every row it reached, but its sign-off of sram16x16 was
+still in that fault at 112 minutes, so the whole run would have gone past CI's 120, and it was
+stopped there. Each input window run took 22 to 25 minutes under the sign-off's load. The model bench now takes the
+window from the committed timing and runs the clock to output case alone, which the search also
+runs first, so that both give the same figure, and ``make model-timing`` runs ``input_window``
+ahead of it to write the window. The window search's runs also start right after the macro
+bench's, so that the many short runs fill the cores at the end. A 1.5 ns clock period in the runs moved the worst setup and hold at
 ss_cold by about 1 ps from a 2.5 ns period, and a 2 ps time step moved them by under 1 ps from
 the 10 ps used (27.6 against 27.4 ps hold, 75.3 against 76.1 ps setup), while 50 ps moved them by
 up to 10 ps.

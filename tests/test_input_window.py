@@ -434,6 +434,28 @@ def test_planted_window_is_inside_the_search():
         assert needs[0][0] - runner_up > 2 * (STEP_PS + SLACK_PS)
 
 
+def test_clock_to_q_alone_is_the_search_figure(stand_ins, monkeypatch):
+    # the model bench runs the clock to output case alone, the search runs it first in its first
+    # run, and the two give the same figure
+    folder = stand_ins()
+    monkeypatch.setattr(registers, "TIME_STEP", 2e-12)
+    alone = registers.clock_to_q(folder)
+    assert alone == pytest.approx((CLOCK_PS + SLAVE_PS + CLOCK_TO_Q_PS) / 1000, abs=0.002)
+    assert (folder / "registers.sp").read_text() == (BENCH / "registers.sp").read_text()
+    first = {}
+    real_run = registers.run
+
+    def first_run_only(run_folder, name, slots):
+        figures, measures = real_run(run_folder, name, slots)
+        first["figure"] = registers.output_delay(figures, measures["cq"])
+        raise SystemExit("stopped after the first run")
+
+    monkeypatch.setattr(registers, "run", first_run_only)
+    with pytest.raises(SystemExit, match="stopped after the first run"):
+        registers.search(folder)
+    assert first["figure"] == pytest.approx(alone, abs=1e-6)
+
+
 def test_search_finds_the_planted_window(stand_ins, monkeypatch):
     folder = stand_ins()
     # the stand-ins switch in about a picosecond, which the bench's 10 ps step does not resolve
@@ -548,12 +570,12 @@ def test_window_without_a_case_raises(name):
 # window.py, the model's window
 
 def test_model_window_reads_the_include():
-    assert window.model_window(TEST_TIMING) == (0.2, 0.1)
+    assert registers.model_window(TEST_TIMING) == (0.2, 0.1)
 
 
 def test_model_window_stops_on_a_missing_include(tmp_path):
     with pytest.raises(SystemExit, match="is missing"):
-        window.model_window(tmp_path / "sram16x16_timing.svh")
+        registers.model_window(tmp_path / "sram16x16_timing.svh")
 
 
 @pytest.mark.parametrize("name, times", [("SETUP_NS", 0), ("SETUP_NS", 2), ("HOLD_NS", 0), ("HOLD_NS", 2)])
@@ -564,7 +586,7 @@ def test_model_window_stops_unless_each_name_is_given_once(tmp_path, name, times
     timing = tmp_path / "sram16x16_timing.svh"
     timing.write_text("".join(lines))
     with pytest.raises(SystemExit, match=f"gives {name} {times} times"):
-        window.model_window(timing)
+        registers.model_window(timing)
 
 
 # window.py's main on a given search
@@ -630,3 +652,20 @@ def test_main_stops_without_the_corner_include(window_folder, monkeypatch, capsy
     with pytest.raises(SystemExit, match="is missing"):
         window.main()
     assert searched == []
+
+
+@pytest.mark.parametrize("worst_setup, worst_hold, setup_ns, hold_ns", [
+    ({"we_rise_alone_setup_ps": 84.5}, {"din0_fall_others0_changed_hold_ps": 28.2}, "0.085", "0.029"),
+    ({"data_rise_setup_ps": 63.0}, {"data_fall_hold_ps": -13.8}, "0.063", "-0.013"),
+])
+def test_main_writes_the_corner_timing_with_its_window(window_folder, monkeypatch, capsys, worst_setup, worst_hold,
+                                                       setup_ns, hold_ns):
+    main_output(monkeypatch, capsys, case_figures(-100.0, -100.0, worst_setup, worst_hold))
+    written = (window_folder / "sram16x16_timing.svh").read_text().splitlines()
+    committed = TEST_TIMING.read_text().splitlines()
+    # the window rounded out to the picosecond on the side that captures, every other line kept
+    assert f"localparam real SETUP_NS = {setup_ns};" in written
+    assert f"localparam real HOLD_NS = {hold_ns};" in written
+    assert [line for line in written if "SETUP_NS" not in line and "HOLD_NS" not in line] == \
+        [line for line in committed if "SETUP_NS" not in line and "HOLD_NS" not in line]
+    assert len(written) == len(committed)

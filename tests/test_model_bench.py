@@ -3,6 +3,7 @@ and the figure handling and arithmetic of run.py."""
 
 import importlib.util
 import re
+import shutil
 from pathlib import Path
 
 import pytest
@@ -10,6 +11,7 @@ from synthetic import bench_environment, printed, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "model"
+TEST_TIMING = ROOT / "tests" / "cases" / "model_timing" / "sram16x16_timing.svh"
 
 spec = importlib.util.spec_from_file_location("model_run", BENCH / "run.py")
 run = importlib.util.module_from_spec(spec)
@@ -236,16 +238,6 @@ def test_storage_puts_word_5_on_its_cells():
         assert re.search(rf"^xr5c{index} rwl5 wwl5 wz{index} wo{index} rbl{index} ", array, re.M)
 
 
-def search_figures(setup_ps, hold_ps):
-    """What registers.search gives: the worst setup on we rising alone and the worst hold on din0
-    falling back alone, every other case 40 ps better, and the clock to output."""
-    figures = {f"{case.name}_ps": (setup_ps if case.kind == "setup" else hold_ps) - 40
-               for case in run.registers.CASES}
-    figures["we_rise_alone_setup_ps"] = setup_ps
-    figures["din0_fall_others1_changed_hold_ps"] = hold_ps
-    return figures | {"clock_to_q_ns": 0.125}
-
-
 def block_figures(transistors=3.0):
     """The block decks' figures, with the delays of the test include."""
     return {
@@ -257,45 +249,49 @@ def block_figures(transistors=3.0):
 
 @pytest.fixture
 def bench_folder(tmp_path, monkeypatch):
-    """The environment of a model bench run in tmp_path, the decks' figures left to each test."""
+    """The environment of a model bench run in tmp_path at corner 'test', whose committed timing is
+    the test include; the decks' figures are left to each test."""
     bench_environment(monkeypatch, tmp_path, tmp_path)
+    timing = tmp_path / "timing_tree"
+    (timing / "test").mkdir(parents=True)
+    shutil.copy(TEST_TIMING, timing / "test" / "sram16x16_timing.svh")
+    monkeypatch.setattr(run, "TIMING", timing)
     return tmp_path
 
 
-def fake_benches(monkeypatch, found, decks):
-    """registers.search giving found, or raising it, and every block deck giving its figures."""
-    searched = []
+def fake_benches(monkeypatch, clock_to_q, decks):
+    """registers.clock_to_q giving clock_to_q, or raising it, and every block deck giving its figures."""
+    asked = []
 
-    def search(folder, cases=run.registers.CASES):
-        searched.append(folder)
-        if isinstance(found, BaseException):
-            raise found
-        return found
+    def fake_clock_to_q(folder):
+        asked.append(folder)
+        if isinstance(clock_to_q, BaseException):
+            raise clock_to_q
+        return clock_to_q
 
-    monkeypatch.setattr(run.registers, "search", search)
+    monkeypatch.setattr(run.registers, "clock_to_q", fake_clock_to_q)
     monkeypatch.setattr(run, "simulate", lambda folder, deck: decks[deck])
-    return searched
+    return asked
 
 
 @pytest.mark.parametrize("transistors, error_pct", [(2.4, "25.00"), (3.75, "20.00")])
 def test_access_error_against_the_transistors(bench_folder, monkeypatch, capsys, transistors, error_pct):
     # the delays of the test include, so the model reads in 3 ns
-    searched = fake_benches(monkeypatch, search_figures(setup_ps=200, hold_ps=100), block_figures(transistors))
+    asked = fake_benches(monkeypatch, 0.125, block_figures(transistors))
     run.main()
-    assert searched == [bench_folder]
+    assert asked == [bench_folder]
 
     values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert values["access_ns"] == "3.0000"
     assert values["transistor_access_ns"] == f"{transistors:.4f}"
     assert values["access_error_pct"] == error_pct
-    # the include written for the run holds the same delays as the test include
+    # the include written for the run holds the same delays and window as the test include
     written = (bench_folder / "timing" / "test" / "sram16x16_timing.svh").read_text()
-    expected = (ROOT / "tests" / "cases" / "model_timing" / "sram16x16_timing.svh").read_text()
-    assert written.splitlines()[1:] == expected.splitlines()[1:]
+    assert written.splitlines()[1:] == TEST_TIMING.read_text().splitlines()[1:]
 
 
-def test_search_exit_stops_the_bench(bench_folder, monkeypatch):
-    message = "registers: we_rise_alone_setup never captured its data"
+def test_clock_to_q_exit_stops_the_bench(bench_folder, monkeypatch):
+    message = "registers: the clock to output case did not capture its data"
     fake_benches(monkeypatch, SystemExit(message), block_figures())
     with pytest.raises(SystemExit, match=f"^{message}$"):
         run.main()
@@ -307,20 +303,28 @@ def test_search_exit_stops_the_bench(bench_folder, monkeypatch):
 def test_missing_figure_stops_the_bench(bench_folder, monkeypatch, deck, name):
     decks = block_figures()
     del decks[deck][name]
-    fake_benches(monkeypatch, search_figures(setup_ps=100, hold_ps=50), decks)
+    fake_benches(monkeypatch, 0.125, decks)
     with pytest.raises(SystemExit, match=f"{deck} printed no {name}"):
         run.main()
 
 
-@pytest.mark.parametrize("setup_ps, hold_ps, setup_ns, hold_ns", [
-    (62.98, 19.22, "0.063", "0.020"), (63.0, -13.8, "0.063", "-0.013"), (-6.1, -56.7, "-0.006", "-0.056")])
-def test_window_is_rounded_out_to_the_picosecond(bench_folder, monkeypatch, setup_ps, hold_ps, setup_ns, hold_ns):
-    fake_benches(monkeypatch, search_figures(setup_ps, hold_ps), block_figures())
+@pytest.mark.parametrize("setup_ns, hold_ns", [("0.063", "0.020"), ("0.085", "-0.013")])
+def test_window_comes_from_the_corner_timing(bench_folder, monkeypatch, setup_ns, hold_ns):
+    committed = run.TIMING / "test" / "sram16x16_timing.svh"
+    committed.write_text(run.registers.with_window(committed.read_text(), float(setup_ns), float(hold_ns)))
+    fake_benches(monkeypatch, 0.133, block_figures())
     run.main()
     written = (bench_folder / "timing" / "test" / "sram16x16_timing.svh").read_text()
     assert f"SETUP_NS = {setup_ns};" in written
     assert f"HOLD_NS = {hold_ns};" in written
-    assert "CLOCK_TO_Q_NS = 0.125;" in written
+    assert "CLOCK_TO_Q_NS = 0.133;" in written
+
+
+def test_bench_stops_without_the_corner_timing(bench_folder, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "nokit")
+    fake_benches(monkeypatch, 0.125, block_figures())
+    with pytest.raises(SystemExit, match="is missing"):
+        run.main()
 
 
 # macro_read.sp, the write and the shortest cycle

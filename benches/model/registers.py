@@ -288,6 +288,21 @@ def figure(figures: dict[str, float], case: Case, names: dict) -> float:
     return min(t - clk for t in crossings) * 1e12
 
 
+def output_delay(figures: dict[str, float], names: dict) -> float:
+    """The clock to output case's slower address output after clk, ns."""
+    if not captured(figures, CLOCK_TO_Q, names):
+        sys.exit("registers: the clock to output case did not capture its data")
+    return (max(figures[n] for n in names["pins"]) - figures[names["clk"]]) * 1e9
+
+
+def clock_to_q(folder: Path) -> float:
+    """The registers' clock to output, ns, from the clock to output case alone, which the search
+    also runs first, so that both give the same figure."""
+    shutil.copy(BENCH / "registers.sp", folder / "registers.sp")
+    figures, measures = run(folder, "clock_to_q", [("cq", CLOCK_TO_Q, 0.0)])
+    return output_delay(figures, measures["cq"])
+
+
 def search(folder: Path, cases=CASES) -> dict[str, float]:
     """Every case's setup or hold at the pins, ps, on the side that captures, and the registers'
     clock to output, ns.
@@ -309,9 +324,7 @@ def search(folder: Path, cases=CASES) -> dict[str, float]:
             slots.insert(0, ("cq", CLOCK_TO_Q, 0.0))
         figures, measures = run(folder, str(run_index), slots)
         if run_index == 0:
-            if not captured(figures, CLOCK_TO_Q, measures["cq"]):
-                sys.exit("registers: the clock to output case did not capture its data")
-            result["clock_to_q_ns"] = (max(figures[n] for n in measures["cq"]["pins"]) - figures["cq_clk"]) * 1e9
+            result["clock_to_q_ns"] = output_delay(figures, measures["cq"])
 
         for index, f in enumerate(active):
             names = measures[f"c{index}"]
@@ -369,3 +382,24 @@ def window(figures: dict[str, float], cases=CASES) -> tuple[float, float]:
     setup = max(figures[f"{case.name}_ps"] for case in cases if case.kind == "setup")
     hold = max(figures[f"{case.name}_ps"] for case in cases if case.kind == "hold")
     return setup, hold
+
+
+def model_window(timing: Path) -> tuple[float, float]:
+    """SETUP_NS and HOLD_NS of one corner's timing include, ns, each given exactly once."""
+    if not timing.is_file():
+        sys.exit(f"registers: {timing} is missing")
+    text = timing.read_text()
+    values = []
+    for name in ("SETUP_NS", "HOLD_NS"):
+        found = re.findall(rf"localparam\s+real\s+{name}\s*=\s*([-+0-9.eE]+)\s*;", text)
+        if len(found) != 1:
+            sys.exit(f"registers: {timing} gives {name} {len(found)} times")
+        values.append(float(found[0]))
+    return values[0], values[1]
+
+
+def with_window(timing: str, setup_ns: float, hold_ns: float) -> str:
+    """A timing include's text with its SETUP_NS and HOLD_NS replaced."""
+    for name, value in (("SETUP_NS", setup_ns), ("HOLD_NS", hold_ns)):
+        timing = re.sub(rf"(localparam\s+real\s+{name}\s*=\s*)[-+0-9.eE]+(\s*;)", rf"\g<1>{value:.3f}\2", timing)
+    return timing

@@ -2,7 +2,6 @@
 """Model bench: block simulations give the model's delays, which are checked against the whole
 macro read on transistors, with the array extracted, at the same corner."""
 
-import math
 import os
 import re
 import shutil
@@ -13,6 +12,7 @@ from pathlib import Path
 
 BENCH = Path(__file__).resolve().parent
 ROOT = BENCH.parents[1]
+TIMING = ROOT / "model" / "timing"
 WORDS = 16
 BITS = 16
 READ_WORD = 5
@@ -115,16 +115,13 @@ def main() -> None:
     # and the shortest cycle, runs after them, so that only one deck with the extracted array
     # holds memory at a time (both at once took the sign-off's peak to 21.5 GB of 23)
     with ThreadPoolExecutor(3) as pool:
-        runs = [pool.submit(registers.search, folder)] + [pool.submit(simulate, folder, deck)
-                                                          for deck in ("start.sp", "read.sp")]
-    found, started, read = (run.result() for run in runs)
+        runs = [pool.submit(registers.clock_to_q, folder)] + [pool.submit(simulate, folder, deck)
+                                                              for deck in ("start.sp", "read.sp")]
+    clock_to_q, started, read = (run.result() for run in runs)
     macro = simulate(folder, "macro_read.sp")
-    clock_to_q = found["clock_to_q_ns"]
-    # the registers' window at the pins, the worst case of the search rounded out to the whole
-    # picosecond on the side that captures
-    setup_ps, hold_ps = registers.window(found)
-    setup = math.ceil(setup_ps) / 1000
-    hold = math.ceil(hold_ps) / 1000
+    # the window at the pins is the input window bench's, which make model-timing takes into the
+    # corner's timing before this bench runs
+    setup, hold = registers.model_window(TIMING / corner / "sram16x16_timing.svh")
     start = need(started, "start_ns", "start.sp")
     wordline = need(read, "wordline_ns", "read.sp")
     replica = need(read, "replica_ns", "read.sp")

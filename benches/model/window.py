@@ -2,10 +2,10 @@
 """Input window bench: the setup and hold that the input registers need at the macro's pins, for
 every input pattern of the window search (registers.py on registers.sp, each pin on its own
 buffer), against the SETUP_NS and HOLD_NS of the model's timing for the run's corner
-(model/timing/CORNER)."""
+(model/timing/CORNER), which make model-timing takes from this bench."""
 
+import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -16,25 +16,12 @@ import registers  # noqa: E402
 from run import block_includes  # noqa: E402
 
 
-def model_window(timing: Path) -> tuple[float, float]:
-    """SETUP_NS and HOLD_NS of one corner's timing include, each given exactly once."""
-    if not timing.is_file():
-        sys.exit(f"input_window: {timing} is missing")
-    text = timing.read_text()
-    values = []
-    for name in ("SETUP_NS", "HOLD_NS"):
-        found = re.findall(rf"localparam\s+real\s+{name}\s*=\s*([-+0-9.eE]+)\s*;", text)
-        if len(found) != 1:
-            sys.exit(f"input_window: {timing} gives {name} {len(found)} times")
-        values.append(float(found[0]))
-    return values[0], values[1]
-
-
 def main() -> None:
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ["SIGNOFF_CORNER"]
     block_includes(folder)
-    model_setup_ns, model_hold_ns = model_window(ROOT / "model/timing" / corner / "sram16x16_timing.svh")
+    timing = ROOT / "model/timing" / corner / "sram16x16_timing.svh"
+    model_setup_ns, model_hold_ns = registers.model_window(timing)
     figures = registers.search(folder)
     setup, hold = registers.window(figures)
     # every case's need, each to be held by the model's window
@@ -47,6 +34,10 @@ def main() -> None:
     # the model's window must hold the registers' window at the pins
     print(f"setup_slack_ps = {model_setup_ns * 1000 - setup:.1f}")
     print(f"hold_slack_ps = {model_hold_ns * 1000 - hold:.1f}")
+    # the corner's timing with this window, rounded out to the picosecond on the side that
+    # captures, for make model-timing to take before the model bench
+    (folder / "sram16x16_timing.svh").write_text(
+        registers.with_window(timing.read_text(), math.ceil(setup) / 1000, math.ceil(hold) / 1000))
 
 
 if __name__ == "__main__":

@@ -53,7 +53,7 @@ point and sample.
 | Drawn array, stored-0 read of the farthest cell, bitline 150 mV below trip | 1.5 ns | ARRAY_READ | ss_cold | met |
 | Model read access against the transistors | 10% | 2.06% at tt (model 1.639 ns, transistors 1.674 ns), 4.15% at ss_cold (2.483 and 2.591 ns) (`model`, model and extracted, `make model-timing`) | ss_cold | met |
 | Model read access, clock to dout | 5 ns (own row) | 2.483 ns at ss_cold, 1.639 ns at tt (same runs) | ss_cold | met |
-| Model setup and hold against the registers at the pins, worst of 38 input patterns (own rows) | slack at least 0 ps | setup slack 0.5 ps at ss_cold and 0.6 ps at ff_hot, hold slack 0.8 and 0.4 ps, with SETUP_NS 37 to 85 ps and HOLD_NS 12 to 38 ps over the five corners (`input_window`, schematic; `signoff sim` at ss_cold and ff_hot, `make model-timing`) | every corner | met |
+| Model setup and hold against the registers at the pins, worst of 38 input patterns (own rows) | slack at least 0 ps | setup slack 0.2 to 0.8 ps and hold slack 0.2 to 0.8 ps at all five corners, with SETUP_NS 37 to 85 ps and HOLD_NS 12 to 38 ps (`input_window`, schematic; clean-clone .ci/run of 4f316ea) | every corner | met |
 | Standby current, clock stopped low and high | 1 uA | 0.104 and 0.100 uA (`standby`, extracted) | tt | met |
 | Retention of a stored 0 for 1 us, 20 samples, 1.98 V, 70 C | held | held in all 60 runs; q at most 4.7 mV at ff, 6.7 mV at sf, 49.8 mV at fs (`retention`, schematic) | ff_hot, sf_cold, fs_hot | met |
 | Power-up, first write and read, control idle, no line above 10% of vdd in the ramp | 0 errors, 1, 1 | 0, 1, 1 at all five corners (`power_up`, extracted) | every corner | met |
@@ -77,8 +77,16 @@ switches that open 1 ps into the transient, instead of `.ic` and `.nodeset`, whi
 resolves by looking up every other node at every iteration ([the failure notes](doc/failures.rst),
 "Whole sign-off over CI's time").
 
-Wall time of each bench's runs in that clean-clone run, from its deck to the end of its files,
-with the cores shared as the sign-off shares them:
+The window search of 38 patterns added about 22 minutes of one core at each corner. The
+clean-clone run of 4f316ea, which still ran the search in the model bench too, met every row it
+reached but was past 112 minutes in its planted faults and was stopped. The model bench now takes
+the window from the committed timing and the search starts right after the macro bench, and this
+revision has not been through a whole clean-clone run ([the failure notes](doc/failures.rst),
+"Input window searched too few patterns").
+
+Wall time of each bench's runs in the clean-clone run of 89da670 (`input_window` in that of
+4f316ea), from its deck to the end of its files, with the cores shared as the sign-off shares
+them:
 
 | Bench | Runs | Median a run | Slowest run |
 |---|---|---|---|
@@ -92,7 +100,7 @@ with the cores shared as the sign-off shares them:
 | `energy` | 1 | 9.2 min | |
 | `standby` | 1 | 5.7 min | |
 | `model` | 2 | 7.0 min | 7.2 min |
-| `input_window` | 5 | 3.7 min | 3.8 min |
+| `input_window` | 5 | 21.6 min | 25.4 min |
 
 Open rows are listed in `signoff/pending`. The [datasheet](doc/datasheet.rst) gathers these
 figures with the timing of every corner.
@@ -164,7 +172,8 @@ files are generated and committed beside their scripts. `benches/first_gate.sp`,
 `benches/array_read.sp`, the model bench in `benches/model/` and the block benches in
 `benches/unit/` are hand-written.
 
-`make model-timing` runs the model bench at every corner and copies the delays it writes into
+`make model-timing` runs the input window bench and then the model bench at every corner. The
+first gives the setup and hold, the second the delays, and both go into
 `model/timing/CORNER/sram16x16_timing.svh`, which are committed. A chip simulation includes
 `model/sram16x16.sv` with `+incdir+model/timing/CORNER`. `bash benches/bist/run.sh` runs the
 self-test controller's testbench around the model in Icarus, and `bash flow/run.sh` hardens the
