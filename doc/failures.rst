@@ -895,7 +895,8 @@ each run of ``registers.sp`` and checks every register that the cycle uses, the 
 a write included. Its 38 patterns cover din0 and addr0 changing back alone among din pins at 0
 and at 1, ce and we alone and with every address and din pin, and every address and din pin
 moving the same way and in opposite ways. Against the old timing it gave setup slack -4.8 ps and
-hold slack -8.7 ps at tt and -12.3 and -10.4 ps at ss_cold (``signoff sim`` of ``input_window``).
+hold slack -8.7 ps at tt and -12.3 and -10.4 ps at ss_cold (``signoff sim`` of ``input_window``,
+schematic).
 
 A bisection of every pattern on its own took 13.5 minutes at ss_cold, so the patterns of one kind
 are bisected together on their figure at the pins, and a pattern that captures at a figure no
@@ -915,7 +916,11 @@ stopped there. Each input window run took 22 to 25 minutes under the sign-off's 
 window from the committed timing and runs the clock to output case alone, which the search also
 runs first, so that both give the same figure, and ``make model-timing`` runs ``input_window``
 ahead of it to write the window. The window search's runs also start right after the macro
-bench's, so that the many short runs fill the cores at the end. A 1.5 ns clock period in the runs moved the worst setup and hold at
-ss_cold by about 1 ps from a 2.5 ns period, and a 2 ps time step moved them by under 1 ps from
-the 10 ps used (27.6 against 27.4 ps hold, 75.3 against 76.1 ps setup), while 50 ps moved them by
-up to 10 ps.
+bench's, so that the many short runs fill the cores at the end. The runs' clock period and time step were chosen
+by searching din0 falling back alone among din pins at 0 and we rising alone, the two on their own,
+with the first cut of ``registers.py`` at ss_cold on the schematic. A 1.5 ns period moved both by
+about 1 ps from a 2.5 ns period. A 2 ps time step moved them by under 1 ps from the 10 ps used
+(27.6 against 27.4 ps hold, 75.3 against 76.1 ps setup), while 50 ps moved them by up to 10 ps.
+That first cut also wrote its source and measure times to five digits, which is 10 ps past
+100 ns in a run of every pattern, and set no single ngspice thread in its deck; both were found
+by the search's tests and mended before any timing was written.

@@ -152,14 +152,18 @@ CASES = (data_cases() + single_pin_cases("din0") + single_pin_cases("addr0")
 @dataclass
 class Found:
     """A case's search: the figure at the pins, ps, at which it last captured and the largest at
-    which it failed, the pins' offset on the sources' lead or lag, ps, and whether it is still
-    searched."""
+    which it failed, the pins' offset on the sources' lead or lag, ps, whether it is still
+    searched, and the source lead or lag of its next run, s."""
     case: Case
     figure: float | None = None
     failed: float | None = None
     offset: float = 0.0
     searched: bool = True
     passed_last: bool = False
+    x: float = 0.0
+
+    def __post_init__(self):
+        self.x = sum(RANGE[self.case.kind]) / 2
 
 
 # clock to output of the address, which leads the read: address and din changed in the cycle,
@@ -313,13 +317,12 @@ def search(folder: Path, cases=CASES) -> dict[str, float]:
     search ends there; the worst is found to the step."""
     shutil.copy(BENCH / "registers.sp", folder / "registers.sp")
     found = [Found(case) for case in cases]
-    x = {id(f): sum(RANGE[f.case.kind]) / 2 for f in found}
     result = {}
     for run_index in range(RUNS):
         active = [f for f in found if f.searched]
         if not active:
             break
-        slots = [(f"c{index}", f.case, x[id(f)]) for index, f in enumerate(active)]
+        slots = [(f"c{index}", f.case, f.x) for index, f in enumerate(active)]
         if run_index == 0:
             slots.insert(0, ("cq", CLOCK_TO_Q, 0.0))
         figures, measures = run(folder, str(run_index), slots)
@@ -329,13 +332,13 @@ def search(folder: Path, cases=CASES) -> dict[str, float]:
         for index, f in enumerate(active):
             names = measures[f"c{index}"]
             value = figure(figures, f.case, names)
-            f.offset = value - x[id(f)] * 1e12
+            f.offset = value - f.x * 1e12
             f.passed_last = captured(figures, f.case, names)
             if f.passed_last:
                 f.figure = value
             else:
-                if x[id(f)] >= RANGE[f.case.kind][1]:
-                    sys.exit(f"registers: {f.case.name} never captured its data up to {x[id(f)] * 1e12:.0f} ps")
+                if f.x >= RANGE[f.case.kind][1]:
+                    sys.exit(f"registers: {f.case.name} never captured its data up to {f.x * 1e12:.0f} ps")
                 f.failed = value if f.failed is None else max(f.failed, value)
 
         # the worst of a kind lies above its largest failure and at or below the largest figure
@@ -366,7 +369,7 @@ def search(folder: Path, cases=CASES) -> dict[str, float]:
             target = (low + high) / 2
             for f in searched:
                 below = TIE if f.passed_last else 0.0
-                x[id(f)] = min(max((target - below - f.offset) * 1e-12, earliest), latest)
+                f.x = min(max((target - below - f.offset) * 1e-12, earliest), latest)
     else:
         sys.exit(f"registers: the search did not end in {RUNS} runs")
 
@@ -384,6 +387,11 @@ def window(figures: dict[str, float], cases=CASES) -> tuple[float, float]:
     return setup, hold
 
 
+def window_line(name: str) -> str:
+    """A pattern of one localparam line of a timing include, its value the second group."""
+    return rf"(localparam\s+real\s+{name}\s*=\s*)([-+0-9.eE]+)(\s*;)"
+
+
 def model_window(timing: Path) -> tuple[float, float]:
     """SETUP_NS and HOLD_NS of one corner's timing include, ns, each given exactly once."""
     if not timing.is_file():
@@ -391,7 +399,7 @@ def model_window(timing: Path) -> tuple[float, float]:
     text = timing.read_text()
     values = []
     for name in ("SETUP_NS", "HOLD_NS"):
-        found = re.findall(rf"localparam\s+real\s+{name}\s*=\s*([-+0-9.eE]+)\s*;", text)
+        found = [match.group(2) for match in re.finditer(window_line(name), text)]
         if len(found) != 1:
             sys.exit(f"registers: {timing} gives {name} {len(found)} times")
         values.append(float(found[0]))
@@ -401,5 +409,5 @@ def model_window(timing: Path) -> tuple[float, float]:
 def with_window(timing: str, setup_ns: float, hold_ns: float) -> str:
     """A timing include's text with its SETUP_NS and HOLD_NS replaced."""
     for name, value in (("SETUP_NS", setup_ns), ("HOLD_NS", hold_ns)):
-        timing = re.sub(rf"(localparam\s+real\s+{name}\s*=\s*)[-+0-9.eE]+(\s*;)", rf"\g<1>{value:.3f}\2", timing)
+        timing = re.sub(window_line(name), rf"\g<1>{value:.3f}\g<3>", timing)
     return timing
