@@ -87,12 +87,21 @@ TIMING_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 model-timing: $(addprefix model-timing-,$(TIMING_CORNERS))
 
 # the input window bench's search gives the setup and hold, whether or not its rows pass against
-# the timing it replaces, and the model bench then writes the delays around them
+# the timing it replaces, and the model bench then writes the delays around them; the search tries a
+# late we with din0 changing back at the hold of the timing it runs against, so it runs again, at
+# most three times in all, while the hold that it writes is shorter
+WINDOW_TIMING = build/window/$*/spec/input_window/$*/sram16x16_timing.svh
 model-timing-%: generate extract
 	mkdir -p build/model build/window model/timing/$*
-	signoff sim $(CONFIG) input_window --corner $* --out build/window/$* > build/window/$*.log 2>&1; \
-		test -f build/window/$*/spec/input_window/$*/sram16x16_timing.svh || { cat build/window/$*.log; exit 1; }
-	cp build/window/$*/spec/input_window/$*/sram16x16_timing.svh model/timing/$*/
+	for run in 1 2 3; do \
+		rm -rf build/window/$*; \
+		signoff sim $(CONFIG) input_window --corner $* --out build/window/$* > build/window/$*.log 2>&1; \
+		test -f $(WINDOW_TIMING) || { cat build/window/$*.log; exit 1; }; \
+		shorter=$$(python3 benches/model/window.py shorter-hold $(WINDOW_TIMING) model/timing/$*/sram16x16_timing.svh) || exit 1; \
+		cp $(WINDOW_TIMING) model/timing/$*/; \
+		[ "$$shorter" = no ] && break; \
+		[ $$run -lt 3 ] || { echo "model-timing-$*: the hold still shortened on the third run"; exit 1; }; \
+	done
 	signoff sim $(CONFIG) model --corner $* --out build/model/$* > build/model/$*.log 2>&1 || { cat build/model/$*.log; exit 1; }
 	cp build/model/$*/spec/model/$*/timing/$*/sram16x16_timing.svh model/timing/$*/
 

@@ -2,10 +2,12 @@
 stand-in cells with planted delays, and the figure handling of window.py."""
 
 import importlib.util
+import os
 import re
 import shutil
 import subprocess
 import types
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -28,6 +30,7 @@ registers = window.registers
 
 VDD = 1.8
 CASES = {case.name: case for case in registers.CASES}
+LATE = {case.name: case for case in registers.late_we_cases()}
 STEP_PS = registers.STEP * 1e12
 
 
@@ -125,6 +128,87 @@ def test_expected_follows_ce_and_we():
     assert write.expected() == registers.levels(din=0x0008)
 
 
+# late we into a write
+
+def test_late_we_cases():
+    offsets = {"we_rise_late_din0_fall_others1_setup": ((-88.0, -40.0, 40.0), (552.0, -44.0, 41.0)),
+               "we_rise_late_din0_rise_others0_setup": ((100.0, 12.5, 30.0),)}
+    cases = registers.late_we_cases(85.0, offsets)
+    assert sorted(case.name for case in cases) == sorted(
+        f"we_rise_late_din0_{back}_others{rest}_setup" for back in ("fall", "rise") for rest in (0, 1))
+    assert not {case.name for case in cases} & set(CASES)
+    for case in cases:
+        back, rest = re.fullmatch(r"we_rise_late_din0_(fall|rise)_others([01])_setup", case.name).groups()
+        assert case.kind == "setup"
+        assert case.moving == ("we",)
+        assert case.returning == ("din0",)
+
+        # a write of din0 among din pins at rest, after a read, after a write of the complement
+        assert case.new == registers.levels(we=1, din=0xFFFF * int(rest), din0=int(back == "fall"))
+        assert case.old == {**case.first, "we": 0}
+        assert case.old["ce"] == 1
+        assert case.first == {**case.new, **{pin: 1 - case.new[pin] for pin in registers.DIN}}
+        assert case.edges() == [case.first, case.old, case.new]
+
+        # unplaced until the search reads its table
+        assert case.lag_at_pins == 85.0
+        assert case.lag == pytest.approx(85e-12, abs=1e-18)
+        assert case.offsets == offsets.get(case.name, ())
+        assert set(registers.DIN) <= set(case.expected())
+        assert case.expected() == case.new
+
+
+def test_late_we_cases_without_offsets_lag_alike_at_sources_and_pins():
+    for case in registers.late_we_cases(-12.0):
+        assert (case.lag, case.lag_at_pins, case.offsets) == (pytest.approx(-12e-12, abs=1e-18), -12.0, ())
+
+
+def test_interpolate():
+    table = ((100.0, -44.0, 38.0), (-50.0, -40.0, 42.0), (250.0, -47.0, 39.0))
+    assert registers.interpolate(table, 50.0) == pytest.approx(-40.0 - 4.0 * 100 / 150)
+    assert registers.interpolate(table, 175.0) == pytest.approx(-45.5)
+    assert registers.interpolate(table, 100.0) == pytest.approx(-44.0)
+    # level beyond the rows
+    assert registers.interpolate(table, -200.0) == -40.0
+    assert registers.interpolate(table, 900.0) == -47.0
+    assert registers.interpolate(((10.0, 3.0, 0.0),), 500.0) == 3.0
+    with pytest.raises(SystemExit, match="has no table to place them"):
+        registers.interpolate((), 0.0)
+
+
+def test_found_places_a_returning_pin_from_its_table():
+    table = ((100.0, -44.0, 38.0), (-50.0, -40.0, 42.0))
+    case = registers.late_we_cases(60.0, {name: table for name in LATE})[0]
+    found = registers.Found(case)
+    # the first run's lead at the pins: the middle of the range plus the table's mean lead offset
+    assert found.offset == pytest.approx(40.0)
+    assert found.x * 1e12 + found.offset > 100.0
+    placed = found.placed()
+    assert placed.lag == pytest.approx((60.0 - registers.RETURN_AIM + 44.0) * 1e-12, abs=1e-18)
+    assert replace(placed, lag=case.lag) == case
+
+    # the lead that the next run expects picks the row
+    found.x, found.offset = 10e-12, 40.0
+    assert found.placed().lag == pytest.approx((60.0 - registers.RETURN_AIM + 40.0 + 4.0 * 100 / 150) * 1e-12,
+                                               abs=1e-18)
+    found.x = -300e-12
+    assert found.placed().lag == pytest.approx((60.0 - registers.RETURN_AIM + 40.0) * 1e-12, abs=1e-18)
+
+    # the last run's miss of the table counts near its lead only
+    found.x, found.last_lead, found.miss = 10e-12, 50.0 + registers.RETURN_LEADS * 1e12 / 2 - 1, 1.5
+    assert found.placed().lag == pytest.approx((60.0 - registers.RETURN_AIM + 40.0 + 4.0 * 100 / 150 - 1.5) * 1e-12,
+                                               abs=1e-18)
+    found.last_lead = 50.0 + registers.RETURN_LEADS * 1e12 / 2 + 1
+    assert found.placed().lag == pytest.approx((60.0 - registers.RETURN_AIM + 40.0 + 4.0 * 100 / 150) * 1e-12,
+                                               abs=1e-18)
+
+    plain = registers.Found(CASES["we_rise_alone_setup"])
+    assert plain.placed() is plain.case
+    assert plain.offset == 0.0
+    with pytest.raises(SystemExit, match="has no table to place them"):
+        registers.Found(registers.late_we_cases(60.0)[0]).placed()
+
+
 # the stimulus of one run
 
 def level(word):
@@ -214,21 +298,60 @@ def test_stimulus_moves_the_pins_around_each_tested_edge():
         check_slot(case, x, edges[label], waves, tolerance=1e-15)
 
 
+LATE_SLOT = ("l0", replace(LATE["we_rise_late_din0_fall_others1_setup"], lag=37e-12), 300e-12)
+
+
 def test_stimulus_measures_every_name_it_returns():
-    text, measures = registers.stimulus(STIMULUS_SLOTS)
-    assert set(measures) == {label for label, _, _ in STIMULUS_SLOTS}
+    slots = [*STIMULUS_SLOTS, LATE_SLOT]
+    text, measures = registers.stimulus(slots)
+    assert set(measures) == {label for label, _, _ in slots}
     measured = re.findall(r"^\.meas tran (\w+) ", text, re.M)
     assert len(measured) == len(set(measured))
-    for label, case, _ in STIMULUS_SLOTS:
+    for label, case, _ in slots:
         names = measures[label]
         assert set(names["outputs"]) == set(case.expected())
         assert len(names["pins"]) == len(case.moving)
-        assert {names["clk"], *names["pins"], *names["outputs"].values()} <= set(measured)
+        assert names["returning"] == [f"{label}_r_{pin}" for pin in case.returning]
+        assert {names["clk"], *names["pins"], *names["returning"], *names["outputs"].values()} <= set(measured)
     assert "supply" in measured
     # the transient runs past the last output measure
     stop = float(re.search(r"^\.tran \S+ (\S+)$", text, re.M)[1])
     last = max(float(value) for value in re.findall(r"find v\(\w+_q\) at=(\S+)$", text, re.M))
     assert last < stop
+
+
+def test_stimulus_steps_a_returning_pin_back_after_the_edge():
+    label, late, lead = LATE_SLOT
+    slots = [STIMULUS_SLOTS[0], LATE_SLOT, STIMULUS_SLOTS[2]]
+    text, measures = registers.stimulus(slots)
+    waves = sources(text)
+    edges = slot_edges(slots, waves)
+    for other, case, x in (STIMULUS_SLOTS[0], STIMULUS_SLOTS[2]):
+        check_slot(case, x, edges[other], waves, tolerance=1e-15)
+
+    # the write of the complement and the read, then we at its lead and din0 back at its lag
+    for pins, edge in zip(late.edges()[:-1], edges[label][:-1]):
+        assert all(waves[f"{pin}_src"].at(edge) == VDD * pins[pin] for pin in registers.PINS)
+    edge = edges[label][-1]
+    start, end = edge + registers.WINDOW[0], edge + registers.WINDOW[1]
+    we = waves["we_src"]
+    assert we.crossings(start, end) == [pytest.approx(edge - lead, abs=1e-15)]
+    assert (we.at(start), we.at(end)) == (0.0, VDD)
+    din0 = waves["din0_src"]
+    assert din0.steady(start, edge + late.lag - registers.RAMP / 2) == {VDD * late.new["din0"]}
+    assert din0.crossings(start, end) == [pytest.approx(edge + late.lag, abs=1e-15)]
+    assert din0.at(end) == VDD * (1 - late.new["din0"])
+    for pin in registers.PINS:
+        if pin not in ("we", "din0"):
+            assert waves[f"{pin}_src"].steady(start, end) == {VDD * late.new[pin]}, pin
+
+    # the return is measured at the pin, from the edge on
+    assert measures[label]["returning"] == [f"{label}_r_din0"]
+    found = re.search(rf"^\.meas tran {label}_r_din0 when v\(din0\)='vdd/2' cross=1 from=(\S+) to=(\S+)$", text, re.M)
+    assert found
+    assert float(found[1]) == pytest.approx(edge, abs=1e-15)
+    assert float(found[2]) > edge + late.lag + 100e-12
+    assert all(measures[other]["returning"] == [] for other, _, _ in slots if other != label)
 
 
 def test_stimulus_keeps_the_step_late_in_a_run_of_every_case():
@@ -395,10 +518,8 @@ def kit(clock=True):
     return "\n".join(lines) + "\n"
 
 
-@pytest.fixture
-def stand_ins(tmp_path, monkeypatch):
-    """A bench folder for registers.search with the stand-in includes written by the test; each
-    ngspice run is held to 300 s."""
+def bound_runs(monkeypatch):
+    """Hold each ngspice run of registers to 300 s."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
 
@@ -407,11 +528,22 @@ def stand_ins(tmp_path, monkeypatch):
 
     monkeypatch.setattr(registers, "subprocess", types.SimpleNamespace(run=bounded, STDOUT=subprocess.STDOUT))
 
+
+def write_stand_ins(folder, cells_text=None, kit_text=None):
+    (folder / "header.spice").write_text(f".param vdd={VDD}\n")
+    (folder / "cells.spice").write_text(cells_text or cells())
+    (folder / "kit_cells.spice").write_text(kit_text or kit())
+    return folder
+
+
+@pytest.fixture
+def stand_ins(tmp_path, monkeypatch):
+    """A bench folder for registers.search with the stand-in includes written by the test; each
+    ngspice run is held to 300 s."""
+    bound_runs(monkeypatch)
+
     def write(cells_text=None, kit_text=None):
-        (tmp_path / "header.spice").write_text(f".param vdd={VDD}\n")
-        (tmp_path / "cells.spice").write_text(cells_text or cells())
-        (tmp_path / "kit_cells.spice").write_text(kit_text or kit())
-        return tmp_path
+        return write_stand_ins(tmp_path, cells_text, kit_text)
 
     return write
 
@@ -499,6 +631,188 @@ def test_search_finds_the_planted_window(stand_ins, monkeypatch):
     assert hold == max(figures["din0_fall_others1_changed_hold_ps"], figures["din0_fall_others1_steady_hold_ps"])
 
 
+# late we on the stand-ins
+
+# din0 changes back this long after clk at the pins, 8 ps past d0's hold among high pins
+LATE_HOLD_PS = 60.0
+
+
+def late_need(case, hold_ps):
+    """The late we case's planted setup at the pins, din0 crossing back hold_ps after clk."""
+    # The gate's latch passes we GATE_DATA_PS[0] after the pin. Where that is after the AND has
+    # seen clk (a lead under GATE_DATA_PS[0] - GATE_PS), the din clock starts with the latch and
+    # d0's master shuts DIN_CLOCK_PS - GATE_PS later, which must be before din0's return reaches
+    # d0. The latch's own setup and the we flop's bound the need from below.
+    delays = D0_FAST_PS if case.new["din1"] else DATA_PS["d0"]
+    back = delays[0] if case.new["din0"] == 0 else delays[1]
+    late = GATE_DATA_PS[0] + DIN_CLOCK_PS - GATE_PS - (hold_ps + back)
+    return max(late, GATE_DATA_PS[0] - CLOCK_PS, DATA_PS["we"][0] - CLOCK_PS)
+
+
+def skew_table():
+    """What returning_offsets finds on the stand-ins at either end of the setup range."""
+    return tuple((bound * 1e12 + SKEW_PS, BUF_PS - CLKBUF_PS, SKEW_PS) for bound in registers.RANGE["setup"])
+
+
+def late_cases():
+    return registers.late_we_cases(LATE_HOLD_PS, {name: skew_table() for name in LATE})
+
+
+def test_planted_late_need():
+    # the hold clears d0's among high pins, and only din0 falling among them is held up by the
+    # late we, well clear of the gate's setup and inside the search
+    assert LATE_HOLD_PS + D0_FAST_PS[1] > DIN_CLOCK_PS + 2 * (STEP_PS + SLACK_PS)
+    hold_ps = LATE_HOLD_PS - registers.RETURN_AIM
+    needs = {name: late_need(case, hold_ps) for name, case in LATE.items()}
+    gate = GATE_DATA_PS[0] - CLOCK_PS
+    worst = needs.pop("we_rise_late_din0_fall_others1_setup")
+    assert set(needs.values()) == {gate}
+    assert worst - gate > 2 * (STEP_PS + SLACK_PS)
+    low, high = (bound * 1e12 + SKEW_PS for bound in registers.RANGE["setup"])
+    assert low + 10 < gate < worst < high - 10
+
+
+def search_late(folder, monkeypatch, cases, prior=None):
+    """registers.search on the stand-ins at a 2 ps step: its figures, and each run's returning
+    pins' lags at the pins by case."""
+    bound_runs(monkeypatch)
+    monkeypatch.setattr(registers, "TIME_STEP", 2e-12)
+    runs = []
+    real_run = registers.run
+
+    def recorded(run_folder, name, slots):
+        figures, measures = real_run(run_folder, name, slots)
+        runs.append({case.name: registers.returning(figures, measures[label])
+                     for label, case, _ in slots if case.returning})
+        return figures, measures
+
+    monkeypatch.setattr(registers, "run", recorded)
+    return registers.search(folder, cases, prior), runs
+
+
+@pytest.fixture(scope="module")
+def late_search(tmp_path_factory):
+    """The late we cases searched once without a prior, for the tests that read the search."""
+    with pytest.MonkeyPatch.context() as monkeypatch:
+        folder = write_stand_ins(tmp_path_factory.mktemp("late_search"))
+        return search_late(folder, monkeypatch, late_cases())
+
+
+def check_late_figures(figures):
+    hold_ps = LATE_HOLD_PS - registers.RETURN_AIM
+    needs = {name: late_need(case, hold_ps) for name, case in LATE.items()}
+    worst = max(needs.values())
+    assert set(figures) == {f"{name}_ps" for name in LATE} | {"clock_to_q_ns"}
+    for name, planted in needs.items():
+        value = figures[f"{name}_ps"]
+        assert value >= planted - SLACK_PS, name
+        assert value <= (planted if planted == worst else worst) + STEP_PS + SLACK_PS, name
+    return max(figures[f"{name}_ps"] for name in LATE)
+
+
+def test_returning_offsets_give_the_buffer_skew(stand_ins):
+    # the bench's step serves here, as the lines only delay the sources' ramps
+    folder = stand_ins()
+    tables = registers.returning_offsets(folder, registers.late_we_cases(LATE_HOLD_PS))
+    assert set(tables) == set(LATE)
+    earliest, latest = (bound * 1e12 + SKEW_PS for bound in registers.RANGE["setup"])
+    for name, rows in tables.items():
+        leads = [row[0] for row in rows]
+        assert (leads[0], leads[-1]) == (pytest.approx(earliest, abs=0.1), pytest.approx(latest, abs=0.1)), name
+        assert all(b - a == pytest.approx(registers.RETURN_LEADS * 1e12, abs=0.1) for a, b in zip(leads, leads[1:]))
+        for lead, lag_offset, lead_offset in rows:
+            assert lag_offset == pytest.approx(BUF_PS - CLKBUF_PS, abs=0.1), (name, lead)
+            assert lead_offset == pytest.approx(SKEW_PS, abs=0.1), (name, lead)
+    assert (folder / "registers.sp").read_text() == (BENCH / "registers.sp").read_text()
+
+
+def test_search_finds_the_late_we_need(late_search):
+    figures, runs = late_search
+    check_late_figures(figures)
+    # every run placed din0's return where the cases ask, a little ahead
+    for lags in runs:
+        for name, (lag,) in lags.items():
+            assert lag == pytest.approx(LATE_HOLD_PS - registers.RETURN_AIM, abs=0.1), name
+
+
+def test_search_with_the_planted_window_as_prior(late_search, stand_ins, monkeypatch):
+    figures, runs = late_search
+    planted = late_need(LATE["we_rise_late_din0_fall_others1_setup"], LATE_HOLD_PS - registers.RETURN_AIM)
+    guided, guided_runs = search_late(stand_ins(), monkeypatch, late_cases(), {"setup": planted, "hold": 0.0})
+    # the worst lies within the step of the boundary either way; the cases that left early only
+    # captured below it
+    assert abs(check_late_figures(guided) - check_late_figures(figures)) <= STEP_PS
+    assert set(guided) == set(figures)
+    assert len(guided_runs) < len(runs)
+
+
+@pytest.mark.parametrize("shift", [20.0, -20.0], ids=["capture_back_late", "failure_back_early"])
+def test_search_does_not_count_a_run_whose_returning_pin_is_off_its_place(stand_ins, monkeypatch, shift):
+    # The worst case alone, its prior 5 ps from its need. The second run puts din0's return shift
+    # ps off its place, where the case captures short of its need (back late) or fails past it
+    # (back early): that run must not count.
+    worst = LATE["we_rise_late_din0_fall_others1_setup"]
+    hold_ps = LATE_HOLD_PS - registers.RETURN_AIM
+    planted = late_need(worst, hold_ps)
+    prior = planted - 5 if shift > 0 else planted + 5
+    # run 0 captured far ahead, so the second run goes a tie below the lower guide
+    second = prior - 1 - registers.TIE
+    shifted = late_need(worst, hold_ps + shift)
+    assert shifted < second < planted if shift > 0 else planted < second < shifted
+    outcome = []
+    aim = registers.RETURN_AIM
+    recorded = registers.run
+
+    def late_second_run(run_folder, name, slots):
+        monkeypatch.setattr(registers, "RETURN_AIM", aim)
+        figures, measures = recorded(run_folder, name, slots)
+        for label, case, _ in slots:
+            if case.name == worst.name:
+                outcome.append((registers.figure(figures, case, measures[label]),
+                                registers.captured(figures, case, measures[label])))
+        if name == "0":
+            monkeypatch.setattr(registers, "RETURN_AIM", aim - shift)
+        return figures, measures
+
+    monkeypatch.setattr(registers, "run", late_second_run)
+    cases = [case for case in late_cases() if case.name == worst.name]
+    figures, runs = search_late(stand_ins(), monkeypatch, cases, {"setup": prior})
+
+    assert runs[1][worst.name] == [pytest.approx(hold_ps + shift, abs=0.1)]
+    assert outcome[1] == (pytest.approx(second, abs=0.2), shift > 0)
+    # the case ran again and ended at its need
+    assert worst.name in runs[2]
+    assert all(lags[name] == [pytest.approx(hold_ps, abs=0.1)] for lags in runs[2:] for name in lags)
+    assert planted - SLACK_PS <= figures[f"{worst.name}_ps"] <= planted + STEP_PS + SLACK_PS
+
+
+# ngspice's measures past 100 ns
+
+def test_run_reads_measures_past_100_ns_to_a_fraction_of_a_ps(stand_ins, monkeypatch):
+    folder = stand_ins()
+    shutil.copy(BENCH / "registers.sp", folder / "registers.sp")
+    environments = []
+
+    def recorded(*args, **kwargs):
+        environments.append(kwargs.get("env"))
+        return subprocess.run(*args, timeout=300, **kwargs)
+
+    monkeypatch.setattr(registers, "subprocess", types.SimpleNamespace(run=recorded, STDOUT=subprocess.STDOUT))
+
+    # clock to output cases, two edges each, until the late case's edge lies past 100 ns; its
+    # lead and lag end in fractions of a ps that 6 digits would round away
+    late = replace(LATE["we_rise_late_din0_fall_others1_setup"], lag=60.5e-12)
+    slots = [(f"f{index}", registers.CLOCK_TO_Q, 0.0) for index in range(34)] + [("late", late, 100.25e-12)]
+    figures, measures = registers.run(folder, "precision", slots)
+
+    assert environments == [{**os.environ, "NGSPICE_MEAS_PRECISION": registers.MEASURE_DIGITS}]
+    assert int(registers.MEASURE_DIGITS) >= 10
+    names = measures["late"]
+    assert figures[names["clk"]] > 100e-9
+    assert registers.figure(figures, late, names) == pytest.approx(100.25 + SKEW_PS, abs=0.05)
+    assert registers.returning(figures, names) == [pytest.approx(60.5 + BUF_PS - CLKBUF_PS, abs=0.05)]
+
+
 # failures
 
 def test_search_stops_on_a_case_that_never_captures(stand_ins):
@@ -543,8 +857,9 @@ def test_run_stops_on_a_transient_that_fails(stand_ins):
 # the window of given figures
 
 def case_figures(setup=10.0, hold=0.0, worst_setup=None, worst_hold=None):
-    """A figure for every case: setup or hold, the named worst cases above them."""
-    figures = {f"{case.name}_ps": setup if case.kind == "setup" else hold for case in registers.CASES}
+    """A figure for every case, the late we cases too: setup or hold, the named worst cases above them."""
+    figures = {f"{case.name}_ps": setup if case.kind == "setup" else hold
+               for case in [*registers.CASES, *LATE.values()]}
     figures.update(worst_setup or {})
     figures.update(worst_hold or {})
     return figures
@@ -604,16 +919,28 @@ def window_folder(tmp_path, monkeypatch):
     return folder
 
 
-def main_output(monkeypatch, capsys, figures):
-    searched = []
+def fake_offsets(cases):
+    return {case.name: ((-88.0, -40.0 - index, 40.0), (552.0, -41.0 - index, 40.5)) for index, case in enumerate(cases)}
 
-    def fake_search(folder, cases=registers.CASES):
-        searched.append(folder)
+
+def main_output(monkeypatch, capsys, figures, calls=None):
+    """What main prints on a search that gives figures; calls takes the arguments that main gave
+    returning_offsets and search, in the order of the calls."""
+    calls = [] if calls is None else calls
+
+    def offsets(folder, cases):
+        calls.append(("returning_offsets", folder, list(cases)))
+        return fake_offsets(cases)
+
+    def fake_search(folder, cases=registers.CASES, prior=None):
+        calls.append(("search", folder, list(cases), prior))
         return figures | {"clock_to_q_ns": 0.125}
 
+    monkeypatch.setattr(window.registers, "returning_offsets", offsets)
     monkeypatch.setattr(window.registers, "search", fake_search)
     window.main()
-    assert searched == [Path(window.os.environ["SIGNOFF_DIR"])]
+    assert [(call[0], call[1]) for call in calls] == [
+        (name, Path(window.os.environ["SIGNOFF_DIR"])) for name in ("returning_offsets", "search")]
     return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
 
 
@@ -633,7 +960,7 @@ def test_main_prints_the_slack_of_the_model(window_folder, monkeypatch, capsys, 
     assert values["hold_ps"] == f"{max(worst_hold.values()):.1f}"
     assert values["setup_slack_ps"] == setup_slack
     assert values["hold_slack_ps"] == hold_slack
-    for case in registers.CASES:
+    for case in [*registers.CASES, *LATE.values()]:
         assert values[f"{case.name}_ps"] == f"{figures[f'{case.name}_ps']:.1f}"
     assert (window_folder / "kit_cells.spice").is_file()
 
@@ -648,7 +975,9 @@ def test_main_hold_above_the_model_is_negative(window_folder, monkeypatch, capsy
 def test_main_stops_without_the_corner_include(window_folder, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_CORNER", "nokit")
     searched = []
-    monkeypatch.setattr(window.registers, "search", lambda folder, cases=registers.CASES: searched.append(folder))
+    monkeypatch.setattr(window.registers, "returning_offsets", lambda folder, cases: searched.append(folder))
+    monkeypatch.setattr(window.registers, "search",
+                        lambda folder, cases=registers.CASES, prior=None: searched.append(folder))
     with pytest.raises(SystemExit, match="is missing"):
         window.main()
     assert searched == []
@@ -669,3 +998,79 @@ def test_main_writes_the_corner_timing_with_its_window(window_folder, monkeypatc
     assert [line for line in written if "SETUP_NS" not in line and "HOLD_NS" not in line] == \
         [line for line in committed if "SETUP_NS" not in line and "HOLD_NS" not in line]
     assert len(written) == len(committed)
+
+
+def test_main_prints_the_late_we_cases(window_folder, monkeypatch, capsys):
+    figures = case_figures(120.0, -40.0, {"we_rise_late_din0_fall_others1_setup_ps": 236.5},
+                           {"data_rise_hold_ps": 80.0})
+    figures["we_rise_late_din0_rise_others0_setup_ps"] = 131.25
+    values = main_output(monkeypatch, capsys, figures)
+    for name in LATE:
+        assert values[f"{name}_ps"] == f"{figures[f'{name}_ps']:.1f}"
+    # the late we sets the window
+    assert values["setup_ps"] == "236.5"
+    assert values["setup_slack_ps"] == "-36.5"
+    assert "localparam real SETUP_NS = 0.237;" in (window_folder / "sram16x16_timing.svh").read_text()
+
+
+@pytest.mark.parametrize("setup_ns, hold_ns", [(None, None), (0.25, -0.013)], ids=["committed", "rewritten"])
+def test_main_searches_the_late_we_cases_at_the_model_window(window_folder, monkeypatch, capsys, setup_ns, hold_ns):
+    timing = window.ROOT / "model" / "timing" / "test" / "sram16x16_timing.svh"
+    if setup_ns is not None:
+        timing.write_text(registers.with_window(timing.read_text(), setup_ns, hold_ns))
+    model_setup, model_hold = registers.model_window(timing)
+    calls = []
+    main_output(monkeypatch, capsys, case_figures(), calls)
+    (_, _, measured), (_, _, cases, prior) = calls
+
+    # the offsets are measured on the late cases at the model's hold
+    assert [case.name for case in measured] == [case.name for case in registers.late_we_cases()]
+    for case in measured:
+        assert case.lag_at_pins == pytest.approx(model_hold * 1000)
+        assert case.lag == pytest.approx(model_hold * 1e-9, abs=1e-18)
+        assert case.offsets == ()
+
+    # the search takes every case and the late ones with their tables, and the model's window
+    assert cases[:len(registers.CASES)] == list(registers.CASES)
+    late = cases[len(registers.CASES):]
+    assert [case.name for case in late] == [case.name for case in measured]
+    tables = fake_offsets(measured)
+    for case in late:
+        assert case.lag_at_pins == pytest.approx(model_hold * 1000)
+        assert case.offsets == tables[case.name]
+    assert prior == {"setup": pytest.approx(model_setup * 1000), "hold": pytest.approx(model_hold * 1000)}
+
+
+def timing_with_hold(folder, hold_ns, setup_ns=0.35):
+    written = folder / "written_timing.svh"
+    written.write_text(registers.with_window(TEST_TIMING.read_text(), setup_ns, hold_ns))
+    return written
+
+
+@pytest.mark.parametrize("hold_ns, shorter", [(0.099, True), (-0.013, True), (0.1, False), (0.101, False)])
+def test_shorter_hold(tmp_path, hold_ns, shorter):
+    # the model's hold is 0.1 ns, and the setup takes no part
+    assert window.shorter_hold(timing_with_hold(tmp_path, hold_ns), TEST_TIMING) is shorter
+    assert window.shorter_hold(timing_with_hold(tmp_path, hold_ns, setup_ns=0.15), TEST_TIMING) is shorter
+
+
+def shorter_hold_command(written, model):
+    return subprocess.run(["python3", str(BENCH / "window.py"), "shorter-hold", str(written), str(model)],
+                          capture_output=True, text=True, cwd=ROOT, timeout=60)
+
+
+@pytest.mark.parametrize("hold_ns, answer", [(0.099, "yes"), (0.1, "no"), (0.125, "no")])
+def test_shorter_hold_command_line(tmp_path, hold_ns, answer):
+    run = shorter_hold_command(timing_with_hold(tmp_path, hold_ns), TEST_TIMING)
+    assert (run.returncode, run.stdout) == (0, f"{answer}\n"), run.stderr
+
+
+@pytest.mark.parametrize("missing", ["written", "model"])
+def test_shorter_hold_command_line_fails_on_a_missing_include(tmp_path, missing):
+    written = timing_with_hold(tmp_path, 0.099)
+    absent = tmp_path / "absent_timing.svh"
+    run = shorter_hold_command(absent if missing == "written" else written,
+                               absent if missing == "model" else TEST_TIMING)
+    assert run.returncode != 0
+    assert run.stdout == ""
+    assert f"{absent} is missing" in run.stderr

@@ -1,10 +1,11 @@
 """Window search of the input registers at the macro's pins, on registers.sp."""
 
+import os
 import re
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 BENCH = Path(__file__).resolve().parent
@@ -20,21 +21,34 @@ PERIOD = 1.5e-9
 RAMP = 100e-12
 # the sources' levels for an edge change this long after the edge before it, s
 LEVELS_AFTER = 0.4e-9
-# leads (setup) and lags (hold) are bisected on the sources over these ranges, s, to this step
-RANGE = {"setup": (-128e-12, 128e-12), "hold": (-64e-12, 192e-12)}
+# leads (setup) and lags (hold) are bisected on the sources over these ranges, s, to this step;
+# a late we into a write needs a lead of up to about 400 ps at the pins
+RANGE = {"setup": (-128e-12, 512e-12), "hold": (-64e-12, 192e-12)}
 STEP = 1e-12
 # a case that captured in its last run runs this far below the others' target, ps
 TIE = 0.5
-# runs of the search at most: the first places the pins, then one a halving of about 300 ps
-RUNS = 14
+# runs of the search at most: the first places the pins, two try the model's window, then one a
+# halving of about 700 ps
+RUNS = 16
 # the moving pins' crossings near the tested edge are looked for from this long before it to this
 # long after it, s
-WINDOW = (-0.3e-9, 0.35e-9)
+WINDOW = (-0.6e-9, 0.35e-9)
+# A returning pin is placed from its lag at the pins against the moving pins' lead, found for
+# leads this far apart over the setup range, because the clock pin's delay moves by up to 7 ps
+# with the lead of we; within half that of its last run, that run's miss of the table is added.
+# It is aimed this far ahead of its place, ps. A capture counts only if the pin crossed no more
+# than the second figure after its place, and a failure only if it crossed no more than the first
+# ahead of it.
+RETURN_LEADS = 64e-12
+RETURN_AIM = 0.4
+RETURN_TOLERANCE = (1.0, 0.1)
 # maximum time step of the runs, s: 2 ps moved the worst hold and setup at ss_cold by under 1 ps
 TIME_STEP = 10e-12
 # a register's output counts as a level beyond these fractions of vdd, and as no level between them
 LOW, HIGH = 0.2, 0.8
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)")
+# ngspice prints a measure to 6 digits unless told more, which past 100 ns of transient is 1 ps
+MEASURE_DIGITS = "10"
 
 
 def levels(ce: int = 1, we: int = 1, address: int = 0, din: int = 0, **pins: int) -> dict[str, int]:
@@ -50,14 +64,22 @@ def levels(ce: int = 1, we: int = 1, address: int = 0, din: int = 0, **pins: int
 class Case:
     """An input pattern: the pins' levels at the edges before the tested one (first, if given,
     then old) and at the tested edge (new); moving pins change to new a lead before the tested
-    edge (setup), or change away from new a lag after it (hold). Other pins whose new level
-    differs from old take it well before the tested edge."""
+    edge (setup), or change away from new a lag after it (hold). Returning pins change away from new
+    a fixed lag after the edge (lag at the sources in s), to cross at lag_at_pins ps at the pins;
+    offsets gives rows of the moving pins' lead at the pins, the returning pins' lag at the pins
+    less that at the sources, and that lead less the lead at the sources, all in ps, from which
+    the search places them. Other pins whose new level differs from old take it
+    well before the tested edge."""
     name: str
     kind: str
     moving: tuple[str, ...]
     old: dict[str, int]
     new: dict[str, int]
     first: dict[str, int] | None = None
+    returning: tuple[str, ...] = ()
+    lag: float = 0.0
+    lag_at_pins: float = 0.0
+    offsets: tuple[tuple[float, float, float], ...] = ()
 
     def edges(self) -> list[dict[str, int]]:
         return ([self.first] if self.first else []) + [self.old, self.new]
@@ -149,11 +171,33 @@ CASES = (data_cases() + single_pin_cases("din0") + single_pin_cases("addr0")
          + control_cases("we") + control_cases("ce"))
 
 
+def late_we_cases(hold_ps: float = 0.0, offsets: dict[str, tuple] | None = None) -> list[Case]:
+    """Setup of we rising into a write after a read, the address and din new early in the cycle
+    and din0 changing back a hold of hold_ps after the edge at the pins, every other din pin at 0
+    and at 1, each way. The din registers' clock comes from a gate whose enable latch takes we, so
+    a we that reaches the gate late delays that clock and lets the din registers take din0's
+    change; the setup is the lead at which they no longer do. offsets gives each case's table for
+    placing its returning pin (returning_offsets)."""
+    cases = []
+    for rest in (0, 1):
+        for value in (1, 0):
+            new = levels(we=1, din=0xFFFF if rest else 0x0000, din0=value)
+            first = {**new, **{pin: 1 - new[pin] for pin in DIN}}
+            old = {**first, "we": 0}
+            back = "fall" if value else "rise"
+            name = f"we_rise_late_din0_{back}_others{rest}_setup"
+            cases.append(Case(name, "setup", ("we",), old, new, first, returning=("din0",),
+                              lag=hold_ps * 1e-12, lag_at_pins=hold_ps,
+                              offsets=tuple((offsets or {}).get(name, ()))))
+    return cases
+
+
 @dataclass
 class Found:
     """A case's search: the figure at the pins, ps, at which it last captured and the largest at
     which it failed, the pins' offset on the sources' lead or lag, ps, whether it is still
-    searched, and the source lead or lag of its next run, s."""
+    searched, the source lead or lag of its next run, s, and its last run's lead at the pins and
+    the returning pins' miss of their offsets there, ps."""
     case: Case
     figure: float | None = None
     failed: float | None = None
@@ -161,9 +205,37 @@ class Found:
     searched: bool = True
     passed_last: bool = False
     x: float = 0.0
+    last_lead: float | None = None
+    miss: float = 0.0
 
     def __post_init__(self):
         self.x = sum(RANGE[self.case.kind]) / 2
+        if self.case.offsets:
+            self.offset = sum(row[2] for row in self.case.offsets) / len(self.case.offsets)
+
+    def placed(self) -> Case:
+        """The case with its returning pins aimed just ahead of their place at the pins, for the
+        lead that its next run expects at the pins."""
+        if not self.case.returning:
+            return self.case
+        lead = self.x * 1e12 + self.offset
+        offset = interpolate(self.case.offsets, lead)
+        if self.last_lead is not None and abs(lead - self.last_lead) <= RETURN_LEADS * 1e12 / 2:
+            offset += self.miss
+        return replace(self.case, lag=(self.case.lag_at_pins - RETURN_AIM - offset) * 1e-12)
+
+
+def interpolate(table: tuple[tuple[float, ...], ...], at: float) -> float:
+    """The table's second column at at in its first, linear between rows and level beyond them."""
+    if not table:
+        sys.exit("registers: a case with returning pins has no table to place them")
+    rows = sorted(row[:2] for row in table)
+    if at <= rows[0][0]:
+        return rows[0][1]
+    for (x0, y0), (x1, y1) in zip(rows, rows[1:]):
+        if at <= x1:
+            return y0 + (y1 - y0) * (at - x0) / (x1 - x0)
+    return rows[-1][1]
 
 
 # clock to output of the address, which leads the read: address and din changed in the cycle,
@@ -211,6 +283,8 @@ def stimulus(slots: list[tuple[str, Case, float]]) -> tuple[str, dict[str, dict]
                 if case.kind == "hold":
                     for pin in case.moving:
                         steps[pin].append((time + x, 1 - pins[pin]))
+                for pin in case.returning:
+                    steps[pin].append((time + case.lag, 1 - pins[pin]))
                 tested[label] = time
             edges.append(time)
             time += PERIOD
@@ -229,12 +303,16 @@ def stimulus(slots: list[tuple[str, Case, float]]) -> tuple[str, dict[str, dict]
     measures = {}
     for label, case, x in slots:
         edge = tested[label]
-        names = {"clk": f"{label}_clk", "pins": [], "outputs": {}}
+        names = {"clk": f"{label}_clk", "pins": [], "returning": [], "outputs": {}}
         lines.append(f".meas tran {label}_clk when v(clk)='vdd/2' rise=1 from={edge + WINDOW[0]:.7e} "
                      f"to={edge + WINDOW[1]:.7e}")
         for pin in case.moving:
             names["pins"].append(f"{label}_p_{pin}")
             lines.append(f".meas tran {label}_p_{pin} when v({pin})='vdd/2' cross=1 from={edge + WINDOW[0]:.7e} "
+                         f"to={edge + WINDOW[1]:.7e}")
+        for pin in case.returning:
+            names["returning"].append(f"{label}_r_{pin}")
+            lines.append(f".meas tran {label}_r_{pin} when v({pin})='vdd/2' cross=1 from={edge:.7e} "
                          f"to={edge + WINDOW[1]:.7e}")
         for pin in case.expected():
             names["outputs"][pin] = f"{label}_q_{pin}"
@@ -255,7 +333,7 @@ def run(folder: Path, name: str, slots: list[tuple[str, Case, float]]) -> tuple[
     log = folder / f"registers_{name}.log"
     with open(log, "w") as out:
         code = subprocess.run(["ngspice", "-b", "registers.sp"], cwd=folder, stdout=out,
-                              stderr=subprocess.STDOUT).returncode
+                              stderr=subprocess.STDOUT, env={**os.environ, "NGSPICE_MEAS_PRECISION": MEASURE_DIGITS}).returncode
     if code != 0:
         sys.exit(f"registers: ngspice failed on run {name} (exit {code}), see {log}")
     figures = {}
@@ -265,7 +343,8 @@ def run(folder: Path, name: str, slots: list[tuple[str, Case, float]]) -> tuple[
             figures[match.group(1).lower()] = float(match.group(2))
     # a measure that ngspice could not take, or a transient that stopped early, leaves a name out
     wanted = ["supply"] + [n for names in measures.values()
-                           for n in [names["clk"], *names["pins"], *names["outputs"].values()]]
+                           for n in [names["clk"], *names["pins"], *names["returning"],
+                                     *names["outputs"].values()]]
     missing = [n for n in wanted if n.lower() not in figures]
     if missing:
         sys.exit(f"registers: run {name} gave no {', '.join(missing[:5])}, see {log}")
@@ -307,22 +386,51 @@ def clock_to_q(folder: Path) -> float:
     return output_delay(figures, measures["cq"])
 
 
-def search(folder: Path, cases=CASES) -> dict[str, float]:
+def returning(figures: dict[str, float], names: dict) -> list[float]:
+    """The returning pins' lags on clk at the pins, ps."""
+    clk = figures[names["clk"].lower()]
+    return [(figures[name.lower()] - clk) * 1e12 for name in names["returning"]]
+
+
+def returning_offsets(folder: Path, cases: list[Case]) -> dict[str, tuple[tuple[float, float, float], ...]]:
+    """Each case's offsets (see Case) from one run of every case at source leads RETURN_LEADS
+    apart over the setup range, its returning pins at a source lag of 0."""
+    shutil.copy(BENCH / "registers.sp", folder / "registers.sp")
+    earliest, latest = RANGE["setup"]
+    leads = [earliest + step * RETURN_LEADS for step in range(round((latest - earliest) / RETURN_LEADS) + 1)]
+    placed = [(f"o{index}_{step}", replace(case, lag=0.0), lead)
+              for index, case in enumerate(cases) for step, lead in enumerate(leads)]
+    figures, measures = run(folder, "offsets", placed)
+    tables: dict[str, list[tuple[float, float, float]]] = {case.name: [] for case in cases}
+    for label, case, lead in placed:
+        names = measures[label]
+        value = figure(figures, case, names)
+        tables[case.name].append((value, returning(figures, names)[0], value - lead * 1e12))
+    return {name: tuple(rows) for name, rows in tables.items()}
+
+
+def search(folder: Path, cases=CASES, prior: dict[str, float] | None = None) -> dict[str, float]:
     """Every case's setup or hold at the pins, ps, on the side that captures, and the registers'
     clock to output, ns.
 
     Each kind is bisected as one on the figure at the pins: every case still searched runs at the
     same figure, its source placed by the offset that its last run showed. A case that captures at
     a figure no larger than one at which a case of its kind failed cannot be the worst, so its
-    search ends there; the worst is found to the step."""
+    search ends there; the worst is found to the step. Where prior gives a kind's window at the pins,
+    ps (the model's), the runs after the first try 1 ps below it and 1 ps above it before halving.
+    A case's returning pins are placed from its offsets for the lead expected at the pins, and a
+    run counts for it only within RETURN_TOLERANCE of their place."""
     shutil.copy(BENCH / "registers.sp", folder / "registers.sp")
     found = [Found(case) for case in cases]
+    guides = {kind: ([prior[kind] - STEP * 1e12, prior[kind] + STEP * 1e12] if prior and kind in prior else [])
+              for kind in RANGE}
     result = {}
     for run_index in range(RUNS):
         active = [f for f in found if f.searched]
         if not active:
             break
-        slots = [(f"c{index}", f.case, f.x) for index, f in enumerate(active)]
+        placed = [f.placed() for f in active]
+        slots = [(f"c{index}", case, f.x) for index, (f, case) in enumerate(zip(active, placed))]
         if run_index == 0:
             slots.insert(0, ("cq", CLOCK_TO_Q, 0.0))
         figures, measures = run(folder, str(run_index), slots)
@@ -333,7 +441,18 @@ def search(folder: Path, cases=CASES) -> dict[str, float]:
             names = measures[f"c{index}"]
             value = figure(figures, f.case, names)
             f.offset = value - f.x * 1e12
-            f.passed_last = captured(figures, f.case, names)
+            passed = captured(figures, f.case, names)
+            lags = returning(figures, names)
+            if lags:
+                f.last_lead = value
+                f.miss = lags[0] - placed[index].lag * 1e12 - interpolate(f.case.offsets, value)
+            early, late = RETURN_TOLERANCE
+            if passed and any(lag > f.case.lag_at_pins + late for lag in lags) or \
+                    not passed and any(lag < f.case.lag_at_pins - early for lag in lags):
+                # a capture with the pin back late, or a failure with it back early, tells nothing
+                f.passed_last = False
+                continue
+            f.passed_last = passed
             if f.passed_last:
                 f.figure = value
             else:
@@ -364,9 +483,11 @@ def search(folder: Path, cases=CASES) -> dict[str, float]:
                 for f in searched:
                     f.searched = False
                 continue
-            # a case that captured last time runs a little below the target, so that where it ties
-            # with one that fails it leaves the search instead of staying on to the end
-            target = (low + high) / 2
+            # the model's window, where it lies inside, is tried before halving; a case that captured
+            # last time runs a little below the target, so that where it ties with one that fails it
+            # leaves the search instead of staying on to the end
+            guides[kind] = [g for g in guides[kind] if low + STEP * 1e12 < g < high]
+            target = guides[kind].pop(0) if guides[kind] else (low + high) / 2
             for f in searched:
                 below = TIE if f.passed_last else 0.0
                 f.x = min(max((target - below - f.offset) * 1e-12, earliest), latest)

@@ -22,10 +22,15 @@ def main() -> None:
     block_includes(folder)
     timing = ROOT / "model/timing" / corner / "sram16x16_timing.svh"
     model_setup_ns, model_hold_ns = registers.model_window(timing)
-    figures = registers.search(folder)
-    setup, hold = registers.window(figures)
+    # a late we into a write is tried with din0 changing back at the model's hold
+    hold_ps = model_hold_ns * 1000
+    late = registers.late_we_cases(hold_ps)
+    late = registers.late_we_cases(hold_ps, registers.returning_offsets(folder, late))
+    cases = registers.CASES + late
+    figures = registers.search(folder, cases, {"setup": model_setup_ns * 1000, "hold": hold_ps})
+    setup, hold = registers.window(figures, cases)
     # every case's need, each to be held by the model's window
-    for case in registers.CASES:
+    for case in cases:
         print(f"{case.name}_ps = {figures[f'{case.name}_ps']:.1f}")
     print(f"setup_ps = {setup:.1f}")
     print(f"hold_ps = {hold:.1f}")
@@ -35,10 +40,22 @@ def main() -> None:
     print(f"setup_slack_ps = {model_setup_ns * 1000 - setup:.1f}")
     print(f"hold_slack_ps = {model_hold_ns * 1000 - hold:.1f}")
     # the corner's timing with this window, rounded out to the picosecond on the side that
-    # captures, for make model-timing to take before the model bench
+    # captures, for make model-timing to take before the model bench; its setup holds a late we
+    # only with din0 changing back at the model's hold or later, so make model-timing runs this
+    # bench again while the hold written is shorter than the model's
     (folder / "sram16x16_timing.svh").write_text(
         registers.with_window(timing.read_text(), math.ceil(setup) / 1000, math.ceil(hold) / 1000))
 
 
+def shorter_hold(written: Path, model: Path) -> bool:
+    """Whether a timing include that this bench wrote gives a shorter hold than the model's timing
+    that it ran against, so that its late-we cases ran with din0 changing back too late."""
+    return registers.model_window(written)[1] < registers.model_window(model)[1]
+
+
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:2] == ["shorter-hold"]:
+        # make model-timing: yes or no for WRITTEN MODEL
+        print("yes" if shorter_hold(Path(sys.argv[2]), Path(sys.argv[3])) else "no")
+    else:
+        main()
