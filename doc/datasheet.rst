@@ -67,64 +67,66 @@ that was never written returns an undefined word.
 
 The tables give the model's delays at every corner, from ``model/timing/CORNER``, which the
 model bench writes from its block simulations with the array extracted, around the setup and
-hold of the ``input_window`` bench (``make model-timing`` on this revision, one ``signoff sim``
-of each bench a corner). Beside them are the read access
+hold of the ``input_window`` bench (``make model-timing`` on this revision, ``input_window`` once
+a corner and twice at ss_cold, where the hold shortened, then the model bench). Beside them are the read access
 of the whole macro on transistors with the array extracted, from the same model bench runs (two
 words written and read back) and from the ``macro`` bench (its whole pattern, 0 bit errors at
-every corner; ss_cold and ff_hot from the stopped clean-clone run of this revision, the other
-corners from ``signoff sim`` of it), and the write: the model's write delay (clock edge to the
-word stored) and shortest cycle, both from the model bench's macro deck, and the ``macro``
+every corner, as recorded in commit 5dd02fc, before the din clock gate was resized), and the
+write: the model's write delay (clock edge to the word stored) and shortest cycle, both from the model bench's macro deck, and the ``macro``
 bench's write time from wwl's rise to the last storage node in its band.
 
 =======  =======  ====  ========  ==========  =========  ======  =====  =====  ==========
 Corner   Process  vdd   Temp (C)  Clock to q  Start      Word-   Rep-   Out-   Access
                   (V)             (ns)        (ns)       line    lica   put    model (ns)
 =======  =======  ====  ========  ==========  =========  ======  =====  =====  ==========
-tt       tt       1.80  27        0.207       0.785      0.105   0.364  0.178  1.639
-ss_cold  ss       1.62  0         0.298       1.242      0.147   0.531  0.265  2.483
-sf_cold  sf       1.62  0         0.259       1.111      0.123   0.452  0.212  2.157
-fs_hot   fs       1.98  70        0.185       0.664      0.090   0.318  0.159  1.416
-ff_hot   ff       1.98  70        0.165       0.568      0.077   0.277  0.122  1.209
+tt       tt       1.80  27        0.209       0.785      0.105   0.364  0.178  1.641
+ss_cold  ss       1.62  0         0.300       1.241      0.147   0.531  0.265  2.484
+sf_cold  sf       1.62  0         0.261       1.110      0.123   0.452  0.212  2.158
+fs_hot   fs       1.98  70        0.187       0.663      0.090   0.318  0.159  1.417
+ff_hot   ff       1.98  70        0.166       0.567      0.077   0.277  0.122  1.209
 =======  =======  ====  ========  ==========  =========  ======  =====  =====  ==========
 
 =======  =========  =========  ============================  ==============================
 Corner   Setup      Hold       Access, transistors, model    Access, transistors, ``macro``
          tsu (ns)   th (ns)    bench (ns), model error       bench (ns)
 =======  =========  =========  ============================  ==============================
-tt       0.051      0.030      1.674, 2.1%                   1.66
-ss_cold  0.085      0.029      2.591, 4.2%                   2.57
-sf_cold  0.040      0.012      2.216, 2.6%                   2.24
-fs_hot   0.063      0.038      1.443, 1.9%                   1.44
-ff_hot   0.037      0.030      1.247, 3.0%                   1.22
+tt       0.083      0.031      1.697, 3.3%                   1.66
+ss_cold  0.116      0.028      2.591, 4.1%                   2.57
+sf_cold  0.100      0.012      2.221, 2.8%                   2.24
+fs_hot   0.072      0.038      1.449, 2.2%                   1.44
+ff_hot   0.067      0.030      1.249, 3.2%                   1.22
 =======  =========  =========  ============================  ==============================
 
 =======  ====================  ====================  ==============================
 Corner   Write, model (ns),    Shortest cycle,       Write, wwl rise to the last
          clock to stored       model (ns)            node in band, ``macro`` (ns)
 =======  ====================  ====================  ==============================
-tt       1.826                 4.244                 0.641
-ss_cold  2.764                 6.331                 1.067
-sf_cold  2.530                 5.653                 0.977
-fs_hot   1.591                 3.801                 0.613
-ff_hot   1.399                 3.241                 0.505
+tt       1.828                 4.239                 0.641
+ss_cold  2.766                 6.335                 1.067
+sf_cold  2.520                 5.638                 0.977
+fs_hot   1.585                 3.819                 0.613
+ff_hot   1.393                 3.256                 0.505
 =======  ====================  ====================  ==============================
 
 Setup and hold are taken between the 50% crossings of the input and of clk at the macro's pins,
 with every input pin driven by its own sky130_fd_sc_hd__buf_2 from a 100 ps ramp and clk by a
-sky130_fd_sc_hd__clkbuf_4. The search runs 38 patterns: every address and din pin moving the same
+sky130_fd_sc_hd__clkbuf_4. The search runs 42 patterns: every address and din pin moving the same
 way, and the address one way with din the other; din0 and addr0 changing back alone after a write
 while every other din pin is at 0, and again at 1, both for data that changed during the cycle
-and for data already there at its start; and ce and we, each rising and falling, alone and with
-every address and din pin. A pattern passes when every register that the cycle uses holds its
-new value, which in a write whose we has just risen includes the din registers, clocked only
-through the we clock gate. The worst pattern of each kind is found by bisection to within 1 ps and
-given on the side that still captures. A boundary also moves by up to about 2 ps with the
-patterns run before it. At every corner the longest hold is that of one din pin falling
-back while the other din pins are at 0, and the longest setup that of we rising into a write
-with every address and din pin.
+and for data already there at its start; ce and we, each rising and falling, alone and with
+every address and din pin; and we rising into a write after a read while din0 changes back at
+the model's hold, each way, among din pins at 0 and at 1. A pattern passes when every register
+that the cycle uses holds its new value, which in a write whose we has just risen includes the
+din registers, clocked only through the we clock gate. The worst pattern of each kind is found by
+bisection to within 1 ps and given on the side that still captures. A boundary also moves by up
+to about 2 ps with the patterns run before it. The longest hold is that of one
+din pin falling back while the other din pins are at 0 (tt, ss_cold, fs_hot), or that of we
+falling back alone after a write (sf_cold, ff_hot). At every corner the longest setup is that of a
+late we with din0 changing back at the hold among din pins at 1, because a we that reaches the
+clock gate's latch late holds back the din clock, and the din registers would take the change.
 
 The corners' resistors and capacitors follow their process (high at ss_cold and sf_cold, low at
-fs_hot and ff_hot). The model's access is 1.9 to 4.2% shorter than that of the
+fs_hot and ff_hot). The model's access is 2.2 to 4.1% shorter than that of the
 transistors at every corner. The shortest cycle is the longer of the time from a write's clock
 edge until its sequence ends and the time from a read's edge until precharge is back on; it is
 below the 10 ns period of 100 MHz at every corner.

@@ -158,7 +158,7 @@ No.    Severity    Failing case                             Fix                 
                    margin taken at the fall overstates a    found at the run's corner.                 latch in two windows, 0.233 ns at tt and 0.267 ns
                    stored 0's and understates a stored                                                 at tt, 0 C, 1.62 V. Built; the rows' state is that
                    1's.                                                                                of finding 20.
-22     moderate    Input window at the pins: SETUP_NS and   Each pin on its own buf_2, and 38          ``input_window`` at every corner: met.
-                   HOLD_NS missed one din pin among quiet   patterns searched, single pins and ce
-                   pins and the we clock gate.              and we included.
+22     moderate    SETUP_NS and HOLD_NS missed one din pin  Each pin on its own buf_2, 42 patterns     ``input_window``, every corner: met.
+                   among quiet pins and a late we, which    searched, the din clock gate sized for a
+                   delays the din clock.                    late we.
 =====  ==========  =======================================  =========================================  ==================================================

@@ -924,3 +924,52 @@ about 1 ps from a 2.5 ns period. A 2 ps time step moved them by under 1 ps from 
 That first cut also wrote its source and measure times to five digits, which is 10 ps past
 100 ns in a run of every pattern, and set no single ngspice thread in its deck; both were found
 by the search's tests and mended before any timing was written.
+
+Late we delayed the din clock
+-----------------------------
+
+The din registers are clocked through a gate whose enable latch takes we and drives a nand with
+clk. The latch pulled its node mb down through two 0.42 um devices in series, and m drove the
+nand's 6 um of gate through a 0.84/0.42 um inverter, so at ss_cold m rose about 205 ps after we
+crossed at the pin. A we that arrived later than that before the edge let the nand pass the clock
+only when m rose, up to 230 ps after clk, and the din registers' masters stayed open and took a
+din change made after HOLD_NS. The window search missed it, because its we patterns held din
+until the next pattern's levels, 0.4 ns after the edge, and its hold patterns moved din back only
+in writes whose we rose early. Four patterns now cover it: we rising late into a write after a
+read, the address and din new early in the cycle, and din0 changing back at HOLD_NS, each way,
+the other din pins at 0 and at 1. On the old circuit they needed 203.1 ps at tt, 284.3 ps at
+ss_cold, 277.9 ps at sf_cold, 171.5 ps at fs_hot and 155.2 ps at ff_hot, against SETUP_NS of 51,
+85, 40, 63 and 37 ps (``signoff sim`` of ``input_window``, schematic).
+
+The latch now pulls mb down through 0.84 um on the ckb side and 1.68 um on the we side, m is
+driven by a 3/0.42 um inverter, and the nand's pull-up on m is 0.84 um (2 um before), since it
+only holds gckb high through a read's clock pulse. In a scratch probe at ss_cold (the registers
+of ``registers.sp`` alone, din0 back 250 ps after the edge) m then rose 97 ps after we instead of
+206 ps. The din clock came 20 ps late for a we 78 ps before the edge, 9 ps late at 104 ps and
+1 ps late at 133 ps, and it stayed quiet in reads (at most 14 mV). The wider device on ckb puts
+about 2 ps on ck at ss_cold. Of the sizings probed, 1.68 um on both sides of the pull-down put
+5 ps on ck, and keeping the nand's 2 um pull-up left the din clock 1 ps later even with we
+early. The window's setup now covers the rest of the delay. ``make model-timing`` wrote SETUP_NS
+of 83, 116, 100, 72 and 67 ps and HOLD_NS of 31, 28, 12, 38 and 30 ps at tt, ss_cold, sf_cold,
+fs_hot and ff_hot, against 203.1 to 284.3 ps of setup that the old circuit needed. The late we
+with din0 falling back among din pins at 1 sets the setup at every corner, and the clock to
+output grew by 1 to 2 ps. The model bench's whole-macro read at tt moved from 1.674 to 1.697 ns,
+but its deck runs with a 100 ps time step ceiling: at 10 ps the old and new circuits both read in
+1.611 ns (the first read of ``macro_read.sp`` run by hand in copies of the two runs' folders), so
+the move is the time step's, which also puts that figure 60 to 85 ps above its converged value.
+
+Placing din0 at HOLD_NS needed care, because the clock pin's own delay moves with we's lead by up
+to 7 ps over the range and by up to half a picosecond a picosecond where m rises near the edge
+(the nand's input load on clk changes with m). The search places din0 from a table of its lag at
+the pins against we's lead, run once before the search and refined by every run, and a run counts
+only if din0 came back within a picosecond ahead of its place for a failure, or no more than
+0.1 ps after it for a capture. A first cut that re-aimed din0 from its last run alone did not end
+at sf_cold in 16 runs, and one that used the table alone did not end at tt.
+
+ngspice printed each measure to six digits, which past 100 ns of transient is 1 ps, so every
+window figure so far was read to the picosecond. At ten digits (``NGSPICE_MEAS_PRECISION``) din0
+falling back among din pins at 0 needed 0.1 to 0.2 ps more than HOLD_NS at tt, sf_cold, fs_hot
+and ff_hot on the old circuit. The search also tries the model's window 1 ps below and above
+before it halves, which ends it in a few runs when the window is right, and the late-we patterns
+run with din0 back at the model's HOLD_NS, so ``make model-timing`` runs ``input_window`` again
+while the hold that it writes is shorter than that one.

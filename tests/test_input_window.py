@@ -194,13 +194,17 @@ def test_found_places_a_returning_pin_from_its_table():
     found.x = -300e-12
     assert found.placed().lag == pytest.approx((60.0 - registers.RETURN_AIM + 40.0) * 1e-12, abs=1e-18)
 
-    # the last run's miss of the table counts near its lead only
-    found.x, found.last_lead, found.miss = 10e-12, 50.0 + registers.RETURN_LEADS * 1e12 / 2 - 1, 1.5
-    assert found.placed().lag == pytest.approx((60.0 - registers.RETURN_AIM + 40.0 + 4.0 * 100 / 150 - 1.5) * 1e-12,
+    # a run's own row, added by the search, takes over near its lead
+    found.offsets.append((50.0, -38.5, 40.0))
+    found.x = 10e-12
+    assert found.placed().lag == pytest.approx((60.0 - registers.RETURN_AIM + 38.5) * 1e-12, abs=1e-18)
+    found.x = 30e-12
+    assert found.placed().lag == pytest.approx((60.0 - registers.RETURN_AIM + 38.5 + 5.5 * 20 / 50) * 1e-12,
                                                abs=1e-18)
-    found.last_lead = 50.0 + registers.RETURN_LEADS * 1e12 / 2 + 1
-    assert found.placed().lag == pytest.approx((60.0 - registers.RETURN_AIM + 40.0 + 4.0 * 100 / 150) * 1e-12,
-                                               abs=1e-18)
+    assert case.offsets == table
+
+    # two rows at one lead, from two runs there
+    assert registers.interpolate(((10.0, 1.0), (10.0, 2.0), (20.0, 4.0)), 15.0) == 3.0
 
     plain = registers.Found(CASES["we_rise_alone_setup"])
     assert plain.placed() is plain.case

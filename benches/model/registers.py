@@ -5,7 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 BENCH = Path(__file__).resolve().parent
@@ -28,15 +28,15 @@ STEP = 1e-12
 # a case that captured in its last run runs this far below the others' target, ps
 TIE = 0.5
 # runs of the search at most: the first places the pins, two try the model's window, then one a
-# halving of about 700 ps
-RUNS = 16
+# halving of about 700 ps, and a few again where a returning pin missed its place
+RUNS = 20
 # the moving pins' crossings near the tested edge are looked for from this long before it to this
 # long after it, s
 WINDOW = (-0.6e-9, 0.35e-9)
 # A returning pin is placed from its lag at the pins against the moving pins' lead, found for
-# leads this far apart over the setup range, because the clock pin's delay moves by up to 7 ps
-# with the lead of we; within half that of its last run, that run's miss of the table is added.
-# It is aimed this far ahead of its place, ps. A capture counts only if the pin crossed no more
+# leads this far apart over the setup range and then at each run's lead, because the clock pin's
+# delay moves by up to 7 ps with the lead of we, and by up to half a picosecond a picosecond of
+# lead where the gate's enable meets the clock. It is aimed this far ahead of its place, ps. A capture counts only if the pin crossed no more
 # than the second figure after its place, and a failure only if it crossed no more than the first
 # ahead of it.
 RETURN_LEADS = 64e-12
@@ -196,8 +196,8 @@ def late_we_cases(hold_ps: float = 0.0, offsets: dict[str, tuple] | None = None)
 class Found:
     """A case's search: the figure at the pins, ps, at which it last captured and the largest at
     which it failed, the pins' offset on the sources' lead or lag, ps, whether it is still
-    searched, the source lead or lag of its next run, s, and its last run's lead at the pins and
-    the returning pins' miss of their offsets there, ps."""
+    searched, the source lead or lag of its next run, s, and the case's offsets with a row added
+    for each of its runs."""
     case: Case
     figure: float | None = None
     failed: float | None = None
@@ -205,23 +205,20 @@ class Found:
     searched: bool = True
     passed_last: bool = False
     x: float = 0.0
-    last_lead: float | None = None
-    miss: float = 0.0
+    offsets: list = field(default_factory=list)
 
     def __post_init__(self):
         self.x = sum(RANGE[self.case.kind]) / 2
-        if self.case.offsets:
-            self.offset = sum(row[2] for row in self.case.offsets) / len(self.case.offsets)
+        self.offsets = list(self.case.offsets)
+        if self.offsets:
+            self.offset = sum(row[2] for row in self.offsets) / len(self.offsets)
 
     def placed(self) -> Case:
         """The case with its returning pins aimed just ahead of their place at the pins, for the
         lead that its next run expects at the pins."""
         if not self.case.returning:
             return self.case
-        lead = self.x * 1e12 + self.offset
-        offset = interpolate(self.case.offsets, lead)
-        if self.last_lead is not None and abs(lead - self.last_lead) <= RETURN_LEADS * 1e12 / 2:
-            offset += self.miss
+        offset = interpolate(self.offsets, self.x * 1e12 + self.offset)
         return replace(self.case, lag=(self.case.lag_at_pins - RETURN_AIM - offset) * 1e-12)
 
 
@@ -444,8 +441,7 @@ def search(folder: Path, cases=CASES, prior: dict[str, float] | None = None) -> 
             passed = captured(figures, f.case, names)
             lags = returning(figures, names)
             if lags:
-                f.last_lead = value
-                f.miss = lags[0] - placed[index].lag * 1e12 - interpolate(f.case.offsets, value)
+                f.offsets.append((value, lags[0] - placed[index].lag * 1e12, value - f.x * 1e12))
             early, late = RETURN_TOLERANCE
             if passed and any(lag > f.case.lag_at_pins + late for lag in lags) or \
                     not passed and any(lag < f.case.lag_at_pins - early for lag in lags):

@@ -1,10 +1,10 @@
 // written by benches/model/run.py from block simulations at fs_hot (make model-timing), do not edit
-localparam real CLOCK_TO_Q_NS = 0.185;
-localparam real START_NS = 0.664;
+localparam real CLOCK_TO_Q_NS = 0.187;
+localparam real START_NS = 0.663;
 localparam real WORDLINE_NS = 0.090;
 localparam real REPLICA_NS = 0.318;
 localparam real OUTPUT_NS = 0.159;
-localparam real SETUP_NS = 0.063;
+localparam real SETUP_NS = 0.072;
 localparam real HOLD_NS = 0.038;
-localparam real WRITE_NS = 1.591;
-localparam real CYCLE_NS = 3.801;
+localparam real WRITE_NS = 1.585;
+localparam real CYCLE_NS = 3.819;

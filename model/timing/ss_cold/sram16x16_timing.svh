@@ -1,10 +1,10 @@
 // written by benches/model/run.py from block simulations at ss_cold (make model-timing), do not edit
-localparam real CLOCK_TO_Q_NS = 0.298;
-localparam real START_NS = 1.242;
+localparam real CLOCK_TO_Q_NS = 0.300;
+localparam real START_NS = 1.241;
 localparam real WORDLINE_NS = 0.147;
 localparam real REPLICA_NS = 0.531;
 localparam real OUTPUT_NS = 0.265;
-localparam real SETUP_NS = 0.085;
-localparam real HOLD_NS = 0.029;
-localparam real WRITE_NS = 2.764;
-localparam real CYCLE_NS = 6.331;
+localparam real SETUP_NS = 0.116;
+localparam real HOLD_NS = 0.028;
+localparam real WRITE_NS = 2.766;
+localparam real CYCLE_NS = 6.335;
