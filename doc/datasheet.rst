@@ -67,8 +67,8 @@ that was never written returns an undefined word.
 
 The tables give the model's delays at every corner, from ``model/timing/CORNER``, which the
 model bench writes from its block simulations with the array extracted, around the setup and
-hold of the ``input_window`` bench (``make model-timing`` on this revision, ``input_window`` once
-a corner and twice at ss_cold, where the hold shortened, then the model bench). Beside them are the read access
+hold of the ``input_window`` bench (``input_window`` once at every corner, then ``make
+model-timing`` on this revision). Beside them are the read access
 of the whole macro on transistors with the array extracted, from the same model bench runs (two
 words written and read back) and from the ``macro`` bench (its whole pattern, 0 bit errors at
 every corner, as recorded in commit 5dd02fc, before the din clock gate was resized), and the
@@ -90,11 +90,11 @@ ff_hot   ff       1.98  70        0.166       0.567      0.077   0.277  0.122  1
 Corner   Setup      Hold       Access, transistors, model    Access, transistors, ``macro``
          tsu (ns)   th (ns)    bench (ns), model error       bench (ns)
 =======  =========  =========  ============================  ==============================
-tt       0.083      0.031      1.697, 3.3%                   1.66
-ss_cold  0.116      0.028      2.591, 4.1%                   2.57
-sf_cold  0.100      0.012      2.221, 2.8%                   2.24
-fs_hot   0.072      0.038      1.449, 2.2%                   1.44
-ff_hot   0.067      0.030      1.249, 3.2%                   1.22
+tt       0.078      0.034      1.697, 3.3%                   1.66
+ss_cold  0.107      0.031      2.591, 4.1%                   2.57
+sf_cold  0.098      0.015      2.221, 2.8%                   2.24
+fs_hot   0.069      0.041      1.449, 2.2%                   1.44
+ff_hot   0.062      0.033      1.249, 3.2%                   1.22
 =======  =========  =========  ============================  ==============================
 
 =======  ====================  ====================  ==============================
@@ -118,12 +118,13 @@ every address and din pin; and we rising into a write after a read while din0 ch
 the model's hold, each way, among din pins at 0 and at 1. A pattern passes when every register
 that the cycle uses holds its new value, which in a write whose we has just risen includes the
 din registers, clocked only through the we clock gate. The worst pattern of each kind is found by
-bisection to within 1 ps and given on the side that still captures. A boundary also moves by up
-to about 2 ps with the patterns run before it. The longest hold is that of one
-din pin falling back while the other din pins are at 0 (tt, ss_cold, fs_hot), or that of we
-falling back alone after a write (sf_cold, ff_hot). At every corner the longest setup is that of a
-late we with din0 changing back at the hold among din pins at 1, because a we that reaches the
-clock gate's latch late holds back the din clock, and the din registers would take the change.
+bisection to within 1 ps on the side that still captures. A boundary also moves by up to about
+2 ps with the patterns run before it, so tsu and th are the worst need with 3 ps added, rounded up
+to the picosecond. The longest hold is that of one
+din pin falling back while the other din pins are at 0 (tt, sf_cold, fs_hot), or that of we changing back
+alone after the edge (ss_cold, ff_hot). At every corner the longest setup is that of a late we with
+din0 falling back at the hold, because a we that reaches the clock gate's latch late holds back
+the din clock, and the din registers would take the change.
 
 The corners' resistors and capacitors follow their process (high at ss_cold and sf_cold, low at
 fs_hot and ff_hot). The model's access is 2.2 to 4.1% shorter than that of the

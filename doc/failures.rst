@@ -950,10 +950,10 @@ of ``registers.sp`` alone, din0 back 250 ps after the edge) m then rose 97 ps af
 about 2 ps on ck at ss_cold. Of the sizings probed, 1.68 um on both sides of the pull-down put
 5 ps on ck, and keeping the nand's 2 um pull-up left the din clock 1 ps later even with we
 early. The window's setup now covers the rest of the delay. ``make model-timing`` wrote SETUP_NS
-of 83, 116, 100, 72 and 67 ps and HOLD_NS of 31, 28, 12, 38 and 30 ps at tt, ss_cold, sf_cold,
-fs_hot and ff_hot, against 203.1 to 284.3 ps of setup that the old circuit needed. The late we
-with din0 falling back among din pins at 1 sets the setup at every corner, and the clock to
-output grew by 1 to 2 ps. The model bench's whole-macro read at tt moved from 1.674 to 1.697 ns,
+of 78, 107, 98, 69 and 62 ps and HOLD_NS of 34, 31, 15, 41 and 33 ps at tt, ss_cold, sf_cold, fs_hot and ff_hot,
+against 203.1 to 284.3 ps of setup that the old circuit needed. The late we with din0 falling
+back sets the setup at every corner, and the clock to output grew by 1 to
+2 ps. The model bench's whole-macro read at tt moved from 1.674 to 1.697 ns,
 but its deck runs with a 100 ps time step ceiling: at 10 ps the old and new circuits both read in
 1.611 ns (the first read of ``macro_read.sp`` run by hand in copies of the two runs' folders), so
 the move is the time step's, which also puts that figure 60 to 85 ps above its converged value.
@@ -973,3 +973,17 @@ and ff_hot on the old circuit. The search also tries the model's window 1 ps bel
 before it halves, which ends it in a few runs when the window is right, and the late-we patterns
 run with din0 back at the model's HOLD_NS, so ``make model-timing`` runs ``input_window`` again
 while the hold that it writes is shorter than that one.
+
+A clean-clone ``.ci/run`` of the first mend (commit fa64070), whose window was the worst need
+rounded up to the picosecond, was stopped after about 70 minutes. Of its runs, those read
+afterwards met their rows (the macro with 0 bit errors at every corner, read energy 3.83 pJ
+against 3.82 pJ before, the model bench as in ``make model-timing``), but ``input_setup`` missed
+at fs_hot, where the search needed 72.8 ps against the 72 ps written from 72.0 ps, while at
+ss_cold it needed 113.3 ps where ``make model-timing`` had found 115.1 ps. The window that
+``input_window`` writes now adds 3 ps to each side before rounding up, and the search expects the
+worst 3 ps inside the model's window. A later search at sf_cold went round a 1.2 ps bracket for 20 runs
+without ending, because we's lead at the pins moves with its lead at the source where m meets
+the edge, and each try landed below the last failure. The search now places a moving pin between
+the two of its own runs whose figures lie nearest the target. Because the late-we patterns take din0 back at the model's
+hold, which the allowance lengthened, ``input_window`` ran once at every corner to write the
+longer hold, and ``make model-timing`` then ran at every corner on it.

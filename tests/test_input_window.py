@@ -988,15 +988,15 @@ def test_main_stops_without_the_corner_include(window_folder, monkeypatch, capsy
 
 
 @pytest.mark.parametrize("worst_setup, worst_hold, setup_ns, hold_ns", [
-    ({"we_rise_alone_setup_ps": 84.5}, {"din0_fall_others0_changed_hold_ps": 28.2}, "0.085", "0.029"),
-    ({"data_rise_setup_ps": 63.0}, {"data_fall_hold_ps": -13.8}, "0.063", "-0.013"),
+    ({"we_rise_alone_setup_ps": 84.5}, {"din0_fall_others0_changed_hold_ps": 28.2}, "0.088", "0.032"),
+    ({"data_rise_setup_ps": 63.0}, {"data_fall_hold_ps": -13.8}, "0.066", "-0.010"),
 ])
 def test_main_writes_the_corner_timing_with_its_window(window_folder, monkeypatch, capsys, worst_setup, worst_hold,
                                                        setup_ns, hold_ns):
     main_output(monkeypatch, capsys, case_figures(-100.0, -100.0, worst_setup, worst_hold))
     written = (window_folder / "sram16x16_timing.svh").read_text().splitlines()
     committed = TEST_TIMING.read_text().splitlines()
-    # the window rounded out to the picosecond on the side that captures, every other line kept
+    # the window widened by the allowance and rounded out to the picosecond, every other line kept
     assert f"localparam real SETUP_NS = {setup_ns};" in written
     assert f"localparam real HOLD_NS = {hold_ns};" in written
     assert [line for line in written if "SETUP_NS" not in line and "HOLD_NS" not in line] == \
@@ -1014,7 +1014,7 @@ def test_main_prints_the_late_we_cases(window_folder, monkeypatch, capsys):
     # the late we sets the window
     assert values["setup_ps"] == "236.5"
     assert values["setup_slack_ps"] == "-36.5"
-    assert "localparam real SETUP_NS = 0.237;" in (window_folder / "sram16x16_timing.svh").read_text()
+    assert "localparam real SETUP_NS = 0.240;" in (window_folder / "sram16x16_timing.svh").read_text()
 
 
 @pytest.mark.parametrize("setup_ns, hold_ns", [(None, None), (0.25, -0.013)], ids=["committed", "rewritten"])
@@ -1035,6 +1035,7 @@ def test_main_searches_the_late_we_cases_at_the_model_window(window_folder, monk
         assert case.offsets == ()
 
     # the search takes every case and the late ones with their tables, and the model's window
+    # less the allowance
     assert cases[:len(registers.CASES)] == list(registers.CASES)
     late = cases[len(registers.CASES):]
     assert [case.name for case in late] == [case.name for case in measured]
@@ -1042,7 +1043,8 @@ def test_main_searches_the_late_we_cases_at_the_model_window(window_folder, monk
     for case in late:
         assert case.lag_at_pins == pytest.approx(model_hold * 1000)
         assert case.offsets == tables[case.name]
-    assert prior == {"setup": pytest.approx(model_setup * 1000), "hold": pytest.approx(model_hold * 1000)}
+    assert prior == {"setup": pytest.approx(model_setup * 1000 - window.ALLOWANCE),
+                     "hold": pytest.approx(model_hold * 1000 - window.ALLOWANCE)}
 
 
 def timing_with_hold(folder, hold_ns, setup_ns=0.35):

@@ -36,9 +36,9 @@ WINDOW = (-0.6e-9, 0.35e-9)
 # A returning pin is placed from its lag at the pins against the moving pins' lead, found for
 # leads this far apart over the setup range and then at each run's lead, because the clock pin's
 # delay moves by up to 7 ps with the lead of we, and by up to half a picosecond a picosecond of
-# lead where the gate's enable meets the clock. It is aimed this far ahead of its place, ps. A capture counts only if the pin crossed no more
-# than the second figure after its place, and a failure only if it crossed no more than the first
-# ahead of it.
+# lead where the gate's enable meets the clock. It is aimed this far ahead of its place, ps. A
+# capture counts only if the pin crossed no more than the second figure after its place, and a
+# failure only if it crossed no more than the first ahead of it.
 RETURN_LEADS = 64e-12
 RETURN_AIM = 0.4
 RETURN_TOLERANCE = (1.0, 0.1)
@@ -64,12 +64,12 @@ def levels(ce: int = 1, we: int = 1, address: int = 0, din: int = 0, **pins: int
 class Case:
     """An input pattern: the pins' levels at the edges before the tested one (first, if given,
     then old) and at the tested edge (new); moving pins change to new a lead before the tested
-    edge (setup), or change away from new a lag after it (hold). Returning pins change away from new
-    a fixed lag after the edge (lag at the sources in s), to cross at lag_at_pins ps at the pins;
-    offsets gives rows of the moving pins' lead at the pins, the returning pins' lag at the pins
-    less that at the sources, and that lead less the lead at the sources, all in ps, from which
-    the search places them. Other pins whose new level differs from old take it
-    well before the tested edge."""
+    edge (setup), or change away from new a lag after it (hold). Returning pins change away from
+    new a fixed lag after the edge (lag at the sources in s), to cross at lag_at_pins ps at the
+    pins. offsets gives rows of the moving pins' lead at the pins, the returning pins' lag at the
+    pins less that at the sources, and that lead less the lead at the sources, all in ps, from
+    which the search places them. Other pins whose new level differs from old take it well before
+    the tested edge."""
     name: str
     kind: str
     moving: tuple[str, ...]
@@ -196,8 +196,8 @@ def late_we_cases(hold_ps: float = 0.0, offsets: dict[str, tuple] | None = None)
 class Found:
     """A case's search: the figure at the pins, ps, at which it last captured and the largest at
     which it failed, the pins' offset on the sources' lead or lag, ps, whether it is still
-    searched, the source lead or lag of its next run, s, and the case's offsets with a row added
-    for each of its runs."""
+    searched, the source lead or lag of its next run, s, the case's offsets with a row added for
+    each of its runs, and each run's figure and source lead or lag, ps."""
     case: Case
     figure: float | None = None
     failed: float | None = None
@@ -206,12 +206,25 @@ class Found:
     passed_last: bool = False
     x: float = 0.0
     offsets: list = field(default_factory=list)
+    runs: list = field(default_factory=list)
 
     def __post_init__(self):
         self.x = sum(RANGE[self.case.kind]) / 2
         self.offsets = list(self.case.offsets)
         if self.offsets:
             self.offset = sum(row[2] for row in self.offsets) / len(self.offsets)
+
+    def source(self, target: float) -> float:
+        """The source lead or lag, ps, for a figure at the pins, ps: between the two runs whose
+        figures lie nearest it, where their slope is near 1, since the clock pin's delay moves with
+        we's lead; otherwise by the last run's offset."""
+        nearest = sorted(self.runs, key=lambda run: abs(run[0] - target))[:2]
+        if len(nearest) == 2 and nearest[0][0] != nearest[1][0]:
+            (figure0, x0), (figure1, x1) = nearest
+            slope = (x1 - x0) / (figure1 - figure0)
+            if 0.5 <= slope <= 2.0:
+                return x0 + slope * (target - figure0)
+        return target - self.offset
 
     def placed(self) -> Case:
         """The case with its returning pins aimed just ahead of their place at the pins, for the
@@ -329,8 +342,9 @@ def run(folder: Path, name: str, slots: list[tuple[str, Case, float]]) -> tuple[
     (folder / f"stimulus_{name}.spice").write_text(text)
     log = folder / f"registers_{name}.log"
     with open(log, "w") as out:
+        environment = {**os.environ, "NGSPICE_MEAS_PRECISION": MEASURE_DIGITS}
         code = subprocess.run(["ngspice", "-b", "registers.sp"], cwd=folder, stdout=out,
-                              stderr=subprocess.STDOUT, env={**os.environ, "NGSPICE_MEAS_PRECISION": MEASURE_DIGITS}).returncode
+                              stderr=subprocess.STDOUT, env=environment).returncode
     if code != 0:
         sys.exit(f"registers: ngspice failed on run {name} (exit {code}), see {log}")
     figures = {}
@@ -413,8 +427,9 @@ def search(folder: Path, cases=CASES, prior: dict[str, float] | None = None) -> 
     Each kind is bisected as one on the figure at the pins: every case still searched runs at the
     same figure, its source placed by the offset that its last run showed. A case that captures at
     a figure no larger than one at which a case of its kind failed cannot be the worst, so its
-    search ends there; the worst is found to the step. Where prior gives a kind's window at the pins,
-    ps (the model's), the runs after the first try 1 ps below it and 1 ps above it before halving.
+    search ends there; the worst is found to the step. Where prior gives a kind's window at the
+    pins, ps (the model's), the runs after the first try 1 ps below it and 1 ps above it before
+    halving.
     A case's returning pins are placed from its offsets for the lead expected at the pins, and a
     run counts for it only within RETURN_TOLERANCE of their place."""
     shutil.copy(BENCH / "registers.sp", folder / "registers.sp")
@@ -438,6 +453,7 @@ def search(folder: Path, cases=CASES, prior: dict[str, float] | None = None) -> 
             names = measures[f"c{index}"]
             value = figure(figures, f.case, names)
             f.offset = value - f.x * 1e12
+            f.runs.append((value, f.x * 1e12))
             passed = captured(figures, f.case, names)
             lags = returning(figures, names)
             if lags:
@@ -486,7 +502,7 @@ def search(folder: Path, cases=CASES, prior: dict[str, float] | None = None) -> 
             target = guides[kind].pop(0) if guides[kind] else (low + high) / 2
             for f in searched:
                 below = TIE if f.passed_last else 0.0
-                f.x = min(max((target - below - f.offset) * 1e-12, earliest), latest)
+                f.x = min(max(f.source(target - below) * 1e-12, earliest), latest)
     else:
         sys.exit(f"registers: the search did not end in {RUNS} runs")
 

@@ -11,6 +11,9 @@ from pathlib import Path
 
 BENCH = Path(__file__).resolve().parent
 ROOT = BENCH.parents[1]
+# added to each side of the window that the model takes, ps: a pattern's boundary moves by up to
+# about 2 ps with the runs before it (at ss_cold one search gave 113.3 ps of setup, another 115.1)
+ALLOWANCE = 3.0
 sys.path.insert(0, str(BENCH))
 import registers  # noqa: E402
 from run import block_includes  # noqa: E402
@@ -27,7 +30,9 @@ def main() -> None:
     late = registers.late_we_cases(hold_ps)
     late = registers.late_we_cases(hold_ps, registers.returning_offsets(folder, late))
     cases = registers.CASES + late
-    figures = registers.search(folder, cases, {"setup": model_setup_ns * 1000, "hold": hold_ps})
+    # the model's window less the allowance is where the search expects the worst of each kind
+    prior = {"setup": model_setup_ns * 1000 - ALLOWANCE, "hold": hold_ps - ALLOWANCE}
+    figures = registers.search(folder, cases, prior)
     setup, hold = registers.window(figures, cases)
     # every case's need, each to be held by the model's window
     for case in cases:
@@ -39,12 +44,12 @@ def main() -> None:
     # the model's window must hold the registers' window at the pins
     print(f"setup_slack_ps = {model_setup_ns * 1000 - setup:.1f}")
     print(f"hold_slack_ps = {model_hold_ns * 1000 - hold:.1f}")
-    # the corner's timing with this window, rounded out to the picosecond on the side that
-    # captures, for make model-timing to take before the model bench; its setup holds a late we
-    # only with din0 changing back at the model's hold or later, so make model-timing runs this
-    # bench again while the hold written is shorter than the model's
-    (folder / "sram16x16_timing.svh").write_text(
-        registers.with_window(timing.read_text(), math.ceil(setup) / 1000, math.ceil(hold) / 1000))
+    # the corner's timing with this window, widened by ALLOWANCE and rounded out to the picosecond,
+    # for make model-timing to take before the model bench; its setup holds a late we only with
+    # din0 changing back at the model's hold or later, so make model-timing runs this bench again
+    # while the hold written is shorter than the model's
+    (folder / "sram16x16_timing.svh").write_text(registers.with_window(
+        timing.read_text(), math.ceil(setup + ALLOWANCE) / 1000, math.ceil(hold + ALLOWANCE) / 1000))
 
 
 def shorter_hold(written: Path, model: Path) -> bool:

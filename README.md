@@ -53,7 +53,7 @@ point and sample.
 | Drawn array, stored-0 read of the farthest cell, bitline 150 mV below trip | 1.5 ns | ARRAY_READ | ss_cold | met |
 | Model read access against the transistors | 10% | 3.27% at tt (model 1.641 ns, transistors 1.697 ns), 4.14% at ss_cold (2.484 and 2.591 ns) (`model`, model and extracted, `make model-timing` on this revision) | ss_cold | met |
 | Model read access, clock to dout | 5 ns (own row) | 2.484 ns at ss_cold, 1.641 ns at tt (same runs) | ss_cold | met |
-| Model setup and hold against the registers at the pins, worst of 42 input patterns (own rows) | slack at least 0 ps | SETUP_NS 67 to 116 ps and HOLD_NS 12 to 38 ps, the search's worst rounded up to the picosecond at every corner (`input_window`, schematic, `make model-timing` on this revision) | every corner | met |
+| Model setup and hold against the registers at the pins, worst of 42 input patterns (own rows) | slack at least 0 ps | SETUP_NS 62 to 107 ps and HOLD_NS 15 to 41 ps, the search's worst with 3 ps added, rounded up to the picosecond (`input_window`, schematic, `make model-timing` on this revision) | every corner | met |
 | Standby current, clock stopped low and high | 1 uA | 0.104 and 0.100 uA (`standby`, extracted) | tt | met |
 | Retention of a stored 0 for 1 us, 20 samples, 1.98 V, 70 C | held | held in all 60 runs; q at most 4.7 mV at ff, 6.7 mV at sf, 49.8 mV at fs (`retention`, schematic) | ff_hot, sf_cold, fs_hot | met |
 | Power-up, first write and read, control idle, no line above 10% of vdd in the ramp | 0 errors, 1, 1 | 0, 1, 1 at all five corners (`power_up`, extracted) | every corner | met |
@@ -80,9 +80,10 @@ resolves by looking up every other node at every iteration ([the failure notes](
 The window search of 38 patterns added about 22 minutes of one core at each corner, and CI's
 own run of 8c0dfde passed in 116 minutes, close to its 120. The search now tries the model's
 window 1 ps below and above it before halving, which ends it in a few runs when the committed
-window is right, and this revision has not been through a whole clean-clone run ([the failure
-notes](doc/failures.rst), "Input window searched too few patterns" and "Late we delayed the din
-clock").
+window is right. The clean-clone run of fa64070 was stopped after about 70 minutes, when its
+window search at fs_hot had missed by 0.8 ps, and this revision, whose window adds 3 ps to each
+side, has not been through a whole clean-clone run ([the failure notes](doc/failures.rst), "Input
+window searched too few patterns" and "Late we delayed the din clock").
 
 Wall time of each bench's runs in the clean-clone run of 89da670 (`input_window` in that of
 4f316ea), from its deck to the end of its files, with the cores shared as the sign-off shares
